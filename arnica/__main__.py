@@ -1,0 +1,35 @@
+import argparse
+import importlib
+import sys
+
+from arnica.errors import ArnicaError
+
+COMMANDS = {
+    "paper": ("arnica.paper", "recompute the reference paper's figures"),
+    "check": ("arnica.spec", "read a specification file and report what is wrong with it"),
+    "size": ("arnica.design", "size the core from a specification and write the design file"),
+    "netlist": ("arnica.netlist", "write the core netlist and the load networks from a design file"),
+    "layout": ("arnica.layout.build", "draw the core layout from a design file"),
+    "check-layout": ("arnica.layout.checks", "check a layout's guard rings and the current in its wires"),
+    "build": ("arnica.build", "size, netlist and draw the core from a specification"),
+}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m arnica")
+    commands = parser.add_subparsers(dest="command", required=True)
+    for name, (module_name, text) in COMMANDS.items():
+        module = importlib.import_module(module_name)
+        sub = commands.add_parser(name, help=text, description=text)
+        module.add_arguments(sub)
+        sub.set_defaults(run=module.run)
+    args = parser.parse_args(argv)
+    try:
+        return args.run(args) or 0
+    except ArnicaError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

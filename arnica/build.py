@@ -1,0 +1,51 @@
+import os
+from pathlib import Path
+
+from arnica import design as sizing
+from arnica import netlist
+from arnica.layout.build import build_layout
+from arnica.paper import check_paper
+from arnica.spec import load_spec
+
+DEFAULT_SPEC = "specs/sg13g2_1g9.toml"
+
+
+def add_arguments(parser):
+    parser.add_argument("spec", metavar="SPEC", nargs="?", default=DEFAULT_SPEC,
+                        help="specification file (default: %(default)s)")
+    parser.add_argument("--root", metavar="DIR", default=".",
+                        help="project folder that receives designs/, cells/, benches/include/ and build/ (default: here)")
+
+
+def run(args):
+    root = Path(args.root)
+
+    # every input is read and checked before anything is written
+    print("[1/4] reference paper's figures", flush=True)
+    check_paper()
+    spec = load_spec(args.spec)
+
+    print("[2/4] sizing", flush=True)
+    spec_path = sizing.shown_path(args.spec)
+    design_path = root / "designs" / f"{Path(args.spec).stem}.toml"
+    design_path.parent.mkdir(parents=True, exist_ok=True)
+    text = sizing.design_text(sizing.size(spec), spec_path, f"python -m arnica size {spec_path}")
+    temporary = design_path.with_name(design_path.name + ".part")
+    temporary.write_text(text, encoding="utf-8")
+    os.replace(temporary, design_path)
+    design = sizing.load_design(design_path)
+    print(f"      {design_path}")
+
+    print("[3/4] netlists and load networks", flush=True)
+    for path in netlist.write_all(design_path, root):
+        print(f"      {path}")
+
+    print("[4/4] layout", flush=True)
+    gds = root / "build" / "gds" / "pa_core.gds"
+    lef = root / "lef" / "pa_core.lef"
+    core = build_layout(design, spec, str(gds), lef_path=str(lef),
+                        command=f"python -m arnica layout {sizing.shown_path(design_path)}")
+    box = core.canvas.top.dbbox()
+    print(f"      {gds} ({box.width():.1f} um x {box.height():.1f} um, {len(core.record.items)} sized conductors)")
+    print(f"      {lef}")
+    return 0

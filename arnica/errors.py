@@ -1,0 +1,2 @@
+class ArnicaError(Exception):
+    """A fault in the user's input that the tool reports and stops on."""

@@ -1,0 +1,95 @@
+import json
+import math
+
+# maximum current of each metal and cut (SG13G2 Process Specification, section 2.15, for
+# 11 years at 105 C): a thin metal carries a fixed current up to its break width and a
+# current per um above it; cuts are rated each
+METAL_LIMITS = {
+    "Metal1": {"minimum": 0.16, "break": 0.36, "narrow_ma": 0.36, "ma_per_um": 1.0},
+    "Metal2": {"minimum": 0.20, "break": 0.30, "narrow_ma": 0.6, "ma_per_um": 2.0},
+    "Metal3": {"minimum": 0.20, "break": 0.30, "narrow_ma": 0.6, "ma_per_um": 2.0},
+    "Metal4": {"minimum": 0.20, "break": 0.30, "narrow_ma": 0.6, "ma_per_um": 2.0},
+    "Metal5": {"minimum": 0.20, "break": 0.30, "narrow_ma": 0.6, "ma_per_um": 2.0},
+    "TopMetal1": {"minimum": 1.64, "break": 0.0, "narrow_ma": 0.0, "ma_per_um": 15.0},
+    "TopMetal2": {"minimum": 2.0, "break": 0.0, "narrow_ma": 0.0, "ma_per_um": 16.0},
+}
+CUT_LIMITS_MA = {
+    "Cont": 0.3,
+    "Via1": 0.4,
+    "Via2": 0.4,
+    "Via3": 0.4,
+    "Via4": 0.4,
+    "TopVia1": 1.4,
+    "TopVia2": 10.0,
+}
+
+
+def metal_capacity(metal, width):
+    """Largest current in mA that a line of this width may carry; zero below the minimum width."""
+    limits = METAL_LIMITS[metal]
+    if width < limits["minimum"] - 1e-9:
+        return 0.0
+    if width <= limits["break"] + 1e-9:
+        return limits["narrow_ma"]
+    return width * limits["ma_per_um"]
+
+
+def width_for(current_ma, metal):
+    """Narrowest line, on a 10 nm step, that carries a current on one metal."""
+    limits = METAL_LIMITS[metal]
+    if current_ma <= limits["narrow_ma"]:
+        return limits["minimum"]
+    return max(limits["minimum"], math.ceil(current_ma / limits["ma_per_um"] / 0.01 - 1e-9) * 0.01)
+
+
+def cuts_for(current_ma, cut):
+    return max(1, math.ceil(current_ma / CUT_LIMITS_MA[cut] - 1e-9))
+
+
+class Record:
+    """Every wire and via array that the router sized, with the current it must carry."""
+
+    def __init__(self):
+        self.items = []
+
+    def wire(self, net, metals, box, direction, current_ma):
+        """A conductor on one or more stacked metals; direction 'x' or 'y' is the current's."""
+        box = (min(box[0], box[2]), min(box[1], box[3]), max(box[0], box[2]), max(box[1], box[3]))
+        self.items.append({"kind": "wire", "net": net, "metals": list(metals), "box": [round(v, 3) for v in box],
+                           "direction": direction, "current_ma": round(current_ma, 4)})
+
+    def cuts(self, net, cut, box, current_ma):
+        box = (min(box[0], box[2]), min(box[1], box[3]), max(box[0], box[2]), max(box[1], box[3]))
+        self.items.append({"kind": "cut", "net": net, "cut": cut, "box": [round(v, 3) for v in box],
+                           "current_ma": round(current_ma, 4)})
+
+    def write(self, path, cell):
+        with open(path, "w") as handle:
+            json.dump({"cell": cell, "unit": "um, mA (RMS)", "items": self.items}, handle, indent=1)
+
+
+# gate capacitance per um of width, the loads of the chain and the switch, F/um
+GATE_CAP = {"sg13_lv_nmos": 2.0e-15, "sg13_lv_pmos": 2.0e-15, "sg13_hv_nmos": 3.0e-15}
+# RMS over C V f of a gate current whose edges last a tenth of the period: sqrt(2 / 0.1)
+EDGE_RMS = 4.5
+# RMS over DC of the drain current of a class-E switch
+DRAIN_RMS = 2.0
+
+
+def loads(design, spec):
+    """RMS currents that the layout must carry, in mA, from the design's own estimates."""
+    frequency = spec["frequency_hz"]
+    vdd = spec["supply"]["vdd_max_v"]
+    estimates = design["estimates"]
+    pout_w = 10 ** (estimates["pout_dbm"] / 10) / 1000
+    drain_dc_ma = pout_w / (estimates["drain_eff_pct"] / 100) / vdd / 2 * 1000
+    switch_cap = design["switch"]["w_um"] * GATE_CAP["sg13_lv_nmos"]
+    cascode_cap = design["cascode"]["w_um"] * GATE_CAP["sg13_hv_nmos"]
+    return {
+        "drain_dc_ma": drain_dc_ma,
+        "drain_rms_ma": DRAIN_RMS * drain_dc_ma,
+        "switch_gate_rms_ma": EDGE_RMS * switch_cap * vdd * frequency * 1000,
+        # the cascode gate is held still; its current is the charge that the node below
+        # pushes through the gate-source capacitance, at most a rated thin-oxide swing
+        "cascode_gate_rms_ma": EDGE_RMS * cascode_cap * spec["ratings"]["lv_v"] * frequency * 1000,
+    }

@@ -1,0 +1,103 @@
+import math
+
+import klayout.db as db
+
+from arnica.layout import kit
+
+
+def nm(value):
+    """Snap a length in um to the 5 nm grid and return it in database units."""
+    return int(round(value / kit.GRID)) * 5
+
+
+def um(value):
+    return value / 1000.0
+
+
+class Canvas:
+    """The top cell of a layout in the making, with the shapes drawn in um."""
+
+    def __init__(self, name):
+        self.layout = db.Layout()
+        self.layout.technology_name = "sg13g2"
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell(name)
+        self.library = kit.load_pcells()
+        self.layers = {key: self.layout.layer(*value) for key, value in kit.LAYERS.items()}
+        self.pins = []
+
+    def layer(self, name, purpose=0):
+        if purpose == 0:
+            return self.layers[name]
+        number, _ = kit.LAYERS[name]
+        return self.layout.layer(number, purpose)
+
+    def box(self, layer, x1, y1, x2, y2):
+        shape = db.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2)))
+        self.top.shapes(self.layer(layer)).insert(shape)
+        return shape
+
+    def region(self, layer, region):
+        self.top.shapes(self.layer(layer)).insert(region)
+
+    def pcell(self, name, params, x, y, mirror=False):
+        cell = self.layout.create_cell(name, "SG13_dev", params)
+        if cell is None:
+            raise RuntimeError(f"the kit PCell {name} did not build with {params}")
+        transform = db.Trans(db.Trans.M90 if mirror else db.Trans.R0, nm(x), nm(y))
+        self.top.insert(db.CellInstArray(cell.cell_index(), transform))
+        return cell, transform
+
+    def cut_array(self, cut, x1, y1, x2, y2):
+        """Fill a rectangle with as many cuts as the rules allow; return the count."""
+        rules = kit.CUT_RULES[cut]
+        size, space = rules["size"], rules["space"]
+        pitch = size + space
+        columns = max(0, int(math.floor((x2 - x1 - size) / pitch + 1e-6)) + 1)
+        rows = max(0, int(math.floor((y2 - y1 - size) / pitch + 1e-6)) + 1)
+        if x2 - x1 < size or y2 - y1 < size:
+            return 0
+        x0 = x1 + (x2 - x1 - (columns - 1) * pitch - size) / 2
+        y0 = y1 + (y2 - y1 - (rows - 1) * pitch - size) / 2
+        for i in range(columns):
+            for j in range(rows):
+                x = snap(x0 + i * pitch)
+                y = snap(y0 + j * pitch)
+                self.box(cut, x, y, x + size, y + size)
+        return columns * rows
+
+    def via(self, lower, upper, x1, y1, x2, y2):
+        """Connect two metals over a rectangle through every metal between them.
+
+        The rectangle is the overlap; each intermediate metal covers it, and each cut
+        layer is filled inside its enclosures. Returns the smallest cut count of the stack.
+        """
+        order = kit.METALS
+        low, high = order.index(lower), order.index(upper)
+        counts = []
+        for index in range(low, high):
+            below, above = order[index], order[index + 1]
+            cut = kit.CUTS[below]
+            rules = kit.CUT_RULES[cut]
+            margin = max(rules["below"], rules["above"])
+            counts.append(self.cut_array(cut, x1 + margin, y1 + margin, x2 - margin, y2 - margin))
+            if index + 1 < high:
+                self.box(above, x1, y1, x2, y2)
+        return min(counts) if counts else 0
+
+    def label(self, layer, name, x1, y1, x2, y2):
+        """A pin shape with its text, on the metal that carries the net."""
+        self.top.shapes(self.layer(layer, 2)).insert(db.Box(nm(x1), nm(y1), nm(x2), nm(y2)))
+        text = db.Text(name, db.Trans(nm((x1 + x2) / 2), nm((y1 + y2) / 2)))
+        self.top.shapes(self.layer(layer, 25)).insert(text)
+        self.pins.append((name, layer, (x1, y1, x2, y2)))
+
+    def text(self, layer, string, x, y):
+        self.top.shapes(self.layer(layer)).insert(db.Text(string, db.Trans(nm(x), nm(y))))
+
+    def write(self, path):
+        self.layout.write(path)
+
+
+def snap(value):
+    return round(value / kit.GRID) * kit.GRID

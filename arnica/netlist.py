@@ -1,0 +1,140 @@
+import math
+import os
+from pathlib import Path
+
+from arnica.design import load_design, shown_path
+
+CELL = Path("cells/pa_core.spice")
+LOAD = Path("benches/include/load_network.spice")
+FIXED = Path("benches/include/load_network_fixed.spice")
+BIAS = Path("benches/include/pa_core_bias.spice")
+
+# diffusion lengths of the kit's MOS cards (z1 at an outer source, z2 shared between two fingers)
+KIT_Z1_UM = 0.34
+KIT_Z2_UM = 0.38
+
+
+def _um(value):
+    return f"{value:.6g}u"
+
+
+def cell_text(design, header):
+    lines = header + ["", ".subckt pa_power_half in pwr vdrv vddl vcas vss"]
+
+    # tapered chain, input side first
+    stages = design["chain"]
+    for k, stage in enumerate(stages, 1):
+        source = "in" if k == 1 else f"c{k - 1}"
+        out = "g" if k == len(stages) else f"c{k}"
+        supply = stage["supply"]
+        lines.append(f"xmn{k} {out} {source} vss vss sg13_lv_nmos w={_um(stage['wn_um'])} l=0.13u ng={stage['ng_n']}")
+        lines.append(f"xmp{k} {out} {source} {supply} {supply} sg13_lv_pmos w={_um(stage['wp_um'])} l=0.13u ng={stage['ng_p']}")
+
+    # switch and cascode
+    switch, cascode = design["switch"], design["cascode"]
+    lines.append(f"xmsw x g vss vss sg13_lv_nmos w={_um(switch['w_um'])} l={_um(switch['l_um'])} ng={switch['ng']}")
+    # The kit's sg13_hv_nmos card puts one 35 ohm gate resistance (rgo) on an instance whatever its ng,
+    # which would isolate the cascode gate at 1.9 GHz. The layout contacts every finger, and its
+    # extraction gives one device per finger, so the fingers are written as m single-finger devices,
+    # each with its share of the diffusion that the kit gives the whole multi-finger device.
+    lines.append(f"xmcas pwr cg x vss sg13_hv_nmos {_fingers(cascode)}")
+
+    # self-bias and hold
+    for name, plus, minus in (("rd", "pwr", "cg"), ("rc", "vcas", "cg"), ("rs", "cg", "vss")):
+        leg = design["bias"][name]
+        lines.append(f"x{name} {plus} {minus} vss rppd w={_um(leg['w_um'])} l={_um(leg['l_um'])} b={leg['b']}")
+    hold, shunt = design["hold"], design["shunt"]
+    lines.append(f"xchold cg vss cap_cmim w={_um(hold['w_um'])} l={_um(hold['l_um'])}")
+    if shunt["w_um"] > 0:
+        lines.append(f"xcsh pwr vss cap_cmim w={_um(shunt['w_um'])} l={_um(shunt['l_um'])}")
+    lines += [".ends", "",
+              ".subckt pa_core in_p in_n pwr_p pwr_n vdrv vddl vcas vss",
+              "xp in_p pwr_p vdrv vddl vcas vss pa_power_half",
+              "xn in_n pwr_n vdrv vddl vcas vss pa_power_half",
+              ".ends"]
+    return "\n".join(lines) + "\n"
+
+
+def _fingers(device):
+    """Instance parameters of ng single-finger devices that share their diffusion as one device would."""
+    ng, finger = device["ng"], device["w_um"] / device["ng"]
+    inner = max(ng - 2, 0) / 2
+    source_area = finger * (2 * KIT_Z1_UM + inner * KIT_Z2_UM)
+    drain_area = finger * KIT_Z2_UM / 2 * ng
+    source_edge = 2 * (finger * (2 + inner) + 2 * KIT_Z1_UM + inner * KIT_Z2_UM)
+    drain_edge = (finger + KIT_Z2_UM) * ng
+    return (f"w={_um(finger)} l={_um(device['l_um'])} ng=1 m={ng} as={source_area / ng:.6g}p ad={drain_area / ng:.6g}p "
+            f"ps={_um(source_edge / ng)} pd={_um(drain_edge / ng)}")
+
+
+def _primary(lines, load, prefix, left, right, inductance, turns):
+    """A centre-tapped primary: each half in series with its own lossy inductance, both ends on the secondary."""
+    resistance = 2 * math.pi * load["frequency_hz"] * inductance / load["q"]
+    for side, node in (("a", left), ("b", right)):
+        lines += [f"l{prefix}{side} {node} {prefix}{side}1 {inductance:.6g}",
+                  f"r{prefix}{side} {prefix}{side}1 {prefix}{side}2 {resistance:.6g}",
+                  f"v{prefix}{side} {prefix}{side}2 {prefix}{side}3 0"]
+    # the two halves are wound in series, so DC that enters both ends from the tap cancels on the secondary
+    lines += [f"e{prefix}a {prefix}a3 vdd out 0 {turns:.6g}",
+              f"e{prefix}b vdd {prefix}b3 out 0 {turns:.6g}",
+              f"f{prefix}a 0 out v{prefix}a {turns:.6g}",
+              f"f{prefix}b out 0 v{prefix}b {turns:.6g}"]
+
+
+def load_text(design, header, fixed):
+    load = design["load"]
+    per_half = f"R_low {load['r_low_ohm']:g} ohm"
+    if fixed:
+        name, ports = "load_network_fixed", "pwr_p pwr_n vdd out"
+        about = [f"* {name} {ports}: load_network without the driver primary"]
+    else:
+        name, ports = "load_network", "pwr_p pwr_n drv_p drv_n vdd out"
+        per_half += f", R_high {load['r_high_ohm']:g} ohm"
+        about = [f"* {name} {ports}: an ideal transformer whose low-impedance primary (pwr_p, pwr_n)",
+                 "* and high-impedance primary (drv_p, drv_n) are centre-tapped on vdd, and whose secondary",
+                 f"* out drives {load['r_load_ohm']:g} ohm to ground"]
+    lines = header + about + [
+        f"* per half {per_half}; each primary inductance has Q {load['q']:g} at {load['frequency_hz'] / 1e9:g} GHz",
+        "", f".subckt {name} {ports}"]
+    _primary(lines, load, "pl", "pwr_p", "pwr_n", load["l_primary_h"], load["n_low"])
+    if not fixed:
+        _primary(lines, load, "ph", "drv_p", "drv_n", load["l_high_h"], load["n_high"])
+    lines += [f"rload out 0 {load['r_load_ohm']:g}", ".ends"]
+    return "\n".join(lines) + "\n"
+
+
+def bias_text(design, header):
+    return "\n".join(header + ["* operating point of the self-biased cascode gates, for .ic",
+                               f".param cg_init={design['estimates']['cg_v']:g}"]) + "\n"
+
+
+def write_all(design_path, root="."):
+    design = load_design(design_path)
+    shown = shown_path(design_path)
+    header = [f"* generated by `python -m arnica netlist {shown}`; do not edit"]
+    texts = {
+        CELL: cell_text(design, header),
+        LOAD: load_text(design, header, fixed=False),
+        FIXED: load_text(design, header, fixed=True),
+        BIAS: bias_text(design, header),
+    }
+    written = []
+    for relative, text in texts.items():
+        path = Path(root) / relative
+        path.parent.mkdir(parents=True, exist_ok=True)
+        temporary = path.with_name(path.name + ".part")
+        temporary.write_text(text, encoding="utf-8")
+        os.replace(temporary, path)
+        written.append(path)
+    return written
+
+
+def add_arguments(parser):
+    parser.add_argument("design", metavar="DESIGN", help="design file (TOML)")
+    parser.add_argument("--root", metavar="DIR", default=".", help="project folder to write into (default: here)")
+
+
+def run(args):
+    for path in write_all(args.design, args.root):
+        print(path)
+    return 0

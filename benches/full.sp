@@ -1,0 +1,79 @@
+* pa_core at full power: VDD = 1.2 V through the load network, auto mode
+.include include/load_network.spice
+.include include/pa_core_bias.spice
+.param vdd=1.2 vcas=2.5
+.param period={1/1.9e9} edge=20p
+
+* supplies
+vstage ct 0 {vdd}
+vdrive vdrv 0 {vdd}
+vlogic vddl 0 1.2
+vgate vcas 0 {vcas}
+
+* phase inputs in antiphase, both low at the operating point
+vinp in_p 0 pulse(0 1.2 0 {edge} {edge} {period/2-edge} {period})
+vinn in_n 0 pulse(0 1.2 {period/2} {edge} {edge} {period/2-edge} {period})
+
+xdut in_p in_n pwr_p pwr_n vdrv vddl vcas 0 pa_core
+xload pwr_p pwr_n drv_p drv_n ct out load_network
+
+* The cascode gates settle over about 100 cycles, so they start at their operating point.
+.param cg_p_init={cg_init} cg_n_init={cg_init}
+.ic v(xdut.xp.cg)={cg_p_init} v(xdut.xn.cg)={cg_n_init}
+
+* four cycles to settle, then five kept, with a step of 1/256 cycle for the resampling; a
+* 10 ps ceiling on the time step moved pout by 0.02 dB against 2 ps and cut the run threefold
+.tran 2.0559211p 4.7368421n 2.1052632n 10p
+
+.control
+* The first cycle of switching pulls each gate off its operating point by the charge that the
+* cascode's channel then takes. A two-cycle run measures that step, and the start is raised by it.
+tran 2.0559211p 1.0526316n 0 10p
+linearize v(xdut.xp.cg) v(xdut.xn.cg)
+let cg_p_next = 2*v(xdut.xp.cg)[0] - mean(v(xdut.xp.cg)[256,511])
+let cg_n_next = 2*v(xdut.xn.cg)[0] - mean(v(xdut.xn.cg)[256,511])
+alterparam cg_p_init = $&cg_p_next
+alterparam cg_n_init = $&cg_n_next
+reset
+run
+
+* waveforms for a second computation of the figures outside ngspice
+set wr_singlescale
+set wr_vecnames
+wrdata full_waves.txt v(out) i(vstage) v(ct) v(pwr_p) v(pwr_n)
+
+* the five kept cycles on an even grid, 1280 points
+linearize v(out) i(vstage) v(ct) v(pwr_p) v(pwr_n) v(xdut.xp.x) v(xdut.xn.x) v(xdut.xp.cg) v(xdut.xn.cg)
+let last = 1279
+let phase = 2*pi*1.9e9*time[0,last]
+
+* fundamentals
+let out_amp = 2*sqrt(mean(v(out)[0,last]*cos(phase))^2 + mean(v(out)[0,last]*sin(phase))^2)
+let p_amp = 2*sqrt(mean(v(pwr_p)[0,last]*cos(phase))^2 + mean(v(pwr_p)[0,last]*sin(phase))^2)
+let n_amp = 2*sqrt(mean(v(pwr_n)[0,last]*cos(phase))^2 + mean(v(pwr_n)[0,last]*sin(phase))^2)
+
+* drain DC power through the centre taps
+let taps_w = mean(-v(ct)[0,last]*i(vstage)[0,last])
+let supply_v = mean(v(ct)[0,last])
+
+* cascode gates over the kept cycles, and their drift from the first cycle to the last
+let cg_p_v = mean(v(xdut.xp.cg)[0,last])
+let cg_n_v = mean(v(xdut.xn.cg)[0,last])
+let drift_p = abs(mean(v(xdut.xp.cg)[1024,last]) - mean(v(xdut.xp.cg)[0,255]))
+let drift_n = abs(mean(v(xdut.xn.cg)[1024,last]) - mean(v(xdut.xn.cg)[0,255]))
+
+let pout_w = out_amp^2/(2*50)
+let pout_dbm = 10*log10(pout_w/1e-3)
+let drain_eff_pct = 100*pout_w/taps_w
+let imbalance_db = abs(20*log10(p_amp/n_amp))
+let peak_p = vecmax(v(pwr_p))
+let peak_n = vecmax(v(pwr_n))
+let x_p = vecmax(v(xdut.xp.x))
+let x_n = vecmax(v(xdut.xn.x))
+let peak_factor = (peak_p + peak_n + abs(peak_p - peak_n))/2/supply_v
+let x_peak_v = (x_p + x_n + abs(x_p - x_n))/2
+let cg_drift_mv = 1000*(drift_p + drift_n + abs(drift_p - drift_n))/2
+print pout_dbm drain_eff_pct imbalance_db
+print peak_factor x_peak_v cg_p_v cg_n_v cg_drift_mv
+.endc
+.end

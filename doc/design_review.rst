@@ -1,0 +1,209 @@
+Design review findings
+======================
+
+The first table follows each finding of the design review of the plan into the present design of
+pa_core, whose power half is in progress. Each row gives the failing case, its severity as the
+review classes it, the fix taken in the design and the test or sign-off run that covers it. A
+pending row is an item of ``signoff/pending``.
+
+Findings of the design review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 7 31 30
+
+   * - id
+     - failing case
+     - severity
+     - fix in the design
+     - covered by
+   * - R1
+     - In auto mode at VDD = 0.25 V (tt, and worse at ff and 125 C), a drain-to-VCAS divider
+       holds the power cascode gate at 0.77 V to 1.81 V. The cascode conducts, and the range
+       falls to 15.0 dB to 17.7 dB.
+     - serious
+     - The power switch has its own tapered chain of four inverters. The first two run on VDDL
+       and the last two on vdrv, so the switch gate swings from 0 V to the stage supply. The
+       cascode gate is set by the three-leg network of R4.
+     - ``tests/test_design.py::test_chain_is_even_and_ends_on_vdrv`` checks only the chain's
+       supplies. Not written yet. The sweep bench (row range, every corner) and a tool test that
+       the switch is off at 0.25 V at ff and 125 C will cover it. The range row is open on the
+       pending list.
+   * - R2
+     - In forced low-power mode at 1.2 V, ff and -40 C, the driver drain rings to 3.95 V to
+       4.23 V with the power stage off, and a coupled power-switch gate reaches 2.1 V to 2.5 V.
+     - serious
+     - There is no coupled drive. The driver stack is to meet the stress limits in forced
+       low-power mode, but the driver stage and the mode inputs are not built yet.
+     - Not written yet. The stress bench in forced low-power mode (rows stress_lv and stress_hv)
+       will cover it. The stress rows and the mode item are open on the pending list.
+   * - R3
+     - A mode change at 1.2 V with the drive running pulls a cascode gate from 1.9 V to 0 V in
+       1 ns. The feed current then kicks the cascode to 4.75 V drain-source.
+     - serious
+     - Every pull-down is to stop the drive first and then ramp the cascode gate through a
+       resistor over many RF cycles. The mode inputs lp and pd and the mode-control level
+       shifter are not built yet, so the design has no pull-down yet.
+     - Not written yet. The stress bench with the lp and pd edges at 1.2 V while the drive runs,
+       and a tool test of the ramp time, will cover it.
+   * - R4
+     - A two-leg drain-to-VCAS divider moves the gate only about 0.1 V at the window's centre
+       when its legs are swapped, so the swapped-divider fault cannot break any row.
+     - serious
+     - The cascode gate has a three-leg rppd network with rd (12.3 kohm) to the drain, rc
+       (10.6 kohm) to VCAS and rs (106 kohm) to VSS, so rs is about ten times rc. The design
+       file records the gate at 1.8 V (cg_v) and the swapped gate at 0.656 V (cg_swapped_v),
+       both at 1.2 V with nominal resistors. The report at every corner is not written yet.
+     - ``tests/test_design.py::test_gate_voltages`` and
+       ``tests/test_design.py::test_gate_voltage_both_orders`` cover the two gate voltages. The
+       fault swapped_divider (must fail spec:stress_hv) is not planted yet and needs the stress
+       bench, which is not written yet. Its item is open on the pending list.
+   * - R5
+     - Every thick-oxide device at 0.45 um lies outside the 3.3 V rating, which the SG13G2
+       Process Specification (sections 2.4 and 2.5) gives from 0.6 um (NMOS) and 0.5 um (PMOS).
+     - serious
+     - The cascode is drawn at 0.6 um. The tool refuses a shorter thick-oxide device in a
+       specification file and a shorter cascode in a design file. The description of the
+       stress_hv row states the rated lengths.
+     - ``tests/test_spec.py::test_refused`` (cases cascode_0u45.toml, cascode_0u59.toml and
+       hv_pmos_0u49.toml), ``tests/test_spec.py::test_thick_oxide_at_its_rating``,
+       ``tests/test_design.py::test_short_cascode_spec_is_refused``,
+       ``tests/test_design.py::test_size_refuses_just_under_the_rating`` and
+       ``tests/test_design.py::test_short_cascode_design_is_refused``.
+   * - R6
+     - At ff and -40 C an AC-coupled switch gate biased to VSS swings to -0.64 V while node x
+       peaks, so the switch's drain-gate voltage reaches 2.29 V.
+     - serious
+     - There is no coupled drive. The switch gate is the output of the last chain stage, a
+       square wave from 0 V to vdrv. The stress_lv row counts the gate-drain pair of every
+       thin-oxide device.
+     - Not written yet. The stress bench (row stress_lv, which covers the drain-gate pairs) will
+       cover it. The stress rows are open on the pending list.
+   * - R7
+     - With VCAS at 2.25 V or 2.75 V and VDDL at 1.08 V or 1.32 V, the driver cascode gate moves
+       0.36 V, and no locked row varies these supplies in the core.
+     - serious
+     - No change to the circuit. The corner-crossing study runs the core at the supply ends and
+       lists every miss.
+     - Not written yet. The crossing runs outside CI will cover it, with their misses in
+       ``signoff/pending`` or the release notes. Their item is open on the pending list.
+   * - R8
+     - At full power, tt and ss at 125 C, a coupled drive switches the power stage at one-third
+       duty, which gives about 13.8 dBm at ss and 125 C.
+     - serious
+     - The power chain drives the switch with a square wave of close to 50 % duty. R_low is
+       11.95 ohm per half, from hand equations whose network constants come from a short
+       ngspice check. The solution of the exact network comes with the class-E model, which is
+       not written yet.
+     - The full bench, rows pout and drain_eff, at every corner. Both rows are open on the
+       pending list. ``tests/test_design.py::test_budgets`` checks R_low against the budget.
+   * - R9
+     - At VDD = 1.2 V, ff and 125 C or ss and -40 C, no cascode gate keeps both devices of the
+       stack within rating at a 4.27 V drain peak.
+     - serious
+     - The drain peak is a sizing constraint of at most 3.6 times the supply. The hand sizing
+       takes the network's peak factor of 3.5 and refuses a specification whose limit lies
+       below it. Node x from transient solutions comes with the class-E model, which is not
+       written yet.
+     - ``tests/test_design.py::test_peak_factor_limit`` covers the constraint. The full bench
+       prints the measured peak factor, which no row limits. Not written yet. The class-E model
+       and the stress bench at every corner and mode will cover the case.
+   * - R10
+     - An optimiser inside CI would spend about 99 minutes on 426 bench transients on a 2-core
+       machine.
+     - serious
+     - The optimiser is not written yet and is to run outside CI. The design file is generated
+       by ``python -m arnica size`` and kept in the repository, and CI fails when a regeneration
+       differs from it. The spec simulations are budgeted at 60 core-minutes (the architecture
+       plan, section Simulation and CI time).
+     - ``tests/test_design.py::test_design_file_regenerates_byte_for_byte`` and the check at the
+       end of ``.ci/run``, which also prints the CI wall time. The README with its test section
+       and the measured transient time are not written yet.
+   * - R11
+     - At 10 dB back-off, tt and 27 C, a reference with the driver held at 1.2 V into a dummy
+       load reaches only 15.2 % efficiency, so a core without stage conversion still scores a gain of 3.4.
+     - serious
+     - The reference is the conventional class-E, the power stage alone on the low-impedance
+       primary at full gate drive with its supply lowered. The netlist writer makes its network
+       (``benches/include/load_network_fixed.spice``) without the driver primary.
+     - Not written yet. The sweep bench (row backoff) and a run with the driver primary removed,
+       which must fall below the limit, will cover it. The backoff row is open on the pending
+       list.
+   * - m1
+     - The network has no series filter and feeds DC through the primary, so the textbook
+       0.577 VDD^2/R does not apply.
+     - minor
+     - The hand sizing uses 0.26 VDD^2/R per half and a peak factor of 3.5 from a short ngspice
+       check of this network. The tool's solution of the exact network comes with the class-E
+       model.
+     - ``tests/test_design.py::test_budgets`` checks the design file against these constants.
+       The class-E model is not written yet. The full bench rows pout and drain_eff are open on
+       the pending list.
+   * - m2
+     - A load ratio near 6, not 4.4, is needed for 20 dB on a shared transformer.
+     - minor
+     - The range budget is to use the combined solution of both stages. The first-cut design
+       file has a ratio of 4.0 (47.8 ohm over 11.95 ohm).
+     - Not written yet. The class-E model and the sweep bench (rows range and range_stretch)
+       will cover it.
+   * - m3
+     - The self-biased gate settles in about 100 RF cycles, longer than a bench transient.
+     - minor
+     - The full bench initialises each cascode gate at its operating point from the design
+       file's cg_v and corrects the start by the step of a two-cycle run.
+     - The full bench reports the drift of each gate from the first to the last cycle of its
+       ten-cycle window (cg_drift_mv), which no row limits yet. The sweep and stress benches are not written yet.
+   * - m4
+     - The load ratio for 20 dB from 3.3 V to 0.7 V is 4.50, not 4.47.
+     - minor
+     - The tool recomputes the ratio as 4.50.
+     - ``tests/test_paper.py::test_load_ratio``.
+   * - m5
+     - A ``tool:`` row of the pending list is for a fault of signoff itself, not of klayout-pex.
+     - minor
+     - If klayout-pex cannot serve, Magic's extraction is the sign-off netlist and the README
+       says so. The second review narrows this rule further (case 2 below).
+     - No test. The pending list holds no ``tool:`` row, and klayout-pex stands as its own open
+       item (``arnica:pex:klayout``).
+   * - m6
+     - The efficiency split of 15 % network loss and 20 % to 25 % switch loss did not add up to
+       the stated 55 %.
+     - minor
+     - The budget is 20 % network loss and 20 % switch loss for a 60 % target. The specification
+       file targets 60 %, and the hand estimate in the design file is 54.7 %.
+     - The full bench, row drain_eff (limit 45 %). The row is open on the pending list.
+
+Cases of the second review
+--------------------------
+
+The second review of the plan worked two more cases by hand estimate. Nothing was simulated for
+them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 30 25
+
+   * - case
+     - failing case
+     - rule taken
+     - status
+   * - 1
+     - The back-off reference cannot switch off the driver chain. Both chains share in_p, in_n and
+       VDDL, lp stops only the power chain and pd stops both, so in the fixed-load variant the
+       driver chain keeps running and its drive power counts against the reference. At 5 mW
+       output the correct reference draws 17.5 mW, which gives a gain of 1.39 and a fail. With
+       the driver chain running it draws 20.8 mW, and the gain of 1.65 is a false pass.
+     - The core gets an input that holds only the driver chain low. It is tied inactive in
+       operation and asserted in the fixed-load bench.
+     - Not built yet, because the driver stage and its chain are a later part. The case stands in
+       the pending row of the back-off figure (``pa_core:spec:backoff*``).
+   * - 2
+     - Under the acceptance rule of the architecture plan (section Extraction and sign-off),
+       which asks for at least half of Magic's capacitance, a klayout-pex
+       netlist with only about half of that capacitance could become the sign-off netlist. Rows
+       with small margin, such as stress_lv and drain_eff, could then pass on it and fail on
+       Magic's netlist.
+     - Magic's extraction by the sign-off command stays the sign-off netlist. klayout-pex serves
+       only as the second comparison.
+     - Not built yet. The case stands in the pending row for klayout-pex (``arnica:pex:klayout``).

@@ -1,0 +1,19 @@
+# lowest supply of the load ratio at 0 V
+[conventional_range]
+vdd_max_v = 3.3
+vdd_min_v = 0.5
+paper_db = 16.4
+tolerance_db = 0.05
+
+[minimum_supply]
+vdd_max_v = 3.3
+range_db = 20.0
+paper_v = 0.33
+tolerance_v = 0.005
+
+[load_ratio]
+vdd_max_v = 3.3
+vdd_min_v = 0.0
+range_db = 20.0
+paper = 5.0
+tolerance = 0.6

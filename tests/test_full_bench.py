@@ -1,0 +1,105 @@
+import math
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).parents[1]
+FREQUENCY_HZ = 1.9e9
+R_LOAD_OHM = 50.0
+
+
+def fundamental(time, value, frequency, start, stop, points_per_cycle=512):
+    """Complex amplitude of the fundamental over whole cycles, by an FFT of the wave resampled evenly."""
+    cycles = round((stop - start) * frequency)
+    grid = start + np.arange(cycles * points_per_cycle) / (points_per_cycle * frequency)
+    spectrum = np.fft.rfft(np.interp(grid, time, value))
+    return 2 * spectrum[cycles] / len(grid)
+
+
+@pytest.fixture(scope="module")
+def run(tmp_path_factory):
+    """One run of the full bench at tt and 27 C through signoff, with its printed figures and its waves."""
+    out = tmp_path_factory.mktemp("full")
+    done = subprocess.run(["signoff", "sim", "signoff/pa_core.toml", "full", "--schematic", "--corner", "tt",
+                           "--samples", "0", "--at", "temp=27", "--out", str(out)],
+                          cwd=ROOT, capture_output=True, text=True, timeout=1800)
+    logs = sorted(out.glob("spec/full/*/run.log"))
+    assert len(logs) == 1, done.stdout + done.stderr
+    figures = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", logs[0].read_text())}
+    for name in ("pout_dbm", "drain_eff_pct", "imbalance_db", "cg_drift_mv"):
+        assert name in figures, f"{logs[0]} prints no {name}"
+    waves = logs[0].parent / "full_waves.txt"
+    header = waves.read_text().split("\n", 1)[0].split()
+    data = np.loadtxt(waves, skiprows=1)
+    columns = {name: data[:, k] for k, name in enumerate(header)}
+    # the bench keeps only its measured cycles; the first point saved may fall one time step
+    # (at most 10 ps, 0.02 cycle) after the window opens, so the window is taken back from the end
+    first, stop = columns["time"][0], columns["time"][-1]
+    cycles = (stop - first) * FREQUENCY_HZ
+    assert abs(cycles - round(cycles)) < 0.02 and round(cycles) >= 5, f"the waves span {cycles:g} cycles"
+    start = stop - round(cycles) / FREQUENCY_HZ
+    return figures, columns, start, stop
+
+
+# the Python DFT itself
+@pytest.mark.parametrize("amplitude", [1.5, 0.75])
+def test_fundamental_of_a_known_wave(amplitude):
+    rng = np.random.default_rng(7)
+    time = np.sort(np.concatenate([[0.0, 12 / FREQUENCY_HZ], rng.uniform(0, 12 / FREQUENCY_HZ, 20000)]))
+    omega = 2 * math.pi * FREQUENCY_HZ
+    wave = 0.2 + amplitude * np.cos(omega * time + 0.3) + 0.4 * np.cos(3 * omega * time) + 0.1 * np.sin(2 * omega * time)
+    found = fundamental(time, wave, FREQUENCY_HZ, 2 / FREQUENCY_HZ, 12 / FREQUENCY_HZ)
+    assert abs(found) == pytest.approx(amplitude, rel=1e-4)
+    assert np.angle(found) == pytest.approx(0.3, abs=1e-3)
+
+
+def test_fundamental_needs_whole_cycles():
+    time = np.linspace(0, 10 / FREQUENCY_HZ, 50001)
+    wave = np.cos(2 * math.pi * FREQUENCY_HZ * time)
+    assert abs(fundamental(time, wave, FREQUENCY_HZ, 0.0, 10 / FREQUENCY_HZ)) == pytest.approx(1.0, rel=1e-4)
+    assert abs(fundamental(time, -2 * wave, FREQUENCY_HZ, 0.0, 10 / FREQUENCY_HZ)) == pytest.approx(2.0, rel=1e-4)
+
+
+# the bench against a second computation from its own waves
+def test_pout_agrees(run):
+    figures, waves, start, stop = run
+    amplitude = abs(fundamental(waves["time"], waves["v(out)"], FREQUENCY_HZ, start, stop))
+    pout_dbm = 10 * math.log10(amplitude ** 2 / (2 * R_LOAD_OHM) / 1e-3)
+    assert figures["pout_dbm"] == pytest.approx(pout_dbm, abs=0.05)
+
+
+def test_drain_eff_agrees(run):
+    figures, waves, start, stop = run
+    amplitude = abs(fundamental(waves["time"], waves["v(out)"], FREQUENCY_HZ, start, stop))
+    cycles = round((stop - start) * FREQUENCY_HZ)
+    grid = np.linspace(start, stop, cycles * 512, endpoint=False)
+    # ngspice gives a source's current into its positive node, so the taps draw -i
+    taps_w = np.mean(np.interp(grid, waves["time"], waves["v(ct)"] * -waves["i(vstage)"]))
+    assert taps_w > 0
+    efficiency = 100 * amplitude ** 2 / (2 * R_LOAD_OHM) / taps_w
+    assert figures["drain_eff_pct"] == pytest.approx(efficiency, abs=0.3)
+
+
+def test_imbalance_agrees(run):
+    figures, waves, start, stop = run
+    p = abs(fundamental(waves["time"], waves["v(pwr_p)"], FREQUENCY_HZ, start, stop))
+    n = abs(fundamental(waves["time"], waves["v(pwr_n)"], FREQUENCY_HZ, start, stop))
+    assert figures["imbalance_db"] == pytest.approx(abs(20 * math.log10(p / n)), abs=0.01)
+
+
+def test_fundamental_is_most_of_the_load_power(run):
+    figures, waves, start, stop = run
+    inside = (waves["time"] >= start) & (waves["time"] <= stop)
+    total_w = np.trapezoid(waves["v(out)"][inside] ** 2, waves["time"][inside]) / (stop - start) / R_LOAD_OHM
+    fundamental_w = 1e-3 * 10 ** (figures["pout_dbm"] / 10)
+    assert 0.8 * total_w < fundamental_w <= total_w
+
+
+def test_gates_have_settled(run):
+    figures = run[0]
+    assert figures["cg_drift_mv"] < 5
+    assert figures["cg_p_v"] == pytest.approx(1.8, abs=0.05)
+    assert figures["cg_n_v"] == pytest.approx(1.8, abs=0.05)

@@ -1,0 +1,99 @@
+# arnica-drive
+
+arnica sizes switching RF power stages and proves itself on one block: a differential
+stage-convertible class-E core for 1.9 GHz on IHP SG13G2 (pa_core). This release holds the
+power half of the core. Each half has a tapered inverter chain whose last two stages run on
+vdrv, an sg13_lv_nmos switch under an sg13_hv_nmos cascode, a three-leg rppd self-bias network
+for the cascode gate with a cap_cmim hold capacitor, and a cap_cmim shunt capacitor at the
+drain. The tool writes the design file, the core netlist and the load network for the benches,
+and draws the layout from the kit's PCells with its own router.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make` | the main job on the default specification (specs/sg13g2_1g9.toml): checks the reference paper's figures, sizes the core, writes designs/, cells/, benches/include/ and lef/, draws build/gds/pa_core.gds and runs the layout's own checks |
+| `make test` | the main job, then pytest, then `signoff run` on pa_core and mode_shifter, then prints signoff/pending |
+
+`.ci/run` installs the Python package in build/venv and calls `make test`. It needs, on PATH,
+ngspice, Magic, Netgen, KLayout and `signoff`, and the IHP SG13G2 kit under PDK_ROOT.
+
+`signoff` is the project's sign-off command, and the project needs it. Its last line is the
+verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
+that failed stands in signoff/pending.
+
+## The tool
+
+`python -m arnica COMMAND` has these commands.
+
+| command | purpose |
+|---|---|
+| `paper` | recomputes with sympy, from equations (1) and (4) of the reference paper (section II-B), the three figures that the design relies on, and fails when one disagrees beyond its tolerance |
+| `check SPEC` | reads a specification file and names the key of any fault |
+| `size SPEC` | writes the design file (designs/NAME.toml) from hand equations |
+| `netlist DESIGN` | writes cells/pa_core.spice and the load networks in benches/include/ |
+| `layout DESIGN` | draws build/gds/pa_core.gds, its current record and lef/pa_core.lef |
+| `check-layout GDS` | checks that every device group has its guard ring and that every wire and via carries its current |
+| `build SPEC` | paper, size, netlist and layout in one run, which `make` calls |
+
+A bad specification file is refused with a message that names the key, before anything is written.
+
+The reference paper's figures, as `python -m arnica paper` prints them:
+
+| figure | recomputed | paper |
+|---|---|---|
+| fixed-load range, 0.5 V to 3.3 V | 16.39 dB | 16.4 dB |
+| fixed-load supply for 20 dB from 3.3 V | 0.330 V | 0.33 V |
+| load ratio for 20 dB, 0.7 V to 3.3 V | 4.50 | about 5 |
+
+## Layout
+
+The switch row lies under the cascode row, with the two halves' finger groups in ABBA order and
+two-finger dummies at both ends. Each row has its own p+ guard ring, and the two rings share the
+side between the rows, under the bus that joins each switch drain to its cascode source. Each
+chain has an n-well ring round the PMOS groups of each supply and a p+ ring round its NMOS
+groups. The self-bias network, the hold capacitor and the shunt capacitor of each half sit at
+one upper corner, mirrored. pwr_p and pwr_n are TopMetal2 pads over the shunt capacitors, each
+with a marker (TEXT layer) at the point where the excluded inductor connects.
+
+Every wire and via is sized for its RMS current from the current limits of the SG13G2 Process
+Specification (section 2.15), which are applied to the RMS current. The currents come from the
+design file's hand estimates: the drain current is taken as twice its DC value, and each gate
+current as 4.5 times C V f. The record of every sized conductor is written beside the GDS, and
+`check-layout` holds the drawn layout against it.
+
+## Results
+
+The full bench (benches/full.sp) runs one transient at VDD = 1.2 V in auto mode through the load
+network: four cycles to settle and five measured, with each cascode gate started at its operating
+point. The figures below are from `signoff run signoff/pa_core.toml` on Magic's extraction of the
+layout that `make` draws from designs/sg13g2_1g9.toml (spec/values.csv of that run).
+
+| corner | temp (C) | pout (dBm) | drain_eff (%) |
+|---|---|---|---|
+| tt | -40 | 16.85 | 53.0 |
+| tt | 27 | 16.49 | 49.6 |
+| tt | 125 | 15.80 | 43.5 |
+| ss | -40 | 16.58 | 53.1 |
+| ss | 27 | 16.20 | 49.5 |
+| ss | 125 | 15.46 | 43.1 |
+| ff | -40 | 17.03 | 52.7 |
+| ff | 27 | 16.69 | 49.4 |
+| ff | 125 | 16.04 | 43.6 |
+
+pout meets its limit (at least 14 dBm) at every point. drain_eff misses its limit (at least 45 %)
+at 125 C in every corner and stands in signoff/pending. The imbalance of the 30 mismatch samples
+at tt ranges from 0.002 dB to 0.173 dB, which meets the stretch row (at most 0.2 dB). The range,
+back-off and stress rows have no bench yet.
+
+In the same run, DRC, LVS, extraction (5400 fF of wiring) and the LEF check pass, and the two
+layout faults (drain_short and open_strap) are caught by LVS. The halved_switch and
+swapped_divider faults are planted but cannot be caught yet, as signoff/pending says.
+
+## Tests and run time
+
+TIMING_PLACEHOLDER
+
+## Open items
+
+signoff/pending lists everything that is not met or not built, and CI prints it on every run.
