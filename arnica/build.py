@@ -44,7 +44,7 @@ def run(args):
     gds = root / "build" / "gds" / "pa_core.gds"
     lef = root / "lef" / "pa_core.lef"
     core = build_layout(design, spec, str(gds), lef_path=str(lef),
-                        command=f"python -m arnica layout {sizing.shown_path(design_path)}")
+                        command=f"python -m arnica layout {sizing.shown_path(design_path, root)}")
     box = core.canvas.top.dbbox()
     print(f"      {gds} ({box.width():.1f} um x {box.height():.1f} um, {len(core.record.items)} sized conductors)")
     print(f"      {lef}")

@@ -1,9 +1,8 @@
 import math
 import os
-import tomllib
 from pathlib import Path
 
-from arnica.errors import ArnicaError
+from arnica.errors import ArnicaError, read_toml
 from arnica.kits import find_kit
 from arnica.spec import load_spec
 
@@ -284,14 +283,7 @@ def _toml(value):
 def load_design(path):
     """The design file, checked against the schema; a fault names its key and nothing is returned."""
     path = Path(path)
-    try:
-        design = tomllib.loads(path.read_text(encoding="utf-8"))
-    except FileNotFoundError:
-        raise ArnicaError(f"{path}: no such design file") from None
-    except OSError as error:
-        raise ArnicaError(f"{path}: cannot read the design file ({error.strerror})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise ArnicaError(f"{path}: not valid TOML ({error})") from None
+    design = read_toml(path, "design")
 
     for key in ("spec", "method"):
         _need(path, design, key, str)
@@ -384,11 +376,11 @@ def _check_sizes(path, design):
                 fail(f"{name}.{key}", f"{side:g} um is outside {low:g} um to {high:g} um")
 
 
-def shown_path(path):
-    """A path as the user would type it from here, so that the file does not depend on where it was made."""
+def shown_path(path, root="."):
+    """A path as the user would type it in the project folder, so that a file does not depend on where it was made."""
     path = Path(path)
     try:
-        return path.resolve().relative_to(Path.cwd().resolve()).as_posix()
+        return path.resolve().relative_to(Path(root).resolve()).as_posix()
     except ValueError:
         return path.as_posix()
 

@@ -1,12 +1,11 @@
 import math
-import tomllib
 from dataclasses import dataclass
 from importlib import resources
 from pathlib import Path
 
 import sympy as sp
 
-from arnica.errors import ArnicaError
+from arnica.errors import ArnicaError, read_toml
 
 k, r_load = sp.symbols("k R_L", positive=True)
 vdd_max, vdd_min, r_low, r_high = sp.symbols("V_DDmax V_DDmin R_low R_high", positive=True)
@@ -121,16 +120,7 @@ def _number(path, table, key, dotted):
 
 def read_figures(path=None):
     path = Path(path) if path is not None else default_figures_path()
-    try:
-        text = path.read_text(encoding="utf-8")
-    except FileNotFoundError:
-        raise ArnicaError(f"{path}: no such figures file") from None
-    except OSError as error:
-        raise ArnicaError(f"{path}: cannot read the figures file ({error.strerror})") from None
-    try:
-        data = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        raise ArnicaError(f"{path}: not valid TOML ({error})") from None
+    data = read_toml(path, "figures")
 
     names = [figure.name for figure in FIGURES]
     for name in data:

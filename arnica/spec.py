@@ -1,8 +1,7 @@
 import math
-import tomllib
 from pathlib import Path
 
-from arnica.errors import ArnicaError
+from arnica.errors import ArnicaError, read_toml
 from arnica.kits import find_kit, kit_names
 
 NUMBER = "number"
@@ -152,16 +151,7 @@ def _check_values(path, spec, kit):
 
 def load_spec(path):
     path = Path(path)
-    try:
-        text = path.read_text(encoding="utf-8")
-    except FileNotFoundError:
-        raise ArnicaError(f"{path}: no such specification file") from None
-    except OSError as error:
-        raise ArnicaError(f"{path}: cannot read the specification file ({error.strerror})") from None
-    try:
-        spec = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        raise ArnicaError(f"{path}: not valid TOML ({error})") from None
+    spec = read_toml(path, "specification")
 
     _check_shape(path, spec, SCHEMA)
 

@@ -2,7 +2,7 @@ Design review findings
 ======================
 
 The first table follows each finding of the design review of the plan into the present design of
-pa_core, whose power half is in progress. Each row gives the failing case, its severity as the
+pa_core, whose power half is built. Each row gives the failing case, its severity as the
 review classes it, the fix taken in the design and the test or sign-off run that covers it. A
 pending row is an item of ``signoff/pending``.
 
@@ -51,14 +51,15 @@ Findings of the design review
      - A two-leg drain-to-VCAS divider moves the gate only about 0.1 V at the window's centre
        when its legs are swapped, so the swapped-divider fault cannot break any row.
      - serious
-     - The cascode gate has a three-leg rppd network with rd (12.3 kohm) to the drain, rc
-       (10.6 kohm) to VCAS and rs (106 kohm) to VSS, so rs is about ten times rc. The design
+     - The cascode gate has a three-leg rppd network with rd (8.6 kohm) to the drain, rc
+       (7.5 kohm) to VCAS and rs (74.7 kohm) to VSS, so rs is about ten times rc. The design
        file records the gate at 1.8 V (cg_v) and the swapped gate at 0.656 V (cg_swapped_v),
        both at 1.2 V with nominal resistors. The report at every corner is not written yet.
      - ``tests/test_design.py::test_gate_voltages`` and
        ``tests/test_design.py::test_gate_voltage_both_orders`` cover the two gate voltages. The
-       fault swapped_divider (must fail spec:stress_hv) is not planted yet and needs the stress
-       bench, which is not written yet. Its item is open on the pending list.
+       fault swapped_divider (``tests/faults/swapped_divider.patch``, must fail spec:stress_hv)
+       is planted, but the stress bench that must catch it is not written yet. Its item is open
+       on the pending list.
    * - R5
      - Every thick-oxide device at 0.45 um lies outside the 3.3 V rating, which the SG13G2
        Process Specification (sections 2.4 and 2.5) gives from 0.6 um (NMOS) and 0.5 um (PMOS).
@@ -96,15 +97,16 @@ Findings of the design review
        11.95 ohm per half, from hand equations whose network constants come from a short
        ngspice check. The solution of the exact network comes with the class-E model, which is
        not written yet.
-     - The full bench, rows pout and drain_eff, at every corner. Both rows are open on the
-       pending list. ``tests/test_design.py::test_budgets`` checks R_low against the budget.
+     - The full bench, rows pout and drain_eff, at every corner on the extracted core. pout
+       meets its limit at all nine points (15.5 dBm to 17.0 dBm). drain_eff misses it at 125 C
+       (43.1 % to 43.6 %) and is open on the pending list.
+       ``tests/test_design.py::test_budgets`` checks R_low against the budget.
    * - R9
      - At VDD = 1.2 V, ff and 125 C or ss and -40 C, no cascode gate keeps both devices of the
        stack within rating at a 4.27 V drain peak.
      - serious
      - The drain peak is a sizing constraint of at most 3.6 times the supply. The hand sizing
-       takes the network's peak factor of 3.5 and refuses a specification whose limit lies
-       below it. Node x from transient solutions comes with the class-E model, which is not
+       refuses a specification whose limit lies below the peak factor of its network. Node x from transient solutions comes with the class-E model, which is not
        written yet.
      - ``tests/test_design.py::test_peak_factor_limit`` covers the constraint. The full bench
        prints the measured peak factor, which no row limits. Not written yet. The class-E model
@@ -118,8 +120,9 @@ Findings of the design review
        differs from it. The spec simulations are budgeted at 60 core-minutes (the architecture
        plan, section Simulation and CI time).
      - ``tests/test_design.py::test_design_file_regenerates_byte_for_byte`` and the check at the
-       end of ``.ci/run``, which also prints the CI wall time. The README with its test section
-       and the measured transient time are not written yet.
+       end of ``.ci/run``, which also prints the CI wall time. The README's test section gives
+       the measured transient time on the extracted core and how the full bench fits the
+       budget.
    * - R11
      - At 10 dB back-off, tt and 27 C, a reference with the driver held at 1.2 V into a dummy
        load reaches only 15.2 % efficiency, so a core without stage conversion still scores a gain of 3.4.
@@ -153,7 +156,7 @@ Findings of the design review
      - The full bench initialises each cascode gate at its operating point from the design
        file's cg_v and corrects the start by the step of a two-cycle run.
      - The full bench reports the drift of each gate from the first to the last cycle of its
-       ten-cycle window (cg_drift_mv), which no row limits yet. The sweep and stress benches are not written yet.
+       five-cycle window (cg_drift_mv), which no row limits yet. The sweep and stress benches are not written yet.
    * - m4
      - The load ratio for 20 dB from 3.3 V to 0.7 V is 4.50, not 4.47.
      - minor
@@ -171,14 +174,14 @@ Findings of the design review
        the stated 55 %.
      - minor
      - The budget is 20 % network loss and 20 % switch loss for a 60 % target. The specification
-       file targets 60 %, and the hand estimate in the design file is 54.7 %.
+       file targets 60 %, and the hand estimate in the design file is 61.3 %.
      - The full bench, row drain_eff (limit 45 %). The row is open on the pending list.
 
 Cases of the second review
 --------------------------
 
-The second review of the plan worked two more cases by hand estimate. Nothing was simulated for
-them.
+The second review of the plan found two more cases by reading the plan and the specification.
+Nothing was simulated for them.
 
 .. list-table::
    :header-rows: 1

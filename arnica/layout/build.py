@@ -39,10 +39,10 @@ class Core:
     def _bottom(self):
         canvas, router, power = self.canvas, self.router, self.power
         gate_ma = self.loads["switch_gate_rms_ma"]
-        escapes = {(half, round(x, 3)): (x, w, y) for half, x, w, y in power.escapes["switch"]}
-        left = min(x for (half, _), (x, _, _) in escapes.items() if half == "p")
-        right = max(x for (half, _), (x, _, _) in escapes.items() if half == "p")
-        middle = next(x for (half, _), (x, _, _) in escapes.items() if half == "n")
+        escapes = power.escapes["switch"]
+        left = min(x for half, x, _, _ in escapes if half == "p")
+        right = max(x for half, x, _, _ in escapes if half == "p")
+        middle = next(x for half, x, _, _ in escapes if half == "n")
         escape_end = power.y0 - 1.5
 
         # the p gate bus joins both p escapes below the block
@@ -66,12 +66,14 @@ class Core:
         if not (chain_p.out_x < middle - 1.0 and chain_n.out_x > middle + 1.0):
             raise ArnicaError("the chain outputs do not clear the n gate line; widen CHAIN_GAP")
 
-        # chain outputs: p up to its bus, n along and up to the middle escape
+        # chain outputs, each carrying its half's whole gate current: p up to its bus, which
+        # splits it between the two p groups, and n along and up to the middle escape
         out_p = (chain_p.y_out[0] + chain_p.y_out[1]) / 2
-        router.segment("g_p", LOW, (chain_p.out_x, out_p), (chain_p.out_x, y_gp), gate_ma / 2)
-        router.via("g_p", "Metal2", "Metal5", chain_p.out_x, y_gp, gate_ma / 2, minimum=gp_width)
+        router.segment("g_p", LOW, (chain_p.out_x, out_p), (chain_p.out_x, y_gp), gate_ma)
+        router.via("g_p", "Metal2", "Metal5", chain_p.out_x, y_gp, gate_ma, minimum=gp_width)
         out_n = (chain_n.y_out[0] + chain_n.y_out[1]) / 2
-        router.path("g_n", LOW, [(middle, escape_end), (middle, y_gn), (chain_n.out_x, y_gn), (chain_n.out_x, out_n)], gate_ma / 2)
+        router.path("g_n", LOW, [(middle, escape_end), (middle, y_gn), (chain_n.out_x, y_gn), (chain_n.out_x, out_n)],
+                    gate_ma)
 
         # the chains' ground joins the block's ground bus over the lower ring side
         w = self.vss_strap
@@ -81,8 +83,8 @@ class Core:
 
         # supplies: vdrv bus under the chains, vddl bus under that
         y_low = min(chain_p.y0, chain_n.y0)
-        supply_ma = {s: sum(l["supply_ma"] for chain in self.chains.values() for l, st in zip(chain.loads, self.design["chain"]) if st["supply"] == s)
-                     for s in ("vddl", "vdrv")}
+        supply_ma = {supply: sum(chain.well_ma.get(supply, 0.0) for chain in self.chains.values())
+                     for supply in ("vddl", "vdrv")}
         x_left, x_right = min(chain_p.x0, power.x0), max(chain_n.x1, power.x1)
         w_vdrv = max(stack_width(supply_ma["vdrv"], HIGH), 2.0)
         w_vddl = max(stack_width(supply_ma["vddl"], HIGH), 2.0)

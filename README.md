@@ -92,7 +92,22 @@ swapped_divider faults are planted but cannot be caught yet, as signoff/pending 
 
 ## Tests and run time
 
-TIMING_PLACEHOLDER
+`make test` runs pytest (204 tests, about 40 s) and then `signoff run` on both blocks. On this
+machine (8 cores, as `nproc` reports), a whole `bash .ci/run` on a clean clone with an empty HOME
+took 798 s of wall time, of which the pa_core sign-off took about 12 minutes (spec 373 s, faults
+313 s, DRC 90 s).
+
+One full-bench transient on the extracted core (tt, 27 C, 1120 devices and wiring capacitances)
+takes 47.8 s of CPU time on one core, as `/usr/bin/time` measured it on the deck that the
+sign-off run wrote, with the machine otherwise idle. The bench keeps its transient short to
+achieve this: four cycles to settle and five to measure, and a 10 ps ceiling on the time step,
+which moved pout by 0.02 dB against a 2 ps ceiling and cut the run threefold.
+
+The plan budgets 60 core-minutes for all spec simulations and assumes transients of at most 20 s.
+The full bench needs 39 transients (9 corner points and 30 mismatch samples for the imbalance
+row), which is about 31 core-minutes, half the budget. The transient takes 2.4 times the plan's
+assumption, so the sweep and stress benches will not fit beside it until the transient is made
+faster or the bench forms are cut further.
 
 ## Open items
 
