@@ -7,7 +7,7 @@ from arnica.layout.router import stack_width, via_size
 
 LOW = ["Metal2", "Metal3"]
 HIGH = ["Metal4", "Metal5"]
-SPINE = (0.6, 2.6)      # ground spine, measured inwards from the block's edge
+SPINE_CLEAR = 0.6       # ground spine outside the block's edge, measured outwards
 CAP_X = 3.6             # capacitor body, measured the same way
 PLATE_OVER = 0.6        # bottom plate (Metal5) beyond the capacitor body
 ISLAND = 3.0            # side of the square that leads a top plate down to Metal2
@@ -30,8 +30,12 @@ class Cluster:
         design, power = core.design, core.power
         cg = f"cg_{half}"
         cg_ma = core.loads["cascode_gate_rms_ma"] / 2
-        if abs(escape_x - x_edge) - stack_width(cg_ma * 2, LOW) / 2 < SPINE[1] + 0.6:
-            raise ArnicaError("the cascode-gate escape is too close to the ground spine")
+
+        # The ground spine runs outside the block from its ground bus up to the shunt
+        # capacitor, because the current of both capacitors returns through the switches'
+        # sources, which a ring side of 0.5 um could not carry.
+        spine_ma = core.return_ma
+        self.spine = (-SPINE_CLEAR - max(2.0, stack_width(spine_ma, HIGH)), -SPINE_CLEAR)
 
         # hold capacitor, top plate led to an island beside it
         hold = design["hold"]
@@ -75,7 +79,7 @@ class Cluster:
         # upper ends: rs to the spine, rd to the shunt's top plate, rc to the cascode rail
         rs, rd, rc = self.legs["rs"], self.legs["rd"], self.legs["rc"]
         self._up_from("vss", rs["high"])
-        spine_x = self._x((SPINE[0] + SPINE[1]) / 2)
+        spine_x = self._x((self.spine[0] + self.spine[1]) / 2)
         self.router.segment("vss", LOW, rs["high"], (spine_x, rs["high"][1]), 0.1)
         self.router.via("vss", "Metal2", "Metal5", spine_x, rs["high"][1], 0.1, minimum=1.0)
         self._up_from(pwr, rd["high"])
@@ -83,11 +87,14 @@ class Cluster:
         self._up_from("vcas", rc["high"])
         self.vcas = rc["high"]
 
-        # ground spine from the ring's upper side to the top of the shunt capacitor
-        spine = self._norm(SPINE[0], power.y1 - 0.5, SPINE[1], y_shunt + shunt["l_um"] + 2 * PLATE_OVER)
+        # ground spine from the block's ground bus to the top of the shunt capacitor
+        spine = self._norm(self.spine[0], power.y_vss[0], self.spine[1], y_shunt + shunt["l_um"] + 2 * PLATE_OVER)
+        stub = self._norm(self.spine[0], power.y_vss[0], 1.0, power.y_vss[1])
         for metal in HIGH:
             self.canvas.box(metal, *spine)
-        self.canvas.via("Metal1", "Metal5", *self._norm(SPINE[0], power.y1 - 0.5, SPINE[1], power.y1))
+            self.canvas.box(metal, *stub)
+        self.core.record.wire("vss", HIGH, spine, "y", spine_ma)
+        self.core.record.wire("vss", HIGH, stub, "x", spine_ma)
 
     def _x(self, offset):
         return snap(self.x_edge + self.side * offset)
@@ -104,7 +111,7 @@ class Cluster:
         plate = db.Region(cell.begin_shapes_rec(self.canvas.layer("TopMetal1"))).bbox()
         top = (x + plate.left / 1000, y + plate.bottom / 1000, x + plate.right / 1000, y + plate.top / 1000)
         # bottom plate onto the ground spine
-        self.canvas.box("Metal5", *self._norm(SPINE[1] - 0.6, y - PLATE_OVER, CAP_X, y + l + PLATE_OVER))
+        self.canvas.box("Metal5", *self._norm(self.spine[1] - 0.6, y - PLATE_OVER, CAP_X, y + l + PLATE_OVER))
         return {"x": x, "y": y, "w": w, "l": l, "top": top}
 
     def _plate_cuts(self, cap):

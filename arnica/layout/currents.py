@@ -89,7 +89,9 @@ def loads(design, spec):
         "drain_dc_ma": drain_dc_ma,
         "drain_rms_ma": DRAIN_RMS * drain_dc_ma,
         "switch_gate_rms_ma": EDGE_RMS * switch_cap * vdd * frequency * 1000,
-        # the cascode gate is held still; its current is the charge that the node below
-        # pushes through the gate-source capacitance, at most a rated thin-oxide swing
-        "cascode_gate_rms_ma": EDGE_RMS * cascode_cap * spec["ratings"]["lv_v"] * frequency * 1000,
+        # the cascode gate is held still, and its current is what the node below pushes through
+        # the gate capacitance, taken as a sine of the rated thin-oxide swing from peak to peak
+        "cascode_gate_rms_ma": 2 * math.pi * frequency * cascode_cap * spec["ratings"]["lv_v"] / (2 * 2 ** 0.5) * 1000,
+        # the shunt capacitor at the drain, taking the drain peak as the fundamental's amplitude
+        "shunt_rms_ma": 2 * math.pi * frequency * design["shunt"]["c_f"] * estimates["peak_factor"] * vdd / 2 ** 0.5 * 1000,
     }

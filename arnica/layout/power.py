@@ -63,8 +63,8 @@ class PowerBlock:
         self.gate_ma = loads["switch_gate_rms_ma"] / 2
         self.cgate_ma = loads["cascode_gate_rms_ma"] / 2
 
-        # gate buses and escapes sized for their currents; each gate bus carries its
-        # group's current from both ends at worst
+        # gate buses and escapes sized for their currents; a gate bus is fed from one end,
+        # so there it carries its group's whole gate current
         self.bus_switch = stack_width(self.gate_ma, GATE_METALS[1:])
         self.bus_cascode = stack_width(self.cgate_ma, GATE_METALS[1:])
         self.escape = {"switch": stack_width(2 * self.gate_ma, GATE_METALS[1:]),
@@ -102,7 +102,9 @@ class PowerBlock:
 
         self.y0 = y0
         self.y_vss = (y0, snap(y0 + max(2.0, vss_height)))
-        self.y_switch = snap(y0 + RING_WIDTH + WIDE_SPACE + 0.25 + self.bus_switch + 0.3)
+        # the ground bus may lie over the gate bus, but it must stay below the switches' drains
+        self.y_switch = snap(max(y0 + RING_WIDTH + WIDE_SPACE + 0.25 + self.bus_switch + 0.3,
+                                 self.y_vss[1] + WIDE_SPACE))
         # the shared ring side lies in the middle of the node bus, which keeps clear of both rows
         self.y_bar = snap(self.y_switch + self.wf_switch + max(1.0, WIDE_SPACE + x_height / 2 - RING_WIDTH / 2))
         middle = self.y_bar + RING_WIDTH / 2
@@ -180,8 +182,7 @@ class PowerBlock:
                     bus = getattr(column, row).gate_bus
                     for metal in GATE_METALS[1:]:
                         canvas.box(metal, min(bus[0], left), bus[1], max(bus[2], right), bus[3])
-                    group_current = current / 2
-                    record.wire(f"{'g' if row == 'switch' else 'cg'}_{half}", GATE_METALS, bus, "x", group_current / 2)
+                    record.wire(f"{'g' if row == 'switch' else 'cg'}_{half}", GATE_METALS, bus, "x", current / 2)
                 bus = getattr(columns[0], row).gate_bus
                 if row == "switch":
                     y1, y2 = self.y0 - 1.5, bus[3]
