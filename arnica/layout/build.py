@@ -7,8 +7,8 @@ from arnica.layout import currents
 from arnica.layout.bias import Cluster
 from arnica.layout.chain import Chain
 from arnica.layout.currents import Record
-from arnica.layout.lef import lef_text
 from arnica.layout.draw import Canvas, snap
+from arnica.layout.lef import lef_text
 from arnica.layout.power import PowerBlock
 from arnica.layout.router import Router, stack_width
 

@@ -10,10 +10,6 @@ def nm(value):
     return int(round(value / kit.GRID)) * 5
 
 
-def um(value):
-    return value / 1000.0
-
-
 class Canvas:
     """The top cell of a layout in the making, with the shapes drawn in um."""
 
@@ -40,11 +36,11 @@ class Canvas:
     def region(self, layer, region):
         self.top.shapes(self.layer(layer)).insert(region)
 
-    def pcell(self, name, params, x, y, mirror=False):
+    def pcell(self, name, params, x, y):
         cell = self.layout.create_cell(name, "SG13_dev", params)
         if cell is None:
             raise RuntimeError(f"the kit PCell {name} did not build with {params}")
-        transform = db.Trans(db.Trans.M90 if mirror else db.Trans.R0, nm(x), nm(y))
+        transform = db.Trans(db.Trans.R0, nm(x), nm(y))
         self.top.insert(db.CellInstArray(cell.cell_index(), transform))
         return cell, transform
 
