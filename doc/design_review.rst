@@ -98,8 +98,8 @@ Findings of the design review
        ngspice check. The solution of the exact network comes with the class-E model, which is
        not written yet.
      - The full bench, rows pout and drain_eff, at every corner on the extracted core. pout
-       meets its limit at all nine points (15.5 dBm to 17.0 dBm). drain_eff misses it at 125 C
-       (43.1 % to 43.6 %) and is open on the pending list.
+       meets its limit at all nine points (15.5 dBm to 17.1 dBm). drain_eff misses it at 125 C
+       (43.7 % to 44.3 %) and is open on the pending list.
        ``tests/test_design.py::test_budgets`` checks R_low against the budget.
    * - R9
      - At VDD = 1.2 V, ff and 125 C or ss and -40 C, no cascode gate keeps both devices of the

@@ -53,7 +53,8 @@ two-finger dummies at both ends. Each row has its own p+ guard ring, and the two
 side between the rows, under the bus that joins each switch drain to its cascode source. Each
 chain has an n-well ring round the PMOS groups of each supply and a p+ ring round its NMOS
 groups. The self-bias network, the hold capacitor and the shunt capacitor of each half sit at
-one upper corner, mirrored. pwr_p and pwr_n are TopMetal2 pads over the shunt capacitors, each
+one upper corner, mirrored, beside a ground spine that runs outside the block from the switches'
+ground bus and returns the current of both capacitors. pwr_p and pwr_n are TopMetal2 pads over the shunt capacitors, each
 with a marker (TEXT layer) at the point where the excluded inductor connects.
 
 Every wire and via is sized for its RMS current from the current limits of the SG13G2 Process
@@ -66,48 +67,49 @@ current as 4.5 times C V f. The record of every sized conductor is written besid
 
 The full bench (benches/full.sp) runs one transient at VDD = 1.2 V in auto mode through the load
 network: four cycles to settle and five measured, with each cascode gate started at its operating
-point. The figures below are from `signoff run signoff/pa_core.toml` on Magic's extraction of the
-layout that `make` draws from designs/sg13g2_1g9.toml (spec/values.csv of that run).
+point. The figures below are from the `signoff run signoff/pa_core.toml` of `bash .ci/run` on a
+clean clone of this release, on Magic's extraction of the layout that `make` draws from
+designs/sg13g2_1g9.toml (spec/values.csv of that run).
 
 | corner | temp (C) | pout (dBm) | drain_eff (%) |
 |---|---|---|---|
-| tt | -40 | 16.85 | 53.0 |
-| tt | 27 | 16.49 | 49.6 |
-| tt | 125 | 15.80 | 43.5 |
-| ss | -40 | 16.58 | 53.1 |
-| ss | 27 | 16.20 | 49.5 |
-| ss | 125 | 15.46 | 43.1 |
-| ff | -40 | 17.03 | 52.7 |
-| ff | 27 | 16.69 | 49.4 |
-| ff | 125 | 16.04 | 43.6 |
+| tt | -40 | 16.91 | 53.9 |
+| tt | 27 | 16.55 | 50.4 |
+| tt | 125 | 15.85 | 44.2 |
+| ss | -40 | 16.65 | 53.9 |
+| ss | 27 | 16.26 | 50.2 |
+| ss | 125 | 15.51 | 43.7 |
+| ff | -40 | 17.09 | 53.7 |
+| ff | 27 | 16.75 | 50.3 |
+| ff | 125 | 16.10 | 44.3 |
 
 pout meets its limit (at least 14 dBm) at every point. drain_eff misses its limit (at least 45 %)
 at 125 C in every corner and stands in signoff/pending. The imbalance of the 30 mismatch samples
-at tt ranges from 0.002 dB to 0.173 dB, which meets the stretch row (at most 0.2 dB). The range,
-back-off and stress rows have no bench yet.
+at tt ranges from 0.0004 dB to 0.256 dB, and two samples miss the stretch row (at most 0.2 dB),
+which gates nothing. The range, back-off and stress rows have no bench yet.
 
-In the same run, DRC, LVS, extraction (5400 fF of wiring) and the LEF check pass, and the two
+In the same run, DRC, LVS, extraction (4855 fF of wiring) and the LEF check pass, and the two
 layout faults (drain_short and open_strap) are caught by LVS. The halved_switch and
 swapped_divider faults are planted but cannot be caught yet, as signoff/pending says.
 
 ## Tests and run time
 
-`make test` runs pytest (204 tests, about 40 s) and then `signoff run` on both blocks. On this
+`make test` runs pytest (204 tests, about 30 s) and then `signoff run` on both blocks. On this
 machine (8 cores, as `nproc` reports), a whole `bash .ci/run` on a clean clone with an empty HOME
-took 798 s of wall time, of which the pa_core sign-off took about 12 minutes (spec 373 s, faults
-313 s, DRC 90 s).
+took 622 s of wall time. Of that, the pa_core sign-off spent 259 s on the spec rows, 268 s on the
+faults and 40 s on DRC.
 
 One full-bench transient on the extracted core (tt, 27 C, 1120 devices and wiring capacitances)
-takes 47.8 s of CPU time on one core, as `/usr/bin/time` measured it on the deck that the
+takes 52.2 s of CPU time on one core, as `/usr/bin/time` measured it on the deck that the
 sign-off run wrote, with the machine otherwise idle. The bench keeps its transient short to
 achieve this: four cycles to settle and five to measure, and a 10 ps ceiling on the time step,
 which moved pout by 0.02 dB against a 2 ps ceiling and cut the run threefold.
 
 The plan budgets 60 core-minutes for all spec simulations and assumes transients of at most 20 s.
 The full bench needs 39 transients (9 corner points and 30 mismatch samples for the imbalance
-row), which is about 31 core-minutes, half the budget. The transient takes 2.4 times the plan's
-assumption, so the sweep and stress benches will not fit beside it until the transient is made
-faster or the bench forms are cut further.
+row), which is about 34 core-minutes, more than half the budget. The transient takes 2.6 times the
+plan's assumption, so the sweep and stress benches will not fit beside it until the transient is
+made faster or the bench forms are cut further.
 
 ## Open items
 
