@@ -59,8 +59,10 @@ with a marker (TEXT layer) at the point where the excluded inductor connects.
 
 Every wire and via is sized for its RMS current from the current limits of the SG13G2 Process
 Specification (section 2.15), which are applied to the RMS current. The currents come from the
-design file's hand estimates: the drain current is taken as twice its DC value, and each gate
-current as 4.5 times C V f. The record of every sized conductor is written beside the GDS, and
+design file's hand estimates. The drain current is taken as twice its DC value, the switch gate
+current as 4.5 times C V f (edges of a tenth of the period), the cascode gate current as a sine of
+the rated thin-oxide swing through the cascode's gate capacitance, and the shunt capacitor's
+current from the drain peak. The record of every sized conductor is written beside the GDS, and
 `check-layout` holds the drawn layout against it.
 
 ## Results
