@@ -1,4 +1,3 @@
-import os
 from pathlib import Path
 
 from arnica import design as sizing
@@ -26,13 +25,8 @@ def run(args):
     spec = load_spec(args.spec)
 
     print("[2/4] sizing", flush=True)
-    spec_path = sizing.shown_path(args.spec)
     design_path = root / "designs" / f"{Path(args.spec).stem}.toml"
-    design_path.parent.mkdir(parents=True, exist_ok=True)
-    text = sizing.design_text(sizing.size(spec), spec_path, f"python -m arnica size {spec_path}")
-    temporary = design_path.with_name(design_path.name + ".part")
-    temporary.write_text(text, encoding="utf-8")
-    os.replace(temporary, design_path)
+    sizing.write_design(spec, args.spec, design_path)
     design = sizing.load_design(design_path)
     print(f"      {design_path}")
 

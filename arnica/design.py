@@ -390,16 +390,27 @@ def add_arguments(parser):
     parser.add_argument("--out", metavar="FILE", help="design file to write (default designs/<spec stem>.toml)")
 
 
+def replace_file(path, text):
+    """Write a generated file whole or not at all."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_name(path.name + ".part")
+    temporary.write_text(text, encoding="utf-8")
+    os.replace(temporary, path)
+
+
+def write_design(spec, spec_file, out):
+    """Size from a checked specification and write the design file that names its generator."""
+    design = size(spec)
+    spec_path = shown_path(spec_file)
+    replace_file(out, design_text(design, spec_path, f"python -m arnica size {spec_path}"))
+    return design
+
+
 def run(args):
     spec = load_spec(args.spec)
-    design = size(spec)
-    spec_path = shown_path(args.spec)
     out = Path(args.out) if args.out else Path("designs") / f"{Path(args.spec).stem}.toml"
-    text = design_text(design, spec_path, f"python -m arnica size {spec_path}")
-    out.parent.mkdir(parents=True, exist_ok=True)
-    temporary = out.with_name(out.name + ".part")
-    temporary.write_text(text, encoding="utf-8")
-    os.replace(temporary, out)
+    design = write_design(spec, args.spec, out)
     print(f"{out}: switch {design['switch']['w_um']:g} um, cascode {design['cascode']['w_um']:g} um, "
           f"R_low {design['load']['r_low_ohm']:g} ohm")
     return 0

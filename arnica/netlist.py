@@ -1,8 +1,7 @@
 import math
-import os
 from pathlib import Path
 
-from arnica.design import load_design, shown_path
+from arnica.design import load_design, replace_file, shown_path
 
 CELL = Path("cells/pa_core.spice")
 LOAD = Path("benches/include/load_network.spice")
@@ -121,10 +120,7 @@ def write_all(design_path, root="."):
     written = []
     for relative, text in texts.items():
         path = Path(root) / relative
-        path.parent.mkdir(parents=True, exist_ok=True)
-        temporary = path.with_name(path.name + ".part")
-        temporary.write_text(text, encoding="utf-8")
-        os.replace(temporary, path)
+        replace_file(path, text)
         written.append(path)
     return written
 

@@ -33,7 +33,8 @@ class Core:
         # the ground bus also returns the current of each half's hold and shunt capacitors
         self.return_ma = self.loads["cascode_gate_rms_ma"] + self.loads["shunt_rms_ma"]
         self.power = PowerBlock(self.canvas, self.record, self.router, design, self.loads, 0.0, 0.0,
-                                vss_height=max(self.vss_strap, stack_width(self.return_ma, HIGH)) + 0.4)
+                                vss_height=max(self.vss_strap, stack_width(self.return_ma, HIGH)) + 0.4,
+                                return_ma=self.return_ma)
         self._bottom()
         self._top()
         self.to_origin()
@@ -76,8 +77,6 @@ class Core:
         out_n = (chain_n.y_out[0] + chain_n.y_out[1]) / 2
         router.path("g_n", LOW, [(middle, escape_end), (middle, y_gn), (chain_n.out_x, y_gn), (chain_n.out_x, out_n)],
                     gate_ma)
-
-        self.record.wire("vss", HIGH, (power.x0, power.y_vss[0], power.x1, power.y_vss[1]), "x", self.return_ma)
 
         # the chains' ground joins the block's ground bus over the lower ring side
         w = self.vss_strap

@@ -52,7 +52,7 @@ class PowerBlock:
     cascode of each group is a Metal2-Metal3 bus over the ring side that both rows share.
     """
 
-    def __init__(self, canvas, record, router, design, loads, x0, y0, vss_height=2.0):
+    def __init__(self, canvas, record, router, design, loads, x0, y0, vss_height=2.0, return_ma=0.0):
         self.canvas, self.record, self.router = canvas, record, router
         switch, cascode = design["switch"], design["cascode"]
         self.ng_switch, self.ng_cascode = switch["ng"] // 2, cascode["ng"] // 2
@@ -62,6 +62,7 @@ class PowerBlock:
         self.drain_ma = loads["drain_rms_ma"] / 2          # per finger group
         self.gate_ma = loads["switch_gate_rms_ma"] / 2
         self.cgate_ma = loads["cascode_gate_rms_ma"] / 2
+        self.return_ma = return_ma
 
         # gate buses and escapes sized for their currents; a gate bus is fed from one end,
         # so there it carries its group's whole gate current
@@ -207,6 +208,8 @@ class PowerBlock:
         y1, y2 = self.y_vss
         for metal in ("Metal4", "Metal5"):
             canvas.box(metal, self.x0, y1, self.x1, y2)
+        # along its length the bus returns the current of each half's hold and shunt capacitors
+        record.wire("vss", ["Metal4", "Metal5"], (self.x0, y1, self.x1, y2), "x", self.return_ma)
         # the ring's Metal1 joins the bus through stacked cuts, clear of the gate escapes
         edges = [self.x0 + 0.6] + [v for gap in self.clear for v in (gap[0], gap[2])] + [self.x1 - 0.6]
         for a, b in zip(edges[::2], edges[1::2]):
