@@ -98,8 +98,8 @@ swapped_divider faults are planted but cannot be caught yet, as signoff/pending 
 
 `make test` runs pytest (204 tests, about 30 s) and then `signoff run` on both blocks. On this
 machine (8 cores, as `nproc` reports), a whole `bash .ci/run` on a clean clone with an empty HOME
-took 642 s of wall time. Of that, the pa_core sign-off spent 294 s on the spec rows, 237 s on the
-faults and 45 s on DRC.
+took 595 s of wall time. Of that, the pa_core sign-off spent 278 s on the spec rows, 229 s on the
+faults and 40 s on DRC.
 
 One full-bench transient on the extracted core (tt, 27 C, 1120 devices and wiring capacitances)
 takes 52.2 s of CPU time on one core, as `/usr/bin/time` measured it on the deck that the
