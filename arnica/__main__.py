@@ -12,6 +12,7 @@ COMMANDS = {
     "layout": ("arnica.layout.build", "draw the core layout from a design file"),
     "check-layout": ("arnica.layout.checks", "check a layout's guard rings and the current in its wires"),
     "build": ("arnica.build", "size, netlist and draw the core from a specification"),
+    "midsupply": ("arnica.midsupply", "run the mid-supply bench over VDD = vdrv at three corners and judge the power drawn"),
 }
 
 

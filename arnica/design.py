@@ -202,7 +202,7 @@ def _chain(c_load):
         n_w, n_ng = _chain_device(wn)
         p_w, p_ng = _chain_device(CHAIN_P_OVER_N * wn)
         chain.append({"wn_um": n_w, "ng_n": n_ng, "wp_um": p_w, "ng_p": p_ng,
-                      "supply": SUPPLIES[0] if k < stages // 2 else SUPPLIES[1]})
+                      "supply": SUPPLIES[1] if k == stages - 1 else SUPPLIES[0]})
     return chain
 
 
@@ -307,6 +307,12 @@ def load_design(path):
             _need(path, stage, field, str if field == "supply" else int if field in INTEGERS else float, f"chain[{k}].")
         if stage["supply"] not in SUPPLIES:
             raise ArnicaError(f"{path}: chain[{k}].supply: {stage['supply']!r} is neither of {', '.join(SUPPLIES)}")
+        # A stage on vdrv that drives another one cannot pull up at mid supply: its NMOS sees the full
+        # VDDL swing and its PMOS only vdrv, so the last stage would hold the switch on.
+        wanted = "vdrv" if k == len(design["chain"]) else "vddl"
+        if stage["supply"] != wanted:
+            raise ArnicaError(f"{path}: chain[{k}].supply: {stage['supply']!r}; only the last stage runs on vdrv, "
+                              "every other one on vddl")
 
     _check_sizes(path, design)
     return design

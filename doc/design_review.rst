@@ -23,11 +23,11 @@ Findings of the design review
        holds the power cascode gate at 0.77 V to 1.81 V. The cascode conducts, and the range
        falls to 15.0 dB to 17.7 dB.
      - serious
-     - The power switch has its own tapered chain of four inverters. The first two run on VDDL
-       and the last two on vdrv, so the switch gate swings from 0 V to the stage supply. The
-       cascode gate is set by the three-leg network of R4.
-     - ``tests/test_design.py::test_chain_is_even_and_ends_on_vdrv`` checks only the chain's
-       supplies. Not written yet. The sweep bench (row range, every corner) and a tool test that
+     - The power switch has its own tapered chain of four inverters. The first three run on
+       VDDL and only the last on vdrv, so the switch gate swings from 0 V to the stage supply
+       (case 5 below). The cascode gate is set by the three-leg network of R4.
+     - ``tests/test_design.py::test_chain_is_even_and_only_its_last_stage_is_on_vdrv`` checks
+       only the chain's supplies. Not written yet. The sweep bench (row range, every corner) and a tool test that
        the switch is off at 0.25 V at ff and 125 C will cover it. The range row is open on the
        pending list.
    * - R2
@@ -210,3 +210,53 @@ Nothing was simulated for them.
      - Magic's extraction by the sign-off command stays the sign-off netlist. klayout-pex serves
        only as the second comparison.
      - Not built yet. The case stands in the pending row for klayout-pex (``arnica:pex:klayout``).
+
+Cases found on the landed power half
+------------------------------------
+
+Three cases were found after the power half landed. The first two were found by running the
+landed release as a new user would, the third by a review of the changed plan with ngspice runs
+of the landed netlist (review of the changed plan, case 5; review of the first landing, case 4).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 30 25
+
+   * - case
+     - failing case
+     - fix in the design
+     - covered by
+   * - A
+     - Concurrent layout builds, as signoff starts them for its faults, died at random on
+       import of the kit's PCell library. The library writes each preprocessed PCell module to a
+       fixed name in the temporary folder and deletes it after import, so two processes that
+       load it at once delete each other's file.
+     - ``arnica.layout.kit.load_pcells`` imports the library with a temporary folder of the
+       process's own and removes it afterwards. ``.ci/run`` no longer sets TMPDIR.
+     - ``tests/test_pcell_loading.py`` starts four loaders that share one TMPDIR, releases them
+       together, five times, and fails on any error or leftover file. On the previous loader it
+       failed in its first round.
+   * - B
+     - On a fresh machine ``make`` ran the tool with the system python3, which lacks the
+       packages that the model needs.
+     - ``make`` and ``make test`` set up build/venv from pyproject.toml when it is missing or
+       was installed from another pyproject.toml, and every target that runs the tool uses it,
+       including the builds that signoff runs on its copies of the project. ``.ci/run`` calls
+       ``make test`` alone.
+     - Clean clones with an empty HOME running ``bash .ci/run``, and ``make`` then
+       ``make test``, as the README's test section records.
+   * - C
+     - At mid supply in auto mode (VDD = vdrv), the first of two chain stages on vdrv cannot
+       pull up, because its NMOS sees the 1.2 V swing of the VDDL stage before it and its PMOS
+       only vdrv. The last stage then holds the switch on. On the landed netlist the taps drew
+       28.3 mW for -14.5 dBm at 0.6 V (tt, 27 C), and 7 of 15 points of the mid-supply bench
+       missed.
+     - Only the last chain stage runs on vdrv. The sizing tool writes it so, the tool refuses a
+       design file with any other stage on vdrv, and the layout draws the n-well rings of the
+       chain from the stages' supplies.
+     - ``tests/test_midsupply.py`` runs the mid-supply bench at 0.5 V to 0.9 V at three
+       corners and fails where a half draws more than 1 mW at under 10 % drain efficiency. One
+       point misses (ff, 125 C, 0.5 V: 1.25 mW at 5.9 %) and stands in the pending row of the
+       back-off figure. ``test_bench_catches_two_stages_on_vdrv`` applies
+       ``tests/faults/two_stages_on_vdrv.patch`` to a copy and expects a miss.
+       ``tests/test_design.py::test_limits_are_refused`` covers the refusal.

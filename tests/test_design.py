@@ -98,10 +98,10 @@ def test_gate_drive_estimate():
     assert values["estimates"]["drive_mw"] == pytest.approx(expected, rel=0.01)
 
 
-def test_chain_is_even_and_ends_on_vdrv():
+def test_chain_is_even_and_only_its_last_stage_is_on_vdrv():
     chain = committed()["chain"]
     assert len(chain) % 2 == 0
-    assert [stage["supply"] for stage in chain] == ["vddl"] * (len(chain) // 2) + ["vdrv"] * (len(chain) // 2)
+    assert [stage["supply"] for stage in chain] == ["vddl"] * (len(chain) - 1) + ["vdrv"]
     assert all(b["wn_um"] > a["wn_um"] for a, b in zip(chain, chain[1:]))
 
 
@@ -239,6 +239,8 @@ def leg(name, key, value):
     (at("shunt", "l_um", 4.995), "shunt.l_um"),
     (lambda d: d["chain"].pop(), "chain"),
     (lambda d: d["chain"][0].update(supply="vdd"), "chain[1].supply"),
+    (lambda d: d["chain"][-2].update(supply="vdrv"), "chain[3].supply"),
+    (lambda d: d["chain"][-1].update(supply="vddl"), "chain[4].supply"),
     (lambda d: d["chain"][1].update(ng_n=20), "chain[2].wn_um"),
 ])
 def test_limits_are_refused(tmp_path, change, key):

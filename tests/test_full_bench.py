@@ -5,18 +5,11 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from waves import fundamental, read_waves
 
 ROOT = Path(__file__).parents[1]
 FREQUENCY_HZ = 1.9e9
 R_LOAD_OHM = 50.0
-
-
-def fundamental(time, value, frequency, start, stop, points_per_cycle=512):
-    """Complex amplitude of the fundamental over whole cycles, by an FFT of the wave resampled evenly."""
-    cycles = round((stop - start) * frequency)
-    grid = start + np.arange(cycles * points_per_cycle) / (points_per_cycle * frequency)
-    spectrum = np.fft.rfft(np.interp(grid, time, value))
-    return 2 * spectrum[cycles] / len(grid)
 
 
 @pytest.fixture(scope="module")
@@ -31,10 +24,7 @@ def run(tmp_path_factory):
     figures = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", logs[0].read_text())}
     for name in ("pout_dbm", "drain_eff_pct", "imbalance_db", "cg_drift_mv"):
         assert name in figures, f"{logs[0]} prints no {name}"
-    waves = logs[0].parent / "full_waves.txt"
-    header = waves.read_text().split("\n", 1)[0].split()
-    data = np.loadtxt(waves, skiprows=1)
-    columns = {name: data[:, k] for k, name in enumerate(header)}
+    columns = read_waves(logs[0].parent / "full_waves.txt")
     # the bench keeps only its measured cycles; the first point saved may fall one time step
     # (at most 10 ps, 0.02 cycle) after the window opens, so the window is taken back from the end
     first, stop = columns["time"][0], columns["time"][-1]

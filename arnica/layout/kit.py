@@ -1,6 +1,8 @@
 import json
 import os
+import shutil
 import sys
+import tempfile
 
 from arnica.errors import ArnicaError
 
@@ -90,14 +92,21 @@ def load_pcells():
         if full not in sys.path:
             sys.path.append(full)
 
-    # the kit's PCell code prints its progress on stdout, which would garble our reports
-    saved = sys.stdout
+    # The kit's loader writes each preprocessed PCell module to a fixed name in tempfile.gettempdir()
+    # and deletes it after import, so two processes loading at once delete each other's file. Each
+    # process therefore imports with a temporary folder of its own.
+    # The kit's PCell code also prints its progress on stdout, which would garble our reports.
+    saved_out, saved_temp = sys.stdout, tempfile.tempdir
+    own_temp = tempfile.mkdtemp(prefix="arnica-pcells-")
     sys.stdout = open(os.devnull, "w")
+    tempfile.tempdir = own_temp
     try:
         import sg13g2_pycell_lib  # noqa: F401
     finally:
+        tempfile.tempdir = saved_temp
         sys.stdout.close()
-        sys.stdout = saved
+        sys.stdout = saved_out
+        shutil.rmtree(own_temp, ignore_errors=True)
     library = db.Library.library_by_name("SG13_dev")
     if library is None:
         raise ArnicaError("the kit's PCell library SG13_dev did not load")

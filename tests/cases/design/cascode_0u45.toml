@@ -32,7 +32,7 @@ wn_um = 36.5
 ng_n = 10
 wp_um = 72.96
 ng_p = 19
-supply = "vdrv"
+supply = "vddl"
 
 [[chain]]
 wn_um = 110.32

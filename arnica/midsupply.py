@@ -1,0 +1,172 @@
+import csv
+import math
+import os
+import re
+import shutil
+import subprocess
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from pathlib import Path
+
+from arnica.design import gate_voltage, load_design
+from arnica.errors import ArnicaError
+from arnica.layout.kit import pdk_root
+
+BENCH = Path("benches/midsupply.sp")
+OUT = Path("build/midsupply")
+
+# model sections of the kit's corner libraries
+CORNERS = {
+    "tt": {"cornerMOSlv.lib": "mos_tt", "cornerMOShv.lib": "mos_tt", "cornerRES.lib": "res_typ", "cornerCAP.lib": "cap_typ"},
+    "ss": {"cornerMOSlv.lib": "mos_ss", "cornerMOShv.lib": "mos_ss", "cornerRES.lib": "res_wcs", "cornerCAP.lib": "cap_wcs"},
+    "ff": {"cornerMOSlv.lib": "mos_ff", "cornerMOShv.lib": "mos_ff", "cornerRES.lib": "res_bcs", "cornerCAP.lib": "cap_bcs"},
+}
+POINTS = (("tt", 27), ("ss", -40), ("ff", 125))
+SUPPLIES_V = (0.5, 0.6, 0.7, 0.8, 0.9)
+VCAS_V = 2.5
+
+# a half fails where it draws more than this from VDD while the stage converts less than this
+DRAWN_LIMIT_MW = 1.0
+EFFICIENCY_LIMIT_PCT = 10.0
+
+FIGURES = ("pout_dbm", "pout_mw", "drain_eff_pct", "tap_p_mw", "tap_n_mw", "taps_mw", "vdrv_mw", "vddl_mw",
+           "gate_p_min_v", "gate_p_max_v", "gate_n_min_v", "gate_n_max_v", "cg_p_v", "cg_n_v")
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+def deck_text(bench_text, bench_dir, corner, temp, vdd, cg_init, kit):
+    """The bench with the corner's models, temperature and supply, and its includes made absolute."""
+    lines = bench_text.splitlines()
+    if not lines or lines[0].startswith("."):
+        raise ArnicaError("the bench deck needs a title line")
+    if corner not in CORNERS:
+        raise ArnicaError(f"corner {corner!r} is none of {', '.join(CORNERS)}")
+    models = Path(kit) / "libs.tech" / "ngspice" / "models"
+    header = [f".lib {models / library} {section}" for library, section in CORNERS[corner].items()]
+    header += [f".temp {temp:g}"]
+    body = []
+    for line in lines[1:]:
+        match = re.match(r"(?i)^\.include\s+(\S+)\s*$", line)
+        if match and not os.path.isabs(match.group(1)):
+            line = f".include {(Path(bench_dir) / match.group(1)).resolve()}"
+        elif re.match(r"(?i)^\.param\s+vdd=", line):
+            line = f".param vdd={vdd:g} cg_init={cg_init:.4f} vcas={VCAS_V:g}"
+        body.append(line)
+    if not any(line.startswith(".param vdd=") for line in body):
+        raise ArnicaError("the bench deck has no '.param vdd=' line to set the supply on")
+    return "\n".join([lines[0]] + header + body) + "\n"
+
+
+def read_figures(text, names=FIGURES):
+    """The figures that an ngspice log prints as 'name = number'; any missing one is an error."""
+    for line in text.splitlines():
+        if re.match(r"^\s*(Error|error:)", line):
+            raise ArnicaError(f"ngspice reported an error: {line.strip()}")
+    figures = {}
+    for name in names:
+        found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)\s*$", text)
+        if not found:
+            raise ArnicaError(f"the log prints no {name}")
+        if not re.fullmatch(NUMBER, found[-1]) or not math.isfinite(float(found[-1])):
+            raise ArnicaError(f"{name} = {found[-1]} is not a finite number")
+        figures[name] = float(found[-1])
+    return figures
+
+
+def half_drawn_mw(figures, half):
+    """DC power that one half draws from VDD: its own tap and half of the shared vdrv pin."""
+    return figures[f"tap_{half}_mw"] + figures["vdrv_mw"] / 2
+
+
+def judge(figures):
+    """The worse half of one point, and whether it draws power that the stage does not convert."""
+    drawn = {half: half_drawn_mw(figures, half) for half in ("p", "n")}
+    worst = max(drawn, key=drawn.get)
+    miss = drawn[worst] > DRAWN_LIMIT_MW and figures["drain_eff_pct"] < EFFICIENCY_LIMIT_PCT
+    return worst, drawn[worst], miss
+
+
+def run_point(bench, corner, temp, vdd, cg_init, folder, kit):
+    if not Path(bench).is_file():
+        raise ArnicaError(f"{bench}: no such bench deck")
+    if shutil.which("ngspice") is None:
+        raise ArnicaError("ngspice is not on PATH")
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / "run.sp").write_text(deck_text(bench.read_text(), bench.parent, corner, temp, vdd, cg_init, kit))
+    shutil.copy(Path(kit) / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    env = {**os.environ, "PDK_ROOT": str(Path(kit).parent), "PDK": Path(kit).name, "OMP_NUM_THREADS": "1"}
+    done = subprocess.run(["ngspice", "-b", "run.sp", "-o", "run.log"], cwd=folder, env=env,
+                          capture_output=True, text=True)
+    log = folder / "run.log"
+    text = log.read_text(errors="replace") if log.exists() else ""
+    if done.returncode != 0:
+        raise ArnicaError(f"{folder}: ngspice exited with {done.returncode}\n{done.stderr[-2000:]}")
+    try:
+        return read_figures(text)
+    except ArnicaError as error:
+        raise ArnicaError(f"{log}: {error}") from None
+
+
+def sweep(design_path, out=OUT, points=POINTS, supplies=SUPPLIES_V, workers=None, progress=print, bench=BENCH):
+    """Run the bench at every point and supply, one ngspice thread a run, and return one row each."""
+    design = load_design(design_path)
+    resistors = {name: leg["r_ohm"] for name, leg in design["bias"].items()}
+    kit = pdk_root()
+    jobs = [(corner, temp, vdd) for corner, temp in points for vdd in supplies]
+    workers = workers or os.cpu_count() or 1
+    rows = []
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {}
+        for corner, temp, vdd in jobs:
+            folder = Path(out) / f"{corner}_{temp:g}C_{vdd:.2f}V"
+            cg_init = gate_voltage(resistors, vdd, VCAS_V)
+            futures[pool.submit(run_point, Path(bench), corner, temp, vdd, cg_init, folder, kit)] = (corner, temp, vdd)
+        for done in as_completed(futures):
+            corner, temp, vdd = futures[done]
+            figures = done.result()
+            worst, drawn, miss = judge(figures)
+            row = {"corner": corner, "temp_c": temp, "vdd_v": vdd, "worst_half": worst, "drawn_mw": drawn,
+                   "miss": miss, **figures}
+            rows.append(row)
+            progress(f"[{len(rows)}/{len(jobs)}] {_line(row)}")
+    order = {job: k for k, job in enumerate(jobs)}
+    rows.sort(key=lambda row: order[(row["corner"], row["temp_c"], row["vdd_v"])])
+    return rows
+
+
+def _line(row):
+    return (f"{row['corner']} {row['temp_c']:g} C {row['vdd_v']:.2f} V: half {row['worst_half']} draws "
+            f"{row['drawn_mw']:.2f} mW, drain_eff {row['drain_eff_pct']:.1f} %, pout {row['pout_dbm']:.1f} dBm, "
+            f"switch gate {row['gate_p_min_v']:.2f} V to {row['gate_p_max_v']:.2f} V"
+            + ("  MISS" if row["miss"] else ""))
+
+
+def write_report(rows, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
+        writer.writeheader()
+        writer.writerows(rows)
+
+
+def add_arguments(parser):
+    parser.add_argument("design", metavar="DESIGN", help="design file (TOML) whose netlist cells/pa_core.spice holds")
+    parser.add_argument("--workers", type=int, metavar="N", help="ngspice runs at once (default: one a core)")
+    parser.add_argument("--out", metavar="DIR", default=str(OUT), help="run folders and report (default: %(default)s)")
+
+
+def run(args):
+    if args.workers is not None and args.workers < 1:
+        raise ArnicaError(f"--workers: {args.workers} must be at least 1")
+    rows = sweep(args.design, args.out, workers=args.workers)
+    report = Path(args.out) / "midsupply.csv"
+    write_report(rows, report)
+    misses = [row for row in rows if row["miss"]]
+    print(f"{report}: {len(rows)} points, {len(misses)} where a half draws more than {DRAWN_LIMIT_MW:g} mW "
+          f"at under {EFFICIENCY_LIMIT_PCT:g} % drain efficiency")
+    for row in misses:
+        print(f"miss: {_line(row)}")
+    return 1 if misses else 0

@@ -1,0 +1,76 @@
+* pa_core at mid supply: VDD = vdrv through the load network, auto mode, one point
+.include include/load_network.spice
+.include ../cells/pa_core.spice
+* vdd and cg_init come from the runner (python -m arnica midsupply)
+.param vdd=0.6 cg_init=1.0 vcas=2.5
+.param period={1/1.9e9} edge=20p
+
+* supplies: the stage supply feeds the taps and the last chain stage alike
+vstage ct 0 {vdd}
+vdrive vdrv 0 {vdd}
+vlogic vddl 0 1.2
+vgate vcas 0 {vcas}
+
+* phase inputs in antiphase, both low at the operating point
+vinp in_p 0 pulse(0 1.2 0 {edge} {edge} {period/2-edge} {period})
+vinn in_n 0 pulse(0 1.2 {period/2} {edge} {edge} {period/2-edge} {period})
+
+xdut in_p in_n pwr_p pwr_n vdrv vddl vcas 0 pa_core
+xload pwr_p pwr_n drv_p drv_n ct out load_network
+
+.param cg_p_init={cg_init} cg_n_init={cg_init}
+.ic v(xdut.xp.cg)={cg_p_init} v(xdut.xn.cg)={cg_n_init}
+
+* four cycles to settle, then five kept, as in the full bench
+.tran 2.0559211p 4.7368421n 2.1052632n 10p
+
+.control
+set num_threads=1
+* the same two-cycle correction of the cascode gates' start as in the full bench
+tran 2.0559211p 1.0526316n 0 10p
+linearize v(xdut.xp.cg) v(xdut.xn.cg)
+let cg_p_next = 2*v(xdut.xp.cg)[0] - mean(v(xdut.xp.cg)[256,511])
+let cg_n_next = 2*v(xdut.xn.cg)[0] - mean(v(xdut.xn.cg)[256,511])
+alterparam cg_p_init = $&cg_p_next
+alterparam cg_n_init = $&cg_n_next
+reset
+run
+
+* waveforms for a second computation of the figures outside ngspice
+set wr_singlescale
+set wr_vecnames
+wrdata midsupply_waves.txt v(out) v(ct) i(vstage) i(v.xload.vpla) i(v.xload.vplb) v(vdrv) i(vdrive)
+
+* the five kept cycles on an even grid, 1280 points
+linearize v(out) v(ct) i(vstage) i(v.xload.vpla) i(v.xload.vplb) v(vdrv) i(vdrive) i(vlogic) v(xdut.xp.g) v(xdut.xn.g) v(xdut.xp.cg) v(xdut.xn.cg)
+let last = 1279
+let phase = 2*pi*1.9e9*time[0,last]
+let out_amp = 2*sqrt(mean(v(out)[0,last]*cos(phase))^2 + mean(v(out)[0,last]*sin(phase))^2)
+let pout_w = out_amp^2/(2*50)
+
+* DC power of each half's tap (its current flows from the tap to the drain, against the
+* sense of the primary's zero-volt source), and of vdrv, which both halves share
+let tap_p_w = mean(-v(ct)[0,last]*i(v.xload.vpla)[0,last])
+let tap_n_w = mean(-v(ct)[0,last]*i(v.xload.vplb)[0,last])
+let taps_w = mean(-v(ct)[0,last]*i(vstage)[0,last])
+let vdrv_w = mean(-v(vdrv)[0,last]*i(vdrive)[0,last])
+let vddl_w = mean(-1.2*i(vlogic)[0,last])
+
+let pout_dbm = 10*log10(pout_w/1e-3)
+let pout_mw = 1000*pout_w
+let tap_p_mw = 1000*tap_p_w
+let tap_n_mw = 1000*tap_n_w
+let taps_mw = 1000*taps_w
+let vdrv_mw = 1000*vdrv_w
+let vddl_mw = 1000*vddl_w
+let drain_eff_pct = 100*pout_w/taps_w
+let gate_p_min_v = vecmin(v(xdut.xp.g)[0,last])
+let gate_p_max_v = vecmax(v(xdut.xp.g)[0,last])
+let gate_n_min_v = vecmin(v(xdut.xn.g)[0,last])
+let gate_n_max_v = vecmax(v(xdut.xn.g)[0,last])
+let cg_p_v = mean(v(xdut.xp.cg)[0,last])
+let cg_n_v = mean(v(xdut.xn.cg)[0,last])
+print pout_dbm pout_mw drain_eff_pct tap_p_mw tap_n_mw taps_mw vdrv_mw vddl_mw
+print gate_p_min_v gate_p_max_v gate_n_min_v gate_n_max_v cg_p_v cg_n_v
+.endc
+.end

@@ -2,7 +2,7 @@
 
 arnica sizes switching RF power stages and proves itself on one block: a differential
 stage-convertible class-E core for 1.9 GHz on IHP SG13G2 (pa_core). This release holds the
-power half of the core. Each half has a tapered inverter chain whose last two stages run on
+power half of the core. Each half has a tapered inverter chain whose last stage alone runs on
 vdrv, an sg13_lv_nmos switch under an sg13_hv_nmos cascode, a three-leg rppd self-bias network
 for the cascode gate with a cap_cmim hold capacitor, and a cap_cmim shunt capacitor at the
 drain. The tool writes the design file, the core netlist and the load network for the benches,
@@ -15,8 +15,13 @@ and draws the layout from the kit's PCells with its own router.
 | `make` | the main job on the default specification (specs/sg13g2_1g9.toml): checks the reference paper's figures, sizes the core, writes designs/, cells/, benches/include/ and lef/, draws build/gds/pa_core.gds and runs the layout's own checks |
 | `make test` | the main job, then pytest, then `signoff run` on pa_core and mode_shifter, then prints signoff/pending |
 
-`.ci/run` installs the Python package in build/venv and calls `make test`. It needs, on PATH,
-ngspice, Magic, Netgen, KLayout and `signoff`, and the IHP SG13G2 kit under PDK_ROOT.
+Both commands first set up build/venv with the package and its Python dependencies (from
+pyproject.toml) when it is missing or was installed from another pyproject.toml. Every target
+that runs the tool, including the `make from-design` and `make layout` that signoff runs on its
+copies of the project, uses that venv. The commands need PDK_ROOT to name the folder that holds
+ihp-sg13g2, and, on PATH, ngspice, Magic, Netgen, KLayout and `signoff`. `.ci/run` checks these
+tools, installs the Debian packages that the flow calls (make, patch, rsync, git) and calls
+`make test`.
 
 `signoff` is the project's sign-off command, and the project needs it. Its last line is the
 verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
@@ -35,6 +40,7 @@ that failed stands in signoff/pending.
 | `layout DESIGN` | draws build/gds/pa_core.gds, its current record and lef/pa_core.lef |
 | `check-layout GDS` | checks that every device group has its guard ring and that every wire and via carries its current |
 | `build SPEC` | paper, size, netlist and layout in one run, which `make` calls |
+| `midsupply DESIGN` | runs the mid-supply bench (benches/midsupply.sp) on the schematic at 15 points and names every point where a half draws power that it does not convert |
 
 A bad specification file is refused with a message that names the key, before anything is written.
 
@@ -93,6 +99,54 @@ which gates nothing. The range, back-off and stress rows have no bench yet.
 In the same run, DRC, LVS, extraction (4855 fF of wiring) and the LEF check pass, and the two
 layout faults (drain_short and open_strap) are caught by LVS. The halved_switch and
 swapped_divider faults are planted but cannot be caught yet, as signoff/pending says.
+
+### Mid supply
+
+In auto mode the switch's gate swing follows vdrv, which is tied to the stage supply. Only the
+last chain stage runs on vdrv. A stage on vdrv that drove another one would see the full 1.2 V
+swing of the VDDL stage before it at its NMOS and only vdrv at its PMOS, so at mid supply its
+output could not rise, and the last stage would hold the switch on. With one stage on vdrv a weak
+pull-up at low vdrv only shortens and lowers the gate pulse, and the switch fades towards off.
+The tool refuses a design file that puts any other stage on vdrv.
+
+The mid-supply bench (benches/midsupply.sp) ties VDD and vdrv together and runs one transient
+at each supply from 0.5 V to 0.9 V in 0.1 V steps, at tt and 27 C, ss and -40 C, and ff and
+125 C, on the schematic through the load network. `python -m arnica midsupply
+designs/sg13g2_1g9.toml` runs it, one ngspice thread a run, and writes
+build/midsupply/midsupply.csv. A half draws the DC power of its own tap and half of the power
+that vdrv delivers to both halves. A point misses where the worse half draws more than 1 mW at
+under 10 % drain efficiency (load power over the DC power of both taps). pytest runs the same 15
+points and fails on any miss that signoff/pending does not list. The figures below are from that
+command on this release. The last column is the same command on a copy of the project with
+tests/faults/two_stages_on_vdrv.patch applied, which restores the previous release's netlist,
+whose last two chain stages ran on vdrv. A test applies that patch and expects a miss at tt and
+27 C, 0.6 V.
+
+| corner | temp (C) | VDD (V) | switch gate (V) | tap, each half (mW) | vdrv (mW) | worse half (mW) | pout (dBm) | drain_eff (%) | worse half, two stages on vdrv (mW) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 27 | 0.5 | -0.11 to 0.14 | -0.06 | 0.36 | 0.12 | -32.5 | -0.5 | 3.57 |
+| tt | 27 | 0.6 | -0.10 to 0.45 | 0.10 | 1.24 | 0.72 | -20.0 | 4.9 | 14.48 |
+| tt | 27 | 0.7 | -0.08 to 0.65 | 4.33 | 2.62 | 5.66 | 1.2 | 15.0 | 28.80 |
+| tt | 27 | 0.8 | -0.07 to 0.80 | 12.13 | 4.33 | 14.30 | 9.2 | 34.2 | 27.57 |
+| tt | 27 | 0.9 | -0.06 to 0.94 | 20.09 | 5.80 | 22.99 | 12.3 | 42.4 | 32.15 |
+| ss | -40 | 0.5 | -0.12 to 0.02 | -0.05 | 0.04 | -0.03 | -32.1 | -0.6 | 0.37 |
+| ss | -40 | 0.6 | -0.11 to 0.16 | -0.06 | 0.44 | 0.16 | -33.7 | -0.4 | 5.02 |
+| ss | -40 | 0.7 | -0.10 to 0.53 | 0.07 | 1.56 | 0.84 | -25.3 | 2.2 | 20.38 |
+| ss | -40 | 0.8 | -0.09 to 0.75 | 5.77 | 3.30 | 7.42 | 3.2 | 18.1 | 36.79 |
+| ss | -40 | 0.9 | -0.08 to 0.92 | 15.88 | 5.25 | 18.51 | 11.0 | 39.5 | 31.21 |
+| ff | 125 | 0.5 | -0.08 to 0.43 | 0.68 | 1.13 | 1.25 | -10.9 | 5.9 | 11.44 |
+| ff | 125 | 0.6 | -0.07 to 0.56 | 4.52 | 2.22 | 5.64 | 2.2 | 18.2 | 20.17 |
+| ff | 125 | 0.7 | -0.06 to 0.71 | 9.82 | 3.64 | 11.64 | 7.5 | 28.6 | 22.61 |
+| ff | 125 | 0.8 | -0.05 to 0.84 | 15.77 | 4.93 | 18.24 | 10.4 | 35.0 | 27.26 |
+| ff | 125 | 0.9 | -0.05 to 0.93 | 22.57 | 6.24 | 25.69 | 12.4 | 38.8 | 33.17 |
+
+With the previous chain, 7 of the 15 points missed (at tt and 27 C, 0.6 V, the taps drew 28.3 mW
+for -14.5 dBm). With the present chain, one point misses: at ff and 125 C, where the thin-oxide
+threshold is lowest, the switch gate still reaches 0.43 V at 0.5 V, and each half draws 1.25 mW
+(0.68 mW at its tap and half of the 1.13 mW that vdrv delivers) at 5.9 % drain efficiency. It
+stands in signoff/pending under the back-off row, whose operating point lies in this window.
+Where the switch stays off, the tap power is slightly negative, because the rppd leg from each
+drain to its cascode gate returns current from VCAS into the stage supply.
 
 ## Tests and run time
 
