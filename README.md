@@ -75,9 +75,10 @@ current from the drain peak. The record of every sized conductor is written besi
 
 The full bench (benches/full.sp) runs one transient at VDD = 1.2 V in auto mode through the load
 network: four cycles to settle and five measured, with each cascode gate started at its operating
-point. The figures below are from the `signoff run signoff/pa_core.toml` of `bash .ci/run` on a
-clean clone of this release, on Magic's extraction of the layout that `make` draws from
-designs/sg13g2_1g9.toml (spec/values.csv of that run).
+point. The figures below are from the `signoff run signoff/pa_core.toml` of the first of the
+three `bash .ci/run` runs on clean clones of this release, on Magic's extraction of the layout
+that `make` draws from designs/sg13g2_1g9.toml (spec/values.csv of that run, which the other two
+runs reproduced byte for byte).
 
 | corner | temp (C) | pout (dBm) | drain_eff (%) |
 |---|---|---|---|
@@ -92,11 +93,13 @@ designs/sg13g2_1g9.toml (spec/values.csv of that run).
 | ff | 125 | 16.10 | 44.3 |
 
 pout meets its limit (at least 14 dBm) at every point. drain_eff misses its limit (at least 45 %)
-at 125 C in every corner and stands in signoff/pending. The imbalance of the 30 mismatch samples
-at tt ranges from 0.0004 dB to 0.256 dB, and two samples miss the stretch row (at most 0.2 dB),
-which gates nothing. The range, back-off and stress rows have no bench yet.
+at 125 C in every corner and stands in signoff/pending. Every figure of the table is the same, at
+the precision printed, as in the previous release, whose third chain stage ran on vdrv. Both
+supplies are at 1.2 V here. The imbalance of the 30 mismatch samples at tt ranges from 0.0009 dB
+to 0.177 dB, within the stretch row (at most 0.2 dB), which gates nothing. The previous release's
+run reached 0.256 dB. The range, back-off and stress rows have no bench yet.
 
-In the same run, DRC, LVS, extraction (4855 fF of wiring) and the LEF check pass, and the two
+In the same run, DRC, LVS, extraction (4852 fF of wiring) and the LEF check pass, and the two
 layout faults (drain_short and open_strap) are caught by LVS. The halved_switch and
 swapped_divider faults are planted but cannot be caught yet, as signoff/pending says.
 
@@ -150,20 +153,26 @@ drain to its cascode gate returns current from VCAS into the stage supply.
 
 ## Tests and run time
 
-`make test` runs pytest (204 tests, about 30 s) and then `signoff run` on both blocks. On this
-machine (8 cores, as `nproc` reports), a whole `bash .ci/run` on a clean clone with an empty HOME
-took 595 s of wall time. Of that, the pa_core sign-off spent 278 s on the spec rows, 229 s on the
-faults and 40 s on DRC.
+`make test` runs pytest (244 tests and one listed miss, about 30 s) and then `signoff run` on
+both blocks. pytest includes the mid-supply bench at its 15 points (about 8 s with one ngspice
+run a core) and a test that starts four PCell loaders sharing one TMPDIR at the same moment, five
+times over. On this machine (8 cores, as `nproc` reports), three consecutive runs of
+`bash .ci/run` on fresh clones with an empty HOME passed, in 657 s, 552 s and 561 s of wall time,
+each including about a minute to set up build/venv. In the third, the pa_core sign-off spent
+244 s on the spec rows, 230 s on the faults and 43 s on DRC. On a fourth fresh clone with an
+empty HOME and PDK_ROOT set, `make` (which set up build/venv) and then `make test` passed, in
+62 s and 555 s.
 
-One full-bench transient on the extracted core (tt, 27 C, 1120 devices and wiring capacitances)
-takes 52.2 s of CPU time on one core, as `/usr/bin/time` measured it on the deck that the
-sign-off run wrote, with the machine otherwise idle. The bench keeps its transient short to
-achieve this: four cycles to settle and five to measure, and a 10 ps ceiling on the time step,
-which moved pout by 0.02 dB against a 2 ps ceiling and cut the run threefold.
+One full-bench transient on the extracted core (tt, 27 C, 1120 device instances, 94 wiring
+capacitances and 6 resistors) takes 43.0 s of CPU time with one ngspice thread, as
+`/usr/bin/time` measured it on the deck that the third run's sign-off wrote, with the machine
+otherwise idle. The bench keeps its transient short to achieve this: four cycles to settle and
+five to measure, and a 10 ps ceiling on the time step, which moved pout by 0.02 dB against a 2 ps
+ceiling and cut the run threefold.
 
 The plan budgets 60 core-minutes for all spec simulations and assumes transients of at most 20 s.
 The full bench needs 39 transients (9 corner points and 30 mismatch samples for the imbalance
-row), which is about 34 core-minutes, more than half the budget. The transient takes 2.6 times the
+row), which is about 28 core-minutes, nearly half the budget. The transient takes 2.2 times the
 plan's assumption, so the sweep and stress benches will not fit beside it until the transient is
 made faster or the bench forms are cut further.
 
