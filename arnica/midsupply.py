@@ -29,7 +29,7 @@ DRAWN_LIMIT_MW = 1.0
 EFFICIENCY_LIMIT_PCT = 10.0
 
 FIGURES = ("pout_dbm", "pout_mw", "drain_eff_pct", "tap_p_mw", "tap_n_mw", "taps_mw", "vdrv_mw", "vddl_mw",
-           "gate_p_min_v", "gate_p_max_v", "gate_n_min_v", "gate_n_max_v", "cg_p_v", "cg_n_v")
+           "gate_p_min_v", "gate_p_max_v", "gate_n_min_v", "gate_n_max_v", "cg_p_v", "cg_n_v", "cg_drift_mv")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 

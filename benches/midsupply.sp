@@ -70,7 +70,10 @@ let gate_n_min_v = vecmin(v(xdut.xn.g)[0,last])
 let gate_n_max_v = vecmax(v(xdut.xn.g)[0,last])
 let cg_p_v = mean(v(xdut.xp.cg)[0,last])
 let cg_n_v = mean(v(xdut.xn.cg)[0,last])
+let drift_p = abs(mean(v(xdut.xp.cg)[1024,last]) - mean(v(xdut.xp.cg)[0,255]))
+let drift_n = abs(mean(v(xdut.xn.cg)[1024,last]) - mean(v(xdut.xn.cg)[0,255]))
+let cg_drift_mv = 1000*(drift_p + drift_n + abs(drift_p - drift_n))/2
 print pout_dbm pout_mw drain_eff_pct tap_p_mw tap_n_mw taps_mw vdrv_mw vddl_mw
-print gate_p_min_v gate_p_max_v gate_n_min_v gate_n_max_v cg_p_v cg_n_v
+print gate_p_min_v gate_p_max_v gate_n_min_v gate_n_max_v cg_p_v cg_n_v cg_drift_mv
 .endc
 .end

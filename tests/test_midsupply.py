@@ -123,6 +123,12 @@ def test_half_does_not_draw_unconverted_power(sweep, point):
                              f"{row['drain_eff_pct']:.1f} % drain efficiency")
 
 
+@pytest.mark.parametrize("point", POINTS, ids=[f"{c}_{t}C_{v:.1f}V" for c, t, v in POINTS])
+def test_cascode_gates_have_settled(sweep, point):
+    rows, _ = sweep
+    assert rows[point]["cg_drift_mv"] < 5
+
+
 def test_listed_misses_are_points_of_the_bench():
     assert listed_misses() <= set(POINTS)
 

@@ -118,8 +118,10 @@ at each supply from 0.5 V to 0.9 V in 0.1 V steps, at tt and 27 C, ss and -40 C,
 designs/sg13g2_1g9.toml` runs it, one ngspice thread a run, and writes
 build/midsupply/midsupply.csv. A half draws the DC power of its own tap and half of the power
 that vdrv delivers to both halves. A point misses where the worse half draws more than 1 mW at
-under 10 % drain efficiency (load power over the DC power of both taps). pytest runs the same 15
-points and fails on any miss that signoff/pending does not list. The figures below are from that
+under 10 % drain efficiency (load power over the DC power of both taps). Each cascode gate starts
+at its operating point, as in the full bench, and drifts by at most 1.6 mV over the kept cycles.
+pytest runs the same 15 points, fails on any miss that signoff/pending does not list, and fails
+on a drift of 5 mV or more. The figures below are from that
 command on this release. The last column is the same command on a copy of the project with
 tests/faults/two_stages_on_vdrv.patch applied, which restores the previous release's netlist,
 whose last two chain stages ran on vdrv. A test applies that patch and expects a miss at tt and
@@ -153,7 +155,7 @@ drain to its cascode gate returns current from VCAS into the stage supply.
 
 ## Tests and run time
 
-`make test` runs pytest (244 tests and one listed miss, about 30 s) and then `signoff run` on
+`make test` runs pytest (259 tests and one listed miss, about 30 s) and then `signoff run` on
 both blocks. pytest includes the mid-supply bench at its 15 points (about 8 s with one ngspice
 run a core) and a test that starts four PCell loaders sharing one TMPDIR at the same moment, five
 times over. On this machine (8 cores, as `nproc` reports), three consecutive runs of
