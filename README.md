@@ -163,7 +163,8 @@ times over. On this machine (8 cores, as `nproc` reports), three consecutive run
 each including about a minute to set up build/venv. In the third, the pa_core sign-off spent
 244 s on the spec rows, 230 s on the faults and 43 s on DRC. On a fourth fresh clone with an
 empty HOME and PDK_ROOT set, `make` (which set up build/venv) and then `make test` passed, in
-62 s and 555 s.
+62 s and 555 s. After the settling check of the mid-supply bench was added, a fifth fresh clone
+ran `bash .ci/run` green in 517 s, with the same spec/values.csv.
 
 One full-bench transient on the extracted core (tt, 27 C, 1120 device instances, 94 wiring
 capacitances and 6 resistors) takes 43.0 s of CPU time with one ngspice thread, as
