@@ -12,7 +12,11 @@ COMMANDS = {
     "layout": ("arnica.layout.build", "draw the core layout from a design file"),
     "check-layout": ("arnica.layout.checks", "check a layout's guard rings and the current in its wires"),
     "build": ("arnica.build", "size, netlist and draw the core from a specification"),
+    "model": ("arnica.model", "solve the periodic steady state of the power half at one point of the tables"),
+    "compare": ("arnica.compare", "hold the model against the full bench on the schematic at the compared points"),
+    "benchmark": ("arnica.benchmark", "time a model solution against an ngspice transient of the same point"),
     "midsupply": ("arnica.midsupply", "run the mid-supply bench over VDD = vdrv at three corners and judge the power drawn"),
+    "tables": ("arnica.tables", "characterise the kit's devices as switches at the nine points and write data/tables"),
 }
 
 

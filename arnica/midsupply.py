@@ -7,6 +7,7 @@ import subprocess
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
+from arnica.corners import CORNERS
 from arnica.design import gate_voltage, load_design
 from arnica.errors import ArnicaError
 from arnica.layout.kit import pdk_root
@@ -14,12 +15,6 @@ from arnica.layout.kit import pdk_root
 BENCH = Path("benches/midsupply.sp")
 OUT = Path("build/midsupply")
 
-# model sections of the kit's corner libraries
-CORNERS = {
-    "tt": {"cornerMOSlv.lib": "mos_tt", "cornerMOShv.lib": "mos_tt", "cornerRES.lib": "res_typ", "cornerCAP.lib": "cap_typ"},
-    "ss": {"cornerMOSlv.lib": "mos_ss", "cornerMOShv.lib": "mos_ss", "cornerRES.lib": "res_wcs", "cornerCAP.lib": "cap_wcs"},
-    "ff": {"cornerMOSlv.lib": "mos_ff", "cornerMOShv.lib": "mos_ff", "cornerRES.lib": "res_bcs", "cornerCAP.lib": "cap_bcs"},
-}
 POINTS = (("tt", 27), ("ss", -40), ("ff", 125))
 SUPPLIES_V = (0.5, 0.6, 0.7, 0.8, 0.9)
 VCAS_V = 2.5

@@ -40,7 +40,7 @@ run
 * waveforms for a second computation of the figures outside ngspice
 set wr_singlescale
 set wr_vecnames
-wrdata full_waves.txt v(out) i(vstage) v(ct) v(pwr_p) v(pwr_n)
+wrdata full_waves.txt v(out) i(vstage) v(ct) v(pwr_p) v(pwr_n) v(xdut.xp.x) v(xdut.xn.x) v(xdut.xp.cg) v(xdut.xn.cg) v(xdut.xp.g) v(xdut.xn.g)
 
 * the five kept cycles on an even grid, 1280 points
 linearize v(out) i(vstage) v(ct) v(pwr_p) v(pwr_n) v(xdut.xp.x) v(xdut.xn.x) v(xdut.xp.cg) v(xdut.xn.cg)
