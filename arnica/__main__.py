@@ -1,6 +1,11 @@
 import argparse
 import importlib
+import os
 import sys
+
+# The model's arrays are small; BLAS threads would only contend with the one-thread ngspice runs.
+for name in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS"):
+    os.environ.setdefault(name, "1")
 
 from arnica.errors import ArnicaError
 

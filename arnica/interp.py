@@ -110,11 +110,15 @@ class ChargeFunction:
         """Capacitors on one grid in parallel, each given as (function, scale), plus a fixed capacitance."""
         first = parts[0][0]
         for f, _ in parts[1:]:
-            if f.axis.size != first.axis.size or not np.allclose(f.axis, first.axis):
+            if f.axis is not first.axis and not np.array_equal(f.axis, first.axis):
                 raise ArnicaError("capacitors combined by scale must share one grid")
         combined = cls.__new__(cls)
         combined.axis, combined.pitch, combined.last = first.axis, first.pitch, first.last
-        combined.c = sum(scale * f.c for f, scale in parts) + fixed
-        combined.slope = sum(scale * f.slope for f, scale in parts)
-        combined.q = sum(scale * f.q for f, scale in parts) + fixed * (first.axis - first.axis[0])
+        combined.c = first.c * parts[0][1] + fixed
+        combined.slope = first.slope * parts[0][1]
+        combined.q = first.q * parts[0][1] + fixed * (first.axis - first.axis[0])
+        for f, scale in parts[1:]:
+            combined.c += scale * f.c
+            combined.slope += scale * f.slope
+            combined.q += scale * f.q
         return combined

@@ -10,6 +10,7 @@ from arnica import pss
 from arnica.design import load_design
 from arnica.errors import ArnicaError
 from arnica.interp import ChargeFunction, GridFunction
+from arnica.stack import CascodeStack
 from arnica.corners import POINTS
 from arnica.tables import TABLES, load_point
 
@@ -29,7 +30,7 @@ EXCURSION_V = 0.05
 # Newton's method: the largest step of a node, the step under which a factorisation is kept
 # while it converges, and the step under which the solution is taken
 STEP_LIMIT_V = 1.0
-CHORD_V = 0.2
+CHORD_V = 0.1
 TOLERANCE_V = 1e-3
 
 
@@ -101,17 +102,6 @@ class Devices:
         inverted = table(np.maximum(vgd, 0.0), np.zeros(vgd.size))[0]
         return ChargeFunction(vgd, np.where(vgd < 0, depleted, inverted))
 
-    def switch_current(self, vgs, vds, vsb):
-        # The chain's Miller undershoot takes the gate below 0 V at low vdrv, where the switch is
-        # off; it is read as 0 V rather than extended below the table.
-        off = vgs < 0
-        i, (d_gs, d_ds) = self.lv_id(np.maximum(vgs, 0.0), vds)
-        return i, np.where(off, 0.0, d_gs), d_ds, np.zeros_like(i)
-
-    def cascode_current(self, vgs, vds, vsb):
-        i, (d_gs, d_ds, d_sb) = self.hv_id(vgs, vds, vsb)
-        return i, d_gs, d_ds, d_sb
-
     def rppd_ohm(self, leg):
         """Resistance of an rppd leg: its squares, its bends and both contacted ends."""
         w, l, b = leg["w_um"], leg["l_um"], leg["b"]
@@ -167,15 +157,12 @@ class Stage:
             c.fix("cg", self.gate_dc())
 
         # stack
-        c.add(pss.Transistor("x", "g", "0", self.w_switch, devices.switch_current))
-        c.add(pss.Transistor("d", "cg", "x", self.w_cascode, devices.cascode_current))
         switch_out, cascode_source = devices.node_x
-        c.add(pss.Capacitor("x", "0", charge=ChargeFunction.combine(
-            [(switch_out, self.w_switch), (cascode_source, self.w_cascode)])))
-        c.add(pss.Capacitor("d", "0", charge=ChargeFunction.combine([(devices.cascode_drain, self.w_cascode)],
-                                                                   self.c_shunt)))
-        c.add(pss.Capacitor("cg", "x", charge=ChargeFunction.combine([(devices.gate_source, self.w_cascode)])))
-        c.add(pss.Capacitor("cg", "d", charge=ChargeFunction.combine([(devices.gate_drain, self.w_cascode)])))
+        charges = [ChargeFunction.combine([(switch_out, self.w_switch), (cascode_source, self.w_cascode)]),
+                   ChargeFunction.combine([(devices.cascode_drain, self.w_cascode)], self.c_shunt),
+                   ChargeFunction.combine([(devices.gate_source, self.w_cascode)]),
+                   ChargeFunction.combine([(devices.gate_drain, self.w_cascode)])]
+        c.add(CascodeStack("x", "d", "cg", "g", self.w_switch, self.w_cascode, devices.lv_id, devices.hv_id, charges))
 
         # self-bias and hold
         c.add(pss.Resistor("d", "cg", 1 / self.resistors["rd"]))
@@ -244,8 +231,7 @@ class Stage:
             "cg_ripple_v": float(cg.max() - cg.min()),
             "pairs_v": {name: peak(v) for name, v in pairs.items()},
             "iterations": solution.iterations,
-            "waves": {"time_s": solution.time.tolist(), "drain_v": d.tolist(), "x_v": x.tolist(),
-                      "cg_v": cg.tolist(), "gate_v": g.tolist()},
+            "waves": {"time_s": solution.time, "drain_v": d, "x_v": x, "cg_v": cg, "gate_v": g},
         }
 
 
@@ -290,7 +276,7 @@ class IdealStage:
         taps_w = -2 * self.vdd * solution.i("lp").mean()
         return {"pout_dbm": 10 * math.log10(pout_w / 1e-3), "pout_mw": 1e3 * pout_w, "taps_mw": 1e3 * taps_w,
                 "drain_eff_pct": 100 * pout_w / taps_w, "drain_peak_v": float(d.max()),
-                "waves": {"time_s": solution.time.tolist(), "drain_v": d.tolist()}}
+                "waves": {"time_s": solution.time, "drain_v": d}}
 
 
 def nominal_circuit(frequency, r_load, vdd, c_shunt, excess_ohm, switch_shape, loaded_q=100.0, r_on=1e-3,
@@ -397,9 +383,16 @@ def run(args):
     path.parent.mkdir(parents=True, exist_ok=True)
     result = {"design": str(args.design), "point": tables.point, "tables": str(tables.path),
               "fixed_gate": args.fixed_gate, **result}
-    path.write_text(json.dumps(result, indent=1) + "\n")
+    path.write_text(json.dumps(result, indent=1, default=_listed) + "\n")
     print(path)
     return 0
+
+
+def _listed(value):
+    """Waves as lists for JSON."""
+    if isinstance(value, np.ndarray):
+        return value.tolist()
+    raise TypeError(f"{type(value).__name__} is not written to JSON")
 
 
 def _run_all(args, design):
@@ -418,6 +411,6 @@ def _run_all(args, design):
     print(f"greatest drain peak: {row['drain_peak_v']:.3f} V at {row['point']}")
     path = Path(args.json) if args.json else OUT / f"all_{args.vdd:.2f}V.json"
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps({"design": str(args.design), "points": rows}, indent=1) + "\n")
+    path.write_text(json.dumps({"design": str(args.design), "points": rows}, indent=1, default=_listed) + "\n")
     print(path)
     return 0

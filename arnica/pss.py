@@ -1,8 +1,8 @@
 import numpy as np
 import scipy.sparse as sparse
-from scipy.linalg.lapack import dgbtrf, dgbtrs
 from scipy.sparse.linalg import splu
 
+from arnica import cyclic
 from arnica.errors import ArnicaError
 
 # second-order backward differences on a periodic grid: d/dt y_k = (3 y_k - 4 y_k-1 + y_k-2) / (2 h)
@@ -53,8 +53,8 @@ class Circuit:
 
     def add(self, element):
         element.attach(self)
-        if getattr(element, "constant", None) is not None:
-            # constant resistors and capacitors are stamped together as matrices
+        if hasattr(element, "constant"):
+            # resistors and capacitors are stamped together as matrices
             self.linear.append(element)
             self.linear_part = None
         else:
@@ -83,40 +83,22 @@ class Stamp:
         self.extra_f = np.zeros((n, m))
 
 
-def _pairs(indices):
-    return [(a, b) for a in indices for b in indices]
-
-
 class Resistor:
     def __init__(self, a, b, conductance):
-        self.a, self.b, self.conductance = a, b, conductance
-        self.constant = ("f", float(conductance)) if np.ndim(conductance) == 0 else None
+        self.a, self.b = a, b
+        self.constant = ("f", float(conductance))
 
     def attach(self, circuit):
-        self.ia, self.ib = circuit.node(self.a), circuit.node(self.b)
-        self.circuit = circuit
-
-    def stamp(self, x, s):
-        v = self.circuit.voltage(x, self.a) - self.circuit.voltage(x, self.b)
-        g = np.broadcast_to(self.conductance, v.shape)
-        _two_terminal(s.f, s.g, self.ia, self.ib, g * v, g)
+        circuit.node(self.a), circuit.node(self.b)
 
 
 class Capacitor:
-    """A two-terminal capacitor, linear or with a charge function q(v) that returns (q, dq/dv)."""
-
-    def __init__(self, a, b, capacitance=None, charge=None):
-        self.a, self.b, self.capacitance, self.charge = a, b, capacitance, charge
-        self.constant = ("q", float(capacitance)) if charge is None else None
+    def __init__(self, a, b, capacitance):
+        self.a, self.b = a, b
+        self.constant = ("q", float(capacitance))
 
     def attach(self, circuit):
-        self.ia, self.ib = circuit.node(self.a), circuit.node(self.b)
-        self.circuit = circuit
-
-    def stamp(self, x, s):
-        v = self.circuit.voltage(x, self.a) - self.circuit.voltage(x, self.b)
-        q, c = self.charge(v)
-        _two_terminal(s.q, s.c, self.ia, self.ib, q, c)
+        circuit.node(self.a), circuit.node(self.b)
 
 
 class LinearPart:
@@ -144,42 +126,6 @@ class LinearPart:
         s.g += self.matrix["f"]
         s.q += x @ self.matrix["q"].T + self.driven["q"]
         s.c += self.matrix["q"]
-
-
-class Transistor:
-    """A channel from drain to source whose current per um comes from current(vgs, vds, vsb)."""
-
-    def __init__(self, drain, gate, source, width_um, current):
-        self.d, self.gate, self.s, self.width, self.current = drain, gate, source, width_um, current
-
-    def attach(self, circuit):
-        self.id, self.ig, self.is_ = circuit.node(self.d), circuit.node(self.gate), circuit.node(self.s)
-        self.circuit = circuit
-
-    def stamp(self, x, s):
-        vd, vg, vs = (self.circuit.voltage(x, n) for n in (self.d, self.gate, self.s))
-        swap = vd < vs
-        if swap.any():
-            # the lower terminal acts as the source
-            low, high = np.where(swap, vd, vs), np.where(swap, vs, vd)
-        else:
-            low, high = vs, vd
-        i, d_gs, d_ds, d_sb = self.current(vg - low, high - low, low)
-        w = self.width
-        d_low = -d_gs - d_ds + d_sb
-        if swap.any():
-            sign = np.where(swap, -w, w)
-            current, by_vg = sign * i, sign * d_gs
-            by_vd, by_vs = w * np.where(swap, -d_low, d_ds), w * np.where(swap, -d_ds, d_low)
-        else:
-            current, by_vg, by_vd, by_vs = w * i, w * d_gs, w * d_ds, w * d_low
-        for row, direction in ((self.id, 1.0), (self.is_, -1.0)):
-            if row is None:
-                continue
-            s.f[:, row] += direction * current
-            for col, slope in ((self.id, by_vd), (self.ig, by_vg), (self.is_, by_vs)):
-                if col is not None:
-                    s.g[:, row, col] += direction * slope
 
 
 class Switch:
@@ -337,12 +283,16 @@ def _jacobian(circuit, s):
     return np.concatenate(values), pattern
 
 
-class LinearSolver:
-    """Solves the Newton system of a circuit, as a band with a corner where the period wraps round.
+_LAYOUTS = {}
 
-    With a half-period coupling the unknowns of t and t + T/2 are placed side by side, so that the
-    coupling falls inside the band. A pattern that fits neither the band nor the corner is solved
-    by a general sparse factorisation. The pattern is fixed by the circuit and taken on the first call.
+
+class LinearSolver:
+    """Solves the Newton system of a circuit as blocks of unknowns, one block a time point.
+
+    With a half-period coupling the unknowns of t and t + T/2 form one block, so that the coupling
+    falls inside it. Each block row then holds its own block and the two before it, round the
+    period, which arnica.cyclic factors in one sweep. A pattern of any other shape is solved by a
+    general sparse factorisation. The pattern is fixed by the circuit and taken on the first call.
     """
 
     def __init__(self, circuit):
@@ -351,32 +301,36 @@ class LinearSolver:
         k = np.arange(n // 2)
         if any(isinstance(element, Primary) for element in circuit.elements):
             order = np.stack([k * m + v for v in range(m)] + [(k + n // 2) * m + v for v in range(m)], axis=1)
+            self.block = 2 * m
         else:
             order = np.arange(self.size).reshape(n, m)
+            self.block = m
         self.order = order.ravel()
         self.position = np.empty(self.size, dtype=int)
         self.position[self.order] = np.arange(self.size)
         self.ready = False
 
     def _layout(self, pattern):
-        n, m = self.n, self.m
-        lag, k, a, b = np.meshgrid(np.arange(len(GEAR2)), np.arange(n), np.arange(m), np.arange(m), indexing="ij")
-        rows = [(k * m + a).ravel()] + [r for r, _ in pattern]
-        cols = [(((k - lag) % n) * m + b).ravel()] + [c for _, c in pattern]
-        self.rows, self.cols = np.concatenate(rows), np.concatenate(cols)
-        r, c = self.position[self.rows], self.position[self.cols]
-        corner = c - r > self.size // 2
-        self.lower = int(np.max(r[~corner] - c[~corner]))
-        self.upper = int(np.max(c[~corner] - r[~corner]))
-        self.general = max(self.lower, self.upper) > 8 * m or bool(np.any(r - c > self.size // 2))
-        height = 2 * self.lower + self.upper + 1
-        self.height = height
-        self.band = ~corner
-        self.band_index = c[~corner] * height + (self.lower + self.upper + r[~corner] - c[~corner])
-        self.corner = corner
-        self.corner_cols = np.unique(c[corner])
-        self.corner_index = r[corner] * self.corner_cols.size + np.searchsorted(self.corner_cols, c[corner])
+        # circuits of one structure share their layout, which the optimiser's many solutions reuse
+        key = (self.n, self.m, self.order.tobytes(), b"".join(r.tobytes() + c.tobytes() for r, c in pattern))
+        if key not in _LAYOUTS:
+            _LAYOUTS[key] = self._new_layout(pattern)
+        self.__dict__.update(_LAYOUTS[key])
         self.ready = True
+
+    def _new_layout(self, pattern):
+        n, m, size = self.n, self.m, self.block
+        lag, k, a, b = np.meshgrid(np.arange(len(GEAR2)), np.arange(n), np.arange(m), np.arange(m), indexing="ij")
+        rows = np.concatenate([(k * m + a).ravel()] + [r for r, _ in pattern])
+        cols = np.concatenate([(((k - lag) % n) * m + b).ravel()] + [c for _, c in pattern])
+        r, c = self.position[rows], self.position[cols]
+        count = self.size // size
+        block_lag = (r // size - c // size) % count
+        return {
+            "rows": rows, "cols": cols, "count": count,
+            "general": count < 4 or bool(np.any(block_lag > 2)),
+            "block_index": (((r // size) * 3 + block_lag) * size + r % size) * size + c % size,
+        }
 
     def factor(self, values, pattern):
         """Factor the Jacobian given by its values; solve() then uses it for any right-hand side."""
@@ -386,26 +340,19 @@ class LinearSolver:
             matrix = sparse.csc_matrix((values, (self.rows, self.cols)), shape=(self.size, self.size))
             self.lu = splu(matrix)
             return
-        flat = np.bincount(self.band_index, weights=values[self.band], minlength=self.height * self.size)
-        self.lu, self.pivots, info = dgbtrf(flat.reshape(self.size, self.height).T, self.lower, self.upper,
-                                            overwrite_ab=1)
-        if info != 0:
-            raise np.linalg.LinAlgError(f"the banded factorisation failed (info {info})")
-        wide = self.corner_cols.size
-        if wide:
-            # Woodbury: the corner is U times the selection of its columns
-            u = np.bincount(self.corner_index, weights=values[self.corner], minlength=self.size * wide)
-            self.spread, info = dgbtrs(self.lu, self.lower, self.upper, u.reshape(self.size, wide), self.pivots)
-            self.small = np.linalg.inv(np.eye(wide) + self.spread[self.corner_cols])
+        size = self.block
+        self.blocks = np.bincount(self.block_index, weights=values,
+                                  minlength=self.count * 3 * size * size).reshape(self.count, 3, size, size)
+        *self.factors, ok = cyclic.factor(self.blocks)
+        if not ok:
+            raise np.linalg.LinAlgError("a block of the periodic equations is singular")
 
     def solve(self, rhs):
         if self.general:
             return self.lu.solve(rhs)
-        y, info = dgbtrs(self.lu, self.lower, self.upper, rhs[self.order], self.pivots)
-        if self.corner_cols.size:
-            y = y - self.spread @ (self.small @ y[self.corner_cols])
+        y = cyclic.solve(self.blocks, *self.factors, rhs[self.order].reshape(self.count, self.block))
         out = np.empty(self.size)
-        out[self.order] = y
+        out[self.order] = y.ravel()
         return out
 
 

@@ -1,12 +1,18 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
+import scipy.sparse as sparse
 from scipy.interpolate import RegularGridInterpolator
 
-from arnica import pss
+from arnica import model, pss
+from arnica.design import load_design
 from arnica.errors import ArnicaError
 from arnica.interp import ChargeFunction, GridFunction
+from arnica.tables import load_point
+
+ROOT = Path(__file__).resolve().parents[1]
 
 
 @pytest.mark.parametrize("dims", [1, 2, 3])
@@ -93,30 +99,76 @@ def test_solver_reports_a_count_of_iterations_that_runs_out():
         pss.solve(circuit, np.full((256, 1), 50.0), max_iterations=1, step_limit_v=0.1)
 
 
-def test_jacobian_of_a_transistor_agrees_with_finite_differences():
-    axes = (np.linspace(0, 1.2, 7), np.linspace(0, 1.5, 6))
-    vgs, vds = np.meshgrid(*axes, indexing="ij")
-    table = GridFunction(axes, 1e-4 * np.tanh(3 * vds) * vgs ** 2)
-
-    def current(g, d, s):
-        value, (by_g, by_d) = table(g, d)
-        return value, by_g, by_d, np.zeros_like(value)
-
-    circuit = pss.Circuit(1e-9, 64)
-    circuit.fix("vdd", 1.0)
-    circuit.fix("g", 0.6 + 0.5 * np.sin(2 * np.pi * circuit.time / 1e-9))
-    circuit.add(pss.Transistor("d", "g", "s", 10.0, current))
-    circuit.add(pss.Resistor("vdd", "d", 1e-3))
-    circuit.add(pss.Resistor("s", "0", 1e-2))
-    circuit.add(pss.Capacitor("d", "0", 1e-13))
-    rng = np.random.default_rng(3)
-    x = rng.uniform(0.0, 1.0, (64, 2))
+@pytest.mark.parametrize("case", ["switching", "node x below ground", "drain below node x"])
+def test_jacobian_of_the_stack_agrees_with_finite_differences(case):
+    design = load_design(ROOT / "designs" / "sg13g2_1g9.toml")
+    stage = model.Stage(design, model.Devices(load_point("tt", 27, ROOT / "data" / "tables")), 1.2, points=64)
+    circuit = stage.circuit
+    rng = np.random.default_rng(5)
+    x = stage.guess()
+    columns = circuit.unknowns
+    x[:, columns["d"]] = rng.uniform(0.0, 3.5, 64)
+    x[:, columns["x"]] = rng.uniform(0.0, 1.4, 64)
+    x[:, columns["cg"]] = rng.uniform(1.2, 2.4, 64)
+    if case == "node x below ground":
+        x[::2, columns["x"]] = -0.05
+    if case == "drain below node x":
+        x[::2, columns["d"]] = x[::2, columns["x"]] - 0.1
     s, f = pss.residual(circuit, x)
     values, pattern = pss._jacobian(circuit, s)
     solver = pss.LinearSolver(circuit)
     solver._layout(pattern)
-    import scipy.sparse as sparse
-    matrix = sparse.csc_matrix((values, (solver.rows, solver.cols)), shape=(128, 128))
-    step = 1e-6 * rng.standard_normal(x.shape)
+    matrix = sparse.csc_matrix((values, (solver.rows, solver.cols)), shape=(x.size, x.size))
+    step = np.zeros(x.shape)
+    step[:, :3] = 1e-7 * rng.standard_normal((64, 3))
     _, moved = pss.residual(circuit, x + step)
-    assert np.allclose(matrix @ step.ravel(), (moved - f).ravel(), atol=1e-10, rtol=1e-3)
+    assert np.allclose(matrix @ step.ravel(), (moved - f).ravel(), atol=1e-12, rtol=1e-3)
+
+
+def test_compiled_tables_match_the_interpolation_of_the_grid_functions():
+    from arnica import stack
+
+    devices = model.Devices(load_point("ss", 125, ROOT / "data" / "tables"))
+    rng = np.random.default_rng(11)
+    for table, dims in ((devices.lv_id, 2), (devices.hv_id, 3)):
+        compiled = stack.CascodeStack._grid(table)
+        points = [rng.uniform(axis[0] - 0.1, axis[-1] + 0.1, 25) for axis in table.axes]
+        value, gradient = table(*points)
+        lookup = stack._table2 if dims == 2 else stack._table3
+        for k in range(25):
+            found = lookup(*compiled, *(p[k] for p in points))
+            assert found[0] == pytest.approx(value[k], rel=1e-9, abs=1e-18)
+            assert np.allclose(found[1:], [g[k] for g in gradient], rtol=1e-9, atol=1e-15)
+
+
+def dense(blocks):
+    count, size = blocks.shape[0], blocks.shape[2]
+    matrix = np.zeros((count * size, count * size))
+    for k in range(count):
+        for lag in range(3):
+            j = (k - lag) % count
+            matrix[k * size:(k + 1) * size, j * size:(j + 1) * size] += blocks[k, lag]
+    return matrix
+
+
+@pytest.mark.parametrize("count, size", [(4, 1), (6, 3), (64, 8)])
+def test_cyclic_block_solver_agrees_with_a_dense_solve(count, size):
+    from arnica import cyclic
+
+    rng = np.random.default_rng(count)
+    blocks = rng.standard_normal((count, 3, size, size))
+    blocks[:, 0] += 6 * np.eye(size)
+    rhs = rng.standard_normal((count, size))
+    *factors, ok = cyclic.factor(blocks)
+    assert ok
+    found = cyclic.solve(blocks, *factors, rhs)
+    assert np.allclose(found.ravel(), np.linalg.solve(dense(blocks), rhs.ravel()), atol=1e-9)
+
+
+def test_cyclic_block_solver_reports_a_singular_block():
+    from arnica import cyclic
+
+    blocks = np.zeros((5, 3, 2, 2))
+    blocks[:, 0] = np.eye(2)
+    blocks[3, 0] = 0.0
+    assert cyclic.factor(blocks)[-1] is False

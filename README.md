@@ -41,6 +41,10 @@ that failed stands in signoff/pending.
 | `check-layout GDS` | checks that every device group has its guard ring and that every wire and via carries its current |
 | `build SPEC` | paper, size, netlist and layout in one run, which `make` calls |
 | `midsupply DESIGN` | runs the mid-supply bench (benches/midsupply.sp) on the schematic at 15 points and names every point where a half draws power that it does not convert |
+| `tables SPEC` | characterises the kit's devices as switches in ngspice at the nine points and writes data/tables/ |
+| `model DESIGN --corner C --temp T --vdd V` | solves the periodic steady state of the power half at one point (or `--all` nine) and writes its figures and waves as JSON under build/model/ |
+| `compare DESIGN` | runs the full bench on the schematic at the compared points, puts the model beside it, and with `--write-tolerance` writes the model's stress tolerances |
+| `benchmark DESIGN` | times model solutions against ngspice transients of the same point and prints the ratio |
 
 A bad specification file is refused with a message that names the key, before anything is written.
 
@@ -51,6 +55,124 @@ The reference paper's figures, as `python -m arnica paper` prints them:
 | fixed-load range, 0.5 V to 3.3 V | 16.39 dB | 16.4 dB |
 | fixed-load supply for 20 dB from 3.3 V | 0.330 V | 0.33 V |
 | load ratio for 20 dB, 0.7 V to 3.3 V | 4.50 | about 5 |
+
+## Switch tables
+
+`python -m arnica tables specs/sg13g2_1g9.toml` runs the decks in arnica/decks/ through spicelib,
+one ngspice thread a run and one run folder a worker, at the nine points of the specification (tt
+with typical passives, ss with wcs and ff with bcs, each at -40 C, 27 C and 125 C). It writes one
+file a point, data/tables/tt_27.csv and so on, whose first line names the generator. The whole
+set takes about 70 s on 8 cores.
+
+| tables | what they hold |
+|---|---|
+| lv_id_w, lv_ron_w | sg13_lv_nmos drain current per um against vgs and vds, and on-resistance times width at 25 mV |
+| lv_cout_w, lv_cgg_w, lv_qg_w | its drain capacitance with the gate at 0 V, its gate capacitance, and its gate charge to 1.2 V |
+| hv_id_w, hv_ron_w | sg13_hv_nmos (l = 0.6 um) drain current against vgs, vds and vsb, and on-resistance times width |
+| hv_cdd_w, hv_cdb_w, hv_csb_w | its total drain capacitance, and its drain and source junction capacitances to the bulk |
+| hv_cgs_w, hv_cgd_w | its gate-to-source and gate-to-drain capacitances against vgs and vds |
+| hv_x_off | node x of an off stack of equal widths against the cascode gate voltage |
+| rppd_rsq, rppd_rend, rppd_rbend, cmim_ca, cmim_cp | the passives per square, end, bend, area and edge |
+| chain_* | the power chain's output against vdrv (0.25 V to 1.2 V) and fanout (3 to 15): levels, edges, duty, delay, charge drawn from vdrv and VDDL, and 64 samples of the wave |
+
+The reference devices are those of the design's fingers (5 um lv fingers, 10 um hv fingers with
+a shared drain), and the capacitances come from AC runs at 1 MHz as the imaginary part of a
+terminal current. The chain deck is four inverters (wn of 10/27, 10/9, 10/3 and 10 um, wp twice
+wn), the last on vdrv, into a switch of fanout times 10 um. At low vdrv the last PMOS barely
+conducts, and below 0.5 V to 0.7 V (depending on corner and fanout) the output never reaches
+vdrv/2. The levels there are those that the output reaches, and its edges are measured on its
+own swing. Each file is about 355 kB because of the 64 wave samples at each vdrv and fanout, which
+is over the 150 kB that the table tests aim at, so that test stands as a listed miss.
+Regenerating tt_27 reproduces the committed file byte for byte on this machine.
+
+## The class-E model
+
+`python -m arnica model` solves the periodic steady state of one half of the differential power
+stage through the exact load network: the primary inductance with its series resistance
+omega L / Q carrying the DC feed, the ideal centre-tapped transformer and the 50 ohm load. The
+other half runs the same wave half a period later, so the transformer presents R_low to odd
+harmonics and a short to even ones and DC. The stack is the switch and the cascode with their
+channel currents from lv_id_w and hv_id_w, the switch's output capacitance and the cascode's
+source and drain junction capacitances, the shunt cap_cmim, and the cascode's gate capacitances
+as two charge-conserving capacitors (gate to source against vgs, gate to drain against vgd). The
+cascode gate is a node of the solution with its three rppd legs and its hold capacitor. The
+switch gate follows the chain's sampled output wave at vdrv = VDD and the design's fanout (switch
+width over the last stage's NMOS width).
+
+The equations of all 128 time points of a period are solved at once by Newton's method, with
+second-order backward differences that wrap round the period. The stack's currents, charges and
+their slopes come from one kernel compiled with numba, and the Newton system, whose block rows
+each hold one time point and the two before it, is factored by one compiled sweep that carries
+the wrap-round as parameters (arnica/cyclic.py). The model leaves out the wiring, the gate
+resistance, the rppd legs' capacitance, the driver primary (open in the full bench), the coupling
+of node x back into the switch gate (the chain's wave is taken into a switch whose drain is held
+at 0 V) and any non-quasi-static effect. Against a grid of 1024 points, 128 points move pout by
+0.01 dB, drain efficiency by 0.1 points and the drain peak by 0.1 % at the compared points.
+
+### Checks
+
+The same solver, given a series-tuned load (loaded Q of 100), an ideal feed, a linear shunt
+capacitor of 0.1836 / (omega R), an excess reactance of 1.1525 R and a 1 mohm switch, reproduces
+the nominal class-E within 0.15 % of its output power (0.5768 VDD^2 / R), 0.45 % of its drain peak
+(3.562 VDD) and 0.73 % of the peak in its drain wave, which is derived in the test from the
+zero-voltage and zero-slope conditions. Twice the capacitance misses by 19 % in power and 38 % in
+the wave, and a switch that conducts in the wrong half-period misses the wave by 100 %.
+
+Against an ngspice deck of the exact network with an ideal switch (benches/ideal_switch.sp, a
+conductance switched by the same trapezoidal gate wave), the model agrees at three networks:
+
+| network | pout model / ngspice (dBm) | drain_eff model / ngspice (%) | drain peak model / ngspice (V) |
+|---|---|---|---|
+| the committed design's, 3 ohm switch, 1.5 pF | 17.52 / 17.53 | 63.1 / 63.1 | 3.851 / 3.864 |
+| 2.2 nH, 9 ohm, 1.0 pF, 1.5 ohm switch | 17.03 / 17.07 | 57.2 / 57.3 | 5.540 / 5.576 |
+| 0.5 V, 8 ohm switch, slow uneven edges, 42 % duty | 6.87 / 6.86 | 45.8 / 45.7 | 1.283 / 1.287 |
+
+On the kit's devices the model stands beside the full bench (benches/full.sp) on the schematic of
+designs/sg13g2_1g9.toml, with VDD = vdrv at each supply. The figures are from
+`python -m arnica compare designs/sg13g2_1g9.toml` on this release, and the drain and node-x
+peaks are those of the worse half.
+
+| point | pout model / ngspice (dBm) | drain_eff model / ngspice (%) | drain peak model / ngspice (V) | node x peak model / ngspice (V) |
+|---|---|---|---|---|
+| tt, 27 C, 1.2 V | 16.51 / 16.66 | 50.1 / 49.4 | 3.191 / 3.153 | 1.184 / 1.174 |
+| ss, 125 C, 1.2 V | 15.43 / 15.62 | 43.6 / 42.9 | 2.845 / 2.823 | 1.095 / 1.125 |
+| ff, -40 C, 1.2 V | 17.00 / 17.21 | 53.3 / 52.7 | 3.383 / 3.367 | 1.293 / 1.275 |
+| tt, 27 C, 1.2 V, switch at half width | 15.98 / 16.11 | 49.2 / 48.3 | 3.074 / 3.028 | 1.175 / 1.165 |
+| ss, -40 C, 0.5 V | none / -32.1 | 0.0 / -0.6 | 0.500 / 0.507 | 0.500 / 0.510 |
+| ss, -40 C, 0.7 V | -54.6 / -25.3 | 0.0 / 2.2 | 0.700 / 0.710 | 0.692 / 0.757 |
+| ss, -40 C, 0.9 V | 10.61 / 10.99 | 40.2 / 39.5 | 1.816 / 1.863 | 0.852 / 0.915 |
+| ff, 125 C, 0.5 V | -13.77 / -10.93 | 4.2 / 5.9 | 0.530 / 0.546 | 0.525 / 0.550 |
+| ff, 125 C, 0.7 V | 7.38 / 7.50 | 31.8 / 28.6 | 1.110 / 1.148 | 0.915 / 0.986 |
+| ff, 125 C, 0.9 V | 12.08 / 12.43 | 40.1 / 38.8 | 1.840 / 1.930 | 1.095 / 1.148 |
+
+The sizing needs 0.5 dB of pout, 3 points of drain efficiency and 5 % of the drain peak. Four
+points miss and stand as listed misses of tests/test_model_kit.py. At ss, -40 C, 0.5 V and 0.7 V
+and at ff, 125 C, 0.5 V the switch gate reaches only 0.02 V, 0.47 V and 0.42 V, the stage
+converts almost nothing, and what ngspice puts out there passes mostly through the switch's
+gate-to-drain capacitance, which the model leaves out. At ff, 125 C, 0.7 V the model's efficiency
+is 3.1 points high. Every point at 1.2 V agrees within 0.21 dB, 0.9 points and 1.5 %.
+
+The largest difference of node x and of each terminal pair of the stack over these points is the
+model's stated tolerance, which arnica/data/model_tolerance.toml holds for the optimiser's stress
+constraints: 0.072 V for node x and the switch's drain-source pair, 0.067 V for its gate-source
+pair, 0.027 V for its gate-drain pair, and 0.051 V, 0.059 V and 0.071 V for the cascode's
+gate-source, gate-drain and drain-source pairs.
+
+The self-biased cascode gate costs the stage against a gate held at its DC level
+(`--fixed-gate`). At tt and 27 C the model gives 16.51 dBm and 50.1 % against 16.99 dBm and
+51.1 % with a fixed gate, and at ss and 125 C 15.43 dBm and 43.6 % against 16.13 dBm and 46.6 %.
+The gate ripples by 0.68 V and 0.56 V, and node x peaks 0.25 V and 0.18 V higher than under a
+fixed gate.
+
+### Speed
+
+`python -m arnica benchmark designs/sg13g2_1g9.toml` takes 15 rounds at tt, 27 C and 1.2 V, each
+of five model solutions from the model's own start and one ngspice transient of the full bench's
+nine cycles on the schematic (one thread, process start included). On this machine, with this
+release, the median solution took 7.2 ms and the median transient 0.85 s, and the median of the
+rounds' ratios was 121, over the 100 that the optimiser needs.
+The first solution in a process loads the compiled kernels from arnica/__pycache__ (about 0.4 s),
+and the first one after a change to the kernels compiles them (about 15 s).
 
 ## Layout
 
