@@ -2,15 +2,13 @@ import csv
 import math
 import os
 import re
-import shutil
-import subprocess
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
-from arnica.corners import CORNERS
 from arnica.design import gate_voltage, load_design
 from arnica.errors import ArnicaError
 from arnica.layout.kit import pdk_root
+from arnica.ngspice import corner_header, run_deck
 
 BENCH = Path("benches/midsupply.sp")
 OUT = Path("build/midsupply")
@@ -33,11 +31,7 @@ def deck_text(bench_text, bench_dir, corner, temp, vdd, cg_init, kit):
     lines = bench_text.splitlines()
     if not lines or lines[0].startswith("."):
         raise ArnicaError("the bench deck needs a title line")
-    if corner not in CORNERS:
-        raise ArnicaError(f"corner {corner!r} is none of {', '.join(CORNERS)}")
-    models = Path(kit) / "libs.tech" / "ngspice" / "models"
-    header = [f".lib {models / library} {section}" for library, section in CORNERS[corner].items()]
-    header += [f".temp {temp:g}"]
+    header = corner_header(corner, temp, kit)
     body = []
     for line in lines[1:]:
         match = re.match(r"(?i)^\.include\s+(\S+)\s*$", line)
@@ -83,21 +77,9 @@ def judge(figures):
 def run_point(bench, corner, temp, vdd, cg_init, folder, kit):
     if not Path(bench).is_file():
         raise ArnicaError(f"{bench}: no such bench deck")
-    if shutil.which("ngspice") is None:
-        raise ArnicaError("ngspice is not on PATH")
-    folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    (folder / "run.sp").write_text(deck_text(bench.read_text(), bench.parent, corner, temp, vdd, cg_init, kit))
-    shutil.copy(Path(kit) / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
-    env = {**os.environ, "PDK_ROOT": str(Path(kit).parent), "PDK": Path(kit).name, "OMP_NUM_THREADS": "1"}
-    done = subprocess.run(["ngspice", "-b", "run.sp", "-o", "run.log"], cwd=folder, env=env,
-                          capture_output=True, text=True)
-    log = folder / "run.log"
+    run_deck(deck_text(bench.read_text(), bench.parent, corner, temp, vdd, cg_init, kit), folder, kit)
+    log = Path(folder) / "run.log"
     text = log.read_text(errors="replace") if log.exists() else ""
-    if done.returncode != 0:
-        raise ArnicaError(f"{folder}: ngspice exited with {done.returncode}\n{done.stderr[-2000:]}")
     try:
         return read_figures(text)
     except ArnicaError as error:

@@ -7,11 +7,11 @@ from pathlib import Path
 import numpy as np
 
 from arnica import pss
+from arnica.corners import POINTS
 from arnica.design import load_design
 from arnica.errors import ArnicaError
 from arnica.interp import ChargeFunction, GridFunction
 from arnica.stack import CascodeStack
-from arnica.corners import POINTS
 from arnica.tables import TABLES, load_point
 
 POINTS_PER_PERIOD = 128

@@ -13,6 +13,7 @@ from spicelib.simulators.ngspice_simulator import NGspiceSimulator
 from arnica.corners import CORNERS, POINTS, point_name
 from arnica.errors import ArnicaError
 from arnica.layout.kit import pdk_root
+from arnica.ngspice import corner_header
 from arnica.spec import SpecError, load_spec
 
 DECKS = Path(__file__).parent / "decks"
@@ -172,11 +173,7 @@ def deck_text(template, corner, temp, kit, params=None):
     lines = template.splitlines()
     if not lines or lines[0].startswith("."):
         raise ArnicaError("a table deck needs a title line")
-    if corner not in CORNERS:
-        raise ArnicaError(f"corner {corner!r} is none of {', '.join(CORNERS)}")
-    models = Path(kit) / "libs.tech" / "ngspice" / "models"
-    header = [f".lib {models / library} {section}" for library, section in CORNERS[corner].items()]
-    header.append(f".temp {temp:g}")
+    header = corner_header(corner, temp, kit)
     body = lines[1:]
     for name, value in (params or {}).items():
         pattern = re.compile(rf"(?i)^\.param\s+{name}\s*=\s*\S+\s*$")

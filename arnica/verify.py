@@ -1,21 +1,17 @@
 import math
-import os
 import re
-import shutil
 import string
-import subprocess
-import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 import numpy as np
 
+from arnica.corners import CORNERS
 from arnica.design import gate_voltage
 from arnica.errors import ArnicaError
-from arnica.layout.kit import pdk_root
-from arnica.corners import CORNERS
 from arnica.midsupply import VCAS_V, deck_text, read_figures
 from arnica.netlist import bias_text, cell_text, load_text
+from arnica.ngspice import fresh_folder, kit_folder, run_deck
 from arnica.waves import read_waves
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -176,7 +172,7 @@ def full_deck(design, corner, temp, vdd, folder, kit, bench=FULL_BENCH, correcti
     if not correction:
         lines = _without_correction(lines, bench)
 
-    folder = _fresh(folder)
+    folder = fresh_folder(folder)
     for relative, text in texts.items():
         (folder / relative).parent.mkdir(parents=True, exist_ok=True)
         (folder / relative).write_text(text)
@@ -250,7 +246,7 @@ def worse(halves):
 
 
 def run_full(design, corner, temp, vdd, folder, kit=None, bench=FULL_BENCH):
-    kit = _kit(kit)
+    kit = kit_folder(kit)
     deck = full_deck(design, corner, temp, vdd, folder, kit, bench)
     elapsed = run_deck(deck, folder, kit, fresh=False)
     return {**read_full(folder), "elapsed_s": elapsed}
@@ -258,7 +254,7 @@ def run_full(design, corner, temp, vdd, folder, kit=None, bench=FULL_BENCH):
 
 def time_transient(design, corner, temp, vdd, folder, kit=None, bench=FULL_BENCH):
     """Wall time of one ngspice process that runs the full bench's nine cycles without the start correction."""
-    kit = _kit(kit)
+    kit = kit_folder(kit)
     deck = full_deck(design, corner, temp, vdd, folder, kit, bench, correction=False)
     elapsed = run_deck(deck, folder, kit, fresh=False)
     return elapsed, _log_figures(Path(folder) / "run.log", FULL_FIGURES)
@@ -283,39 +279,6 @@ def run_many(jobs, workers, progress=print):
             pool.shutdown(cancel_futures=True)
             raise
     return results
-
-
-def _kit(kit):
-    kit = Path(kit) if kit is not None else Path(pdk_root())
-    if not (kit / "libs.tech" / "ngspice" / ".spiceinit").is_file():
-        raise ArnicaError(f"{kit}: no kit with libs.tech/ngspice/.spiceinit")
-    return kit
-
-
-def _fresh(folder):
-    folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    return folder
-
-
-def run_deck(deck, folder, kit=None, fresh=True):
-    """Run one deck in its own folder on one thread and return the wall time of the ngspice process."""
-    kit = _kit(kit)
-    if shutil.which("ngspice") is None:
-        raise ArnicaError("ngspice is not on PATH")
-    folder = _fresh(folder) if fresh else Path(folder)
-    (folder / "run.sp").write_text(deck)
-    shutil.copy(kit / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
-    env = {**os.environ, "PDK_ROOT": str(kit.parent), "PDK": kit.name, "OMP_NUM_THREADS": "1"}
-    begin = time.perf_counter()
-    done = subprocess.run(["ngspice", "-b", "run.sp", "-o", "run.log"], cwd=folder, env=env,
-                          capture_output=True, text=True)
-    elapsed = time.perf_counter() - begin
-    if done.returncode != 0:
-        raise ArnicaError(f"{folder}: ngspice exited with {done.returncode}\n{done.stderr[-2000:]}")
-    return elapsed
 
 
 def _log_figures(log, names):
