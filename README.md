@@ -99,11 +99,13 @@ cascode gate is a node of the solution with its three rppd legs and its hold cap
 switch gate follows the chain's sampled output wave at vdrv = VDD and the design's fanout (switch
 width over the last stage's NMOS width).
 
-The equations of all 128 time points of a period are solved at once by Newton's method, with
-second-order backward differences that wrap round the period. The stack's currents, charges and
-their slopes come from one kernel compiled with numba, and the Newton system, whose block rows
-each hold one time point and the two before it, is factored by one compiled sweep that carries
-the wrap-round as parameters (arnica/cyclic.py). The model leaves out the wiring, the gate
+The wave is taken at 128 time points a period, with second-order backward differences that wrap
+round the period, and Newton's method solves the equations of all points at once. Each Newton
+step is a shooting sweep (arnica/cyclic.py). The state at the last two time points, on which the
+first two depend, is carried as unknown parameters through a forward sweep of the time points,
+and a closing system of that size makes the wave periodic. With the half-period symmetry each
+time point holds both halves, so the sweep covers half a period. The stack's currents, charges and their slopes come
+from one kernel compiled with numba. The model leaves out the wiring, the gate
 resistance, the rppd legs' capacitance, the driver primary (open in the full bench), the coupling
 of node x back into the switch gate (the chain's wave is taken into a switch whose drain is held
 at 0 V) and any non-quasi-static effect. Against a grid of 1024 points, 128 points move pout by
