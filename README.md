@@ -279,16 +279,23 @@ drain to its cascode gate returns current from VCAS into the stage supply.
 
 ## Tests and run time
 
-`make test` runs pytest (259 tests and one listed miss, about 30 s) and then `signoff run` on
-both blocks. pytest includes the mid-supply bench at its 15 points (about 8 s with one ngspice
-run a core) and a test that starts four PCell loaders sharing one TMPDIR at the same moment, five
-times over. On this machine (8 cores, as `nproc` reports), three consecutive runs of
-`bash .ci/run` on fresh clones with an empty HOME passed, in 657 s, 552 s and 561 s of wall time,
-each including about a minute to set up build/venv. In the third, the pa_core sign-off spent
-244 s on the spec rows, 230 s on the faults and 43 s on DRC. On a fourth fresh clone with an
-empty HOME and PDK_ROOT set, `make` (which set up build/venv) and then `make test` passed, in
-62 s and 555 s. After the settling check of the mid-supply bench was added, a fifth fresh clone
-ran `bash .ci/run` green in 517 s, with the same spec/values.csv.
+`make test` runs pytest (496 tests and 11 listed misses, about 90 s) and then `signoff run` on
+both blocks. pytest includes the mid-supply bench at its 15 points, the model against the full
+bench on the schematic at its ten points and against the ideal-switch deck at three networks, a
+regeneration of the tt_27 switch tables (about 10 s), the first compilation of the model's
+kernels in a fresh clone (about 15 s), and a test that starts four PCell loaders sharing one
+TMPDIR at the same moment, five times over. The listed misses are the mid-supply point at ff,
+125 C and 0.5 V, the four model points above, the size that the table tests aim at, and five
+points where lv_ron_w lies more than 5 % under vds/id at the nearest usable point of lv_id_w.
+That point is at 75 mV against the table's 25 mV, and a line through the points at 75 mV and
+150 mV meets lv_ron_w within 1.5 % at all nine points.
+
+On this machine (8 cores, as `nproc` reports), a fresh clone of this release with an empty HOME
+ran `bash .ci/run` green in 686 s of wall time, including about a minute to set up build/venv.
+The pa_core sign-off spent 293 s on the spec rows, 239 s on the faults and 48 s on DRC. On
+another fresh clone with an empty HOME and PDK_ROOT set, `make` (which set up build/venv) and
+then `make test` passed, in 61 s and 642 s. The previous release passed three consecutive
+clean-clone runs of `bash .ci/run`.
 
 One full-bench transient on the extracted core (tt, 27 C, 1120 device instances, 94 wiring
 capacitances and 6 resistors) takes 43.0 s of CPU time with one ngspice thread, as
