@@ -92,7 +92,7 @@ def factor(blocks):
 
 @njit(cache=True, error_model="numpy")
 def solve(blocks, diagonal, pivots, sweep, closing, closing_pivots, rhs):
-    """Solve the system of factor() for one right-hand side, given as (blocks, block size)."""
+    """Solve the system of factor() for one right-hand side, shaped as the blocks of unknowns."""
     m, size = blocks.shape[0], blocks.shape[2]
     particular = np.zeros((m, size, 1))
     for k in range(m):

@@ -1,7 +1,7 @@
 import numpy as np
 from numba import njit
 
-from arnica.interp import ChargeFunction, GridFunction
+from arnica.interp import GridFunction
 
 # rows of the stack's nodes in the kernel's outputs
 X, D, CG = 0, 1, 2

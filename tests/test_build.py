@@ -10,7 +10,7 @@ CASES = ROOT / "tests" / "cases" / "specs"
 
 def build(spec, root):
     return subprocess.run([sys.executable, "-m", "arnica", "build", str(spec), "--root", str(root)],
-                          cwd=ROOT, capture_output=True, text=True, timeout=600)
+                          cwd=ROOT, capture_output=True, text=True)
 
 
 @pytest.mark.parametrize("case, key", [

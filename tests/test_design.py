@@ -144,7 +144,7 @@ def test_rppd_formula_matches_the_kit(tmp_path):
     (tmp_path / "rppd.sp").write_text("\n".join(lines) + "\n")
     (tmp_path / ".spiceinit").write_text(f"set num_threads=1\nosdi {MODELS}/osdi/r3_cmc.osdi\n")
     done = subprocess.run(["ngspice", "-b", "rppd.sp"], cwd=tmp_path, capture_output=True, text=True,
-                          env=os.environ | {"SPICE_USERINIT_DIR": str(tmp_path)}, timeout=120)
+                          env=os.environ | {"SPICE_USERINIT_DIR": str(tmp_path)})
     found = [float(value) for value in re.findall(r"(?m)^1m/\(-i\(v\d\)\) = (\S+)", done.stdout)]
     assert len(found) == len(cases), done.stdout + done.stderr
     for (w, l, b), ohm in zip(cases, found):

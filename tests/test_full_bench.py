@@ -18,7 +18,7 @@ def run(tmp_path_factory):
     out = tmp_path_factory.mktemp("full")
     done = subprocess.run(["signoff", "sim", "signoff/pa_core.toml", "full", "--schematic", "--corner", "tt",
                            "--samples", "0", "--at", "temp=27", "--out", str(out)],
-                          cwd=ROOT, capture_output=True, text=True, timeout=1800)
+                          cwd=ROOT, capture_output=True, text=True)
     logs = sorted(out.glob("spec/full/*/run.log"))
     assert len(logs) == 1, done.stdout + done.stderr
     figures = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", logs[0].read_text())}

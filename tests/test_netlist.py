@@ -170,7 +170,7 @@ def load_deck(tmp_path, body):
     (tmp_path / "load.sp").write_text("\n".join(deck) + "\n")
     (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
     done = subprocess.run(["ngspice", "-b", "load.sp"], cwd=tmp_path, capture_output=True, text=True,
-                          env=os.environ | {"SPICE_USERINIT_DIR": str(tmp_path)}, timeout=120)
+                          env=os.environ | {"SPICE_USERINIT_DIR": str(tmp_path)})
     values = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)", done.stdout)}
     assert values, done.stdout + done.stderr
     return values

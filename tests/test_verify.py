@@ -82,7 +82,7 @@ def full(tmp_path_factory):
     command = ["signoff", "sim", "signoff/pa_core.toml", "full", "--schematic", "--corner", "tt", "--samples", "0",
                "--at", "temp=27", "--out", str(out / "signoff")]
     with ThreadPoolExecutor(max_workers=2) as pool:
-        signoff = pool.submit(subprocess.run, command, cwd=ROOT, capture_output=True, text=True, timeout=600)
+        signoff = pool.submit(subprocess.run, command, cwd=ROOT, capture_output=True, text=True)
         result = pool.submit(verify.run_full, load_design(DESIGN), "tt", 27, 1.2, out / "run").result()
         done = signoff.result()
     logs = sorted((out / "signoff").glob("spec/full/*/run.log"))

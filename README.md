@@ -290,9 +290,10 @@ points where lv_ron_w lies more than 5 % under vds/id at the nearest usable poin
 That point is at 75 mV against the table's 25 mV, and a line through the points at 75 mV and
 150 mV meets lv_ron_w within 1.5 % at all nine points.
 
-On this machine (8 cores, as `nproc` reports), a fresh clone of this release with an empty HOME
-ran `bash .ci/run` green in 686 s of wall time, including about a minute to set up build/venv.
-The pa_core sign-off spent 293 s on the spec rows, 239 s on the faults and 48 s on DRC. On
+On this machine (8 cores, as `nproc` reports), fresh clones with an empty HOME ran
+`bash .ci/run` green at two commits of this release, in 686 s and 732 s of wall time, each
+including about a minute to set up build/venv. In the second, the pa_core sign-off spent 299 s on
+the spec rows, 267 s on the faults and 42 s on DRC. On
 another fresh clone with an empty HOME and PDK_ROOT set, `make` (which set up build/venv) and
 then `make test` passed, in 61 s and 642 s. The previous release passed three consecutive
 clean-clone runs of `bash .ci/run`.
