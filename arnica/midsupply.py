@@ -78,10 +78,17 @@ def run_point(bench, corner, temp, vdd, cg_init, folder, kit):
     if not Path(bench).is_file():
         raise ArnicaError(f"{bench}: no such bench deck")
     run_deck(deck_text(bench.read_text(), bench.parent, corner, temp, vdd, cg_init, kit), folder, kit)
-    log = Path(folder) / "run.log"
-    text = log.read_text(errors="replace") if log.exists() else ""
+    return log_figures(Path(folder) / "run.log")
+
+
+def log_figures(log, names=FIGURES):
+    """The figures that an ngspice log prints, with the log named in any error."""
     try:
-        return read_figures(text)
+        text = Path(log).read_text(errors="replace")
+    except OSError as error:
+        raise ArnicaError(f"{log}: cannot read the log ({error.strerror})") from None
+    try:
+        return read_figures(text, names)
     except ArnicaError as error:
         raise ArnicaError(f"{log}: {error}") from None
 

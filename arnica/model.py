@@ -50,6 +50,15 @@ def gate_wave(samples, phase):
     return np.interp(position, np.arange(samples.size + 1), np.append(samples, samples[0]))
 
 
+def delivered(port, solution, vdd, r_low, r_load):
+    """Fundamental power into the load and DC power through both taps of a solved half-period-symmetric stage."""
+    turns = math.sqrt(r_low / (2 * r_load))
+    out = r_load * turns * port.output(solution.x)
+    pout_w = abs(2 * np.fft.rfft(out)[1] / out.size) ** 2 / (2 * r_load)
+    taps_w = -2 * vdd * solution.i(port.name).mean()
+    return pout_w, taps_w
+
+
 class Devices:
     """The kit's switch, cascode and passives at one point, from the switch tables.
 
@@ -205,17 +214,10 @@ class Stage:
                                   f"{TABLES[grid.name][0][axis]} by {amount:.3g} V")
 
     def figures(self, solution):
-        n = self.circuit.points
         d, x, cg, g = (solution.v(node) for node in ("d", "x", "cg", "g"))
-        i_primary = solution.i("lp")
-        turns = math.sqrt(self.r_low / (2 * self.r_load))
-        out = self.r_load * turns * self.port.output(solution.x)
-        fundamental = 2 * np.fft.rfft(out)[1] / n
-        pout_w = abs(fundamental) ** 2 / (2 * self.r_load)
-        taps_w = -2 * self.vdd * i_primary.mean()
+        pout_w, taps_w = delivered(self.port, solution, self.vdd, self.r_low, self.r_load)
         w = self.wave
         drive_w = 2 * self.frequency * self.w_switch * (self.vdrv * w["qvdrv_w"] + VDDL_V * w["qvddl_w"])
-        pairs = {"sw_gs": g, "sw_gd": g - x, "sw_ds": x, "cas_gs": cg - x, "cas_gd": cg - d, "cas_ds": d - x}
         return {
             "vdd_v": self.vdd,
             "vdrv_v": self.vdrv,
@@ -229,7 +231,7 @@ class Stage:
             "x_peak_v": float(x.max()),
             "cg_v": float(cg.mean()),
             "cg_ripple_v": float(cg.max() - cg.min()),
-            "pairs_v": {name: peak(v) for name, v in pairs.items()},
+            "pairs_v": {name: peak(v) for name, v in stack_pairs(g, x, cg, d).items()},
             "iterations": solution.iterations,
             "waves": {"time_s": solution.time, "drain_v": d, "x_v": x, "cg_v": cg, "gate_v": g},
         }
@@ -268,12 +270,8 @@ class IdealStage:
         x = np.zeros((c.points, len(c.unknowns)))
         x[:, c.unknowns["d"]] = self.vdd
         solution = pss.solve(c, x, step_limit_v=None)
-        n = c.points
         d = solution.v("d")
-        turns = math.sqrt(self.r_low / (2 * self.r_load))
-        out = self.r_load * turns * self.port.output(solution.x)
-        pout_w = abs(2 * np.fft.rfft(out)[1] / n) ** 2 / (2 * self.r_load)
-        taps_w = -2 * self.vdd * solution.i("lp").mean()
+        pout_w, taps_w = delivered(self.port, solution, self.vdd, self.r_low, self.r_load)
         return {"pout_dbm": 10 * math.log10(pout_w / 1e-3), "pout_mw": 1e3 * pout_w, "taps_mw": 1e3 * taps_w,
                 "drain_eff_pct": 100 * pout_w / taps_w, "drain_peak_v": float(d.max()),
                 "waves": {"time_s": solution.time, "drain_v": d}}
@@ -316,6 +314,12 @@ def solve_nominal(circuit, vdd, r_load):
 
 def solve_point(design, tables, vdd, vdrv=None, points=POINTS_PER_PERIOD, fixed_gate=False):
     return Stage(design, Devices(tables), vdd, vdrv, points, fixed_gate).solve()
+
+
+def stack_pairs(gate, x, cascode_gate, drain):
+    """The voltage of every terminal pair of the stack, from its node waves."""
+    return {"sw_gs": gate, "sw_gd": gate - x, "sw_ds": x,
+            "cas_gs": cascode_gate - x, "cas_gd": cascode_gate - drain, "cas_ds": drain - x}
 
 
 def peak(wave):

@@ -83,22 +83,29 @@ class Stamp:
         self.extra_f = np.zeros((n, m))
 
 
-class Resistor:
-    def __init__(self, a, b, conductance):
+class _Constant:
+    """A two-terminal element of constant value, stamped with the others in LinearPart."""
+
+    kind = None
+
+    def __init__(self, a, b, value):
         self.a, self.b = a, b
-        self.constant = ("f", float(conductance))
+        self.constant = (self.kind, float(value))
 
     def attach(self, circuit):
         circuit.node(self.a), circuit.node(self.b)
 
 
-class Capacitor:
-    def __init__(self, a, b, capacitance):
-        self.a, self.b = a, b
-        self.constant = ("q", float(capacitance))
+class Resistor(_Constant):
+    """A conductance in siemens."""
 
-    def attach(self, circuit):
-        circuit.node(self.a), circuit.node(self.b)
+    kind = "f"
+
+
+class Capacitor(_Constant):
+    """A capacitance in farads."""
+
+    kind = "q"
 
 
 class LinearPart:
@@ -195,7 +202,7 @@ class Inductor:
         s.extra.append((np.concatenate(rows), np.concatenate(cols), np.concatenate(values)))
 
 
-class Primary:
+class Primary(Inductor):
     """One primary half of an ideal centre-tapped transformer into a resistive load, through its inductance.
 
     The branch runs from node a to the tap. With the other half running the same wave half a period
@@ -204,27 +211,15 @@ class Primary:
     """
 
     def __init__(self, name, a, tap, inductance, resistance, r_half):
-        self.name, self.a, self.tap = name, a, tap
-        self.inductance, self.resistance, self.r_half = inductance, resistance, r_half
-
-    def attach(self, circuit):
-        self.ia, self.itap = circuit.node(self.a), circuit.node(self.tap)
-        self.row = circuit.branch(self.name)
-        self.circuit = circuit
+        super().__init__(name, a, tap, inductance, resistance)
+        self.r_half = r_half
 
     def stamp(self, x, s):
+        super().stamp(x, s)
         n, m = self.circuit.points, len(self.circuit.unknowns)
         i = x[:, self.row]
-        v = self.circuit.voltage(x, self.a) - self.circuit.voltage(x, self.tap)
-        for node, direction in ((self.ia, 1.0), (self.itap, -1.0)):
-            if node is not None:
-                s.f[:, node] += direction * i
-                s.g[:, node, self.row] += direction
-                s.g[:, self.row, node] += direction
-        s.f[:, self.row] += v - self.resistance * i - self.r_half * (i - i[self.circuit.later_half])
-        s.g[:, self.row, self.row] -= self.resistance + self.r_half
-        s.q[:, self.row] -= self.inductance * i
-        s.c[:, self.row, self.row] -= self.inductance
+        s.f[:, self.row] -= self.r_half * (i - i[self.circuit.later_half])
+        s.g[:, self.row, self.row] -= self.r_half
         k = np.arange(n)
         s.extra.append((k * m + self.row, ((k + n // 2) % n) * m + self.row, np.full(n, self.r_half)))
 

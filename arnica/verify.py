@@ -9,7 +9,8 @@ import numpy as np
 from arnica.corners import CORNERS
 from arnica.design import gate_voltage
 from arnica.errors import ArnicaError
-from arnica.midsupply import VCAS_V, deck_text, read_figures
+from arnica.midsupply import VCAS_V, deck_text, log_figures
+from arnica.model import peak, stack_pairs
 from arnica.netlist import bias_text, cell_text, load_text
 from arnica.ngspice import fresh_folder, kit_folder, run_deck
 from arnica.waves import read_waves
@@ -118,7 +119,7 @@ def ideal_deck(params, bench=IDEAL_BENCH):
 def read_ideal(folder):
     """Figures of an ideal-switch run from its log; the feed must have settled over the kept cycles."""
     log = Path(folder) / "run.log"
-    figures = _log_figures(log, IDEAL_FIGURES)
+    figures = log_figures(log, IDEAL_FIGURES)
     if figures["feed_step_pct"] > FEED_STEP_LIMIT_PCT:
         raise ArnicaError(f"{log}: feed_step_pct = {figures['feed_step_pct']:g}; the feed current moved by more than "
                           f"{FEED_STEP_LIMIT_PCT:g} % between the last two kept cycles")
@@ -192,7 +193,7 @@ def _without_correction(lines, bench):
 def read_full(folder):
     """Printed figures and wave peaks of a full-bench run from its log and waves."""
     folder = Path(folder)
-    figures = _log_figures(folder / "run.log", FULL_FIGURES)
+    figures = log_figures(folder / "run.log", FULL_FIGURES)
     path = folder / "full_waves.txt"
     waves = read_waves(path)
     names = ["time"] + [f"v(pwr_{h})" for h in "pn"]
@@ -217,12 +218,7 @@ def read_full(folder):
         halves[h] = {
             "drain_peak_v": float(np.max(drain)),
             "x_peak_v": float(np.max(x)),
-            "sw_gs": _peak(gate),
-            "sw_gd": _peak(gate - x),
-            "sw_ds": _peak(x),
-            "cas_gs": _peak(cg - x),
-            "cas_gd": _peak(cg - drain),
-            "cas_ds": _peak(drain - x),
+            **{name: peak(wave) for name, wave in stack_pairs(gate, x, cg, drain).items()},
             "cg_ripple_v": float(np.max(cg) - np.min(cg)),
         }
 
@@ -234,10 +230,6 @@ def read_full(folder):
                                   ("gate", "v(xdut.xp.g)"))}
     return {**figures, "halves": halves, "worse": worse(halves), "wave_time_s": offsets.tolist(), **plots,
             "waves_path": str(path)}
-
-
-def _peak(values):
-    return float(np.max(np.abs(values)))
 
 
 def worse(halves):
@@ -257,7 +249,7 @@ def time_transient(design, corner, temp, vdd, folder, kit=None, bench=FULL_BENCH
     kit = kit_folder(kit)
     deck = full_deck(design, corner, temp, vdd, folder, kit, bench, correction=False)
     elapsed = run_deck(deck, folder, kit, fresh=False)
-    return elapsed, _log_figures(Path(folder) / "run.log", FULL_FIGURES)
+    return elapsed, log_figures(Path(folder) / "run.log", FULL_FIGURES)
 
 
 def run_many(jobs, workers, progress=print):
@@ -279,14 +271,3 @@ def run_many(jobs, workers, progress=print):
             pool.shutdown(cancel_futures=True)
             raise
     return results
-
-
-def _log_figures(log, names):
-    try:
-        text = Path(log).read_text(errors="replace")
-    except OSError as error:
-        raise ArnicaError(f"{log}: cannot read the log ({error.strerror})") from None
-    try:
-        return read_figures(text, names)
-    except ArnicaError as error:
-        raise ArnicaError(f"{log}: {error}") from None
