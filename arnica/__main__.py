@@ -12,11 +12,11 @@ from arnica.errors import ArnicaError
 COMMANDS = {
     "paper": ("arnica.paper", "recompute the reference paper's figures"),
     "check": ("arnica.spec", "read a specification file and report what is wrong with it"),
-    "size": ("arnica.design", "size the core from a specification and write the design file"),
+    "optimise": ("arnica.optimise", "search the power half's sizes on the model, check them in ngspice and write the design file"),
     "netlist": ("arnica.netlist", "write the core netlist and the load networks from a design file"),
     "layout": ("arnica.layout.build", "draw the core layout from a design file"),
     "check-layout": ("arnica.layout.checks", "check a layout's guard rings and the current in its wires"),
-    "build": ("arnica.build", "size, netlist and draw the core from a specification"),
+    "build": ("arnica.build", "netlist and draw the core from the design file of a specification"),
     "model": ("arnica.model", "solve the periodic steady state of the power half at one point of the tables"),
     "compare": ("arnica.compare", "hold the model against the full bench on the schematic at the compared points"),
     "benchmark": ("arnica.benchmark", "time a model solution against an ngspice transient of the same point"),

@@ -2,6 +2,7 @@ from pathlib import Path
 
 from arnica import design as sizing
 from arnica import netlist
+from arnica.errors import ArnicaError
 from arnica.layout.build import build_layout
 from arnica.paper import check_paper
 from arnica.spec import load_spec
@@ -24,11 +25,16 @@ def run(args):
     check_paper()
     spec = load_spec(args.spec)
 
-    print("[2/4] sizing", flush=True)
+    # The search runs outside CI (python -m arnica optimise SPEC, some minutes on 8 cores); its
+    # design file is committed, and the build takes the sizes from it.
+    print("[2/4] sizes from the design file", flush=True)
     design_path = root / "designs" / f"{Path(args.spec).stem}.toml"
-    sizing.write_design(spec, args.spec, design_path)
+    if not design_path.exists():
+        raise ArnicaError(f"{design_path}: no design file; run python -m arnica optimise {args.spec} first")
     design = sizing.load_design(design_path)
-    print(f"      {design_path}")
+    if Path(design["spec"]).resolve() != Path(args.spec).resolve() and design["spec"] != args.spec:
+        raise ArnicaError(f"{design_path}: spec: the design was searched for {design['spec']}, not {args.spec}")
+    print(f"      {design_path}: {design['method'].split(';')[0]}")
 
     print("[3/4] netlists and load networks", flush=True)
     for path in netlist.write_all(design_path, root):

@@ -8,48 +8,46 @@ from arnica.spec import load_spec
 
 KIT = "ihp-sg13g2"
 
-# network constants. POWER_FACTOR and RMS_RATIO belong to the zero-voltage-switching point of this
-# network (no series filter, DC through the primary inductance, Q = 10) with an ideal switch, at
-# omega L = 1.75 R_low and omega C R_low = 0.21, where the drain peaks at 3.5 VDD. With the kit's stack
-# in place of the ideal switch, short ngspice checks at tt and 27 C and at ss and 125 C found the best
-# efficiency at a smaller reactance and the same capacitance, with the drain peak below 3 VDD.
-POWER_FACTOR = 0.26        # drain power per half over VDD^2 / R_low
-RMS_RATIO = 1.49           # switch rms current over the drain's DC current
-REACTANCE_RATIO = 1.5      # omega L_primary / R_low
-SHUNT_SUSCEPTANCE = 0.21   # omega C_drain R_low, all capacitance at the drain
-PEAK_FACTOR = 2.9          # drain peak over the supply
-NETWORK_EFFICIENCY = 0.8
+# The variables of the search, with their bounds. The load ratio R_high / R_low and the driver
+# primary belong to the stage conversion of the next part of the tool; until then the driver
+# primary keeps the load ratio below and the same reactance over resistance as the power primary.
+VARIABLES = (
+    # name, low, high, what it is
+    ("switch_um", 300.0, 2000.0, "switch width (um)"),
+    ("cascode_um", 600.0, 5000.0, "cascode width (um)"),
+    ("shunt_pf", 0.0, 3.0, "shunt capacitance at each drain (pF)"),
+    ("r_low_ohm", 5.0, 25.0, "load of each half at the low-impedance primary, which sets the turns ratio (ohm)"),
+    ("l_primary_nh", 0.3, 3.0, "primary inductance of each half (nH)"),
+    ("cg_v", 1.4, 2.2, "cascode gate at full supply, set by the three-leg network (V)"),
+    ("fanout", 3.0, 15.0, "switch width over the last chain stage's NMOS width"),
+)
 LOAD_RATIO = 4.0           # R_high / R_low
 
-# device constants from the same checks, per um of gate width. The rows hold at every corner, so the
-# widths take the on-resistance of the slow corner at 125 C; the capacitances are those of tt at 27 C.
-SWITCH_RON_OHM_UM = 883.0          # sg13_lv_nmos, l 0.13 um, gate at 1.2 V
-CASCODE_RON_OHM_UM = 5144.0        # sg13_hv_nmos, l 0.6 um, gate at 1.8 V
-RON_LENGTHS_UM = (0.13, 0.6)       # on-resistance is taken in proportion to gate length from these
-SWITCH_GATE_F_UM = 1.6e-15         # sg13_lv_nmos on
-CASCODE_GATE_F_UM = 2.9e-15        # sg13_hv_nmos on
-SWITCH_DRAIN_F_UM = 0.57e-15       # off switch drain, 0 V to 1.1 V
-STACK_OUTPUT_F_UM = 0.40e-15       # drain of the off stack at 1.2 V, per um of cascode
-CASCODE_SOURCE_F_UM = 0.665e-15    # node x side of the off cascode at 1.2 V, gate at 1.8 V
-
-# self-bias
-CASCODE_GATE_V = 1.8
-NODE_X_OFFSET_V = 0.7              # cascode gate minus node x, tt and 27 C
-RS_OVER_RC = 10.0                  # the swap then drops the gate to about 0.66 V
-HOLD_OVER_GATE = 3.0               # chold over the cascode's gate capacitance
+# self-bias: rs = 10 rc, so that the swapped divider drops the gate far below its operating point;
+# the network settles in about 100 cycles
+RS_OVER_RC = 10.0
 SETTLING_CYCLES = 100
+# The hold capacitor is this many times the cascode's gate capacitance. It shunts the drain's swing
+# that the gate-to-drain capacitance couples onto the gate: at ss and 125 C the model gave 43.6 %
+# drain efficiency with the first hold of 7.4 pF (1.1 times the gate), 45.7 % with 19.6 pF (3 times)
+# and 46.6 % with the gate held still.
+HOLD_OVER_GATE = 3.0
+# The hold is drawn as square plates of at most this side, spread along the cascode gate bus.
+HOLD_SIDE_MAX_UM = 40.0
 
 # The threshold mismatch of a small first chain stage skews the duty cycle of its half, and the stage
 # turns that into amplitude imbalance. In a run of 30 mismatch samples at tt the worst fell from 0.47 dB
-# to 0.24 dB when the first stage grew from 1 um to 4 um.
+# to 0.24 dB when the first stage grew from 1 um to 4 um, so no first stage is narrower than this.
 CHAIN_FIRST_WN_UM = 4.0
+# Four stages; the switch tables characterise the last one, driven by stages that grow by this taper.
+CHAIN_STAGES = 4
+CHAIN_TAPER = 3.0
 
 # drawing
 SWITCH_FINGER_UM = 5.0
 CASCODE_FINGER_UM = 10.0
 CHAIN_FINGER_MAX_UM = 4.0
 CHAIN_P_OVER_N = 2.0
-CHAIN_FANOUT = 4.0
 GRID_UM = 0.005
 
 # rppd as the kit's resistors_mod.lib draws it (res_typ, 27 C)
@@ -70,29 +68,45 @@ CMIM_SIDE_RANGE_UM = (5.0, 70.0)
 SUPPLIES = ("vddl", "vdrv")
 
 
-def size(spec):
-    """The first-cut sizes of one power half, as the design file's tables."""
+def bounds():
+    return [(low, high) for _, low, high, _ in VARIABLES]
+
+
+def named(values):
+    """The search variables as a dict, from a sequence in the order of VARIABLES."""
+    values = [float(v) for v in values]
+    if len(values) != len(VARIABLES):
+        raise ArnicaError(f"{len(values)} values for the {len(VARIABLES)} variables of the search")
+    return {name: value for (name, _, _, _), value in zip(VARIABLES, values)}
+
+
+def compose(spec, values, cascode_gate_f_um):
+    """The design's tables from the search variables; cascode_gate_f_um is the cascode's gate capacitance per um."""
+    for name, low, high, _ in VARIABLES:
+        if name not in values:
+            raise ArnicaError(f"variable {name}: missing")
+        if not low - 1e-9 <= values[name] <= high + 1e-9:
+            raise ArnicaError(f"variable {name}: {values[name]:g} is outside {low:g} to {high:g}")
     frequency = spec["frequency_hz"]
     omega = 2 * math.pi * frequency
     vdd = spec["supply"]["vdd_max_v"]
     vcas = spec["supply"]["vcas_v"]
     devices = spec["devices"]
     _refuse_short_cascode(devices["cascode"]["l_um"], "devices.cascode.l_um")
-    if PEAK_FACTOR > spec["target"]["peak_factor_max"]:
-        raise ArnicaError(f"target.peak_factor_max: {spec['target']['peak_factor_max']:g} is below the "
-                          f"{PEAK_FACTOR:g} of this network at zero-voltage switching")
 
-    # load network
-    p_load = 1e-3 * 10 ** (spec["target"]["pout_dbm"] / 10)
-    p_drain = p_load / 2 / NETWORK_EFFICIENCY
-    r_low = round(POWER_FACTOR * vdd ** 2 / p_drain, 2)
-    r_high = round(LOAD_RATIO * r_low, 2)
+    switch = _fingered(values["switch_um"], SWITCH_FINGER_UM, devices["switch"]["l_um"])
+    cascode = _fingered(values["cascode_um"], CASCODE_FINGER_UM, devices["cascode"]["l_um"])
+    shunt = _mim(values["shunt_pf"] * 1e-12, allow_none=True)
+
+    r_low = round(values["r_low_ohm"], 3)
+    r_high = round(LOAD_RATIO * r_low, 3)
+    l_primary = _sig(values["l_primary_nh"] * 1e-9)
     r_load = spec["load"]["resistance_ohm"]
     load = {
         "r_low_ohm": r_low,
-        "l_primary_h": _sig(REACTANCE_RATIO * r_low / omega),
+        "l_primary_h": l_primary,
         "r_high_ohm": r_high,
-        "l_high_h": _sig(REACTANCE_RATIO * r_high / omega),
+        "l_high_h": _sig(LOAD_RATIO * l_primary),
         "n_low": _sig(math.sqrt(r_low / (2 * r_load))),
         "n_high": _sig(math.sqrt(r_high / (2 * r_load))),
         "r_load_ohm": r_load,
@@ -100,51 +114,23 @@ def size(spec):
         "frequency_hz": frequency,
     }
 
-    # switch and cascode: each width balances its conduction loss against the charge it puts on node x
-    i_rms = RMS_RATIO * p_drain / vdd
-    v_x = CASCODE_GATE_V - NODE_X_OFFSET_V
-    l_switch, l_cascode = devices["switch"]["l_um"], devices["cascode"]["l_um"]
-    rho_switch = SWITCH_RON_OHM_UM * l_switch / RON_LENGTHS_UM[0]
-    rho_cascode = CASCODE_RON_OHM_UM * l_cascode / RON_LENGTHS_UM[1]
-    w_switch = i_rms * math.sqrt(rho_switch / (SWITCH_DRAIN_F_UM * v_x ** 2 * frequency))
-    w_cascode = i_rms * math.sqrt(rho_cascode / (CASCODE_SOURCE_F_UM * v_x ** 2 * frequency))
-    switch = _fingered(w_switch, SWITCH_FINGER_UM, l_switch)
-    cascode = _fingered(w_cascode, CASCODE_FINGER_UM, l_cascode)
-
-    # shunt capacitance on top of the stack's own
-    c_drain = SHUNT_SUSCEPTANCE / (omega * r_low)
-    shunt = _mim(c_drain - STACK_OUTPUT_F_UM * cascode["w_um"], allow_none=True)
-
-    # self-bias: rs = 10 rc, gate at 1.8 V at full supply, time constant of about 100 cycles
-    c_gate = CASCODE_GATE_F_UM * cascode["w_um"]
-    hold = _mim(HOLD_OVER_GATE * c_gate)
-    g_c = (CASCODE_GATE_V - vdd) / (vcas - vdd - vdd / RS_OVER_RC)
+    # self-bias: the gate at cg_v with the drain at the supply, rs = 10 rc, settling in 100 cycles
+    c_gate = cascode_gate_f_um * cascode["w_um"]
+    hold = _plates(HOLD_OVER_GATE * c_gate)
+    gate = values["cg_v"]
+    g_c = (gate - vdd) / (vcas - vdd - vdd / RS_OVER_RC)
     g_s = g_c / RS_OVER_RC
     g_d = 1 - g_c - g_s
     if not (g_d > 0 and g_c > 0):
-        raise ArnicaError(f"supply.vcas_v: {vcas:g} V cannot hold the cascode gate at {CASCODE_GATE_V:g} V "
-                          f"from a {vdd:g} V supply with rs = {RS_OVER_RC:g} rc")
+        raise ArnicaError(f"variable cg_v: {gate:g} V cannot be reached from a {vdd:g} V supply and "
+                          f"{vcas:g} V of VCAS with rs = {RS_OVER_RC:g} rc")
     r_thevenin = SETTLING_CYCLES / frequency / (hold["c_f"] + c_gate)
     bias = {name: _rppd(r_thevenin / g) for name, g in (("rd", g_d), ("rc", g_c), ("rs", g_s))}
 
-    chain = _chain(SWITCH_GATE_F_UM * switch["w_um"])
-
-    # hand estimates
-    r_on = rho_switch / switch["w_um"] + rho_cascode / cascode["w_um"]
-    c_x = CASCODE_SOURCE_F_UM * cascode["w_um"] + SWITCH_DRAIN_F_UM * switch["w_um"]
-    p_loss = i_rms ** 2 * r_on + c_x * v_x ** 2 * frequency
-    resistors = {name: leg["r_ohm"] for name, leg in bias.items()}
-    estimates = {
-        "peak_factor": PEAK_FACTOR,
-        "pout_dbm": round(10 * math.log10(2 * NETWORK_EFFICIENCY * p_drain / 1e-3), 2),
-        "drain_eff_pct": round(100 * NETWORK_EFFICIENCY * p_drain / (p_drain + p_loss), 1),
-        "cg_v": round(gate_voltage(resistors, vdd, vcas), 3),
-        "cg_swapped_v": round(gate_voltage(resistors, vdd, vcas, swapped=True), 3),
-        "r_on_ohm": round(r_on, 2),
-        "drive_mw": round(1.4 * SWITCH_GATE_F_UM * switch["w_um"] * vdd ** 2 * frequency * 1e3, 2),
-    }
+    chain = _chain(switch["w_um"] / values["fanout"])
+    del omega
     return {"switch": switch, "cascode": cascode, "chain": chain, "bias": bias, "hold": hold, "shunt": shunt,
-            "load": load, "estimates": estimates}
+            "load": load}
 
 
 def gate_voltage(resistors, vdd, vcas, swapped=False):
@@ -169,9 +155,10 @@ def _rppd(r_ohm):
     w = RPPD_WIDTH_UM
     body = (r_ohm - 2 * RPPD_END_OHM_M / (w * 1e-6)) * (w + RPPD_WIDEN_UM) / RPPD_SHEET_OHM
     bend = 2 / RPPD_KAPPA * (w + 0.006) + RPPD_PS_UM
+    # bends come in pairs, so that both ends of a leg lie on the same side of it
     b = 0
     while (body - b * bend) / (b + 1) > RPPD_SEGMENT_MAX_UM:
-        b += 1
+        b += 2
     length = _grid((body - b * bend) / (b + 1))
     return {"w_um": w, "l_um": length, "b": b, "r_ohm": round(rppd_ohm(w, length, b), 1)}
 
@@ -191,19 +178,27 @@ def _fingered(w_um, finger_um, l_um):
     return {"w_um": round(ng * finger_um, 3), "l_um": l_um, "ng": ng}
 
 
-def _chain(c_load):
-    first = CHAIN_FIRST_WN_UM
-    c_in = SWITCH_GATE_F_UM * first * (1 + CHAIN_P_OVER_N)
-    stages = max(2, 2 * round(math.log(c_load / c_in) / math.log(CHAIN_FANOUT) / 2))
-    fanout = (c_load / c_in) ** (1 / stages)
+def _chain(wn_last):
+    """Four inverters whose last NMOS is wn_last wide, each stage CHAIN_TAPER times the one before, none
+    under CHAIN_FIRST_WN_UM; only the last stage runs on vdrv."""
+    first = max(CHAIN_FIRST_WN_UM, wn_last / CHAIN_TAPER ** (CHAIN_STAGES - 1))
+    taper = (wn_last / first) ** (1 / (CHAIN_STAGES - 1)) if wn_last > first else 1.0
     chain = []
-    for k in range(stages):
-        wn = first * fanout ** k
+    for k in range(CHAIN_STAGES):
+        wn = first * taper ** k
         n_w, n_ng = _chain_device(wn)
         p_w, p_ng = _chain_device(CHAIN_P_OVER_N * wn)
         chain.append({"wn_um": n_w, "ng_n": n_ng, "wp_um": p_w, "ng_p": p_ng,
-                      "supply": SUPPLIES[1] if k == stages - 1 else SUPPLIES[0]})
+                      "supply": SUPPLIES[1] if k == CHAIN_STAGES - 1 else SUPPLIES[0]})
     return chain
+
+
+def _plates(c_f):
+    """Equal square cap_cmim plates of at most HOLD_SIDE_MAX_UM a side that together make c_f."""
+    largest = mim_farad(HOLD_SIDE_MAX_UM, HOLD_SIDE_MAX_UM)
+    count = max(1, math.ceil(c_f / largest - 1e-9))
+    plate = _mim(c_f / count)
+    return {"w_um": plate["w_um"], "l_um": plate["l_um"], "plates": count, "c_f": _sig(count * plate["c_f"])}
 
 
 def _chain_device(w_um):
@@ -231,25 +226,21 @@ def _refuse_short_cascode(l_um, key):
 FIELDS = {
     "switch": ("w_um", "l_um", "ng"),
     "cascode": ("w_um", "l_um", "ng"),
-    "hold": ("w_um", "l_um", "c_f"),
+    "hold": ("w_um", "l_um", "plates", "c_f"),
     "shunt": ("w_um", "l_um", "c_f"),
     "load": ("r_low_ohm", "l_primary_h", "r_high_ohm", "l_high_h", "n_low", "n_high", "r_load_ohm", "q", "frequency_hz"),
-    "estimates": ("peak_factor", "pout_dbm", "drain_eff_pct", "cg_v", "cg_swapped_v"),
+    "estimates": ("pout_dbm", "drain_eff_pct", "least_pout_dbm", "least_drain_eff_pct", "peak_factor", "cg_v",
+                  "cg_swapped_v", "taps_mw"),
+    "search": ("seed", "generations", "population", "solutions"),
 }
 LEG_FIELDS = ("w_um", "l_um", "b", "r_ohm")
 STAGE_FIELDS = ("wn_um", "ng_n", "wp_um", "ng_p", "supply")
 LEGS = ("rd", "rc", "rs")
-INTEGERS = {"ng", "b", "ng_n", "ng_p"}
-
-METHOD = ("Hand equations from the plan's budgets (0.26 VDD^2/R per half, 80 % network efficiency), with each "
-          "switch and cascode width balancing conduction loss against the charge that node x loses each cycle; "
-          "the network constants (omega L = 1.5 R_low, omega C_drain R_low = 0.21) and the device constants "
-          "come from short ngspice checks at tt and 27 C and at ss and 125 C.")
-
+INTEGERS = {"ng", "b", "ng_n", "ng_p", "plates", "seed", "generations", "population", "solutions"}
 
 def design_text(design, spec_path, command):
     lines = [f"# generated by `{command}`; do not edit", "",
-             f"spec = {_toml(spec_path)}", f"method = {_toml(METHOD)}"]
+             f"spec = {_toml(spec_path)}", f"method = {_toml(design['method'])}"]
     for table in ("switch", "cascode"):
         lines += _table(table, design[table])
     for stage in design["chain"]:
@@ -258,6 +249,8 @@ def design_text(design, spec_path, command):
         lines += _table(f"bias.{leg}", design["bias"][leg])
     for table in ("hold", "shunt", "load", "estimates"):
         lines += _table(table, design[table])
+    lines += _table("search", {key: value for key, value in design["search"].items() if key != "variables"})
+    lines += _table("search.variables", design["search"]["variables"])
     return "\n".join(lines) + "\n"
 
 
@@ -291,6 +284,9 @@ def load_design(path):
         _need(path, design, table, dict)
         for field in fields:
             _need(path, design[table], field, int if field in INTEGERS else float, f"{table}.")
+    _need(path, design["search"], "variables", dict, "search.")
+    for name, _, _, _ in VARIABLES:
+        _need(path, design["search"]["variables"], name, float, "search.variables.")
     _need(path, design, "bias", dict)
     for leg in LEGS:
         _need(path, design["bias"], leg, dict, "bias.")
@@ -371,6 +367,8 @@ def _check_sizes(path, design):
             fail(f"bias.{leg}.l_um", f"{values['l_um']:g} um is longer than the {RPPD_SEGMENT_MAX_UM:g} um of one segment")
         if values["b"] < 0:
             fail(f"bias.{leg}.b", f"must not be negative, found {values['b']}")
+    if design["hold"]["plates"] < 1:
+        fail("hold.plates", f"needs at least one plate, found {design['hold']['plates']}")
     for name in ("hold", "shunt"):
         w, l = design[name]["w_um"], design[name]["l_um"]
         if name == "shunt" and w == 0:
@@ -391,11 +389,6 @@ def shown_path(path, root="."):
         return path.as_posix()
 
 
-def add_arguments(parser):
-    parser.add_argument("spec", metavar="SPEC", help="specification file (TOML)")
-    parser.add_argument("--out", metavar="FILE", help="design file to write (default designs/<spec stem>.toml)")
-
-
 def replace_file(path, text):
     """Write a generated file whole or not at all."""
     path = Path(path)
@@ -403,20 +396,3 @@ def replace_file(path, text):
     temporary = path.with_name(path.name + ".part")
     temporary.write_text(text, encoding="utf-8")
     os.replace(temporary, path)
-
-
-def write_design(spec, spec_file, out):
-    """Size from a checked specification and write the design file that names its generator."""
-    design = size(spec)
-    spec_path = shown_path(spec_file)
-    replace_file(out, design_text(design, spec_path, f"python -m arnica size {spec_path}"))
-    return design
-
-
-def run(args):
-    spec = load_spec(args.spec)
-    out = Path(args.out) if args.out else Path("designs") / f"{Path(args.spec).stem}.toml"
-    design = write_design(spec, args.spec, out)
-    print(f"{out}: switch {design['switch']['w_um']:g} um, cascode {design['cascode']['w_um']:g} um, "
-          f"R_low {design['load']['r_low_ohm']:g} ohm")
-    return 0

@@ -154,7 +154,7 @@ class Stage:
         self.fanout = self.w_switch / design["chain"][-1]["wn_um"]
         self.wave = devices.drive(self.vdrv, self.fanout)
         self.resistors = {name: devices.rppd_ohm(leg) for name, leg in design["bias"].items()}
-        self.c_hold = devices.mim_farad(design["hold"])
+        self.c_hold = design["hold"]["plates"] * devices.mim_farad(design["hold"])
         self.c_shunt = devices.mim_farad(design["shunt"])
 
         c = pss.Circuit(self.period, points)

@@ -43,7 +43,9 @@ def cell_text(design, header):
         leg = design["bias"][name]
         lines.append(f"x{name} {plus} {minus} vss rppd w={_um(leg['w_um'])} l={_um(leg['l_um'])} b={leg['b']}")
     hold, shunt = design["hold"], design["shunt"]
-    lines.append(f"xchold cg vss cap_cmim w={_um(hold['w_um'])} l={_um(hold['l_um'])}")
+    # the hold is drawn as equal plates spread along the cascode gate bus
+    for k in range(1, hold["plates"] + 1):
+        lines.append(f"xchold{k} cg vss cap_cmim w={_um(hold['w_um'])} l={_um(hold['l_um'])}")
     if shunt["w_um"] > 0:
         lines.append(f"xcsh pwr vss cap_cmim w={_um(shunt['w_um'])} l={_um(shunt['l_um'])}")
     lines += [".ends", "",

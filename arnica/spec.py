@@ -14,7 +14,8 @@ SCHEMA = {
     "kit": TEXT,
     "frequency_hz": NUMBER,
     "supply": {"vdd_min_v": NUMBER, "vdd_max_v": NUMBER, "vddl_v": NUMBER, "vcas_v": NUMBER},
-    "target": {"pout_dbm": NUMBER, "drain_eff_pct": NUMBER, "peak_factor_max": NUMBER},
+    "target": {"pout_dbm": NUMBER, "drain_eff_pct": NUMBER, "pout_min_dbm": NUMBER, "drain_eff_min_pct": NUMBER,
+               "peak_factor_max": NUMBER},
     "load": {"resistance_ohm": NUMBER, "q": NUMBER},
     "ratings": {
         "lv_v": NUMBER,
@@ -105,9 +106,10 @@ def _check_values(path, spec, kit):
         raise SpecError(path, "supply.vdd_min_v",
                         f"{supply['vdd_min_v']:g} V is not below supply.vdd_max_v ({supply['vdd_max_v']:g} V)")
 
-    efficiency = spec["target"]["drain_eff_pct"]
-    if not 0 < efficiency <= 100:
-        raise SpecError(path, "target.drain_eff_pct", f"must be above 0 and at most 100, found {efficiency:g}")
+    for key in ("drain_eff_pct", "drain_eff_min_pct"):
+        efficiency = spec["target"][key]
+        if not 0 < efficiency <= 100:
+            raise SpecError(path, f"target.{key}", f"must be above 0 and at most 100, found {efficiency:g}")
 
     # ratings against the kit
     ratings = spec["ratings"]

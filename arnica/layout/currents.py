@@ -81,8 +81,8 @@ def loads(design, spec):
     frequency = spec["frequency_hz"]
     vdd = spec["supply"]["vdd_max_v"]
     estimates = design["estimates"]
-    pout_w = 10 ** (estimates["pout_dbm"] / 10) / 1000
-    drain_dc_ma = pout_w / (estimates["drain_eff_pct"] / 100) / vdd / 2 * 1000
+    # the greatest DC power that the model gives at the taps of both halves, over the nine points
+    drain_dc_ma = estimates["taps_mw"] / vdd / 2
     switch_cap = design["switch"]["w_um"] * GATE_CAP["sg13_lv_nmos"]
     cascode_cap = design["cascode"]["w_um"] * GATE_CAP["sg13_hv_nmos"]
     return {
