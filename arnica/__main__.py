@@ -21,6 +21,9 @@ COMMANDS = {
     "compare": ("arnica.compare", "hold the model against the full bench on the schematic at the compared points"),
     "benchmark": ("arnica.benchmark", "time a model solution against an ngspice transient of the same point"),
     "midsupply": ("arnica.midsupply", "run the mid-supply bench over VDD = vdrv at three corners and judge the power drawn"),
+    "grid": ("arnica.grid", "run a coarse ngspice grid over the search variables at ss and 125 C and compare its best point"),
+    "extracted": ("arnica.extracted", "report the extracted R and C of the drain, node x and gates of each half"),
+    "faults": ("arnica.faults", "report the halved switch and the swapped divider of a design before they are planted"),
     "tables": ("arnica.tables", "characterise the kit's devices as switches at the nine points and write data/tables"),
 }
 

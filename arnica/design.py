@@ -35,10 +35,11 @@ HOLD_OVER_GATE = 3.0
 # The hold is drawn as square plates of at most this side, spread along the cascode gate bus.
 HOLD_SIDE_MAX_UM = 40.0
 
-# The threshold mismatch of a small first chain stage skews the duty cycle of its half, and the stage
-# turns that into amplitude imbalance. In a run of 30 mismatch samples at tt the worst fell from 0.47 dB
-# to 0.24 dB when the first stage grew from 1 um to 4 um, so no first stage is narrower than this.
-CHAIN_FIRST_WN_UM = 4.0
+# Mismatch in the chain skews the duty cycle of its half, which the stage turns into amplitude
+# imbalance. Over 30 mismatch samples at tt on the schematic of the searched design, the spread
+# of the imbalance fell from 0.097 dB to 0.055 dB when the first stage grew from 4.7 um to 28 um and
+# the next two grew with it, so no first stage is narrower than this.
+CHAIN_FIRST_WN_UM = 28.0
 # Four stages; the switch tables characterise the last one, driven by stages that grow by this taper.
 CHAIN_STAGES = 4
 CHAIN_TAPER = 3.0

@@ -65,6 +65,7 @@ class Problem:
         self.pout_min = spec["target"]["pout_min_dbm"] + POUT_MARGIN_DB
         self.ratings = spec["ratings"]
         self.peak_factor = spec["target"]["peak_factor_max"]
+        self.drive_max_pct = spec["target"]["drive_max_pct"]
 
     def design(self, x):
         return sizing.compose(self.spec, sizing.named(x), self.gate_f_um)
@@ -78,6 +79,8 @@ class Problem:
         found = []
         if math.isclose(vdd, self.vdd):
             found.append(("pout", where, result["pout_dbm"] - self.pout_min))
+            # the drive's share of the load power, as a fraction
+            found.append(("drive", where, (self.drive_max_pct - 100 * result["drive_mw"] / result["pout_mw"]) / 100))
         for pair, peak in result["pairs_v"].items():
             found.append((pair, where, self.ratings[RATED[pair]] - self.tolerance[pair] - peak))
         found.append(("drain_peak", where, self.peak_factor * vdd - result["drain_peak_v"]))
@@ -239,10 +242,17 @@ def estimates(problem, design):
         "least_pout_dbm": round(min(r["pout_dbm"] for r in rows.values()), 2),
         "least_drain_eff_pct": round(min(r["drain_eff_pct"] for r in rows.values()), 1),
         "peak_factor": round(max(r["peak_factor"] for r in rows.values()), 3),
-        "cg_v": round(typical["cg_v"], 3),
+        # the bias file starts the benches' cascode gates at the network's DC level
+        "cg_v": round(sizing.gate_voltage(resistors, problem.vdd, vcas), 3),
         "cg_swapped_v": round(sizing.gate_voltage(resistors, problem.vdd, vcas, swapped=True), 3),
         "taps_mw": round(max(r["taps_mw"] for r in rows.values()), 2),
     }
+
+
+def estimates_for_bench(spec, design):
+    """What the netlist writers need of the estimates: the cascode gate's DC level at full supply."""
+    resistors = {name: leg["r_ohm"] for name, leg in design["bias"].items()}
+    return {"cg_v": round(sizing.gate_voltage(resistors, spec["supply"]["vdd_max_v"], spec["supply"]["vcas_v"]), 3)}
 
 
 def method_text(spec, generations, members, seed, sweep):
@@ -250,12 +260,14 @@ def method_text(spec, generations, members, seed, sweep):
             f"over the seven variables of [search.variables] on the class-E model of the exact network with the "
             f"switch tables of the nine points. It maximised the least drain efficiency at "
             f"{spec['supply']['vdd_max_v']:g} V with pout of at least "
-            f"{spec['target']['pout_min_dbm'] + POUT_MARGIN_DB:g} dBm at every point, and held every terminal pair "
+            f"{spec['target']['pout_min_dbm'] + POUT_MARGIN_DB:g} dBm and a gate drive of at most "
+            f"{spec['target']['drive_max_pct']:g} % of the load power at every point, and held every terminal pair "
             f"of the stack within its rating less the model's tolerance and the drain peak within "
             f"{spec['target']['peak_factor_max']:g} times the supply at {len(sweep)} supplies from "
             f"{min(sweep):g} V to {max(sweep):g} V. The full bench on the schematic checked it in ngspice at the nine "
-            f"points at {max(sweep):g} V and {min(sweep):g} V before this file was written; the estimates are "
-            f"the model's.")
+            f"points at {max(sweep):g} V and {min(sweep):g} V before this file was written. The estimates are "
+            f"the model's at the nine points at {max(sweep):g} V, except cg_v, the network's DC level at which the "
+            f"benches start the cascode gates.")
 
 
 # verification on the schematic

@@ -15,7 +15,7 @@ SCHEMA = {
     "frequency_hz": NUMBER,
     "supply": {"vdd_min_v": NUMBER, "vdd_max_v": NUMBER, "vddl_v": NUMBER, "vcas_v": NUMBER},
     "target": {"pout_dbm": NUMBER, "drain_eff_pct": NUMBER, "pout_min_dbm": NUMBER, "drain_eff_min_pct": NUMBER,
-               "peak_factor_max": NUMBER},
+               "drive_max_pct": NUMBER, "peak_factor_max": NUMBER},
     "load": {"resistance_ohm": NUMBER, "q": NUMBER},
     "ratings": {
         "lv_v": NUMBER,
@@ -49,6 +49,7 @@ POSITIVE = [
     "supply.vddl_v",
     "supply.vcas_v",
     "target.peak_factor_max",
+    "target.drive_max_pct",
     "load.resistance_ohm",
     "load.q",
     "ratings.lv_v",

@@ -25,7 +25,14 @@ xload pwr_p pwr_n drv_p drv_n ct out load_network
 * 10 ps ceiling on the time step moved pout by 0.02 dB against 2 ps and cut the run threefold
 .tran 2.0559211p 4.7368421n 2.1052632n 10p
 
+* KLU factors the RC-extracted core about five times faster than Sparse 1.3 with the same figures
+* (tt, 27 C: pout and drain_eff the same to five digits), and needs a 1e12 ohm shunt at every node,
+* because some nodes float at the operating point
+.options klu rshunt=1e12
+
 .control
+set num_threads=1
+
 * The first cycle of switching pulls each gate off its operating point by the charge that the
 * cascode's channel then takes. A two-cycle run measures that step, and the start is raised by it.
 tran 2.0559211p 1.0526316n 0 10p

@@ -34,11 +34,20 @@ def test_missing_specification_writes_nothing(tmp_path):
 
 
 def test_default_build_writes_every_view(tmp_path):
+    (tmp_path / "designs").mkdir()
+    (tmp_path / "designs" / "sg13g2_1g9.toml").write_bytes((ROOT / "designs" / "sg13g2_1g9.toml").read_bytes())
     done = build(ROOT / "specs" / "sg13g2_1g9.toml", tmp_path)
     assert done.returncode == 0, done.stderr
-    for path in ("designs/sg13g2_1g9.toml", "cells/pa_core.spice", "benches/include/load_network.spice",
+    for path in ("cells/pa_core.spice", "benches/include/load_network.spice",
                  "benches/include/load_network_fixed.spice", "build/gds/pa_core.gds", "lef/pa_core.lef"):
         assert (tmp_path / path).is_file(), path
-    # what the tool writes is what the project commits
+    # what the tool writes is what the project commits, and the design file is only read
     for path in ("designs/sg13g2_1g9.toml", "cells/pa_core.spice", "benches/include/load_network.spice"):
         assert (tmp_path / path).read_text() == (ROOT / path).read_text(), path
+
+
+def test_build_without_a_design_file_names_the_search(tmp_path):
+    done = build(ROOT / "specs" / "sg13g2_1g9.toml", tmp_path)
+    assert done.returncode == 1
+    assert "no design file; run python -m arnica optimise" in done.stderr
+    assert not (tmp_path / "cells").exists()

@@ -5,6 +5,8 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+
+from arnica.design import load_design
 from waves import fundamental, read_waves
 
 ROOT = Path(__file__).parents[1]
@@ -91,5 +93,7 @@ def test_fundamental_is_most_of_the_load_power(run):
 def test_gates_have_settled(run):
     figures = run[0]
     assert figures["cg_drift_mv"] < 5
-    assert figures["cg_p_v"] == pytest.approx(1.8, abs=0.05)
-    assert figures["cg_n_v"] == pytest.approx(1.8, abs=0.05)
+    # the gates sit near the network's DC level, with the drain's mean at the supply
+    level = load_design(ROOT / "designs" / "sg13g2_1g9.toml")["estimates"]["cg_v"]
+    assert figures["cg_p_v"] == pytest.approx(level, abs=0.05)
+    assert figures["cg_n_v"] == pytest.approx(level, abs=0.05)

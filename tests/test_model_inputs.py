@@ -30,8 +30,8 @@ def devices():
 
 def test_a_chain_outside_the_table_fanout_names_the_file_and_key(design, devices):
     changed = copy.deepcopy(design)
-    changed["chain"][-1]["wn_um"] = 30.0
-    with pytest.raises(ArnicaError, match=r"tt_27\.csv: chain_high_v: fanout = 33\.3333 lies outside"):
+    changed["chain"][-1]["wn_um"] = changed["switch"]["w_um"] / 20
+    with pytest.raises(ArnicaError, match=r"tt_27\.csv: chain_high_v: fanout = 20 lies outside"):
         model.Stage(changed, devices, 1.2)
 
 
@@ -87,6 +87,9 @@ def test_peak_of_an_empty_or_garbled_wave_fails(wave):
 
 def test_a_fixed_cascode_gate_gains_power_and_lowers_node_x(design):
     # the self-biased gate follows the drain, which costs power and lifts node x
+    # with a hold of a single 70 um plate, as the hand-sized half had, the gate ripples most
+    design = copy.deepcopy(design)
+    design["hold"].update(w_um=70.0, l_um=70.0, plates=1)
     devices = model.Devices(load_point("ss", 125, TABLES))
     biased = model.Stage(design, devices, 1.2).solve()
     fixed = model.Stage(design, devices, 1.2, fixed_gate=True).solve()

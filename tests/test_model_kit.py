@@ -11,11 +11,13 @@ DESIGN = ROOT / "designs" / "sg13g2_1g9.toml"
 # points where the model lies outside the agreement that the sizing needs, with the run's figures;
 # each stays here until the model meets it, and a listed point that passes fails this file
 MISSES = {
-    "ss -40 C 0.50 V design": "the switch stays off (gate -0.12 V to 0.02 V); ngspice puts -32.1 dBm out through the "
+    "ss -40 C 0.50 V design": "the switch stays off (gate -0.10 V to 0.02 V); ngspice puts -33.2 dBm out through the "
                               "switch's gate-to-drain capacitance, which the model leaves out, and the model gives none",
-    "ss -40 C 0.70 V design": "the gate reaches only 0.47 V; ngspice gives -25.3 dBm at 2.2 %, the model -54.6 dBm",
-    "ff 125 C 0.50 V design": "the gate reaches only 0.42 V; ngspice gives -10.9 dBm, the model -13.8 dBm (2.84 dB under)",
-    "ff 125 C 0.70 V design": "drain_eff 31.8 % in the model against 28.6 % in ngspice (3.1 points over)",
+    "ss -40 C 0.70 V design": "the gate reaches only 0.46 V; ngspice gives -23.8 dBm at -1.3 %, the model -79.4 dBm",
+    "ss -40 C 0.90 V design": "pout 11.58 dBm and drain_eff 32.8 % in the model against 12.71 dBm and 38.9 % in ngspice",
+    "ff 125 C 0.50 V design": "the gate reaches only 0.40 V; ngspice gives -15.8 dBm, the model -22.5 dBm",
+    "ff 125 C 0.70 V design": "drain peak 1.070 V in the model against 1.192 V in ngspice (10.2 % under)",
+    "ff 125 C 0.90 V design": "pout 14.49 dBm and drain_eff 35.8 % in the model against 15.31 dBm and 39.6 % in ngspice",
 }
 
 

@@ -101,7 +101,10 @@ def test_power_half_devices():
     assert devices["xrd"][1:5] == ["pwr", "cg", "vss", "rppd"]
     assert devices["xrc"][1:5] == ["vcas", "cg", "vss", "rppd"]
     assert devices["xrs"][1:5] == ["cg", "vss", "vss", "rppd"]
-    assert devices["xchold"][1:4] == ["cg", "vss", "cap_cmim"]
+    plates = tomllib.loads((ROOT / DESIGN).read_text())["hold"]["plates"]
+    for k in range(1, plates + 1):
+        assert devices[f"xchold{k}"][1:4] == ["cg", "vss", "cap_cmim"]
+    assert f"xchold{plates + 1}" not in devices
     assert devices["xcsh"][1:4] == ["pwr", "vss", "cap_cmim"]
     assert um(parameters(devices["xmsw"])["l"]) == 0.13
 

@@ -13,6 +13,7 @@ pout_dbm = 17.0
 drain_eff_pct = 60.0
 pout_min_dbm = 14.0
 drain_eff_min_pct = 45.0
+drive_max_pct = 25.0
 peak_factor_max = 3.6
 
 [load]

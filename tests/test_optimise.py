@@ -1,0 +1,183 @@
+import copy
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from arnica import grid, optimise
+from arnica import design as sizing
+from arnica.errors import ArnicaError
+from arnica.spec import load_spec
+
+ROOT = Path(__file__).parents[1]
+SPEC = load_spec(ROOT / "specs" / "sg13g2_1g9.toml")
+TOLERANCE = {"x_peak_v": 0.07, "sw_gs": 0.06, "sw_gd": 0.03, "sw_ds": 0.07, "cas_gs": 0.05, "cas_gd": 0.06,
+             "cas_ds": 0.07}
+
+
+@pytest.fixture(scope="module")
+def problem():
+    return optimise.Problem(SPEC, ROOT / "data" / "tables", TOLERANCE)
+
+
+def solution(vdd=1.2, pout=18.0, drive_mw=10.0, drain=3.0, pairs=None, cg=1.9):
+    pairs = pairs or {"sw_gs": 1.2, "sw_gd": 1.2, "sw_ds": 1.2, "cas_gs": 1.5, "cas_gd": 2.5, "cas_ds": 2.5}
+    return {"vdd_v": vdd, "pout_dbm": pout, "pout_mw": 10 ** (pout / 10), "drive_mw": drive_mw,
+            "drain_peak_v": drain, "pairs_v": pairs, "waves": {"cg_v": np.array([cg - 0.1, cg + 0.1])}}
+
+
+def margin(problem, result, name):
+    return {m[0]: m[2] for m in problem.margins(result, "here")}[name]
+
+
+# each constraint just past its limit and just inside it
+@pytest.mark.parametrize("name, inside, outside", [
+    ("pout", {"pout": 15.001}, {"pout": 14.999}),
+    ("drain_peak", {"drain": 3.6 * 1.2 - 0.001}, {"drain": 3.6 * 1.2 + 0.001}),
+    ("drive", {"pout": 20.0, "drive_mw": 0.2499 * 100.0}, {"pout": 20.0, "drive_mw": 0.2501 * 100.0}),
+])
+def test_constraint_limits(problem, name, inside, outside):
+    assert margin(problem, solution(**inside), name) > 0
+    assert margin(problem, solution(**outside), name) < 0
+
+
+@pytest.mark.parametrize("pair, rating", [("sw_ds", 1.65), ("cas_gd", 3.3)])
+def test_pair_limits_less_the_tolerance(problem, pair, rating):
+    for step, sign in ((-0.001, 1), (0.001, -1)):
+        pairs = dict(solution()["pairs_v"], **{pair: rating - TOLERANCE[pair] + step})
+        assert sign * margin(problem, solution(pairs=pairs), pair) > 0
+
+
+def test_pout_and_drive_are_judged_at_full_supply_only(problem):
+    names = [m[0] for m in problem.margins(solution(vdd=0.63, pout=-20.0, drive_mw=5.0), "low")]
+    assert "pout" not in names and "drive" not in names and "drain_peak" in names
+
+
+def test_energy_ranks_every_feasible_candidate_first(problem, monkeypatch):
+    # least efficiency of two points in both orders, and a broken constraint
+    def fake(effs, drain=3.0):
+        results = iter(effs)
+
+        def solve(design, point, vdd):
+            eff = next(results) if math.isclose(vdd, 1.2) else 0.0
+            result = solution(vdd=vdd, drain=drain if math.isclose(vdd, 1.2) else vdd)
+            result["drain_eff_pct"] = eff
+            return result
+        return solve
+
+    small = copy.copy(problem)
+    small.sweep = (0.63, 1.2)
+    x = np.array([(low + high) / 2 for low, high in sizing.bounds()])
+    records = []
+    for effs, drain in (([50.0, 47.0] + [55.0] * 7, 3.0), ([47.0, 50.0] + [55.0] * 7, 3.0),
+                        ([60.0] * 9, 4.4)):
+        monkeypatch.setattr(small, "solve", fake(effs, drain))
+        records.append(small.assess(x))
+    assert records[0]["worst_eff"] == records[1]["worst_eff"] == 47.0
+    assert records[0]["worst_point"] == "tt_27" and records[1]["worst_point"] == "tt_m40"
+    assert records[0]["energy"] == -47.0
+    assert records[2]["energy"] > optimise.INFEASIBLE > records[0]["energy"]
+    assert records[2]["tightest"][0] == "drain_peak"
+
+
+def test_a_failed_solution_breaks_the_candidate(problem, monkeypatch):
+    def solve(design, point, vdd):
+        raise ArnicaError("the periodic steady state did not converge")
+    small = copy.copy(problem)
+    small.sweep = (1.2,)
+    monkeypatch.setattr(small, "solve", solve)
+    record = small.assess(np.array([(low + high) / 2 for low, high in sizing.bounds()]))
+    assert record["failures"] == 9 and record["energy"] >= optimise.INFEASIBLE
+
+
+def test_a_refused_candidate_is_infeasible(problem):
+    spec = copy.deepcopy(SPEC)
+    spec["supply"]["vcas_v"] = 1.5
+    small = copy.copy(problem)
+    small.spec = spec
+    record = small.assess(np.array([(low + high) / 2 for low, high in sizing.bounds()]))
+    assert "cg_v" in record["refused"] and record["energy"] > optimise.INFEASIBLE
+
+
+def test_sweep_must_end_at_full_supply():
+    with pytest.raises(ArnicaError, match="must end at supply.vdd_max_v"):
+        optimise.Problem(SPEC, ROOT / "data" / "tables", TOLERANCE, sweep=(0.25, 1.0))
+
+
+def test_evaluator_refuses_a_candidate_it_never_saw():
+    with pytest.raises(ArnicaError, match="never assessed"):
+        optimise.Evaluator(None).record([1.0, 2.0])
+
+
+def test_search_repeats_itself_with_its_seed():
+    lines = []
+    runs = [optimise.search(SPEC, 1, generations=1, population=5, sweep=(1.2,), out=lines.append)
+            for _ in range(2)]
+    assert np.array_equal(runs[0][0], runs[1][0])
+    assert runs[0][1]["energy"] == runs[1][1]["energy"]
+    assert runs[0][2]["solves"] == 9 * runs[0][2]["candidates"]
+    assert any(line.startswith("generation 1/1: ") for line in lines)
+
+
+def test_search_refuses_zero_workers():
+    with pytest.raises(ArnicaError, match="workers"):
+        optimise.search(SPEC, 0)
+
+
+# the check on the schematic
+def checked(pout=18.0, eff=50.0, peak=3.5, pairs=None):
+    worse = {"drain_peak_v": peak, "x_peak_v": 1.1, "sw_gs": 1.2, "sw_gd": 1.2, "sw_ds": 1.1, "cas_gs": 1.5,
+             "cas_gd": 2.5, "cas_ds": 2.5}
+    worse.update(pairs or {})
+    return {"pout_dbm": pout, "drain_eff_pct": eff, "worse": worse}
+
+
+@pytest.mark.parametrize("ngspice, missed", [
+    (checked(pout=13.99), "pout"),
+    (checked(eff=44.99), "drain_eff"),
+    (checked(pairs={"sw_ds": 1.651}), "sw_ds"),
+    (checked(pairs={"cas_gd": 3.301}), "cas_gd"),
+    (checked(peak=4.33), "drain peak"),
+])
+def test_check_names_each_miss(problem, ngspice, missed):
+    model = {"pout_dbm": ngspice["pout_dbm"], "drain_eff_pct": ngspice["drain_eff_pct"],
+             "drain_peak_v": ngspice["worse"]["drain_peak_v"]}
+    misses = optimise.judge(problem, "here", 1.2, model, ngspice)
+    assert len(misses) == 1 and missed in misses[0]
+    assert optimise.judge(problem, "here", 1.2, {"pout_dbm": 18.0, "drain_eff_pct": 50.0, "drain_peak_v": 3.5},
+                          checked()) == []
+
+
+@pytest.mark.parametrize("model_pout, missed", [(18.51, True), (18.49, False), (17.49, True)])
+def test_check_names_a_model_that_disagrees(problem, model_pout, missed):
+    model = {"pout_dbm": model_pout, "drain_eff_pct": 50.0, "drain_peak_v": 3.5}
+    misses = optimise.judge(problem, "here", 1.2, model, checked())
+    assert any("model pout" in m for m in misses) is missed
+
+
+# the grid
+def test_grid_levels_are_middles_of_equal_parts():
+    assert grid.levels(0.0, 6.0, 3) == [1.0, 3.0, 5.0]
+    assert grid.levels(1.0, 2.0, 2) == [1.25, 1.75]
+    with pytest.raises(ArnicaError):
+        grid.levels(2.0, 1.0, 2)
+
+
+def test_grid_has_ten_times_the_check():
+    assert len(grid.grid_points()) >= 10 * 2 * 9
+
+
+@pytest.mark.parametrize("effs", [(50.0, 52.0), (52.0, 50.0)])
+def test_grid_best_in_both_orders(effs):
+    rows = [{"values": {"k": k}, "ngspice": {"drain_eff_pct": e}, "margins": [("pout", 0.1)]}
+            for k, e in enumerate(effs)]
+    assert grid.best(rows)["ngspice"]["drain_eff_pct"] == 52.0
+
+
+def test_grid_best_skips_a_broken_point_and_fails_without_any():
+    rows = [{"values": {}, "ngspice": {"drain_eff_pct": 60.0}, "margins": [("pout", -0.01)]},
+            {"values": {}, "ngspice": {"drain_eff_pct": 50.0}, "margins": [("pout", 0.0)]}]
+    assert grid.best(rows)["ngspice"]["drain_eff_pct"] == 50.0
+    with pytest.raises(ArnicaError, match="none of the 1 grid points"):
+        grid.best(rows[:1])
