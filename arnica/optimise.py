@@ -395,7 +395,9 @@ def run(args):
         print(f"  {name:<14}{value:>10.4g}")
 
     print(f"checking it on the schematic: {2 * len(POINTS)} transients of the full bench", flush=True)
+    start = time.perf_counter()
     checked = verify_design(problem, design, workers)
+    print(f"{len(checked)} transients in {time.perf_counter() - start:.0f} s wall time")
     print_verification(checked)
     report = OUT / "verification.csv"
     write_verification(checked, report)
