@@ -47,7 +47,8 @@ CHAIN_TAPER = 3.0
 # drawing
 SWITCH_FINGER_UM = 5.0
 CASCODE_FINGER_UM = 10.0
-CHAIN_FINGER_MAX_UM = 4.0
+# fingers of 2 um give the last stage enough drain strips for the switch gate current
+CHAIN_FINGER_MAX_UM = 2.0
 CHAIN_P_OVER_N = 2.0
 GRID_UM = 0.005
 

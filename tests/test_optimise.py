@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from arnica import grid, optimise
+from arnica import faults, grid, optimise
 from arnica import design as sizing
 from arnica.errors import ArnicaError
 from arnica.spec import load_spec
@@ -181,3 +181,15 @@ def test_grid_best_skips_a_broken_point_and_fails_without_any():
     assert grid.best(rows)["ngspice"]["drain_eff_pct"] == 50.0
     with pytest.raises(ArnicaError, match="none of the 1 grid points"):
         grid.best(rows[:1])
+
+
+# the halved-switch report
+@pytest.mark.parametrize("effs, point", [((46.0, 44.9), "b"), ((44.9, 46.0), "a")])
+def test_halved_report_picks_the_least_in_both_orders(effs, point):
+    rows = [{"point": name, "ngspice": {"drain_eff_pct": eff}} for name, eff in zip("ab", effs)]
+    assert faults.least(rows, "drain_eff_pct", "ngspice")["point"] == point
+
+
+def test_halved_report_without_rows_fails():
+    with pytest.raises(ArnicaError, match="no rows"):
+        faults.least([], "drain_eff_pct", "ngspice")

@@ -176,6 +176,102 @@ rounds' ratios was 121, over the 100 that the optimiser needs.
 The first solution in a process loads the compiled kernels from arnica/__pycache__ (about 0.4 s),
 and the first one after a change to the kernels compiles them (about 15 s).
 
+## The optimiser
+
+`python -m arnica optimise specs/sg13g2_1g9.toml` sizes the power half on the class-E model. It
+runs scipy's differential evolution with a fixed seed (1921), a fixed count of 40 generations of
+70 candidates (10 for each variable), no early stop and no final polish, on a count of worker
+processes (one a core by default). Each candidate is solved at the nine points and at six
+supplies from 0.25 V to 1.2 V in auto mode (vdrv = VDD), 54 solutions in all. The search
+maximises the least drain efficiency of the nine points at 1.2 V. A candidate that breaks a
+constraint, or whose model fails at any of its solutions, ranks below every candidate that breaks
+none. The constraints are these.
+
+- pout at least 15 dBm at every point at 1.2 V, 1 dB over the specification's 14 dBm.
+- Every terminal pair of the stack within its rating (1.65 V for the switch, 3.3 V for the
+  cascode) less the model's stated tolerance for that pair, at every point and supply.
+- The drain peak at most 3.6 times the supply, and every MIM plate under 15 V, at every point and
+  supply.
+- The gate drive (vdrv and VDDL) at most 25 % of the load power at every point at 1.2 V
+  (target.drive_max_pct of the specification file). Drain efficiency counts VDD alone, and a first
+  run without this bound chose a last chain stage with a fanout of 3.3 that drew 50 mW of drive
+  for 0.16 points of drain efficiency over a fanout of 7.
+
+| variable | range | chosen |
+|---|---|---|
+| switch width | 300 um to 2000 um | 1500 um (300 fingers of 5 um) |
+| cascode width | 600 um to 5000 um | 3640 um (364 fingers of 10 um) |
+| shunt capacitance | 0 pF to 3 pF | none (0.017 pF, under the smallest plate) |
+| load of each half at the low-impedance primary | 5 ohm to 25 ohm | 16.99 ohm (turns ratio 0.412) |
+| primary inductance | 0.3 nH to 3 nH | 0.687 nH |
+| cascode gate at 1.2 V, set by the three-leg rppd network | 1.4 V to 2.2 V | 1.87 V |
+| switch width over the last chain stage's NMOS width | 3 to 15 | 11.3 |
+
+Every generation prints the best candidate's least drain efficiency and where it lies, its least
+pout and its tightest constraint with the margin left, and the count of candidates that meet the
+constraints. The run of this release (build/optimise/search.log, 4 workers, sharing the cores with a sign-off
+run) took 252 s for 2870 candidates and 154980 model solutions, of which 10 failed to converge and ranked their candidates
+last. The tightest constraint of the chosen design is the drive bound at ss and 125 C. A second
+run with the same seed wrote the same design file byte for byte.
+
+The sizes that the variables do not set follow from rules of the tool. The hold capacitor is three
+times the cascode's gate capacitance (at ss and 125 C the model gave 43.6 % with the first half's
+hold of 1.1 times, 45.7 % with 3 times and 46.6 % with the gate held still), drawn as square plates
+of at most 40 um a side. The three rppd legs hold the gate at the chosen voltage with rs ten times
+rc and settle in about 100 cycles. The chain has four stages, the last one on vdrv, and grows by
+3 from its first stage up to the last, but its first stage is never under 28 um (see Imbalance
+below).
+
+Before the design file is written, the full bench on the schematic runs at the nine points at
+1.2 V and at 0.25 V (18 transients, 7 s on 4 workers). The check fails, and the design file is not
+written, where ngspice puts pout under 14 dBm or drain efficiency under 45 % at 1.2 V, where a
+terminal pair of the stack passes its rating or the drain peak passes 3.6 times the supply, or
+where the model leaves the agreement that the sizing needs (0.5 dB, 3 points, 5 % of the drain
+peak) at 1.2 V. Nothing missed for the chosen design.
+
+| point | pout model / ngspice (dBm) | drain_eff model / ngspice (%) | drain peak model / ngspice (V) | node x peak model / ngspice (V) |
+|---|---|---|---|---|
+| tt, -40 C | 20.00 / 20.18 | 56.5 / 57.3 | 3.693 / 3.583 | 1.100 / 1.139 |
+| tt, 27 C | 19.70 / 19.85 | 53.8 / 54.4 | 3.609 / 3.489 | 1.110 / 1.153 |
+| tt, 125 C | 19.11 / 19.23 | 48.9 / 48.9 | 3.430 / 3.316 | 1.131 / 1.170 |
+| ss, -40 C | 19.68 / 19.94 | 56.4 / 57.7 | 3.465 / 3.416 | 1.018 / 1.075 |
+| ss, 27 C | 19.37 / 19.59 | 53.6 / 54.6 | 3.395 / 3.319 | 1.031 / 1.083 |
+| ss, 125 C | 18.75 / 18.94 | 48.6 / 49.0 | 3.229 / 3.154 | 1.057 / 1.101 |
+| ff, -40 C | 20.19 / 20.34 | 56.5 / 56.5 | 3.808 / 3.721 | 1.186 / 1.219 |
+| ff, 27 C | 19.90 / 20.03 | 53.8 / 53.6 | 3.719 / 3.622 | 1.193 / 1.230 |
+| ff, 125 C | 19.31 / 19.42 | 48.7 / 48.3 | 3.541 / 3.436 | 1.211 / 1.245 |
+
+Over the 18 transients the largest stack voltages in ngspice are 1.243 V (switch gate-source),
+1.249 V (switch gate-drain) and 1.245 V (node x) against 1.65 V, and 1.702 V (cascode
+gate-source), 1.627 V (gate-drain) and 2.543 V (drain-source) against 3.3 V, all at 1.2 V. At
+0.25 V the switch stays off at every point and every pair is under 0.3 V, except the cascode's
+gate to its source and drain, which the self-bias holds near 1.1 V.
+
+The stated stress tolerances (arnica/data/model_tolerance.toml) were written again by
+`python -m arnica compare designs/sg13g2_1g9.toml --write-tolerance` on this design, after the
+search that chose it had run with those of the first power half. The largest change is the
+cascode's drain-source pair, from 0.071 V to 0.194 V, and the chosen design keeps more than
+0.5 V of every pair's margin under either set.
+
+### Against a grid
+
+`python -m arnica grid specs/sg13g2_1g9.toml` runs the full bench on the schematic at ss and
+125 C, the worst point of the search, at 192 points of a grid over the same seven variables
+(three levels of the switch width and two of every other variable, at the middles of equal parts
+of each range) and once on the committed design: 193 transients, ten times the 18 of the check
+above and 13 more. It keeps the points with pout of at least 15 dBm, the drain peak within 3.6
+times the supply and every stack pair within its rating less the model's tolerance; it cannot judge
+the drive bound, which only favours the grid. 72 of the 192 points meet those constraints.
+
+| search | ngspice transients | wall time | best design at ss, 125 C |
+|---|---|---|---|
+| grid | 193 | 81 s on 8 workers | 46.45 % at 16.95 dBm (switch 1150 um, cascode 1700 um, 0.75 pF, 20 ohm, 0.975 nH, 2.0 V, fanout 6) |
+| optimiser | 18 (and 154980 model solutions) | 252 s on 4 workers | 49.04 % at 18.94 dBm |
+
+The figures are from the grid run of this release (build/grid/grid.csv) and the optimiser's run
+above; both shared the cores with a sign-off run. The optimiser's design is 2.6 points
+above the grid's best.
+
 ## Layout
 
 The switch row lies under the cascode row, with the two halves' finger groups in ABBA order and
