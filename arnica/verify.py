@@ -33,6 +33,7 @@ FEED_STEP_LIMIT_PCT = 0.1
 FULL_FIGURES = ("pout_dbm", "drain_eff_pct", "imbalance_db", "peak_factor", "x_peak_v", "cg_p_v", "cg_n_v",
                 "cg_drift_mv")
 FULL_FREQUENCY_HZ = 1.9e9
+FULL_KEPT_CYCLES = 3
 WAVE_POINTS = 256
 
 
@@ -207,9 +208,9 @@ def read_full(folder):
     times = waves["time"]
     stop = times[-1]
     cycles = (stop - times[0]) / period
-    if round(cycles) < KEPT_CYCLES or abs(cycles - round(cycles)) > 0.02:
-        raise ArnicaError(f"{path}: the waves span {cycles:g} cycles, not {KEPT_CYCLES} whole ones")
-    kept = times >= stop - KEPT_CYCLES * period
+    if round(cycles) < FULL_KEPT_CYCLES or abs(cycles - round(cycles)) > 0.02:
+        raise ArnicaError(f"{path}: the waves span {cycles:g} cycles, not {FULL_KEPT_CYCLES} whole ones")
+    kept = times >= stop - FULL_KEPT_CYCLES * period
 
     halves = {}
     for h in "pn":

@@ -21,9 +21,11 @@ xload pwr_p pwr_n drv_p drv_n ct out load_network
 .param cg_p_init={cg_init} cg_n_init={cg_init}
 .ic v(xdut.xp.cg)={cg_p_init} v(xdut.xn.cg)={cg_n_init}
 
-* four cycles to settle, then five kept, with a step of 1/256 cycle for the resampling; a
-* 10 ps ceiling on the time step moved pout by 0.02 dB against 2 ps and cut the run threefold
-.tran 2.0559211p 4.7368421n 2.1052632n 10p
+* three cycles to settle, then three kept, with a step of 1/256 cycle for the resampling; on the
+* schematic of the searched design every cycle from the third on gave pout within 0.003 dB and
+* drain_eff within 0.05 points of the last. A 10 ps ceiling on the time step moved pout by
+* 0.02 dB against 2 ps and cut the run threefold.
+.tran 2.0559211p 3.1578947n 1.5789474n 10p
 
 * KLU factors the RC-extracted core about five times faster than Sparse 1.3 with the same figures
 * (tt, 27 C: pout and drain_eff the same to five digits), and needs a 1e12 ohm shunt at every node,
@@ -49,9 +51,9 @@ set wr_singlescale
 set wr_vecnames
 wrdata full_waves.txt v(out) i(vstage) v(ct) v(pwr_p) v(pwr_n) v(xdut.xp.x) v(xdut.xn.x) v(xdut.xp.cg) v(xdut.xn.cg) v(xdut.xp.g) v(xdut.xn.g)
 
-* the five kept cycles on an even grid, 1280 points
+* the three kept cycles on an even grid, 768 points
 linearize v(out) i(vstage) v(ct) v(pwr_p) v(pwr_n) v(xdut.xp.x) v(xdut.xn.x) v(xdut.xp.cg) v(xdut.xn.cg)
-let last = 1279
+let last = 767
 let phase = 2*pi*1.9e9*time[0,last]
 
 * fundamentals
@@ -66,8 +68,8 @@ let supply_v = mean(v(ct)[0,last])
 * cascode gates over the kept cycles, and their drift from the first cycle to the last
 let cg_p_v = mean(v(xdut.xp.cg)[0,last])
 let cg_n_v = mean(v(xdut.xn.cg)[0,last])
-let drift_p = abs(mean(v(xdut.xp.cg)[1024,last]) - mean(v(xdut.xp.cg)[0,255]))
-let drift_n = abs(mean(v(xdut.xn.cg)[1024,last]) - mean(v(xdut.xn.cg)[0,255]))
+let drift_p = abs(mean(v(xdut.xp.cg)[512,last]) - mean(v(xdut.xp.cg)[0,255]))
+let drift_n = abs(mean(v(xdut.xn.cg)[512,last]) - mean(v(xdut.xn.cg)[0,255]))
 
 let pout_w = out_amp^2/(2*50)
 let pout_dbm = 10*log10(pout_w/1e-3)

@@ -13,9 +13,9 @@ DESIGN = ROOT / "designs" / "sg13g2_1g9.toml"
 MISSES = {
     "ss -40 C 0.50 V design": "the switch stays off (gate -0.10 V to 0.02 V); ngspice puts -33.4 dBm out through the "
                               "switch's gate-to-drain capacitance, which the model leaves out, and the model gives none",
-    "ss -40 C 0.70 V design": "the gate reaches only 0.46 V; ngspice gives -24.0 dBm at -1.4 %, the model -71.6 dBm",
+    "ss -40 C 0.70 V design": "the gate reaches only 0.50 V; ngspice gives -24.0 dBm at -1.4 %, the model -71.6 dBm",
     "ss -40 C 0.90 V design": "pout 12.01 dBm and drain_eff 35.1 % in the model against 13.02 dBm and 40.1 % in ngspice",
-    "ff 125 C 0.50 V design": "the gate reaches only 0.40 V; ngspice gives -14.2 dBm, the model -20.5 dBm",
+    "ff 125 C 0.50 V design": "the gate reaches only 0.43 V; ngspice gives -14.2 dBm, the model -20.5 dBm",
     "ff 125 C 0.70 V design": "pout 8.45 dBm and a drain peak of 1.079 V in the model against 8.99 dBm and 1.262 V "
                               "in ngspice (14.5 % under)",
     "ff 125 C 0.90 V design": "pout 14.52 dBm and drain_eff 36.5 % in the model against 15.32 dBm and 40.0 % in ngspice",

@@ -27,10 +27,10 @@ POINT = {"vdd_v": 1.2, "frequency_hz": FREQUENCY_HZ, "l_primary_h": 1.502e-9, "q
 R_PRIMARY_OHM = OMEGA * POINT["l_primary_h"] / POINT["q"]
 
 
-def kept(waves):
-    """The last five whole cycles of a wave file, counted back from its end."""
+def kept(waves, cycles):
+    """The last whole cycles of a wave file, counted back from its end."""
     stop = waves["time"][-1]
-    return stop - 5 * PERIOD, stop
+    return stop - cycles * PERIOD, stop
 
 
 # ideal switch against hand values
@@ -50,7 +50,7 @@ def test_switch_always_on(tmp_path):
 def test_ideal_figures_agree_with_its_waves(tmp_path):
     result = verify.run_ideal(POINT, tmp_path / "run")
     waves = read_waves(result["waves_path"])
-    start, stop = kept(waves)
+    start, stop = kept(waves, verify.KEPT_CYCLES)
     amplitude = abs(fundamental(waves["time"], waves["v(out)"], FREQUENCY_HZ, start, stop))
     assert result["pout_dbm"] == pytest.approx(10 * math.log10(amplitude ** 2 / 100 / 1e-3), abs=0.01)
     grid = np.linspace(start, stop, 5 * 512, endpoint=False)
@@ -101,7 +101,7 @@ def test_full_matches_signoff(full):
 def test_full_pair_peaks_agree_with_its_waves(full):
     result, _, folder = full
     waves = read_waves(folder / "full_waves.txt")
-    start, stop = kept(waves)
+    start, stop = kept(waves, verify.FULL_KEPT_CYCLES)
     inside = waves["time"] >= start
     peaks = {h: np.max(np.abs(waves[f"v(xdut.x{h}.cg)"] - waves[f"v(pwr_{h})"])[inside]) for h in "pn"}
     assert result["halves"]["p"]["cas_gd"] == peaks["p"]

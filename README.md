@@ -136,43 +136,49 @@ peaks are those of the worse half.
 
 | point | pout model / ngspice (dBm) | drain_eff model / ngspice (%) | drain peak model / ngspice (V) | node x peak model / ngspice (V) |
 |---|---|---|---|---|
-| tt, 27 C, 1.2 V | 16.51 / 16.66 | 50.1 / 49.4 | 3.191 / 3.153 | 1.184 / 1.174 |
-| ss, 125 C, 1.2 V | 15.43 / 15.62 | 43.6 / 42.9 | 2.845 / 2.823 | 1.095 / 1.125 |
-| ff, -40 C, 1.2 V | 17.00 / 17.21 | 53.3 / 52.7 | 3.383 / 3.367 | 1.293 / 1.275 |
-| tt, 27 C, 1.2 V, switch at half width | 15.98 / 16.11 | 49.2 / 48.3 | 3.074 / 3.028 | 1.175 / 1.165 |
-| ss, -40 C, 0.5 V | none / -32.1 | 0.0 / -0.6 | 0.500 / 0.507 | 0.500 / 0.510 |
-| ss, -40 C, 0.7 V | -54.6 / -25.3 | 0.0 / 2.2 | 0.700 / 0.710 | 0.692 / 0.757 |
-| ss, -40 C, 0.9 V | 10.61 / 10.99 | 40.2 / 39.5 | 1.816 / 1.863 | 0.852 / 0.915 |
-| ff, 125 C, 0.5 V | -13.77 / -10.93 | 4.2 / 5.9 | 0.530 / 0.546 | 0.525 / 0.550 |
-| ff, 125 C, 0.7 V | 7.38 / 7.50 | 31.8 / 28.6 | 1.110 / 1.148 | 0.915 / 0.986 |
-| ff, 125 C, 0.9 V | 12.08 / 12.43 | 40.1 / 38.8 | 1.840 / 1.930 | 1.095 / 1.148 |
+| tt, 27 C, 1.2 V | 19.70 / 19.85 | 53.8 / 54.3 | 3.609 / 3.489 | 1.110 / 1.152 |
+| ss, 125 C, 1.2 V | 18.75 / 18.94 | 48.6 / 49.0 | 3.229 / 3.155 | 1.057 / 1.101 |
+| ff, -40 C, 1.2 V | 20.19 / 20.34 | 56.5 / 56.5 | 3.808 / 3.721 | 1.186 / 1.219 |
+| tt, 27 C, 1.2 V, switch at half width | 19.00 / 19.15 | 51.4 / 52.3 | 3.315 / 3.206 | 1.104 / 1.125 |
+| ss, -40 C, 0.5 V | none / -33.4 | 0.0 / -0.1 | 0.500 / 0.504 | 0.500 / 0.506 |
+| ss, -40 C, 0.7 V | -71.6 / -24.0 | 0.0 / -1.4 | 0.700 / 0.715 | 0.700 / 0.727 |
+| ss, -40 C, 0.9 V | 12.01 / 13.02 | 35.1 / 40.1 | 1.628 / 1.638 | 0.886 / 0.929 |
+| ff, 125 C, 0.5 V | -20.49 / -14.18 | 1.5 / 2.6 | 0.513 / 0.534 | 0.510 / 0.531 |
+| ff, 125 C, 0.7 V | 8.45 / 8.99 | 21.0 / 21.3 | 1.079 / 1.262 | 0.882 / 0.924 |
+| ff, 125 C, 0.9 V | 14.52 / 15.32 | 36.5 / 40.0 | 1.953 / 2.059 | 1.077 / 1.110 |
 
-The sizing needs 0.5 dB of pout, 3 points of drain efficiency and 5 % of the drain peak. Four
-points miss and stand as listed misses of tests/test_model_kit.py. At ss, -40 C, 0.5 V and 0.7 V
-and at ff, 125 C, 0.5 V the switch gate reaches only 0.02 V, 0.47 V and 0.42 V, the stage
-converts almost nothing, and what ngspice puts out there passes mostly through the switch's
-gate-to-drain capacitance, which the model leaves out. At ff, 125 C, 0.7 V the model's efficiency
-is 3.1 points high. Every point at 1.2 V agrees within 0.21 dB, 0.9 points and 1.5 %.
+The sizing needs 0.5 dB of pout, 3 points of drain efficiency and 5 % of the drain peak. Every
+point at 1.2 V agrees within 0.19 dB, 0.9 points and 3.5 %. The six points at mid supply miss and
+stand as listed misses of tests/test_model_kit.py. At ss, -40 C, 0.5 V and 0.7 V and at ff,
+125 C, 0.5 V the switch gate reaches only 0.02 V, 0.50 V and 0.43 V, the stage converts almost
+nothing, and what ngspice puts out there passes mostly through the switch's gate-to-drain
+capacitance, which the model leaves out. At 0.9 V the model's pout is 0.8 dB to 1.0 dB low and its
+efficiency 3.5 to 5.0 points low, and at ff, 125 C, 0.7 V its drain peak is 14.5 % low. The
+previous release's design agreed within the needed margins at 0.9 V at both corners. The searched
+design has a wider switch (1500 um against 1000 um) driven by a last chain stage of fanout 11
+against 9; the cause of the larger difference at mid supply has not been traced.
 
 The largest difference of node x and of each terminal pair of the stack over these points is the
 model's stated tolerance, which arnica/data/model_tolerance.toml holds for the optimiser's stress
-constraints: 0.072 V for node x and the switch's drain-source pair, 0.067 V for its gate-source
-pair, 0.027 V for its gate-drain pair, and 0.051 V, 0.059 V and 0.071 V for the cascode's
+constraints: 0.045 V for node x and the switch's drain-source pair, 0.099 V for its gate-source
+pair, 0.021 V for its gate-drain pair, and 0.023 V, 0.096 V and 0.194 V for the cascode's
 gate-source, gate-drain and drain-source pairs.
 
 The self-biased cascode gate costs the stage against a gate held at its DC level
-(`--fixed-gate`). At tt and 27 C the model gives 16.51 dBm and 50.1 % against 16.99 dBm and
-51.1 % with a fixed gate, and at ss and 125 C 15.43 dBm and 43.6 % against 16.13 dBm and 46.6 %.
-The gate ripples by 0.68 V and 0.56 V, and node x peaks 0.25 V and 0.18 V higher than under a
-fixed gate.
+(`--fixed-gate`). With the searched design's hold of three times the cascode's gate capacitance,
+the model gives 19.70 dBm and 53.8 % at tt and 27 C against 19.96 dBm and 53.8 % with a fixed
+gate, and 18.75 dBm and 48.6 % at ss and 125 C against 19.04 dBm and 49.1 %. The gate ripples by
+0.34 V and 0.28 V, and node x peaks 0.13 V and 0.10 V higher than under a fixed gate. The first
+half, whose hold was 1.1 times the gate capacitance, lost 0.5 dB to 0.7 dB and 1 to 3 points.
 
 ### Speed
 
 `python -m arnica benchmark designs/sg13g2_1g9.toml` takes 15 rounds at tt, 27 C and 1.2 V, each
 of five model solutions from the model's own start and one ngspice transient of the full bench's
-nine cycles on the schematic (one thread, process start included). On this machine, with this
-release, the median solution took 7.2 ms and the median transient 0.85 s, and the median of the
-rounds' ratios was 121, over the 100 that the optimiser needs.
+six cycles on the schematic (one thread, process start included). On this machine, with this
+release and with other runs sharing the cores, the median solution took 10.2 ms and the median
+transient 1.18 s, and the median of the rounds' ratios was 111, over the 100 that the optimiser
+needs.
 The first solution in a process loads the compiled kernels from arnica/__pycache__ (about 0.4 s),
 and the first one after a change to the kernels compiles them (about 15 s).
 
@@ -339,37 +345,38 @@ designs/sg13g2_1g9.toml` runs it, one ngspice thread a run, and writes
 build/midsupply/midsupply.csv. A half draws the DC power of its own tap and half of the power
 that vdrv delivers to both halves. A point misses where the worse half draws more than 1 mW at
 under 10 % drain efficiency (load power over the DC power of both taps). Each cascode gate starts
-at its operating point, as in the full bench, and drifts by at most 1.6 mV over the kept cycles.
+at its operating point, as in the full bench, and drifts by at most 0.7 mV over the kept cycles.
 pytest runs the same 15 points, fails on any miss that signoff/pending does not list, and fails
 on a drift of 5 mV or more. The figures below are from that
-command on this release. The last column is the same command on a copy of the project with
-tests/faults/two_stages_on_vdrv.patch applied, which restores the previous release's netlist,
-whose last two chain stages ran on vdrv. A test applies that patch and expects a miss at tt and
-27 C, 0.6 V.
+command on this release. The last column is the same bench on a copy of the project with
+tests/faults/two_stages_on_vdrv.patch applied, which puts the third chain stage back on vdrv as
+the first power half had it. A test applies that patch and expects a miss at tt and 27 C, 0.6 V.
 
 | corner | temp (C) | VDD (V) | switch gate (V) | tap, each half (mW) | vdrv (mW) | worse half (mW) | pout (dBm) | drain_eff (%) | worse half, two stages on vdrv (mW) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 27 | 0.5 | -0.11 to 0.14 | -0.06 | 0.36 | 0.12 | -32.5 | -0.5 | 3.57 |
-| tt | 27 | 0.6 | -0.10 to 0.45 | 0.10 | 1.24 | 0.72 | -20.0 | 4.9 | 14.48 |
-| tt | 27 | 0.7 | -0.08 to 0.65 | 4.33 | 2.62 | 5.66 | 1.2 | 15.0 | 28.80 |
-| tt | 27 | 0.8 | -0.07 to 0.80 | 12.13 | 4.33 | 14.30 | 9.2 | 34.2 | 27.57 |
-| tt | 27 | 0.9 | -0.06 to 0.94 | 20.09 | 5.80 | 22.99 | 12.3 | 42.4 | 32.15 |
-| ss | -40 | 0.5 | -0.12 to 0.02 | -0.05 | 0.04 | -0.03 | -32.1 | -0.6 | 0.37 |
-| ss | -40 | 0.6 | -0.11 to 0.16 | -0.06 | 0.44 | 0.16 | -33.7 | -0.4 | 5.02 |
-| ss | -40 | 0.7 | -0.10 to 0.53 | 0.07 | 1.56 | 0.84 | -25.3 | 2.2 | 20.38 |
-| ss | -40 | 0.8 | -0.09 to 0.75 | 5.77 | 3.30 | 7.42 | 3.2 | 18.1 | 36.79 |
-| ss | -40 | 0.9 | -0.08 to 0.92 | 15.88 | 5.25 | 18.51 | 11.0 | 39.5 | 31.21 |
-| ff | 125 | 0.5 | -0.08 to 0.43 | 0.68 | 1.13 | 1.25 | -10.9 | 5.9 | 11.44 |
-| ff | 125 | 0.6 | -0.07 to 0.56 | 4.52 | 2.22 | 5.64 | 2.2 | 18.2 | 20.17 |
-| ff | 125 | 0.7 | -0.06 to 0.71 | 9.82 | 3.64 | 11.64 | 7.5 | 28.6 | 22.61 |
-| ff | 125 | 0.8 | -0.05 to 0.84 | 15.77 | 4.93 | 18.24 | 10.4 | 35.0 | 27.26 |
-| ff | 125 | 0.9 | -0.05 to 0.93 | 22.57 | 6.24 | 25.69 | 12.4 | 38.8 | 33.17 |
+| tt | 27 | 0.5 | -0.11 to 0.13 | -0.17 | 0.48 | 0.07 | -35.2 | -0.1 | 5.56 |
+| tt | 27 | 0.6 | -0.10 to 0.43 | -0.08 | 1.68 | 0.76 | -23.7 | -2.6 | 20.77 |
+| tt | 27 | 0.7 | -0.09 to 0.65 | 5.93 | 3.55 | 7.71 | -0.4 | 7.6 | 30.75 |
+| tt | 27 | 0.8 | -0.08 to 0.77 | 20.12 | 5.91 | 23.08 | 11.1 | 31.8 | 40.54 |
+| tt | 27 | 0.9 | -0.07 to 0.93 | 35.11 | 8.32 | 39.27 | 14.9 | 44.2 | 54.58 |
+| ss | -40 | 0.5 | -0.11 to 0.02 | -0.16 | 0.05 | -0.13 | -33.4 | -0.1 | 0.85 |
+| ss | -40 | 0.6 | -0.11 to 0.14 | -0.18 | 0.59 | 0.12 | -35.1 | -0.1 | 8.09 |
+| ss | -40 | 0.7 | -0.10 to 0.50 | -0.14 | 2.13 | 0.93 | -24.0 | -1.4 | 29.25 |
+| ss | -40 | 0.8 | -0.09 to 0.74 | 7.10 | 4.51 | 9.36 | 3.4 | 15.3 | 36.61 |
+| ss | -40 | 0.9 | -0.08 to 0.88 | 24.99 | 7.30 | 28.65 | 13.0 | 40.1 | 47.16 |
+| ff | 125 | 0.5 | -0.09 to 0.43 | 0.73 | 1.56 | 1.51 | -14.2 | 2.6 | 14.99 |
+| ff | 125 | 0.6 | -0.08 to 0.57 | 7.26 | 2.98 | 8.75 | 1.2 | 9.1 | 25.00 |
+| ff | 125 | 0.7 | -0.07 to 0.69 | 18.66 | 4.91 | 21.14 | 9.0 | 21.2 | 35.61 |
+| ff | 125 | 0.8 | -0.06 to 0.83 | 29.54 | 7.00 | 33.06 | 12.9 | 33.0 | 47.32 |
+| ff | 125 | 0.9 | -0.05 to 0.94 | 42.63 | 8.99 | 47.13 | 15.3 | 40.0 | 59.50 |
 
-With the previous chain, 7 of the 15 points missed (at tt and 27 C, 0.6 V, the taps drew 28.3 mW
-for -14.5 dBm). With the present chain, one point misses: at ff and 125 C, where the thin-oxide
-threshold is lowest, the switch gate still reaches 0.43 V at 0.5 V, and each half draws 1.25 mW
-(0.68 mW at its tap and half of the 1.13 mW that vdrv delivers) at 5.9 % drain efficiency. It
-stands in signoff/pending under the back-off row, whose operating point lies in this window.
+With the third stage back on vdrv, 7 of the 15 points miss. With the present chain, three points
+miss, all of them where the switch gate reaches about 0.45 V to 0.65 V and the stage conducts
+without converting: at tt and 27 C, 0.7 V (7.71 mW at 7.6 %) and at ff and 125 C, 0.5 V and
+0.6 V (1.51 mW at 2.6 % and 8.75 mW at 9.1 %). The first power half, whose switch was 1000 um
+wide, missed only at ff and 125 C, 0.5 V (1.25 mW). The searched switch is 1500 um wide, and a wider
+switch that is partly on draws more for the same gate voltage. The misses
+stand in signoff/pending under the back-off row, whose operating point lies in this window.
 Where the switch stays off, the tap power is slightly negative, because the rppd leg from each
 drain to its cascode gate returns current from VCAS into the stage supply.
 
