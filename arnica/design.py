@@ -157,7 +157,7 @@ def _rppd(r_ohm):
     w = RPPD_WIDTH_UM
     body = (r_ohm - 2 * RPPD_END_OHM_M / (w * 1e-6)) * (w + RPPD_WIDEN_UM) / RPPD_SHEET_OHM
     bend = 2 / RPPD_KAPPA * (w + 0.006) + RPPD_PS_UM
-    # bends come in pairs, so that both ends of a leg lie on the same side of it
+    # bends come in pairs, so that the two ends of a leg lie at its opposite ends, as a straight one's do
     b = 0
     while (body - b * bend) / (b + 1) > RPPD_SEGMENT_MAX_UM:
         b += 2

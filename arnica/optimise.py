@@ -386,7 +386,7 @@ def run(args):
     design["method"] = method_text(spec, counts["generations"], counts["population"], args.seed, problem.sweep)
     design["search"] = {"seed": args.seed, "generations": counts["generations"], "population": counts["population"],
                         "solutions": counts["solves"],
-                        "variables": {name: round(float(v), 4) for name, v in sizing.named(x).items()}}
+                        "variables": {name: float(v) for name, v in sizing.named(x).items()}}
     text = sizing.design_text(design, spec_path, command)
     candidate = OUT / "candidate.toml"
     sizing.replace_file(candidate, text)

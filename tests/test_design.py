@@ -254,7 +254,7 @@ def leg(name, key, value):
     (leg("rs", "b", -1), "bias.rs.b"),
     (at("hold", "w_um", 70.005), "hold.w_um"),
     (at("hold", "plates", 0), "hold.plates"),
-    (at("shunt", "l_um", 4.995), "shunt.l_um"),
+    (lambda d: d["shunt"].update(w_um=6.0, l_um=4.995), "shunt.l_um"),
     (lambda d: d["chain"].pop(), "chain"),
     (lambda d: d["chain"][0].update(supply="vdd"), "chain[1].supply"),
     (lambda d: d["chain"][-2].update(supply="vdrv"), "chain[3].supply"),
@@ -273,7 +273,7 @@ def test_limits_are_refused(tmp_path, change, key):
     leg("rs", "l_um", 100.0),
     at("hold", "w_um", 70.0),
     at("hold", "plates", 1),
-    at("shunt", "l_um", 5.0),
+    lambda d: d["shunt"].update(w_um=6.0, l_um=5.0),
     lambda d: d["shunt"].update(w_um=0.0, l_um=0.0, c_f=0.0),
 ])
 def test_limits_are_accepted(tmp_path, change):

@@ -98,10 +98,10 @@ population = 70
 solutions = 154980
 
 [search.variables]
-switch_um = 1502.4621
-cascode_um = 3635.695
-shunt_pf = 0.0166
-r_low_ohm = 16.9883
-l_primary_nh = 0.687
-cg_v = 1.87
-fanout = 11.3393
+switch_um = 1502.4621415205113
+cascode_um = 3635.695045175628
+shunt_pf = 0.01656317745242486
+r_low_ohm = 16.988333292031005
+l_primary_nh = 0.6870178027343687
+cg_v = 1.870040991447866
+fanout = 11.339264989140446

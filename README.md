@@ -4,15 +4,17 @@ arnica sizes switching RF power stages and proves itself on one block: a differe
 stage-convertible class-E core for 1.9 GHz on IHP SG13G2 (pa_core). This release holds the
 power half of the core. Each half has a tapered inverter chain whose last stage alone runs on
 vdrv, an sg13_lv_nmos switch under an sg13_hv_nmos cascode, a three-leg rppd self-bias network
-for the cascode gate with a cap_cmim hold capacitor, and a cap_cmim shunt capacitor at the
-drain. The tool writes the design file, the core netlist and the load network for the benches,
-and draws the layout from the kit's PCells with its own router.
+for the cascode gate with a cap_cmim hold capacitor spread along the gate bus, and a cap_cmim
+shunt capacitor at the drain where one is needed. The tool searches the sizes of the power half
+on its own class-E model of the exact network, checks the result in ngspice and writes the design
+file. From that file it writes the core netlist and the load network for the benches and draws
+the layout from the kit's PCells with its own router.
 
 ## Commands
 
 | command | what it does |
 |---|---|
-| `make` | the main job on the default specification (specs/sg13g2_1g9.toml): checks the reference paper's figures, sizes the core, writes designs/, cells/, benches/include/ and lef/, draws build/gds/pa_core.gds and runs the layout's own checks |
+| `make` | the main job on the default specification (specs/sg13g2_1g9.toml): checks the reference paper's figures, reads the committed design file designs/sg13g2_1g9.toml, writes cells/, benches/include/ and lef/, draws build/gds/pa_core.gds and runs the layout's own checks |
 | `make test` | the main job, then pytest, then `signoff run` on pa_core and mode_shifter, then prints signoff/pending |
 
 Both commands first set up build/venv with the package and its Python dependencies (from
@@ -22,6 +24,10 @@ copies of the project, uses that venv. The commands need PDK_ROOT to name the fo
 ihp-sg13g2, and, on PATH, ngspice, Magic, Netgen, KLayout and `signoff`. `.ci/run` checks these
 tools, installs the Debian packages that the flow calls (make, patch, rsync, git) and calls
 `make test`.
+
+The design file is written by `python -m arnica optimise specs/sg13g2_1g9.toml` (The optimiser,
+below), which takes some minutes on 8 cores and runs outside CI; CI builds everything else from
+the committed file, and the build refuses a design file that names another specification.
 
 `signoff` is the project's sign-off command, and the project needs it. Its last line is the
 verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
@@ -35,16 +41,19 @@ that failed stands in signoff/pending.
 |---|---|
 | `paper` | recomputes with sympy, from equations (1) and (4) of the reference paper (section II-B), the three figures that the design relies on, and fails when one disagrees beyond its tolerance |
 | `check SPEC` | reads a specification file and names the key of any fault |
-| `size SPEC` | writes the design file (designs/NAME.toml) from hand equations |
+| `optimise SPEC` | searches the power half's sizes on the class-E model, checks the best candidate with the full bench on the schematic and writes the design file (designs/NAME.toml) |
 | `netlist DESIGN` | writes cells/pa_core.spice and the load networks in benches/include/ |
 | `layout DESIGN` | draws build/gds/pa_core.gds, its current record and lef/pa_core.lef |
 | `check-layout GDS` | checks that every device group has its guard ring and that every wire and via carries its current |
-| `build SPEC` | paper, size, netlist and layout in one run, which `make` calls |
+| `build SPEC` | paper, the committed design file, netlist and layout in one run, which `make` calls |
 | `midsupply DESIGN` | runs the mid-supply bench (benches/midsupply.sp) on the schematic at 15 points and names every point where a half draws power that it does not convert |
 | `tables SPEC` | characterises the kit's devices as switches in ngspice at the nine points and writes data/tables/ |
 | `model DESIGN --corner C --temp T --vdd V` | solves the periodic steady state of the power half at one point (or `--all` nine) and writes its figures and waves as JSON under build/model/ |
 | `compare DESIGN` | runs the full bench on the schematic at the compared points, puts the model beside it, and with `--write-tolerance` writes the model's stress tolerances |
 | `benchmark DESIGN` | times model solutions against ngspice transients of the same point and prints the ratio |
+| `grid SPEC` | runs the full bench on the schematic at ss and 125 C over a coarse grid of the search variables and compares its best point with the design file |
+| `faults DESIGN` | reports the halved-switch design's drain efficiency at the nine points (model and schematic) and the swapped divider's gate voltage, before the faults are planted |
+| `extracted NETLIST` | reports the extracted resistance and capacitance of the drain, node x, switch gate, cascode gate and source of each half from an RC-extracted core |
 
 A bad specification file is refused with a message that names the key, before anything is written.
 
