@@ -105,7 +105,10 @@ def test_power_half_devices():
     for k in range(1, plates + 1):
         assert devices[f"xchold{k}"][1:4] == ["cg", "vss", "cap_cmim"]
     assert f"xchold{plates + 1}" not in devices
-    assert devices["xcsh"][1:4] == ["pwr", "vss", "cap_cmim"]
+    if tomllib.loads((ROOT / DESIGN).read_text())["shunt"]["w_um"] > 0:
+        assert devices["xcsh"][1:4] == ["pwr", "vss", "cap_cmim"]
+    else:
+        assert "xcsh" not in devices
     assert um(parameters(devices["xmsw"])["l"]) == 0.13
 
 
@@ -140,6 +143,12 @@ def test_chain_runs_from_in_to_g():
         assert devices[f"xmp{k}"][1:5] == [out, source, supply, supply]
         assert um(parameters(devices[f"xmn{k}"])["w"]) == stage["wn_um"]
         assert int(parameters(devices[f"xmp{k}"])["ng"]) == stage["ng_p"]
+
+
+def test_shunt_is_written_when_drawn():
+    values = tomllib.loads((ROOT / DESIGN).read_text())
+    values["shunt"] = {"w_um": 10.0, "l_um": 10.0, "c_f": 1.5e-13}
+    assert "xcsh pwr vss cap_cmim w=10u l=10u" in netlist.cell_text(values, ["* test"])
 
 
 def test_zero_shunt_is_left_out():

@@ -207,10 +207,14 @@ none. The constraints are these.
   cascode) less the model's stated tolerance for that pair, at every point and supply.
 - The drain peak at most 3.6 times the supply, and every MIM plate under 15 V, at every point and
   supply.
-- The gate drive (vdrv and VDDL) at most 25 % of the load power at every point at 1.2 V
+- The model's gate drive (vdrv and VDDL) at most 25 % of the load power at every point at 1.2 V
   (target.drive_max_pct of the specification file). Drain efficiency counts VDD alone, and a first
   run without this bound chose a last chain stage with a fanout of 3.3 that drew 50 mW of drive
-  for 0.16 points of drain efficiency over a fanout of 7.
+  for 0.16 points of drain efficiency over a fanout of 7. The model takes the drive from the
+  tabled chain, which tapers by 3 into a switch whose drain is held at 0 V. On the committed
+  design, whose first three stages are wider, the mid-supply bench at tt, 27 C and 1.2 V draws
+  24.2 mW from vdrv and VDDL against the model's 19.7 mW, so the bound holds the model's figure
+  and not the bench's; tests/test_model_inputs.py lists that difference (21 % at 0.9 V) as a miss.
 
 | variable | range | chosen |
 |---|---|---|
