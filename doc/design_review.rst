@@ -51,10 +51,12 @@ Findings of the design review
      - A two-leg drain-to-VCAS divider moves the gate only about 0.1 V at the window's centre
        when its legs are swapped, so the swapped-divider fault cannot break any row.
      - serious
-     - The cascode gate has a three-leg rppd network with rd (8.6 kohm) to the drain, rc
-       (7.5 kohm) to VCAS and rs (74.7 kohm) to VSS, so rs is about ten times rc. The design
-       file records the gate at 1.8 V (cg_v) and the swapped gate at 0.656 V (cg_swapped_v),
-       both at 1.2 V with nominal resistors. The report at every corner is not written yet.
+     - The cascode gate has a three-leg rppd network with rd (3.3 kohm) to the drain, rc
+       (2.2 kohm) to VCAS and rs (21.7 kohm) to VSS, so rs is ten times rc. The design file
+       records the gate at 1.87 V (cg_v, chosen by the optimiser) and the swapped gate at
+       0.592 V (cg_swapped_v), both at 1.2 V with nominal resistors. ``python -m arnica
+       faults`` prints both before the fault is planted. The report at every corner is not
+       written yet.
      - ``tests/test_design.py::test_gate_voltages`` and
        ``tests/test_design.py::test_gate_voltage_both_orders`` cover the two gate voltages. The
        fault swapped_divider (``tests/faults/swapped_divider.patch``, must fail spec:stress_hv)
@@ -69,8 +71,7 @@ Findings of the design review
        stress_hv row states the rated lengths.
      - ``tests/test_spec.py::test_refused`` (cases cascode_0u45.toml, cascode_0u59.toml and
        hv_pmos_0u49.toml), ``tests/test_spec.py::test_thick_oxide_at_its_rating``,
-       ``tests/test_design.py::test_short_cascode_spec_is_refused``,
-       ``tests/test_design.py::test_size_refuses_just_under_the_rating`` and
+       ``tests/test_design.py::test_compose_refuses_just_under_the_rating`` and
        ``tests/test_design.py::test_short_cascode_design_is_refused``.
    * - R6
      - At ff and -40 C an AC-coupled switch gate biased to VSS swings to -0.64 V while node x
@@ -94,32 +95,35 @@ Findings of the design review
        duty, which gives about 13.8 dBm at ss and 125 C.
      - serious
      - The power chain drives the switch with a square wave of close to 50 % duty. R_low is
-       11.95 ohm per half, from hand equations whose network constants come from a short
-       ngspice check. The solution of the exact network comes with the class-E model, which is
-       not written yet.
-     - The full bench, rows pout and drain_eff, at every corner on the extracted core. pout
-       meets its limit at all nine points (15.5 dBm to 17.1 dBm). drain_eff misses it at 125 C
-       (43.7 % to 44.3 %) and is open on the pending list.
-       ``tests/test_design.py::test_budgets`` checks R_low against the budget.
+       16.99 ohm per half, chosen with the other sizes by the optimiser on the class-E model of
+       the exact network, which the full bench on the schematic checks at the nine points
+       before the design file is written.
+     - @R8@
    * - R9
      - At VDD = 1.2 V, ff and 125 C or ss and -40 C, no cascode gate keeps both devices of the
        stack within rating at a 4.27 V drain peak.
      - serious
-     - The drain peak is a sizing constraint of at most 3.6 times the supply. The hand sizing
-       refuses a specification whose limit lies below the peak factor of its network. Node x from transient solutions comes with the class-E model, which is not
-       written yet.
-     - ``tests/test_design.py::test_peak_factor_limit`` covers the constraint. The full bench
-       prints the measured peak factor, which no row limits. Not written yet. The class-E model
-       and the stress bench at every corner and mode will cover the case.
+     - The drain peak is a constraint of the optimiser at 3.6 times the supply, at every corner
+       and at six supplies from 0.25 V to 1.2 V, beside every terminal pair of the stack within
+       its rating less the model's tolerance. Node x comes from the model's periodic solution,
+       and the check on the schematic reads it at the nine points at 1.2 V and 0.25 V. The
+       committed design peaks at 3.17 times the supply in the model.
+     - ``tests/test_optimise.py::test_constraint_limits`` and
+       ``tests/test_optimise.py::test_pair_limits_less_the_tolerance`` cover the constraints,
+       and ``tests/test_optimise.py::test_check_names_each_miss`` the check on the schematic.
+       The full bench prints the measured peak factor, which no row limits. Not written yet.
+       The stress bench at every corner and mode will cover the case.
    * - R10
      - An optimiser inside CI would spend about 99 minutes on 426 bench transients on a 2-core
        machine.
      - serious
-     - The optimiser is not written yet and is to run outside CI. The design file is generated
-       by ``python -m arnica size`` and kept in the repository, and CI fails when a regeneration
-       differs from it. The spec simulations are budgeted at 60 core-minutes (the architecture
-       plan, section Simulation and CI time).
-     - ``tests/test_design.py::test_design_file_regenerates_byte_for_byte`` and the check at the
+     - The optimiser (``python -m arnica optimise``, about four minutes on 6 cores) runs outside
+       CI. Its design file is committed, and CI builds the netlists and the layout from it. The
+       spec simulations are budgeted at 60 core-minutes (the architecture plan, section
+       Simulation and CI time).
+     - ``tests/test_design.py::test_design_file_rewrites_byte_for_byte``,
+       ``tests/test_design.py::test_sizes_follow_from_the_search_variables``,
+       ``tests/test_optimise.py::test_search_repeats_itself_with_its_seed`` and the check at the
        end of ``.ci/run``, which also prints the CI wall time. The README's test section gives
        the measured transient time on the extracted core and how the full bench fits the
        budget.
@@ -137,17 +141,15 @@ Findings of the design review
      - The network has no series filter and feeds DC through the primary, so the textbook
        0.577 VDD^2/R does not apply.
      - minor
-     - The hand sizing uses 0.26 VDD^2/R per half and a peak factor of 3.5 from a short ngspice
-       check of this network. The tool's solution of the exact network comes with the class-E
-       model.
-     - ``tests/test_design.py::test_budgets`` checks the design file against these constants.
-       The class-E model is not written yet. The full bench rows pout and drain_eff are open on
-       the pending list.
+     - The class-E model solves the exact network, and the optimiser takes every size from it.
+     - ``tests/test_model_nominal.py`` holds the solver against the textbook class-E and
+       ``tests/test_model_ideal.py`` against an ngspice deck of the exact network with an ideal
+       switch.
    * - m2
      - A load ratio near 6, not 4.4, is needed for 20 dB on a shared transformer.
      - minor
-     - The range budget is to use the combined solution of both stages. The first-cut design
-       file has a ratio of 4.0 (47.8 ohm over 11.95 ohm).
+     - The range budget is to use the combined solution of both stages. Until the stage
+       conversion is written, the design file keeps a ratio of 4.0 (67.95 ohm over 16.99 ohm).
      - Not written yet. The class-E model and the sweep bench (rows range and range_stretch)
        will cover it.
    * - m3
@@ -156,7 +158,7 @@ Findings of the design review
      - The full bench initialises each cascode gate at its operating point from the design
        file's cg_v and corrects the start by the step of a two-cycle run.
      - The full bench reports the drift of each gate from the first to the last cycle of its
-       five-cycle window (cg_drift_mv), which no row limits yet. The sweep and stress benches are not written yet.
+       three-cycle window (cg_drift_mv), which no row limits yet. The sweep and stress benches are not written yet.
    * - m4
      - The load ratio for 20 dB from 3.3 V to 0.7 V is 4.50, not 4.47.
      - minor
@@ -174,7 +176,8 @@ Findings of the design review
        the stated 55 %.
      - minor
      - The budget is 20 % network loss and 20 % switch loss for a 60 % target. The specification
-       file targets 60 %, and the hand estimate in the design file is 61.3 %.
+       file targets 60 %. The optimiser maximises the least drain efficiency of the nine points
+       instead, and the model gives 53.8 % at tt and 27 C and 48.6 % at its worst point.
      - The full bench, row drain_eff (limit 45 %). The row is open on the pending list.
 
 Cases of the second review
@@ -260,3 +263,27 @@ of the landed netlist (review of the changed plan, case 5; review of the first l
        back-off figure. ``test_bench_catches_two_stages_on_vdrv`` applies
        ``tests/faults/two_stages_on_vdrv.patch`` to a copy and expects a miss.
        ``tests/test_design.py::test_limits_are_refused`` covers the refusal.
+
+Cases of the review of the first landing
+----------------------------------------
+
+The review of the first landing found two cases. Its case 4, a fresh machine without the
+model's packages, is case B above. Its case 3 follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 30 25
+
+   * - case
+     - failing case
+     - fix in the design
+     - covered by
+   * - 3
+     - The extracted rows ignored wire resistance, because signoff extracts capacitance only
+       unless ``parasitics = "rc"``, and the first power half's drain ran about 250 um from the
+       cascode row to its pad. With resistance extracted, that layout of the hand-sized half gave
+       35.9 % drain efficiency at ss and 125 C against 43.7 % with capacitance alone, and its
+       halves differed by 0.5 dB without mismatch. The extracted wiring from pad to cascode drains
+       was 0.86 ohm in one half and 1.53 ohm in the other.
+     - @C3FIX@
+     - @C3COV@

@@ -228,10 +228,11 @@ none. The constraints are these.
 
 Every generation prints the best candidate's least drain efficiency and where it lies, its least
 pout and its tightest constraint with the margin left, and the count of candidates that meet the
-constraints. The run of this release (build/optimise/search.log, 4 workers, sharing the cores with a sign-off
-run) took 252 s for 2870 candidates and 154980 model solutions, of which 10 failed to converge and ranked their candidates
-last. The tightest constraint of the chosen design is the drive bound at ss and 125 C. A second
-run with the same seed wrote the same design file byte for byte.
+constraints. The run of this release (build/optimise/search.log, 6 workers, sharing the cores with other
+runs) took 242 s for 2870 candidates and 154980 model solutions, of which 10 failed to converge
+and ranked their candidates last. The tightest constraint of the chosen design is the drive bound
+at ss and 125 C. A second run with the same seed on 4 workers wrote the same design file byte for
+byte.
 
 The sizes that the variables do not set follow from rules of the tool. The hold capacitor is three
 times the cascode's gate capacitance (at ss and 125 C the model gave 43.6 % with the first half's
@@ -242,7 +243,7 @@ rc and settle in about 100 cycles. The chain has four stages, the last one on vd
 below).
 
 Before the design file is written, the full bench on the schematic runs at the nine points at
-1.2 V and at 0.25 V (18 transients, 7 s on 4 workers). The check fails, and the design file is not
+1.2 V and at 0.25 V (18 transients, 4 s on 6 workers). The check fails, and the design file is not
 written, where ngspice puts pout under 14 dBm or drain efficiency under 45 % at 1.2 V, where a
 terminal pair of the stack passes its rating or the drain peak passes 3.6 times the supply, or
 where the model leaves the agreement that the sizing needs (0.5 dB, 3 points, 5 % of the drain
@@ -285,7 +286,7 @@ the drive bound, which only favours the grid. 72 of the 192 points meet those co
 | search | ngspice transients | wall time | best design at ss, 125 C |
 |---|---|---|---|
 | grid | 193 | 81 s on 8 workers | 46.45 % at 16.95 dBm (switch 1150 um, cascode 1700 um, 0.75 pF, 20 ohm, 0.975 nH, 2.0 V, fanout 6) |
-| optimiser | 18 (and 154980 model solutions) | 252 s on 4 workers | 49.04 % at 18.94 dBm |
+| optimiser | 18 (and 154980 model solutions) | 242 s on 6 workers | 49.04 % at 18.94 dBm |
 
 The figures are from the grid run of this release (build/grid/grid.csv) and the optimiser's run
 above; both shared the cores with a sign-off run. The optimiser's design is 2.6 points
