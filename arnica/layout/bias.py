@@ -1,166 +1,198 @@
 import klayout.db as db
 
-from arnica.errors import ArnicaError
 from arnica.layout import currents
 from arnica.layout.draw import snap
 from arnica.layout.router import stack_width, via_size
 
 LOW = ["Metal2", "Metal3"]
-HIGH = ["Metal4", "Metal5"]
-SPINE_CLEAR = 0.6       # ground spine outside the block's edge, measured outwards
-CAP_X = 3.6             # capacitor body, measured the same way
-PLATE_OVER = 0.6        # bottom plate (Metal5) beyond the capacitor body
-ISLAND = 3.0            # side of the square that leads a top plate down to Metal2
-ISLAND_SPACE = 2.0      # from the capacitor body to that square (TM1.b, MIM.e)
-TV2_INSET = 0.55        # TopVia2 inside the top plate (TV2.c)
+PAD_MIN = 12.0          # side of an inductor pad without a shunt capacitor
+PAD_MAX = 28.0          # TopMetal2 wider than 30 um needs slits (Slt.c.TM2)
+PAD_GAP = 2.5           # from the centre line to each pad (TM2.b between the two pads)
+PAD_RISE = 2.0          # from the n riser's via to the pad over the shunt (TM1.b, MIM.e)
+LEG_GAP = 1.5           # from a pad to the first leg
+LEG_SPACE = 2.0         # between neighbouring rppd legs
+BAR_CLEAR = 1.2         # from the legs' gate bar to the legs
+TM2_SPACE = 5.0         # TopMetal2 of different nets along long runs (TM2.bR)
+TV2_INSET = 0.5         # TopVia2 inside TopMetal1 (TV2.c)
 
 
-class Cluster:
-    """Self-bias legs, hold capacitor and shunt capacitor of one half, above the power block.
+class PadCell:
+    """Inductor pads, shunt capacitors and self-bias legs of both halves at the middle of the block.
 
-    Rows from the bottom: the hold capacitor beside a ground spine, the three rppd legs
-    whose lower ends share the cascode-gate bar, and the shunt capacitor under the
-    inductor pad. Offsets are measured inwards from the block's edge x_edge; side is +1
-    at the left edge and -1 at the right edge, so the two halves mirror.
+    The cell sits over the n groups' shared gap and mirrors about its centre line: pwr_p on
+    the left, pwr_n on the right, each pad over its shunt capacitor and right above the
+    drain collectors. Beyond each pad lie the half's legs rc, rd and rs, then a column in
+    which the half's gate reaches the legs: a riser from the p link for p, a via stack from
+    the n plates' TopMetal2 for n. Offsets are measured outwards from the centre line.
     """
 
-    def __init__(self, core, half, x_edge, side, y0, escape_x):
-        self.core, self.half, self.side, self.x_edge = core, half, side, x_edge
-        self.canvas, self.router = core.canvas, core.router
-        design, power = core.design, core.power
-        cg = f"cg_{half}"
-        cg_ma = core.loads["cascode_gate_rms_ma"] / 2
-
-        # The ground spine runs outside the block from its ground bus up to the shunt
-        # capacitor, because the current of both capacitors returns through the switches'
-        # sources, which a ring side of 0.5 um could not carry.
-        spine_ma = core.return_ma
-        self.spine = (-SPINE_CLEAR - max(2.0, stack_width(spine_ma, HIGH)), -SPINE_CLEAR)
-
-        # hold capacitor, top plate led to an island beside it
-        hold = design["hold"]
-        self.hold = self._cap(hold, y0 + PLATE_OVER)
-        hold_island = self._tap(self.hold, cg, cg_ma)
-
-        # rppd legs, lower ends on the cascode-gate bar
-        y_bar = snap(y0 + PLATE_OVER + max(hold["l_um"] + PLATE_OVER, self.island_size) + 1.5)
-        y_legs = snap(y_bar + 1.5)
-        offset = self.island_end + 2.0
-        self.legs = {}
-        for name in ("rs", "rd", "rc"):
-            leg = design["bias"][name]
-            if leg["b"] % 2:
-                raise ArnicaError(f"bias.{name}.b: the layout needs an even number of bends, got {leg['b']}")
-            self.legs[name] = self._resistor(leg, offset, y_legs)
-            offset += self.legs[name]["width"] + 2.0
-        self.inner = offset
-
-        xs = [hold_island[0], escape_x] + [leg["low"][0] for leg in self.legs.values()]
-        self.router.segment(cg, LOW, (min(xs), y_bar), (max(xs), y_bar), cg_ma)
-        self.router.segment(cg, LOW, hold_island, (hold_island[0], y_bar), cg_ma)
-        self.router.segment(cg, LOW, (escape_x, power.y1 + 1.0), (escape_x, y_bar), cg_ma,
-                            width=stack_width(cg_ma * 2, LOW))
-        for leg in self.legs.values():
-            self._down_to(cg, leg["low"], y_bar)
-
-        # shunt capacitor and the inductor pad over it
-        y_top = max(leg["high"][1] for leg in self.legs.values())
+    def __init__(self, core, band):
+        self.core, self.band = core, band
+        self.canvas, self.router, self.record = core.canvas, core.router, core.record
+        design, loads, power = core.design, core.loads, core.power
+        self.xc = band.xc
+        drain = loads["drain_rms_ma"]
+        self.legs_ma = core.legs_ma
+        legs_total = sum(self.legs_ma.values())
         shunt = design["shunt"]
-        y_shunt = snap(y_top + 3.0)
-        self.shunt = self._cap(shunt, y_shunt + PLATE_OVER)
-        pwr = f"pwr_{half}"
-        shunt_island = self._tap(self.shunt, pwr, 0.1, cuts=False)
-        pad = max(12.0, shunt["w_um"])
-        self.pad = self._norm(CAP_X, y_shunt + PLATE_OVER, CAP_X + pad, y_shunt + PLATE_OVER + pad)
-        self.canvas.box("TopMetal2", *self.pad)
-        self.canvas.cut_array("TopVia2", *self._plate_cuts(self.shunt))
-        self.y_end = snap(self.pad[3] + 2.0)
+        y_c = power.y_collector[1]
 
-        # upper ends: rs to the spine, rd to the shunt's top plate, rc to the cascode rail
-        rs, rd, rc = self.legs["rs"], self.legs["rd"], self.legs["rc"]
-        self._up_from("vss", rs["high"])
-        spine_x = self._x((self.spine[0] + self.spine[1]) / 2)
-        self.router.segment("vss", LOW, rs["high"], (spine_x, rs["high"][1]), 0.1)
-        self.router.via("vss", "Metal2", "Metal5", spine_x, rs["high"][1], 0.1, minimum=1.0)
-        self._up_from(pwr, rd["high"])
-        self.router.path(pwr, LOW, [rd["high"], (rd["high"][0], shunt_island[1]), shunt_island], 0.1)
-        self._up_from("vcas", rc["high"])
-        self.vcas = rc["high"]
+        # pads: the n drains rise on TopMetal1 beside the p bus and step up to TopMetal2
+        self.riser = snap(max(currents.width_for(drain, "TopMetal1"), via_size("TopMetal1", "TopMetal2", drain)[0]))
+        self.size = snap(min(PAD_MAX, max(PAD_MIN, shunt["w_um"], self.riser, currents.width_for(drain, "TopMetal2"))))
+        size, d = self.size, PAD_GAP
+        y_via = band.y_tn0
+        via = self.router.via("pwr_n", "TopMetal1", "TopMetal2", self._x(d + self.riser / 2, 1),
+                              snap(y_via + self.riser / 2), drain, minimum=self.riser)
+        self.y_pad = snap(via[3] + PAD_RISE)
+        x1, x2 = sorted((self._x(d, 1), self._x(d + self.riser, 1)))
+        self.canvas.box("TopMetal1", x1, power.y_collector[0], x2, via[3])
+        self.record.wire("pwr_n", ["TopMetal1"], (x1, y_c, x2, via[1]), "y", drain)
+        necks = {"p": (power.y_collector[0], y_c), "n": (via[1], via[3])}
+        self.pads = {}
+        for half, s in (("p", -1), ("n", 1)):
+            x1, x2 = sorted((self._x(d, s), self._x(d + size, s)))
+            self.canvas.box("TopMetal2", x1, necks[half][0], x2, self.y_pad)
+            self.record.wire(f"pwr_{half}", ["TopMetal2"], (x1, necks[half][1], x2, self.y_pad), "y", drain)
+            pad = (x1, self.y_pad, x2, snap(self.y_pad + size))
+            self.canvas.box("TopMetal2", *pad)
+            self.canvas.label("TopMetal2", f"pwr_{half}", *pad)
+            # the excluded inductor connects at the pad's centre
+            xm, ym = (pad[0] + pad[2]) / 2, (pad[1] + pad[3]) / 2
+            self.canvas.box("TEXT", xm - 2.0, ym - 2.0, xm + 2.0, ym + 2.0)
+            self.canvas.text("TEXT", f"inductor_pwr_{half}", xm, ym)
+            self.pads[half] = pad
+            if shunt["w_um"] > 0:
+                self._shunt(shunt, pad, s, half, loads["shunt_rms_ma"])
 
-        # ground spine from the block's ground bus to the top of the shunt capacitor
-        spine = self._norm(self.spine[0], power.y_vss[0], self.spine[1], y_shunt + shunt["l_um"] + 2 * PLATE_OVER)
-        stub = self._norm(self.spine[0], power.y_vss[0], 1.0, power.y_vss[1])
-        for metal in HIGH:
-            self.canvas.box(metal, *spine)
-            self.canvas.box(metal, *stub)
-        self.core.record.wire("vss", HIGH, spine, "y", spine_ma)
-        self.core.record.wire("vss", HIGH, stub, "x", spine_ma)
+        # legs, from the pad outwards: rc, rd, rs
+        self.y_legs = snap(band.y_bar + band.h_bar / 2 + BAR_CLEAR)
+        self.legs = {"p": {}, "n": {}}
+        offset = snap(d + max(size, shunt["w_um"] + 0.6) + LEG_GAP)
+        for name in ("rc", "rd", "rs"):
+            for half, s in (("p", -1), ("n", 1)):
+                self.legs[half][name] = self._resistor(design["bias"][name], offset, s)
+            offset = snap(offset + self.legs["n"][name]["width"] + LEG_SPACE)
+        outer = offset - LEG_SPACE
+        self.o_legs = snap(outer)
 
-    def _x(self, offset):
-        return snap(self.x_edge + self.side * offset)
+        # the rd stack to pwr sits where its TopMetal2 tab reaches the pad
+        rd = self.legs["n"]["rd"]
+        self.rd_stack = via_size("Metal3", "TopMetal2", self.legs_ma["rd"])[0]
+        self.tab = max(self.rd_stack, 2.0)
+        self.y_rd = snap(max(rd["b"][1], self.y_pad + self.tab / 2))
+        tab_outer = self._offset(rd["b"][0], 1) + self.rd_stack / 2
 
-    def _norm(self, a, y1, b, y2):
-        x1, x2 = sorted((self._x(a), self._x(b)))
-        return (x1, min(y1, y2), x2, max(y1, y2))
+        # the column for the gate, clear of the pwr tab by a wide TopMetal2 space
+        self.mini = via_size("Metal2", "TopMetal2", legs_total)[0]
+        self.column = snap(max(band.s_n, self.mini, band.h_bar))
+        self.o_column = snap(max(outer + 0.6, tab_outer + TM2_SPACE) + self.column / 2)
+        self.half_width = snap(self.o_column + self.column / 2 + 0.6)
+        self.holes = []
 
-    def _cap(self, cap, y):
-        """Place a cap_cmim and return its body and the extent of its top plate."""
-        w, l = cap["w_um"], cap["l_um"]
-        x = self._x(CAP_X) if self.side > 0 else self._x(CAP_X + w)
+    def wire(self):
+        """Legs' connections, once the band has fixed the gate tracks under the cell."""
+        band, router = self.band, self.router
+        legs_total = sum(self.legs_ma.values())
+        tops = []
+        for half, s in (("p", -1), ("n", 1)):
+            cg, pwr = f"cg_{half}", f"pwr_{half}"
+            legs = self.legs[half]
+            x_column = self._x(self.o_column, s)
+
+            # lower ends onto the gate bar, which the column feeds
+            for name, leg in legs.items():
+                self._down_to(cg, leg["a"], band.y_bar, self.legs_ma[name])
+            inner = min(self._offset(leg["a"][0], s) for leg in legs.values())
+            router.segment(cg, LOW, (self._x(inner, s), band.y_bar), (x_column, band.y_bar), legs_total,
+                           width=band.h_bar)
+            if half == "p":
+                router.segment(cg, LOW, (x_column, band.y_tp), (x_column, band.y_bar), legs_total)
+            else:
+                self.mini_box = router.via(cg, "Metal2", "TopMetal2", x_column, band.y_bar, legs_total,
+                                           minimum=self.mini)
+                self.holes.append(self.mini_box)
+
+            # rd up to pwr: a stack to TopMetal2 and a tab into the pad
+            rd = legs["rd"]
+            self._up_from(pwr, rd["b"], self.legs_ma["rd"])
+            router.segment(pwr, LOW, rd["b"], (rd["b"][0], self.y_rd), self.legs_ma["rd"])
+            stack = router.via(pwr, "Metal3", "TopMetal2", rd["b"][0], self.y_rd, self.legs_ma["rd"],
+                               minimum=self.rd_stack)
+            self.holes.append(stack)
+            pad = self.pads[half]
+            edge = pad[2] if s > 0 else pad[0]
+            outer = stack[2] if s > 0 else stack[0]
+            tab = (min(edge, outer), snap(self.y_rd - self.tab / 2), max(edge, outer), snap(self.y_rd + self.tab / 2))
+            self.canvas.box("TopMetal2", *tab)
+            self.record.wire(pwr, ["TopMetal2"], tab, "x", self.legs_ma["rd"])
+            if tab[3] > pad[3]:
+                self.canvas.box("TopMetal2", pad[0], pad[3] - 1.0, pad[2], tab[3])
+            tops.append(tab[3])
+
+            # rs to the ground sheet, rc to the vcas rail
+            rs, rc = legs["rs"], legs["rc"]
+            # rs lands on a Metal5 strip down to the ground sheet under the pads
+            router.via("vss", "Metal1", "Metal5", rs["b"][0], rs["b"][1], self.legs_ma["rs"], minimum=0.5)
+            self.canvas.box("Metal5", rs["b"][0] - 0.5, self.y_pad - 0.5, rs["b"][0] + 0.5, rs["b"][1] + 0.25)
+            self.record.wire("vss", ["Metal5"], (rs["b"][0] - 0.5, self.y_pad, rs["b"][0] + 0.5, rs["b"][1]), "y",
+                             self.legs_ma["rs"])
+            self._up_from("vcas", rc["b"], self.legs_ma["rc"])
+            tops += [leg["top"] for leg in legs.values()]
+
+        # the vcas rail joins both rc legs across the centre line, under the pads
+        a, b = self.legs["p"]["rc"]["b"], self.legs["n"]["rc"]["b"]
+        rail = router.segment("vcas", LOW, a, b, self.legs_ma["rc"])
+        self.canvas.label("Metal3", "vcas", snap(self.xc - 0.5), rail[1], snap(self.xc + 0.5), rail[3])
+        if self.core.design["shunt"]["w_um"] > 0:
+            tops.append(self.shunt_top + 0.6)
+        self.top = snap(max(tops + [p[3] for p in self.pads.values()]) + 0.6)
+
+    def _x(self, offset, side):
+        return snap(self.xc + side * offset)
+
+    def _offset(self, x, side):
+        return snap(side * (x - self.xc))
+
+    def _shunt(self, shunt, pad, side, half, current):
+        """A shunt capacitor from the pad's inner lower corner outwards, where its bottom plate meets the sheet."""
+        w, l = shunt["w_um"], shunt["l_um"]
+        x = self._x(PAD_GAP, side) if side > 0 else self._x(PAD_GAP + w, side)
+        y = pad[1]
         cell, _ = self.canvas.pcell("cmim", {"w": f"{w:.3f}u", "l": f"{l:.3f}u"}, x, y)
         plate = db.Region(cell.begin_shapes_rec(self.canvas.layer("TopMetal1"))).bbox()
-        top = (x + plate.left / 1000, y + plate.bottom / 1000, x + plate.right / 1000, y + plate.top / 1000)
-        # bottom plate onto the ground spine
-        self.canvas.box("Metal5", *self._norm(self.spine[1] - 0.6, y - PLATE_OVER, CAP_X, y + l + PLATE_OVER))
-        return {"x": x, "y": y, "w": w, "l": l, "top": top}
+        top = (max(x + plate.left / 1000, pad[0]) + TV2_INSET, max(y + plate.bottom / 1000, pad[1]) + TV2_INSET,
+               min(x + plate.right / 1000, pad[2]) - TV2_INSET, min(y + plate.top / 1000, pad[3]) - TV2_INSET)
+        self.shunt_top = snap(y + l)
+        if self.canvas.cut_array("TopVia2", *top) == 0:
+            raise RuntimeError("no TopVia2 fits on the shunt capacitor's top plate")
+        self.record.cuts(f"pwr_{half}", "TopVia2", top, current)
 
-    def _plate_cuts(self, cap):
-        """TopVia2 over the whole top plate, inside its enclosure."""
-        x1, y1, x2, y2 = cap["top"]
-        return (x1 + TV2_INSET, y1 + TV2_INSET, x2 - TV2_INSET, y2 - TV2_INSET)
+    def _resistor(self, leg, offset, side):
+        """Place an rppd leg with its inner edge at the offset; the n side as drawn, the p side mirrored.
 
-    def _tap(self, cap, net, current, cuts=True):
-        """Lead a top plate up to TopMetal2 and out to a via stack clear of the capacitor, down to Metal2.
-
-        A TopMetal1 tab would come closer to the MIM than MIM.e allows, so the plate is
-        reached from above.
+        Terminal a, the lower one (or the outer one of a leg whose ends lie side by side),
+        goes to the gate; terminal b to the leg's other net.
         """
-        y = cap["top"][1]
-        inner = CAP_X + cap["w"]
-        island = inner + ISLAND_SPACE
-        size = via_size("Metal2", "TopMetal2", current, minimum=ISLAND)[0]
-        reach = currents.cuts_for(current, "TopVia2") * 1.96 + 2.0 if cuts else 4.5
-        self.canvas.box("TopMetal2", *self._norm(inner - reach, y, island + size, y + size))
-        if cuts:
-            # one row of TopVia2 along the plate's inner edge, as many as the current needs
-            x1, _, x2, _ = self._plate_cuts(cap)
-            edge = x2 if self.side > 0 else x1
-            span = currents.cuts_for(current, "TopVia2") * 1.96 - 1.06 + 0.1
-            box = (min(edge, edge - self.side * span), y + TV2_INSET, max(edge, edge - self.side * span), y + ISLAND - TV2_INSET)
-            if self.canvas.cut_array("TopVia2", *box) == 0:
-                raise RuntimeError("no TopVia2 fits on the capacitor's top plate")
-            self.core.record.cuts(net, "TopVia2", box, current)
-        xc, yc = self._x(island + size / 2), snap(y + size / 2)
-        self.router.via(net, "Metal2", "TopMetal2", xc, yc, current, minimum=size)
-        self.island_end = island + size
-        self.island_size = size
-        return (xc, yc)
-
-    def _resistor(self, leg, offset, y):
         params = {"w": f"{leg['w_um']:.3f}u", "l": f"{leg['l_um']:.3f}u", "b": leg["b"]}
         probe = self.canvas.layout.create_cell("rppd", "SG13_dev", params)
-        box = probe.bbox()
-        width = (box.right - box.left) / 1000
-        x = self._x(offset) - box.left / 1000 if self.side > 0 else self._x(offset) - box.right / 1000
-        cell, _ = self.canvas.pcell("rppd", params, snap(x), y)
-        region = db.Region(cell.begin_shapes_rec(self.canvas.layer("Metal1"))).merged()
-        pads = sorted((p.bbox() for p in region.each()), key=lambda b: b.bottom)
-        centre = lambda b: (snap(snap(x) + (b.left + b.right) / 2000), snap(y + (b.bottom + b.top) / 2000))
-        return {"low": centre(pads[0]), "high": centre(pads[-1]), "width": width}
+        box = probe.dbbox()
+        y = snap(self.y_legs - box.bottom)
+        x = snap(self._x(offset, side) - side * box.left)
+        cell, transform = self.canvas.pcell("rppd", params, x, y, mirror=side < 0)
+        region = db.Region(cell.begin_shapes_rec(self.canvas.layer("Metal1"))).merged().transformed(transform)
+        pads = [((p.bbox().left + p.bbox().right) / 2000, (p.bbox().bottom + p.bbox().top) / 2000) for p in region.each()]
+        if len(pads) != 2:
+            raise RuntimeError(f"unexpected rppd geometry for {params}: {len(pads)} Metal1 pads")
+        low, high = sorted(((snap(px), snap(py)) for px, py in pads), key=lambda p: p[1])
+        # ends less than a micron apart in height lie side by side, at the bend-free end of an odd b
+        if high[1] - low[1] < 1.0 and self._offset(high[0], side) > self._offset(low[0], side):
+            low, high = high, low
+        return {"a": low, "b": high, "width": box.width(), "top": snap(y + box.top)}
 
-    def _down_to(self, net, point, y):
-        self.router.via(net, "Metal1", "Metal3", point[0], point[1], 0.1)
-        self.router.segment(net, LOW, point, (point[0], y), 0.1)
+    def _down_to(self, net, point, y, current):
+        self.router.via(net, "Metal1", "Metal3", point[0], point[1], current)
+        self.router.segment(net, LOW, point, (point[0], y), current)
 
-    def _up_from(self, net, point):
-        self.router.via(net, "Metal1", "Metal3", point[0], point[1], 0.1)
+    def _up_from(self, net, point, current):
+        self.router.via(net, "Metal1", "Metal3", point[0], point[1], current)

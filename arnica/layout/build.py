@@ -4,10 +4,10 @@ import klayout.db as db
 
 from arnica.errors import ArnicaError
 from arnica.layout import currents
-from arnica.layout.bias import Cluster
 from arnica.layout.chain import Chain
 from arnica.layout.currents import Record
 from arnica.layout.draw import Canvas, snap
+from arnica.layout.hold import Band
 from arnica.layout.lef import lef_text
 from arnica.layout.power import PowerBlock
 from arnica.layout.router import Router, stack_width
@@ -18,7 +18,7 @@ CHAIN_GAP = 6.0         # between the two chains, room for the n gate line
 
 
 class Core:
-    """The power half of pa_core: power block in the middle, chains below, self-bias above."""
+    """pa_core: power block in the middle, chains below, hold plates and the pad cell above."""
 
     def __init__(self, design, spec):
         self.design, self.spec = design, spec
@@ -26,17 +26,30 @@ class Core:
         self.record = Record()
         self.router = Router(self.canvas, self.record)
         self.loads = currents.loads(design, spec)
+        self.legs_ma = currents.leg_loads(design, spec)
+        self.hold = currents.hold_plan(design, self.loads)
         # the chains' ground current reaches the block's ground bus on a strap as wide as it needs
         probe = Chain(Canvas("probe"), Record(), design, spec, "p", 0.0, 0.0)
         self.chain_extent = (probe.x1 - probe.x0, probe.y1 - probe.y0)
         self.vss_strap = stack_width(probe.vss_ma, HIGH)
-        # the ground bus also returns the current of each half's hold and shunt capacitors
-        self.return_ma = self.loads["cascode_gate_rms_ma"] + self.loads["shunt_rms_ma"]
+
+        # Each section of the ground sheet returns through the straps under it: the plates of
+        # columns 1 and 2 through the two left gaps, those of 3 and 4 through the two right
+        # ones, and the shunt capacitors and legs at the middle through the middle gap. Along
+        # the ground bus a group's hold current runs at most across its own switches, and a
+        # shunt's current on to the far switches of its half.
+        counts, per_plate = self.hold
+        legs = sum(self.legs_ma.values())
+        shunt = self.loads["shunt_rms_ma"]
+        left, right = (counts[0] + counts[1]) * per_plate, (counts[2] + counts[3]) * per_plate
+        straps = [left, left, 2 * shunt + legs, right, right]
+        self.bus_ma = max(counts) * per_plate + shunt
         self.power = PowerBlock(self.canvas, self.record, self.router, design, self.loads, 0.0, 0.0,
-                                vss_height=max(self.vss_strap, stack_width(self.return_ma, HIGH)) + 0.4,
-                                return_ma=self.return_ma)
+                                vss_height=max(self.vss_strap, stack_width(self.bus_ma, HIGH)) + 0.4,
+                                bus_ma=self.bus_ma, straps=straps, bias_ma=legs)
         self._bottom()
-        self._top()
+        self._drains()
+        self.band = Band(self)
         self.to_origin()
 
     def _bottom(self):
@@ -71,8 +84,11 @@ class Core:
 
         # chain outputs, each carrying its half's whole gate current: p up to its bus, which
         # splits it between the two p groups, and n along and up to the middle escape
+        # the riser stops so that its squared-off end stays level with the bus, clear of the block
         out_p = (chain_p.y_out[0] + chain_p.y_out[1]) / 2
-        router.segment("g_p", LOW, (chain_p.out_x, out_p), (chain_p.out_x, y_gp), gate_ma)
+        riser = stack_width(gate_ma, LOW)
+        router.segment("g_p", LOW, (chain_p.out_x, out_p), (chain_p.out_x, snap(y_gp + min(0.0, gp_width / 2 - riser / 2))),
+                       gate_ma)
         router.via("g_p", "Metal2", "Metal5", chain_p.out_x, y_gp, gate_ma, minimum=gp_width)
         out_n = (chain_n.y_out[0] + chain_n.y_out[1]) / 2
         router.path("g_n", LOW, [(middle, escape_end), (middle, y_gn), (chain_n.out_x, y_gn), (chain_n.out_x, out_n)],
@@ -93,8 +109,11 @@ class Core:
         w_vddl = max(stack_width(supply_ma["vddl"], HIGH), 2.0)
         y_vdrv = snap(y_low - 1.5 - w_vdrv / 2)
         y_vddl = snap(y_vdrv - w_vdrv / 2 - 2.0 - w_vddl / 2)
-        router.segment("vdrv", HIGH, (x_left, y_vdrv), (x_right, y_vdrv), supply_ma["vdrv"], width=w_vdrv)
-        router.segment("vddl", HIGH, (x_left, y_vddl), (x_right, y_vddl), supply_ma["vddl"], width=w_vddl)
+        # a segment is squared off beyond its ends, so the buses stop half a width short of the edges
+        router.segment("vdrv", HIGH, (snap(x_left + w_vdrv / 2), y_vdrv), (snap(x_right - w_vdrv / 2), y_vdrv),
+                       supply_ma["vdrv"], width=w_vdrv)
+        router.segment("vddl", HIGH, (snap(x_left + w_vddl / 2), y_vddl), (snap(x_right - w_vddl / 2), y_vddl),
+                       supply_ma["vddl"], width=w_vddl)
         for chain in self.chains.values():
             for supply, (x1, y1, x2, y2) in chain.supply_buses:
                 x = snap((x1 + x2) / 2)
@@ -119,70 +138,21 @@ class Core:
             router.segment(f"in_{half}", LOW, (x, y1 + 0.5), (x, self.y_bottom + (x2 - x1) / 2), 0.3, width=x2 - x1)
             canvas.label("Metal3", f"in_{half}", x1, self.y_bottom, x2, self.y_bottom + 1.0)
 
-    def _top(self):
-        canvas, router, power = self.canvas, self.router, self.power
-        drain_ma = self.loads["drain_rms_ma"]
-        cg_ma = self.loads["cascode_gate_rms_ma"]
-        escapes = power.escapes["cascode"]
-        p_left = min(x for half, x, _, _ in escapes if half == "p")
-        p_right = max(x for half, x, _, _ in escapes if half == "p")
-        n_middle = next(x for half, x, _, _ in escapes if half == "n")
-
-        # the right p cascode gate joins the left one over the block, clear of the ring
-        link = stack_width(cg_ma / 2, HIGH)
-        y_link = snap(power.y1 + 1.0 + link / 2)
-        for x, width in ((p_left, power.escape["cascode"]), (p_right, power.escape["cascode"])):
-            router.segment("cg_p", LOW, (x, power.y1 + 1.0), (x, y_link), cg_ma / 2, width=width)
-            router.via("cg_p", "Metal2", "Metal5", x, y_link, cg_ma / 2, minimum=link)
-        router.segment("cg_p", HIGH, (p_left, y_link), (p_right, y_link), cg_ma / 2, width=link)
-
-        # drain collectors: p groups joined on TopMetal2 inside the ring, n groups on TopMetal1
+    def _drains(self):
+        """Drain collectors: the p groups joined on TopMetal2 over the row, the n groups on TopMetal1."""
+        canvas, power = self.canvas, self.power
+        group_ma = self.loads["drain_rms_ma"] / 2
         y1, y2 = power.y_collector
         p_boxes, n_boxes = power.collectors["p"], power.collectors["n"]
         bus = (p_boxes[0][0], y1, p_boxes[-1][2], y2)
         canvas.box("TopMetal2", *bus)
         for box in p_boxes:
             canvas.cut_array("TopVia2", box[0] + 0.5, y1 + 0.5, box[2] - 0.5, y2 - 0.5)
-            self.record.cuts("pwr_p", "TopVia2", (box[0], y1, box[2], y2), drain_ma / 2)
-        self.record.wire("pwr_p", ["TopMetal2"], bus, "x", drain_ma / 2)
-        n_join = (n_boxes[0][0], y1, n_boxes[-1][2], y2)
-        canvas.box("TopMetal1", *n_join)
-
-        # the n drains rise on TopMetal1 under the p bus and turn outwards on TopMetal2
-        riser = max(stack_width(drain_ma, ["TopMetal2"]), 4.0)
-        x_n = snap((n_join[0] + n_join[2]) / 2)
-        y_turn = snap(y_link + link / 2 + 2.0 + riser / 2)
-        router.segment("pwr_n", ["TopMetal1"], (x_n, y1 + 1.0), (x_n, y_turn), drain_ma, width=riser)
-        router.via("pwr_n", "TopMetal1", "TopMetal2", x_n, y_turn, drain_ma, minimum=riser)
-
-        # self-bias clusters at both upper corners
-        y_cluster = snap(y_turn + riser / 2 + 3.0)
-        self.clusters = {
-            "p": Cluster(self, "p", power.x0, 1, y_cluster, p_left),
-            "n": Cluster(self, "n", power.x1, -1, y_cluster, n_middle),
-        }
-
-        # inductor pads, reached round the outside of the clusters
-        pad_p, pad_n = self.clusters["p"].pad, self.clusters["n"].pad
-        out_p, out_n = snap(power.x0 - 3.0 - riser / 2), snap(power.x1 + 3.0 + riser / 2)
-        y_bus = snap((y1 + y2) / 2)
-        y_pad_p, y_pad_n = snap((pad_p[1] + pad_p[3]) / 2), snap((pad_n[1] + pad_n[3]) / 2)
-        router.path("pwr_p", ["TopMetal2"], [(bus[2], y_bus), (out_p, y_bus), (out_p, y_pad_p), (pad_p[0], y_pad_p)],
-                    drain_ma, width=riser)
-        router.path("pwr_n", ["TopMetal2"], [(x_n, y_turn), (out_n, y_turn), (out_n, y_pad_n), (pad_n[2], y_pad_n)],
-                    drain_ma, width=riser)
-        for half, pad in (("p", pad_p), ("n", pad_n)):
-            canvas.label("TopMetal2", f"pwr_{half}", *pad)
-            # the excluded inductor connects at the pad's centre
-            xc, yc = (pad[0] + pad[2]) / 2, (pad[1] + pad[3]) / 2
-            canvas.box("TEXT", xc - 2.0, yc - 2.0, xc + 2.0, yc + 2.0)
-            canvas.text("TEXT", f"inductor_pwr_{half}", xc, yc)
-
-        # cascode-gate rail along the upper edge
-        y_vcas = snap(max(c.y_end for c in self.clusters.values()) + 1.0)
-        a, b = self.clusters["p"].vcas, self.clusters["n"].vcas
-        router.path("vcas", LOW, [a, (a[0], y_vcas), (b[0], y_vcas), b], 0.1, width=1.0)
-        canvas.label("Metal3", "vcas", a[0] - 0.5, y_vcas - 0.5, a[0] + 0.5, y_vcas + 0.5)
+            self.record.cuts("pwr_p", "TopVia2", (box[0], y1, box[2], y2), group_ma)
+        self.record.wire("pwr_p", ["TopMetal2"], bus, "x", group_ma)
+        join = (n_boxes[0][0], y1, n_boxes[-1][2], y2)
+        canvas.box("TopMetal1", *join)
+        self.record.wire("pwr_n", ["TopMetal1"], join, "x", group_ma)
 
     def to_origin(self):
         """Move the whole cell so that its lower-left corner is at the origin, as its LEF states."""

@@ -95,3 +95,21 @@ def loads(design, spec):
         # the shunt capacitor at the drain, taking the drain peak as the fundamental's amplitude
         "shunt_rms_ma": 2 * math.pi * frequency * design["shunt"]["c_f"] * estimates["peak_factor"] * vdd / 2 ** 0.5 * 1000,
     }
+
+
+def leg_loads(design, spec):
+    """RMS current bound of each self-bias leg, mA: the largest voltage in the stage across its resistance."""
+    vdd = spec["supply"]["vdd_max_v"]
+    largest = max(design["estimates"]["peak_factor"] * vdd, spec["supply"]["vcas_v"])
+    return {name: largest / design["bias"][name]["r_ohm"] * 1000 for name in ("rd", "rc", "rs")}
+
+
+def hold_plan(design, loads):
+    """Hold plates over each cascode group, in the order of the power row's columns 1 to 4, and each plate's current.
+
+    A half's plates are shared between its two groups; an odd plate goes to the p group on
+    the left and the n group on the right, so that the two halves mirror.
+    """
+    plates = design["hold"]["plates"]
+    counts = [(plates + 1) // 2, plates // 2, (plates + 1) // 2, plates // 2]
+    return counts, loads["cascode_gate_rms_ma"] / plates

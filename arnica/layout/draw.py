@@ -36,11 +36,12 @@ class Canvas:
     def region(self, layer, region):
         self.top.shapes(self.layer(layer)).insert(region)
 
-    def pcell(self, name, params, x, y):
+    def pcell(self, name, params, x, y, mirror=False):
+        """Place a kit PCell with its origin at (x, y); mirror flips it about its own y axis."""
         cell = self.layout.create_cell(name, "SG13_dev", params)
         if cell is None:
             raise RuntimeError(f"the kit PCell {name} did not build with {params}")
-        transform = db.Trans(db.Trans.R0, nm(x), nm(y))
+        transform = db.Trans(db.Trans.M90 if mirror else db.Trans.R0, nm(x), nm(y))
         self.top.insert(db.CellInstArray(cell.cell_index(), transform))
         return cell, transform
 

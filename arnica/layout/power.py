@@ -1,6 +1,8 @@
+import math
 from dataclasses import dataclass
 
 from arnica.errors import ArnicaError
+from arnica.layout import currents
 from arnica.layout.devices import Group, strip_centres, widest_strip
 from arnica.layout.draw import snap
 from arnica.layout.router import stack_width
@@ -50,9 +52,12 @@ class PowerBlock:
     drains up on Metal2-Metal3. Cascode: sources down on Metal2-Metal3, gate bus above,
     drains up on Metal4-Metal5 across it to the collector. The node between switch and
     cascode of each group is a Metal2-Metal3 bus over the ring side that both rows share.
+    Each gap between the columns carries a Metal4-Metal5 strap from the ground bus up to
+    the ground sheet over the block; straps lists the current of each gap's strap.
     """
 
-    def __init__(self, canvas, record, router, design, loads, x0, y0, vss_height=2.0, return_ma=0.0):
+    def __init__(self, canvas, record, router, design, loads, x0, y0, vss_height=2.0, bus_ma=0.0,
+                 straps=(0.0,) * 5, bias_ma=0.0):
         self.canvas, self.record, self.router = canvas, record, router
         switch, cascode = design["switch"], design["cascode"]
         self.ng_switch, self.ng_cascode = switch["ng"] // 2, cascode["ng"] // 2
@@ -62,26 +67,28 @@ class PowerBlock:
         self.drain_ma = loads["drain_rms_ma"] / 2          # per finger group
         self.gate_ma = loads["switch_gate_rms_ma"] / 2
         self.cgate_ma = loads["cascode_gate_rms_ma"] / 2
-        self.return_ma = return_ma
+        self.bus_ma = bus_ma
+        self.straps = list(straps)
 
         # gate buses and escapes sized for their currents; a gate bus is fed from one end,
-        # so there it carries its group's whole gate current
+        # so there it carries its group's whole gate current, and a cascode escape also
+        # feeds the self-bias legs of its half
         self.bus_switch = stack_width(self.gate_ma, GATE_METALS[1:])
         self.bus_cascode = stack_width(self.cgate_ma, GATE_METALS[1:])
         self.escape = {"switch": stack_width(2 * self.gate_ma, GATE_METALS[1:]),
-                       "cascode": stack_width(2 * self.cgate_ma, GATE_METALS[1:])}
+                       "cascode": stack_width(2 * self.cgate_ma + bias_ma, GATE_METALS[1:])}
         gap = snap(max(self.escape.values()) + 2 * WIDE_SPACE + 0.8)
+        self.gaps = [snap(max(gap, stack_width(current, ["Metal4", "Metal5"]) + 2 * WIDE_SPACE)) for current in straps]
         width = max(active_width(self.ng_switch, self.l_switch), active_width(self.ng_cascode, self.l_cascode))
         dummy = max(active_width(2, self.l_switch), active_width(2, self.l_cascode))
 
         self.columns = []
         x = x0 + RING_WIDTH + RING_MARGIN
-        for half in ORDER:
+        for k, half in enumerate(ORDER):
             w = dummy if half == "dummy" else width
             self.columns.append(Column(half, snap(x + w / 2)))
-            x += w + gap
-        self.gap = gap
-        self.x0, self.x1 = x0, snap(x - gap + RING_MARGIN + RING_WIDTH)
+            x += w + (self.gaps[k] if k < len(self.gaps) else 0.0)
+        self.x0, self.x1 = x0, snap(x + RING_MARGIN + RING_WIDTH)
 
         # strips as wide as their share of a group's current needs, within the finger pitch
         self.strip = {}
@@ -112,8 +119,11 @@ class PowerBlock:
         self.y_xbus = (snap(middle - x_height / 2), snap(middle + x_height / 2))
         self.y_cascode = snap(max(self.y_bar + RING_WIDTH + 1.3, self.y_xbus[1] + WIDE_SPACE))
         top = self.y_cascode + self.wf_cascode
-        self.y_collector = (snap(top + 0.3), snap(top + 0.3 + max(COLLECTOR, self.bus_cascode + 1.0)))
+        # the collector band also carries one group's drain current along TopMetal1 and TopMetal2
+        band = max(COLLECTOR, self.bus_cascode + 1.0, currents.width_for(self.drain_ma, "TopMetal1") + 0.4)
+        self.y_collector = (snap(top + 0.3), snap(top + 0.3 + band))
         self.y1 = snap(self.y_collector[1] + 0.8 + RING_WIDTH)
+        self.y_sheet = snap(self.y_collector[1] + WIDE_SPACE)
 
         self._devices()
         self._dummies()
@@ -122,6 +132,7 @@ class PowerBlock:
         self._vss_bus()
         self._x_buses()
         self._collectors()
+        self._straps()
 
     def _devices(self):
         canvas = self.canvas
@@ -173,8 +184,8 @@ class PowerBlock:
         for row in ("switch", "cascode"):
             width = self.escape[row]
             current = 2 * (self.gate_ma if row == "switch" else self.cgate_ma)
-            plans = [("p", [c[1]], getattr(c[1], row).left - self.gap / 2),
-                     ("p", [c[4]], getattr(c[4], row).right + self.gap / 2),
+            plans = [("p", [c[1]], getattr(c[1], row).left - self.gaps[0] / 2),
+                     ("p", [c[4]], getattr(c[4], row).right + self.gaps[4] / 2),
                      ("n", [c[2], c[3]], (getattr(c[2], row).right + getattr(c[3], row).left) / 2)]
             for half, columns, x in plans:
                 x = snap(x)
@@ -208,8 +219,8 @@ class PowerBlock:
         y1, y2 = self.y_vss
         for metal in ("Metal4", "Metal5"):
             canvas.box(metal, self.x0, y1, self.x1, y2)
-        # along its length the bus returns the current of each half's hold and shunt capacitors
-        record.wire("vss", ["Metal4", "Metal5"], (self.x0, y1, self.x1, y2), "x", self.return_ma)
+        # along its length the bus returns the current of the hold plates and the shunt capacitors
+        record.wire("vss", ["Metal4", "Metal5"], (self.x0, y1, self.x1, y2), "x", self.bus_ma)
         # the ring's Metal1 joins the bus through stacked cuts, clear of the gate escapes
         edges = [self.x0 + 0.6] + [v for gap in self.clear for v in (gap[0], gap[2])] + [self.x1 - 0.6]
         for a, b in zip(edges[::2], edges[1::2]):
@@ -256,7 +267,8 @@ class PowerBlock:
             column.x_bus = (left, y1, right, y2)
 
         # the two groups of each half share one node: n side by side, p across the row on
-        # Metal4-Metal5, which nothing else uses between the rows
+        # TopMetal1, which nothing else uses between the rows and which leaves Metal4-Metal5
+        # in the gaps to the ground straps
         c = self.columns
         imbalance = X_IMBALANCE * self.drain_ma
         a, b = c[2].x_bus, c[3].x_bus
@@ -266,8 +278,8 @@ class PowerBlock:
         a, b = c[1].x_bus, c[4].x_bus
         ym = snap((y1 + y2) / 2)
         for x in ((a[0] + a[2]) / 2, (b[0] + b[2]) / 2):
-            self.router.via("x_p", "Metal3", "Metal5", snap(x), ym, imbalance, height=y2 - y1 - 0.2)
-        self.router.segment("x_p", ["Metal4", "Metal5"], (snap((a[0] + a[2]) / 2), ym), (snap((b[0] + b[2]) / 2), ym),
+            self.router.via("x_p", "Metal3", "TopMetal1", snap(x), ym, imbalance, height=y2 - y1 - 0.2)
+        self.router.segment("x_p", ["TopMetal1"], (snap((a[0] + a[2]) / 2), ym), (snap((b[0] + b[2]) / 2), ym),
                             imbalance, width=y2 - y1 - 0.2)
 
     def _collectors(self):
@@ -293,3 +305,28 @@ class PowerBlock:
             canvas.via("Metal5", "TopMetal1", *box)
             record.cuts(net, "TopVia1", box, self.drain_ma)
             self.collectors.setdefault(column.half, []).append(box)
+
+    def _straps(self):
+        """Ground straps on Metal4-Metal5 in the gaps, from the ground bus up past the ring.
+
+        At the upper end Metal4 hands its share to Metal5 through a Via4 array, and the
+        Metal5 ground sheet over the block takes the current.
+        """
+        canvas, record = self.canvas, self.record
+        self.strap_boxes = []
+        for k, current in enumerate(self.straps):
+            if current <= 0:
+                self.strap_boxes.append(None)
+                continue
+            left, right = self.columns[k], self.columns[k + 1]
+            x1 = snap(max(left.switch.right, left.cascode.right) + WIDE_SPACE)
+            x2 = snap(min(right.switch.left, right.cascode.left) - WIDE_SPACE)
+            columns = max(1, int((x2 - x1 - 0.29) / 0.48 + 1e-6) + 1)
+            rows = math.ceil(currents.cuts_for(current / 2, "Via4") / columns)
+            top = snap(self.y_sheet + 0.29 + (rows - 1) * 0.48 + 0.1)
+            for metal in ("Metal4", "Metal5"):
+                canvas.box(metal, x1, self.y_vss[0], x2, top)
+            canvas.cut_array("Via4", x1 + 0.05, self.y_sheet + 0.05, x2 - 0.05, top - 0.05)
+            record.wire("vss", ["Metal4", "Metal5"], (x1, self.y_vss[1], x2, self.y_sheet), "y", current)
+            record.cuts("vss", "Via4", (x1, self.y_sheet, x2, top), current / 2)
+            self.strap_boxes.append((x1, self.y_vss[0], x2, top))
