@@ -1,6 +1,8 @@
 import json
 import math
 
+from arnica.errors import ArnicaError
+
 # maximum current of each metal and cut (SG13G2 Process Specification, section 2.15, for
 # 11 years at 105 C): a thin metal carries a fixed current up to its break width and a
 # current per um above it; cuts are rated each
@@ -111,5 +113,7 @@ def hold_plan(design, loads):
     the left and the n group on the right, so that the two halves mirror.
     """
     plates = design["hold"]["plates"]
+    if not isinstance(plates, int) or plates < 1:
+        raise ArnicaError(f"hold.plates: the layout needs at least one plate, found {plates!r}")
     counts = [(plates + 1) // 2, plates // 2, (plates + 1) // 2, plates // 2]
     return counts, loads["cascode_gate_rms_ma"] / plates

@@ -52,7 +52,7 @@ class Canvas:
         pitch = size + space
         columns = max(0, int(math.floor((x2 - x1 - size) / pitch + 1e-6)) + 1)
         rows = max(0, int(math.floor((y2 - y1 - size) / pitch + 1e-6)) + 1)
-        if x2 - x1 < size or y2 - y1 < size:
+        if x2 - x1 < size - 1e-6 or y2 - y1 < size - 1e-6:
             return 0
         x0 = x1 + (x2 - x1 - (columns - 1) * pitch - size) / 2
         y0 = y1 + (y2 - y1 - (rows - 1) * pitch - size) / 2
