@@ -166,3 +166,18 @@ def test_plates_too_wide_for_half_the_block(tmp_path, margin, fits):
     else:
         with pytest.raises(ArnicaError, match="too wide for the power block"):
             draw(wider, tmp_path / "wide")
+
+
+def test_mid_size_with_a_shunt(tmp_path):
+    # a blocked slot whose edge falls off the 5 nm grid once stalled the row filling
+    from arnica.design import compose
+    from arnica.layout.currents import GATE_CAP
+
+    committed = load_design(DESIGNS["committed"])
+    values = dict(committed["search"]["variables"], switch_um=1200.0, cascode_um=2500.0, shunt_pf=1.0, fanout=6.0)
+    design = compose(spec(), values, GATE_CAP["sg13_hv_nmos"])
+    design["estimates"] = dict(committed["estimates"], taps_mw=round(committed["estimates"]["taps_mw"] * 1200 / 1900, 1))
+    core, gds, record = draw(design, tmp_path)
+    assert checks.check_currents(gds, record) == []
+    assert checks.ring_report(gds)["findings"] == []
+    assert region(gds, "MIM").count() == 2 * design["hold"]["plates"] + 2

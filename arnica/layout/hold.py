@@ -1,7 +1,10 @@
+import math
+
 import klayout.db as db
 
 from arnica.errors import ArnicaError
 from arnica.layout import currents
+from arnica.layout.kit import GRID
 from arnica.layout.bias import TM2_SPACE, TV2_INSET, PadCell
 from arnica.layout.draw import nm, snap
 from arnica.layout.power import WIDE_SPACE, X_IMBALANCE
@@ -175,18 +178,18 @@ class Band:
             if direction > 0:
                 x = lo
                 while x + self.w <= hi + 1e-9:
-                    hit = [r for r in ranges if r[0] < x + self.w and r[1] > x]
+                    hit = [r for r in ranges if r[0] < x + self.w - 1e-6 and r[1] > x + 1e-6]
                     if hit:
-                        x = snap(max(r[1] for r in hit))
+                        x = math.ceil(max(r[1] for r in hit) / GRID - 1e-6) * GRID
                         continue
                     found.append(snap(x))
                     x = snap(x + self.pitch[0])
             else:
                 x = hi - self.w
                 while x >= lo - 1e-9:
-                    hit = [r for r in ranges if r[0] < x + self.w and r[1] > x]
+                    hit = [r for r in ranges if r[0] < x + self.w - 1e-6 and r[1] > x + 1e-6]
                     if hit:
-                        x = snap(min(r[0] for r in hit) - self.w)
+                        x = math.floor((min(r[0] for r in hit) - self.w) / GRID + 1e-6) * GRID
                         continue
                     found.append(snap(x))
                     x = snap(x - self.pitch[0])
