@@ -2,7 +2,7 @@ import klayout.db as db
 
 from arnica.layout import currents
 from arnica.layout.draw import snap
-from arnica.layout.router import stack_width, via_size
+from arnica.layout.router import via_size
 
 LOW = ["Metal2", "Metal3"]
 PAD_MIN = 12.0          # side of an inductor pad without a shunt capacitor
