@@ -6,19 +6,27 @@ from arnica.errors import ArnicaError
 from arnica.layout import currents
 from arnica.layout.chain import Chain
 from arnica.layout.currents import Record
-from arnica.layout.draw import Canvas, snap
+from arnica.layout.draw import Canvas, fill_cuts, nm, snap
 from arnica.layout.hold import Band
 from arnica.layout.lef import lef_text
-from arnica.layout.power import PowerBlock
+from arnica.layout.power import TM2_SPACE, PowerBlock, top_stack
 from arnica.layout.router import Router, stack_width
+from arnica.layout.sheets import draw_sheet, region_of
 
 LOW = ["Metal2", "Metal3"]
 HIGH = ["Metal4", "Metal5"]
-CHAIN_GAP = 6.0         # between the two chains, room for the n gate line
+CHAIN_GAP = 8.0         # between the two chains, room for both output risers
+BUS_SPACE = 1.0         # between the gate buses under the block
 
 
 class Core:
-    """pa_core: power block in the middle, chains below, hold plates and the pad cell above."""
+    """pa_core: power block in the middle, chains below it, drain lanes and hold plates above.
+
+    The block's two mirror gaps, one each side of the axis, are the points from which each
+    half's wiring fans out: the p group on the outer side, the n group on the inner side, each
+    the mirror image of the other. Ground, drain and switch gate reach both mirror gaps from
+    the axis over equal routes.
+    """
 
     def __init__(self, design, spec):
         self.design, self.spec = design, spec
@@ -28,92 +36,76 @@ class Core:
         self.loads = currents.loads(design, spec)
         self.legs_ma = currents.leg_loads(design, spec)
         self.hold = currents.hold_plan(design, self.loads)
-        # the chains' ground current reaches the block's ground bus on a strap as wide as it needs
         probe = Chain(Canvas("probe"), Record(), design, spec, "p", 0.0, 0.0)
         self.chain_extent = (probe.x1 - probe.x0, probe.y1 - probe.y0)
-        self.vss_strap = stack_width(probe.vss_ma, HIGH)
 
-        # Each section of the ground sheet returns through the straps under it: the plates of
-        # columns 1 and 2 through the two left gaps, those of 3 and 4 through the two right
-        # ones, and the shunt capacitors and legs at the middle through the middle gap. Along
-        # the ground bus a group's hold current runs at most across its own switches, and a
-        # shunt's current on to the far switches of its half.
+        # the hold plates return their current through the straps at the block's ends and
+        # along the ground bus
         counts, per_plate = self.hold
-        legs = sum(self.legs_ma.values())
-        shunt = self.loads["shunt_rms_ma"]
-        left, right = (counts[0] + counts[1]) * per_plate, (counts[2] + counts[3]) * per_plate
-        straps = [left, left, 2 * shunt + legs, right, right]
-        self.bus_ma = max(counts) * per_plate + shunt
+        self.plates_ma = sum(counts) * per_plate
         self.power = PowerBlock(self.canvas, self.record, self.router, design, self.loads, 0.0, 0.0,
-                                vss_height=max(self.vss_strap, stack_width(self.bus_ma, HIGH)) + 0.4,
-                                bus_ma=self.bus_ma, straps=straps, bias_ma=legs)
+                                vss_height=max(2.0, stack_width(self.plates_ma / 2, HIGH) + 0.4),
+                                bus_ma=self.plates_ma / 2)
+        self.xc = self.power.xc
+        self.gaps = [self.power.mirror_gap(-1), self.power.mirror_gap(1)]
         self._bottom()
-        self._drains()
+        self._ground()
         self.band = Band(self)
         self.to_origin()
 
     def _bottom(self):
         canvas, router, power = self.canvas, self.router, self.power
         gate_ma = self.loads["switch_gate_rms_ma"]
-        escapes = power.escapes["switch"]
-        left = min(x for half, x, _, _ in escapes if half == "p")
-        right = max(x for half, x, _, _ in escapes if half == "p")
-        middle = next(x for half, x, _, _ in escapes if half == "n")
+        group_ma = gate_ma / 2
+        escapes = power.escapes
         escape_end = power.y0 - 1.5
 
-        # the p gate bus joins both p escapes below the block
-        gp_width = stack_width(gate_ma / 2, HIGH)
-        y_gp = snap(escape_end - gp_width / 2)
-        for x in (left, right):
-            router.via("g_p", "Metal2", "Metal5", x, y_gp, gate_ma / 2, minimum=gp_width)
-        router.segment("g_p", HIGH, (left, y_gp), (right, y_gp), gate_ma / 2, width=gp_width)
-        y_gn = snap(y_gp - gp_width / 2 - 2.0 - stack_width(gate_ma, LOW) / 2)
+        # gate buses under the block: n above p; the p escapes lie outside the n bus's reach,
+        # and each bus keeps clear of the other's via stacks
+        w_bus = stack_width(group_ma, HIGH)
+        riser = stack_width(gate_ma, LOW)
+        v = max(w_bus, riser, power.escape)
+        y_gn = snap(power.y0 - 0.6 - BUS_SPACE - v / 2)
+        y_gp = snap(y_gn - (v + w_bus) / 2 - BUS_SPACE)
+        self.y_gates = {"n": y_gn, "p": y_gp}
 
         width, height = self.chain_extent
-        y_chain = snap(y_gn - stack_width(gate_ma, LOW) / 2 - 2.0 - height)
-        centre = (power.x0 + power.x1) / 2
-        x_p = min(power.x0, snap(centre - CHAIN_GAP / 2 - width))
-        x_n = max(snap(power.x1 - width), snap(centre + CHAIN_GAP / 2))
+        y_chain = snap(y_gp - v / 2 - 2.0 - height)
+        x_p = snap(self.xc - CHAIN_GAP / 2 - width)
+        x_n = snap(self.xc + CHAIN_GAP / 2)
         self.chains = {
             "p": Chain(canvas, self.record, self.design, self.spec, "p", x_p, y_chain),
             "n": Chain(canvas, self.record, self.design, self.spec, "n", x_n, y_chain, mirror=True),
         }
+
+        # each half's gate: a riser from its chain's output to its bus, which feeds one
+        # escape in each mirror gap; the n riser crosses the p bus on the lower metals
+        for half, chain in self.chains.items():
+            xs = sorted(x for h, x, _, _ in escapes if h == half)
+            y_bus = self.y_gates[half]
+            for x in xs:
+                router.segment(f"g_{half}", LOW, (x, escape_end), (x, y_bus), group_ma, width=power.escape)
+                router.via(f"g_{half}", "Metal2", "Metal5", x, y_bus, group_ma, minimum=max(w_bus, power.escape))
+            router.segment(f"g_{half}", HIGH, (xs[0], y_bus), (xs[-1], y_bus), group_ma, width=w_bus)
+            out = (chain.y_out[0] + chain.y_out[1]) / 2
+            router.segment(f"g_{half}", LOW, (chain.out_x, out), (chain.out_x, y_bus), gate_ma)
+            router.via(f"g_{half}", "Metal2", "Metal5", chain.out_x, y_bus, gate_ma, minimum=max(w_bus, riser))
+
+        # supplies: vdrv bus under the chains, vddl bus under that, both labelled on the axis
         chain_p, chain_n = self.chains["p"], self.chains["n"]
-        if not (chain_p.out_x < middle - 1.0 and chain_n.out_x > middle + 1.0):
-            raise ArnicaError("the chain outputs do not clear the n gate line; widen CHAIN_GAP")
-
-        # chain outputs, each carrying its half's whole gate current: p up to its bus, which
-        # splits it between the two p groups, and n along and up to the middle escape
-        # the riser stops so that its squared-off end stays level with the bus, clear of the block
-        out_p = (chain_p.y_out[0] + chain_p.y_out[1]) / 2
-        riser = stack_width(gate_ma, LOW)
-        router.segment("g_p", LOW, (chain_p.out_x, out_p), (chain_p.out_x, snap(y_gp + min(0.0, gp_width / 2 - riser / 2))),
-                       gate_ma)
-        router.via("g_p", "Metal2", "Metal5", chain_p.out_x, y_gp, gate_ma, minimum=gp_width)
-        out_n = (chain_n.y_out[0] + chain_n.y_out[1]) / 2
-        router.path("g_n", LOW, [(middle, escape_end), (middle, y_gn), (chain_n.out_x, y_gn), (chain_n.out_x, out_n)],
-                    gate_ma)
-
-        # the chains' ground joins the block's ground bus over the lower ring side
-        w = self.vss_strap
-        for chain, x in ((chain_p, snap(power.x0 + 0.6 + w / 2)), (chain_n, snap(power.x1 - 0.6 - w / 2))):
-            router.segment("vss", HIGH, (x, (chain.vss_bus[1] + chain.vss_bus[3]) / 2),
-                           (x, (power.y_vss[0] + power.y_vss[1]) / 2), chain.vss_ma, width=w)
-
-        # supplies: vdrv bus under the chains, vddl bus under that
         y_low = min(chain_p.y0, chain_n.y0)
         supply_ma = {supply: sum(chain.well_ma.get(supply, 0.0) for chain in self.chains.values())
                      for supply in ("vddl", "vdrv")}
-        x_left, x_right = min(chain_p.x0, power.x0), max(chain_n.x1, power.x1)
-        w_vdrv = max(stack_width(supply_ma["vdrv"], HIGH), 2.0)
-        w_vddl = max(stack_width(supply_ma["vddl"], HIGH), 2.0)
+        x_left, x_right = chain_p.x0, chain_n.x1
+        w_vdrv = max(stack_width(supply_ma["vdrv"] / 2, HIGH), 2.0)
+        w_vddl = max(stack_width(supply_ma["vddl"] / 2, HIGH), 2.0)
         y_vdrv = snap(y_low - 1.5 - w_vdrv / 2)
         y_vddl = snap(y_vdrv - w_vdrv / 2 - 2.0 - w_vddl / 2)
-        # a segment is squared off beyond its ends, so the buses stop half a width short of the edges
+        # fed at the axis, each half of a bus carries one chain's current
         router.segment("vdrv", HIGH, (snap(x_left + w_vdrv / 2), y_vdrv), (snap(x_right - w_vdrv / 2), y_vdrv),
-                       supply_ma["vdrv"], width=w_vdrv)
+                       supply_ma["vdrv"] / 2, width=w_vdrv)
         router.segment("vddl", HIGH, (snap(x_left + w_vddl / 2), y_vddl), (snap(x_right - w_vddl / 2), y_vddl),
-                       supply_ma["vddl"], width=w_vddl)
+                       supply_ma["vddl"] / 2, width=w_vddl)
         for chain in self.chains.values():
             for supply, (x1, y1, x2, y2) in chain.supply_buses:
                 x = snap((x1 + x2) / 2)
@@ -127,8 +119,8 @@ class Core:
                     router.via("vddl", "Metal2", "Metal5", x, y_top, current, minimum=w)
                     router.segment("vddl", LOW, (x, y_top), (x, y_vddl), current)
                     router.via("vddl", "Metal2", "Metal5", x, y_vddl, current, minimum=w_vddl)
-        canvas.label("Metal5", "vdrv", x_left, y_vdrv - w_vdrv / 2, x_left + 2.0, y_vdrv + w_vdrv / 2)
-        canvas.label("Metal5", "vddl", x_left, y_vddl - w_vddl / 2, x_left + 2.0, y_vddl + w_vddl / 2)
+        canvas.label("Metal5", "vdrv", self.xc - 1.0, y_vdrv - w_vdrv / 2, self.xc + 1.0, y_vdrv + w_vdrv / 2)
+        canvas.label("Metal5", "vddl", self.xc - 1.0, y_vddl - w_vddl / 2, self.xc + 1.0, y_vddl + w_vddl / 2)
 
         # inputs leave at the lower edge
         self.y_bottom = snap(y_vddl - w_vddl / 2 - 2.0)
@@ -138,21 +130,62 @@ class Core:
             router.segment(f"in_{half}", LOW, (x, y1 + 0.5), (x, self.y_bottom + (x2 - x1) / 2), 0.3, width=x2 - x1)
             canvas.label("Metal3", f"in_{half}", x1, self.y_bottom, x2, self.y_bottom + 1.0)
 
-    def _drains(self):
-        """Drain collectors: the p groups joined on TopMetal2 over the row, the n groups on TopMetal1."""
-        canvas, power = self.canvas, self.power
-        group_ma = self.loads["drain_rms_ma"] / 2
-        y1, y2 = power.y_collector
-        p_boxes, n_boxes = power.collectors["p"], power.collectors["n"]
-        bus = (p_boxes[0][0], y1, p_boxes[-1][2], y2)
-        canvas.box("TopMetal2", *bus)
-        for box in p_boxes:
-            canvas.cut_array("TopVia2", box[0] + 0.5, y1 + 0.5, box[2] - 0.5, y2 - 0.5)
-            self.record.cuts("pwr_p", "TopVia2", (box[0], y1, box[2], y2), group_ma)
-        self.record.wire("pwr_p", ["TopMetal2"], bus, "x", group_ma)
-        join = (n_boxes[0][0], y1, n_boxes[-1][2], y2)
-        canvas.box("TopMetal1", *join)
-        self.record.wire("pwr_n", ["TopMetal1"], join, "x", group_ma)
+    def _ground(self):
+        """Ground on TopMetal1 and TopMetal2: a sheet over each pair of switch groups, symmetric
+        about its mirror gap, and a trunk over the chains from the vss pin on the axis to a neck
+        under each mirror gap. The chains' ground rises into the trunk."""
+        canvas, record, power = self.canvas, self.record, self.power
+        chains = list(self.chains.values())
+        trunk_top = snap(max(chain.y1 for chain in chains))
+        trunk_bottom = self.y_bottom + 1.0
+        # the sheets stay under 30 um tall, which needs no slits
+        local_bottom = snap(max(trunk_top + TM2_SPACE, power.vss_top - 29.5))
+        drain_ma = self.loads["drain_rms_ma"]
+        reach = 0.0
+        for g, pair in zip(self.gaps, ((1, 2), (3, 4))):
+            for k in pair:
+                group = power.columns[k].switch
+                reach = max(reach, abs(group.left - g), abs(group.right - g))
+        reach = snap(min(reach + 1.0, min(abs(g - self.xc) for g in self.gaps) - TM2_SPACE / 2))
+        self.vss_sheets = []
+        for g in self.gaps:
+            box = (snap(g - reach), local_bottom, snap(g + reach), power.vss_top)
+            for metal in ("TopMetal1", "TopMetal2"):
+                canvas.box(metal, *box)
+            self.vss_sheets.append(box)
+            # TopVia1 over the ground bus and the switch groups under the sheet
+            metal5 = region_of([(box[0], power.y_vss[0], box[2], power.y_vss[1])]
+                               + [plate for plate in power.vss_plates.values() if box[0] <= plate[0] and plate[2] <= box[2]])
+            under = metal5 & region_of([box])
+            fill_cuts(canvas, "TopVia1", under.sized(-nm(0.42)))
+            fill_cuts(canvas, "TopVia2", region_of([box]).sized(-nm(0.5)))
+            for plate in power.vss_plates.values():
+                if box[0] <= plate[0] and plate[2] <= box[2]:
+                    record.cuts("vss", "TopVia1", (plate[0], plate[1], plate[2], box[3]), drain_ma / 2)
+                    record.cuts("vss", "TopVia2", (plate[0], plate[1], plate[2], box[3]), drain_ma / 2)
+            record.wire("vss", ["TopMetal1", "TopMetal2"], box, "x", drain_ma / 2)
+
+        # the trunk and its necks, on both top metals
+        self.neck = snap(min(2 * reach, 28.0))
+        trunk = (snap(self.gaps[0] - self.neck / 2), trunk_bottom, snap(self.gaps[1] + self.neck / 2), trunk_top)
+        boxes = [trunk]
+        for g in self.gaps:
+            neck = (snap(g - self.neck / 2), trunk_top - 1.0, snap(g + self.neck / 2), local_bottom + 1.0)
+            boxes.append(neck)
+            record.wire("vss", ["TopMetal1", "TopMetal2"], neck, "y", drain_ma)
+        y_pin = snap((trunk_bottom + trunk_top) / 2)
+        pin = (self.xc - 1.0, y_pin - 1.0, self.xc + 1.0, y_pin + 1.0)
+        keep = region_of([chain.vss_bus for chain in chains] + [pin])
+        self.trunk = {}
+        for metal in ("TopMetal1", "TopMetal2"):
+            self.trunk[metal] = draw_sheet(canvas, metal, region_of(boxes), "x", keep)
+        for chain in chains:
+            x1, y1, x2, y2 = chain.vss_bus
+            canvas.cut_array("TopVia1", x1 + 0.42, y1 + 0.42, x2 - 0.42, y2 - 0.42)
+            canvas.cut_array("TopVia2", x1 + 0.5, y1 + 0.5, x2 - 0.5, y2 - 0.5)
+            record.cuts("vss", "TopVia1", chain.vss_bus, chain.vss_ma)
+        record.wire("vss", ["TopMetal1", "TopMetal2"], (trunk[0], trunk[1], self.xc, trunk[3]), "x", drain_ma)
+        canvas.label("TopMetal2", "vss", *pin)
 
     def to_origin(self):
         """Move the whole cell so that its lower-left corner is at the origin, as its LEF states."""

@@ -98,3 +98,16 @@ class Canvas:
 
 def snap(value):
     return round(value / kit.GRID) * kit.GRID
+
+
+def fill_cuts(canvas, cut, region):
+    """Cuts on one global grid wherever a whole cut fits in a region (dbu); overlapping fills agree."""
+    rules = kit.CUT_RULES[cut]
+    size, pitch = nm(rules["size"]), nm(rules["size"] + rules["space"])
+    name = f"fill_{cut}"
+    cell = canvas.layout.cell(name)
+    if cell is None:
+        cell = canvas.layout.create_cell(name)
+        cell.shapes(canvas.layer(cut)).insert(db.Box(0, 0, size, size))
+    canvas.top.fill_region(region, cell.cell_index(), db.Box(0, 0, size, size), db.Vector(pitch, 0),
+                           db.Vector(0, pitch), db.Point(0, 0), None, db.Vector(0, 0), None, db.Box())

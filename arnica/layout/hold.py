@@ -1,111 +1,114 @@
+import math
+
 import klayout.db as db
 
 from arnica.errors import ArnicaError
 from arnica.layout import currents
-from arnica.layout.bias import TM2_SPACE, TV2_INSET, PadCell
+from arnica.layout.bias import Legs
 from arnica.layout.draw import nm, snap
-from arnica.layout.power import WIDE_SPACE, X_IMBALANCE
+from arnica.layout.power import TM1_SPACE, TM2_SPACE, WIDE_SPACE
 from arnica.layout.router import stack_width, via_size
+from arnica.layout.sheets import HOLE_MARGIN, draw_sheet, mbox, region_of, wide_part
 
 LOW = ["Metal2", "Metal3"]
+TOPS = ["TopMetal1", "TopMetal2"]
 MIM_GAP = 2.0           # between neighbouring plates' MIM (TM1.b between their top plates)
 PLATE_OVER = 0.6        # Metal5 round a MIM (MIM.c)
-TM2_NEAR = 2.5          # TopMetal2 of different nets along short runs (TM2.b)
 STACK_CLEAR = 2.0       # from a via stack to a MIM (TM1.b, MIM.e)
-SLIT = 0.6              # between the sections of the ground sheet
-SPLIT = 2.6             # from the line between a p group's and an n group's plates to each (TM2.bR)
-CENTRE = 1.5            # from the centre line to the n plates above the pad cell (TM2.b)
-MAX_ROWS = 40
-STRIP = 4.0             # TopMetal2 strip along a row of plates; wider plates need slits (Slt.c.TM2)
+LANE_GAP = 0.6          # from the drain sheets over the cascodes to the TopMetal1 and TopMetal2 above the ring
 SLIT_WIDE = 29.8        # Metal5 clear of MIM this wide in both directions needs slits (Slt.c.M5)
 SLIT_PITCH = 23.0       # between the slits cut into such Metal5
 SLIT_HOLE = 3.0
-
-
-def mbox(box):
-    return db.Box(nm(box[0]), nm(box[1]), nm(box[2]), nm(box[3]))
+NECK = 28.0             # widest TopMetal2 that needs no slit, for the drain's necks and descents
+PAD_MIN = 12.0          # side of an inductor pad
+PAD_MAX = 28.0          # TopMetal2 wider than 30 um needs slits (Slt.c.TM2)
 
 
 class Band:
-    """Hold plates over the cascode row with their gate and ground connections, and the pad cell.
+    """Drain lanes over the cascode row, and over them the hold plates, the legs and the ground sheet.
 
-    Gate tracks run on Metal2-Metal3 under the plates: the n escape feeds a bar out to a via
-    stack at each side of the pad cell, and above that the p link joins the two p escapes,
-    each with a via stack in its gap. Each group's plates lie in rows over its own columns,
-    their top plates joined on TopMetal2 to their stack. The bottom plates sit on a Metal5
-    ground sheet in three sections, split by slits, each returned to the switches' ground
-    bus by the straps in the gaps under it: the left and right sections take the plates,
-    the middle one the pad cell's shunt capacitors.
+    Each half's drain reaches both mirror gaps from its pad on the axis along a lane of
+    TopMetal1 and TopMetal2: the n lane lies next to the cascode row and drops into the n
+    groups' drain sheets through a neck on the inner side of each gap; the p lane lies above
+    it and drops into the p groups' sheets past the n lane's end on the outer side.
+
+    Each group's plates stand in columns over its own cascodes, filled from its mirror gap
+    outwards. Each column's top plates hang on a TopMetal1 spine that a via stack takes down
+    to a Metal2-Metal3 strap, and the strap runs down under the lanes to the group's gate bus.
+    The plates sit on a Metal5 ground sheet, which straps at both ends of the block return to
+    the switches' ground bus.
     """
 
     def __init__(self, core):
         self.core = core
         self.canvas, self.router, self.record = core.canvas, core.router, core.record
-        power = core.power
-        self.power = power
+        self.power = power = core.power
+        self.xc, self.gaps = core.xc, core.gaps
         self.counts, self.per_plate = core.hold
-        self.share = [count * self.per_plate for count in self.counts]
-        legs = sum(core.legs_ma.values())
+        self.legs_ma = core.legs_ma
+        self.drain_ma = core.loads["drain_rms_ma"]
         self.cgate = core.loads["cascode_gate_rms_ma"] / 2
-        escapes = power.escapes["cascode"]
-        self.x_p = sorted(x for half, x, _, _ in escapes if half == "p")
-        self.xc = next(x for half, x, _, _ in escapes if half == "n")
-        y_c = power.y_collector[1]
-
-        # gate tracks: the n bars, then the p link above them
-        self.y_tn0 = snap(y_c + TM2_NEAR)
-        n_ma = max(self.share[1], self.share[2]) + legs
-        self.h_n = stack_width(n_ma, LOW)
-        self.s_n = via_size("Metal2", "TopMetal2", n_ma, minimum=self.h_n)[0]
-        self.y_tn = snap(self.y_tn0 + self.s_n / 2)
-        self.link_ma = abs(self.share[0] - self.cgate) + X_IMBALANCE * self.cgate + legs
-        self.h_l = stack_width(self.link_ma, LOW)
-        self.s_p = via_size("Metal2", "TopMetal2", max(self.share[0], self.share[3]), minimum=self.h_l)[0]
-        self.y_tp0 = snap(self.y_tn0 + self.s_n + WIDE_SPACE)
-        self.y_tp = snap(self.y_tp0 + self.s_p / 2)
-        self.h_bar = stack_width(legs, LOW)
-        self.y_bar = snap(self.y_tp0 + self.s_p + WIDE_SPACE + self.h_bar / 2)
-
-        self.cell = PadCell(core, self)
-        self.cell.wire()
-        self.holes = list(self.cell.holes)
-        self.stacks = [None] * 4
-        self._tracks(legs)
+        self.legs = Legs(self)
+        self._lanes()
         self._plates()
+        self.legs.place(self.y_row0)
+        self._straps()
+        self.legs.wire()
         self._sheet()
 
-    def _tracks(self, legs):
-        canvas, router, record, power = self.canvas, self.router, self.record, self.power
-        width = power.escape["cascode"]
-        base = power.y1 + 1.0
+    def _lanes(self):
+        canvas, record, power = self.canvas, self.record, self.power
+        half_ma = self.drain_ma
+        # the drain sheets over the cascodes reach up past the ring
+        self.y_local = snap(power.y1 + 0.5)
+        for box in power.collectors.values():
+            for metal in TOPS:
+                canvas.box(metal, box[0], box[3] - 0.5, box[2], self.y_local)
+        self.height = snap(max(2 * PAD_MIN, currents.width_for(half_ma / 2, "TopMetal2"), 40.0))
+        self.pad = snap(min(PAD_MAX, max(PAD_MIN, currents.width_for(half_ma, "TopMetal2"))))
+        gl, gr = self.gaps
+        edge = snap(TM2_SPACE / 2)
+        y_n = (snap(self.y_local + TM2_SPACE), snap(self.y_local + TM2_SPACE + self.height))
+        y_p = (snap(y_n[1] + TM2_SPACE), snap(y_n[1] + TM2_SPACE + self.height))
+        self.y_lanes = {"n": y_n, "p": y_p}
+        self.neck = NECK
+        lanes = {
+            "n": [(gl + edge, y_n[0], gr - edge, y_n[1])]
+            + [(gl + edge, self.y_local - 1.0, gl + edge + self.neck, y_n[0] + 1.0),
+               (gr - edge - self.neck, self.y_local - 1.0, gr - edge, y_n[0] + 1.0)],
+            "p": [(gl - edge - self.neck, y_p[0], gr + edge + self.neck, y_p[1])]
+            + [(gl - edge - self.neck, self.y_local - 1.0, gl - edge, y_p[0] + 1.0),
+               (gr + edge, self.y_local - 1.0, gr + edge + self.neck, y_p[0] + 1.0)],
+        }
+        self.lanes = {half: [tuple(snap(v) for v in box) for box in boxes] for half, boxes in lanes.items()}
+        self.pads = {}
+        for half in ("n", "p"):
+            y1, y2 = self.y_lanes[half]
+            ym = snap((y1 + y2) / 2)
+            self.pads[half] = (snap(self.xc - self.pad / 2), snap(ym - self.pad / 2),
+                               snap(self.xc + self.pad / 2), snap(ym + self.pad / 2))
+            net = f"pwr_{half}"
+            lane, first, second = self.lanes[half]
+            record.wire(net, TOPS, (lane[0], y1, self.xc, y2), "x", half_ma / 2)
+            record.wire(net, TOPS, (self.xc, y1, lane[2], y2), "x", half_ma / 2)
+            for neck in (first, second):
+                record.wire(net, TOPS, (neck[0], self.y_local, neck[2], y1), "y", half_ma / 2)
 
-        # the n escape up to its bars, which end in the stacks at the pad cell's sides
-        left = snap(self.xc - width / 2)
-        top = snap(self.y_tn + self.h_n / 2)
-        for metal in LOW:
-            canvas.box(metal, left, base, left + width, top)
-        record.wire("cg_n", LOW, (left, base, left + width, snap(self.y_tn - self.h_n / 2)), "y", 2 * self.cgate + legs)
-        for k, side in ((1, -1), (2, 1)):
-            current = self.share[k] + (legs if side > 0 else 0.0)
-            if current <= 0:
-                continue
-            x = snap(self.xc + side * self.cell.o_column)
-            router.segment("cg_n", LOW, (self.xc, self.y_tn), (x, self.y_tn), current, width=self.h_n)
-            self.stacks[k] = router.via("cg_n", "Metal2", "TopMetal2", x, self.y_tn, current, minimum=self.s_n)
-
-        # the p escapes up to the link, each with a stack to its group's plates
-        top = snap(self.y_tp + max(self.s_p, self.h_l) / 2)
-        for k, x in ((0, self.x_p[0]), (3, self.x_p[1])):
-            left = snap(x - width / 2)
-            for metal in LOW:
-                canvas.box(metal, left, base, left + width, top)
-            record.wire("cg_p", LOW, (left, base, left + width, snap(self.y_tp - self.h_l / 2)), "y",
-                        (1 + X_IMBALANCE) * self.cgate + legs)
-            if self.counts[k]:
-                self.stacks[k] = router.via("cg_p", "Metal2", "TopMetal2", x, self.y_tp, self.share[k],
-                                            minimum=self.s_p)
-        router.segment("cg_p", LOW, (self.x_p[0], self.y_tp), (self.x_p[1], self.y_tp), self.link_ma, width=self.h_l)
-        self.holes += [box for box in self.stacks if box]
+    def draw_lanes(self, holes_tm1):
+        """The lanes on both top metals; TopMetal1 is left out over the gate straps under it."""
+        canvas = self.canvas
+        for half in ("n", "p"):
+            region = region_of(self.lanes[half])
+            keep = region_of([self.pads[half]] + self.legs.stacks.get(half, [])).sized(nm(0.5))
+            # the rows of holes pass above and below the pad in the middle of the lane
+            rows = [self.height / 5, self.height * 4 / 5]
+            draw_sheet(canvas, "TopMetal2", region, "x", keep, rows)
+            draw_sheet(canvas, "TopMetal1", region - holes_tm1, "x", keep, rows)
+            pad = self.pads[half]
+            canvas.label("TopMetal2", f"pwr_{half}", *pad)
+            xm, ym = (pad[0] + pad[2]) / 2, (pad[1] + pad[3]) / 2
+            canvas.box("TEXT", xm - 2.0, ym - 2.0, xm + 2.0, ym + 2.0)
+            canvas.text("TEXT", f"inductor_pwr_{half}", xm, ym)
 
     def _plates(self):
         canvas, power = self.canvas, self.power
@@ -116,179 +119,119 @@ class Band:
         plate = db.Region(probe.begin_shapes_rec(canvas.layer("TopMetal1"))).bbox()
         self.plate = (plate.left / 1000, plate.bottom / 1000, plate.right / 1000, plate.top / 1000)
         self.w, self.l = w, l
+        pitch = (snap(w + MIM_GAP), snap(l + MIM_GAP))
 
-        # the rows start where their TopMetal2 clears the p drain bus by a wide space
-        y_c = power.y_collector[1]
-        self.y_row0 = snap(max(power.y_sheet + PLATE_OVER, y_c + TM2_SPACE - self.plate[1]))
-        self.pitch = (snap(w + MIM_GAP), snap(l + MIM_GAP))
-
-        # territories in the left half, split at the gap between the p and the n group
-        c1, c2 = power.columns[1], power.columns[2]
-        split = (max(c1.switch.right, c1.cascode.right) + min(c2.switch.left, c2.cascode.left)) / 2
-        low, high = power.x0 + PLATE_OVER, self.xc - CENTRE
-        if low + w + SPLIT > high - w - SPLIT:
-            raise ArnicaError(f"hold: plates of {w:g} um are too wide for the power block; two of them do not fit "
-                              f"side by side over half of its {2 * (self.xc - power.x0):.1f} um")
-        split = min(max(split, low + w + SPLIT), high - w - SPLIT)
-        self.territory = [(low, split - SPLIT), (split + SPLIT, high)]
-        blocked = [(self.xc - self.cell.half_width - STACK_CLEAR, power.y_sheet - 1.0,
-                    self.xc + self.cell.half_width + STACK_CLEAR, self.cell.top + TM2_SPACE)]
-        if self.stacks[0]:
-            x1, y1, x2, y2 = self.stacks[0]
-            blocked.append((x1 - STACK_CLEAR, y1 - STACK_CLEAR, x2 + STACK_CLEAR, y2 + STACK_CLEAR))
-
-        # rows until both left groups have room for the larger share
-        need = max(self.counts)
-        for rows in range(1, MAX_ROWS + 1):
-            slots = [self._slots(self.territory[0], rows, blocked, 1), self._slots(self.territory[1], rows, blocked, -1)]
-            if all(len(s) >= need for s in slots):
-                break
-        else:
-            raise ArnicaError(f"hold: {sum(self.counts)} plates of {w:g} um do not fit over the power block "
-                              f"in {MAX_ROWS} rows")
-        self.rows = rows
-        self.slots = slots
-
-        # the right half mirrors the left: column 4 is column 1's image, column 3 column 2's
-        legs = sum(self.core.legs_ma.values())
-        self.strip = snap(min(max(STRIP, currents.width_for(max(self.share) + legs, "TopMetal2")),
-                              self.plate[3] - self.plate[1]))
-        images = [slots[0], slots[1], self._mirror(slots[1]), self._mirror(slots[0])]
-        nets = ["cg_p", "cg_n", "cg_n", "cg_p"]
+        # each group's territory runs from the legs' corridor at its mirror gap to its far end
+        corridor = self.legs.corridor
+        stack = self.stack_size()
+        self.y_stack = snap(self.y_lanes["p"][1] + TM1_SPACE + stack / 2)
+        self.y_row0 = snap(self.y_stack + stack / 2 + STACK_CLEAR)
+        self.groups = []
+        for k, column in enumerate(power.columns[1:5]):
+            g = self.gaps[0] if k < 2 else self.gaps[1]
+            side = -1 if column.center < g else 1
+            far = column.cascode.left if side < 0 else column.cascode.right
+            reach = abs(far - g) - corridor
+            count = self.counts[k]
+            columns = max(1, int((reach + MIM_GAP) / pitch[0] + 1e-9))
+            columns = min(columns, count) if count else 0
+            if count and reach < w:
+                raise ArnicaError(f"hold: plates of {w:g} um are too wide for the cascode groups; one of them "
+                                  f"does not fit beside the legs over a group's {reach + corridor:.1f} um")
+            rows = math.ceil(count / columns) if count else 0
+            slots = [(row, col) for row in range(rows) for col in range(columns)][:count]
+            xs = [snap(g + side * (corridor + col * pitch[0]) - (w if side < 0 else 0.0)) for col in range(columns)]
+            self.groups.append({"net": f"cg_{column.half}", "half": column.half, "g": g, "side": side,
+                                "xs": xs, "slots": slots, "column": column})
+        self.rows = max((max(r for r, _ in group["slots"]) + 1 if group["slots"] else 0) for group in self.groups)
         self.plates = []
-        for k in range(4):
-            chosen = images[k][:self.counts[k]]
-            for row, x in chosen:
-                self._plate(nets[k], x, self._row_y(row))
-            if chosen:
-                self._strips(k, nets[k], images[k], chosen)
+        for group in self.groups:
+            for row, col in group["slots"]:
+                x, y = group["xs"][col], snap(self.y_row0 + row * pitch[1])
+                self._plate(group["net"], x, y)
+        self.top_plates = snap(self.y_row0 + (self.rows - 1) * pitch[1] + l + PLATE_OVER)
 
-    def _slots(self, territory, rows, blocked, direction):
-        """Slots (row, x of the MIM's left edge) in a territory, each row filled from its group's feed side."""
-        lo, hi = territory
-        slots = []
-        for row in range(rows):
-            y1 = self._row_y(row)
-            y2 = y1 + self.l
-            ranges = sorted((b[0], b[2]) for b in blocked if b[1] < y2 and b[3] > y1)
-            found = []
-            if direction > 0:
-                x = lo
-                while x + self.w <= hi + 1e-9:
-                    hit = [r for r in ranges if r[0] < x + self.w and r[1] > x]
-                    if hit:
-                        x = snap(max(r[1] for r in hit))
-                        continue
-                    found.append(snap(x))
-                    x = snap(x + self.pitch[0])
-            else:
-                x = hi - self.w
-                while x >= lo - 1e-9:
-                    hit = [r for r in ranges if r[0] < x + self.w and r[1] > x]
-                    if hit:
-                        x = snap(min(r[0] for r in hit) - self.w)
-                        continue
-                    found.append(snap(x))
-                    x = snap(x - self.pitch[0])
-            slots += [(row, x) for x in found]
-        return slots
-
-    def _mirror(self, slots):
-        return [(row, snap(2 * self.xc - x - self.w)) for row, x in slots]
-
-    def _row_y(self, row):
-        return snap(self.y_row0 + row * self.pitch[1])
-
-    def _strip_y(self, row):
-        middle = self._row_y(row) + (self.plate[1] + self.plate[3]) / 2
-        return snap(middle - self.strip / 2), snap(middle - self.strip / 2) + self.strip
+    def stack_size(self):
+        per_column = self.per_plate * max(1, max(self.counts))
+        return snap(max(via_size("Metal3", "TopMetal1", per_column)[0], 12.0))
 
     def _plate(self, net, x, y):
-        """A plate, its top plate tied up to the row's TopMetal2 strip."""
         self.canvas.pcell("cmim", self.params, x, y)
-        px1, py1, px2, py2 = self.plate
-        middle = y + (py1 + py2) / 2
-        cuts = (x + px1 + TV2_INSET, max(y + py1, middle - self.strip / 2) + TV2_INSET,
-                x + px2 - TV2_INSET, min(y + py2, middle + self.strip / 2) - TV2_INSET)
-        if self.canvas.cut_array("TopVia2", *cuts) == 0:
-            raise ArnicaError(f"hold: no TopVia2 fits on a plate of {self.w:g} um")
-        self.record.cuts(net, "TopVia2", cuts, self.per_plate)
         self.plates.append((net, x, y))
 
-    def _strips(self, k, net, slots, chosen):
-        """TopMetal2 strips along one group's rows of plates, joined row to row and to the group's stack.
-
-        Rows are filled from the side where the group's stack lies: the left for columns 1
-        and 3, the right for 2 and 4.
-        """
-        canvas, record = self.canvas, self.record
-        current = self.share[k] + (sum(self.core.legs_ma.values()) if k == 2 else 0.0)
-        px1, _, px2, _ = self.plate
-        last = max(row for row, _ in chosen)
-        boxes = {}
-        for row in range(last + 1):
-            xs = [x for r, x in slots if r == row]
-            if xs:
-                y1, y2 = self._strip_y(row)
-                boxes[row] = (snap(min(xs) + px1), y1, snap(max(xs) + px2), y2)
-                canvas.box("TopMetal2", *boxes[row])
-                record.wire(net, ["TopMetal2"], boxes[row], "x", current)
-        rows = sorted(boxes)
-        for a, b in zip(rows, rows[1:]):
-            x1, x2 = max(boxes[a][0], boxes[b][0]), min(boxes[a][2], boxes[b][2])
-            if x2 - x1 < self.strip:
-                raise ArnicaError(f"hold: the plates of {net} in rows {a} and {b} do not overlap to be joined")
-            x1, x2 = (x1, x1 + self.strip) if k in (0, 2) else (x2 - self.strip, x2)
-            fill = (x1, boxes[a][1], x2, boxes[b][3])
-            canvas.box("TopMetal2", *fill)
-            record.wire(net, ["TopMetal2"], fill, "y", current)
-
-        # the bridge: up from the stack in its own column, then across to the first plate's row
-        stack = self.stacks[k]
-        if stack is None:
-            raise RuntimeError(f"no stack feeds the plates of column {k + 1}")
-        target = boxes[chosen[0][0]]
-        high = max(stack[3], self.cell.mini_box[3]) if k == 2 else stack[3]
-        column = (stack[0], min(stack[1], target[1]), stack[2], max(high, target[3]))
-        canvas.box("TopMetal2", *column)
-        record.wire(net, ["TopMetal2"], column, "y", current)
-        if stack[2] < target[0]:
-            strip = (stack[0], target[1], snap(target[0] + 1.0), target[3])
-        elif stack[0] > target[2]:
-            strip = (snap(target[2] - 1.0), target[1], stack[2], target[3])
-        else:
-            strip = None
-        if strip:
-            canvas.box("TopMetal2", *strip)
-            record.wire(net, ["TopMetal2"], strip, "x", current)
+    def _straps(self):
+        """A strap, a via stack and a TopMetal1 spine under each column of plates."""
+        canvas, router, record = self.canvas, self.router, self.record
+        size = self.stack_size()
+        px1, py1, px2, py2 = self.plate
+        self.stacks = []
+        self.stack_groups = []
+        self.straps = []
+        # the two groups of a half meet on TopMetal2 over the first row of plates, each half
+        # on its own line between its groups' innermost columns
+        self.link_ma = sum(self.legs_ma.values()) + 0.1 * self.cgate
+        self.link_width = snap(max(4.0, currents.width_for(self.link_ma, "TopMetal2")))
+        self.y_links = {"p": snap(self.y_row0 + py1 + 2.0 + self.link_width / 2),
+                        "n": snap(self.y_row0 + py1 + 2.0 + self.link_width * 1.5 + 2.5)}
+        spines = {}
+        for group in self.groups:
+            columns = sorted({col for _, col in group["slots"]} | {0})
+            bus = group["column"].cascode.gate_bus
+            for col in columns:
+                rows = [row for row, c in group["slots"] if c == col]
+                x = snap(group["xs"][col] + self.w / 2)
+                current = max(len(rows) * self.per_plate, self.link_ma)
+                width = size
+                strap = (snap(x - width / 2), bus[1], snap(x + width / 2), self.y_stack)
+                for metal in LOW:
+                    canvas.box(metal, *strap)
+                record.wire(group["net"], LOW, (strap[0], bus[3], strap[2], self.y_stack), "y", current)
+                box = router.via(group["net"], "Metal3", "TopMetal1", x, self.y_stack, current, minimum=size)
+                self.stacks.append(box)
+                self.stack_groups.append(group["half"])
+                self.straps.append(strap)
+                # the spine joins the stack to the top plates of the column
+                top = snap(self.y_row0 + max(rows + [0]) * (self.l + MIM_GAP) + py1 + 1.0)
+                if col == 0:
+                    top = max(top, snap(self.y_links[group["half"]] + self.link_width / 2 + 1.0))
+                    spines.setdefault(group["half"], []).append((snap(x - width / 2), snap(x + width / 2)))
+                spine = (snap(x - width / 2), box[1], snap(x + width / 2), top)
+                canvas.box("TopMetal1", *spine)
+                record.wire(group["net"], ["TopMetal1"], (spine[0], box[3], spine[2], top), "y", current)
+        for half, pair in spines.items():
+            y = self.y_links[half]
+            y1, y2 = snap(y - self.link_width / 2), snap(y + self.link_width / 2)
+            for x1, x2 in pair:
+                canvas.cut_array("TopVia2", x1 + 0.5, y1 + 0.5, x2 - 0.5, y2 - 0.5)
+                record.cuts(f"cg_{half}", "TopVia2", (x1, y1, x2, y2), self.link_ma)
+            left, right = min(a for a, _ in pair), max(b for _, b in pair)
+            canvas.box("TopMetal2", left, y1, right, y2)
+            record.wire(f"cg_{half}", ["TopMetal2"], (left, y1, right, y2), "x", self.link_ma)
+        holes = region_of(self.straps).sized(nm(TM1_SPACE))
+        self.draw_lanes(holes)
 
     def _sheet(self):
-        """The Metal5 ground sheet: left and right sections under the plates, the middle one under the pads."""
-        power, cell = self.power, self.cell
-        y0 = power.y_sheet
-        rows_top = self._row_y(self.rows - 1) + self.l + PLATE_OVER
-        self.top = snap(max(rows_top, cell.top + PLATE_OVER))
-        hw = cell.half_width
-        left = (power.x0, y0, snap(self.xc - SLIT / 2), self.top)
-        right = (snap(self.xc + SLIT / 2), y0, power.x1, self.top)
-        sides = db.Region(mbox(left)) + db.Region(mbox(right))
-        sides -= db.Region(mbox((self.xc - hw, y0, self.xc + hw, cell.top))).sized(nm(SLIT))
-        middle = (snap(self.xc - cell.o_legs), y0, snap(self.xc + cell.o_legs), cell.y_pad)
-        centre = db.Region(mbox(middle))
-        # the middle section meets only the strap in its own gap
-        vias = db.Region()
-        for k, strap in enumerate(power.strap_boxes):
-            if strap is None:
-                continue
-            vias += db.Region(mbox((strap[0], y0, strap[2], strap[3])))
-            if k == 2:
-                if strap[0] < middle[0] or strap[2] > middle[2]:
-                    raise RuntimeError("the middle gap's strap is wider than the metal under the pads")
-                continue
-            centre -= db.Region(mbox(strap)).sized(nm(SLIT))
-        sheet = sides + centre
-        for hole in self.holes:
-            sheet -= db.Region(mbox(hole)).sized(nm(SLIT))
+        """The Metal5 ground sheet under the plates, with its straps down both ends of the block."""
+        canvas, record, power = self.canvas, self.record, self.power
+        legs_top = self.legs.top
+        self.top = snap(max(self.top_plates, legs_top + 0.6))
+        y0 = snap(self.y_lanes["p"][1] + 1.0)
+        end_ma = self.core.plates_ma / 2
+        w_end = snap(stack_width(end_ma, ["Metal4", "Metal5"]))
+        self.ends = []
+        for side in (-1, 1):
+            x = power.x0 - 1.0 if side < 0 else power.x1 + 1.0
+            box = (snap(min(x, x + side * w_end)), power.y_vss[0], snap(max(x, x + side * w_end)), self.top)
+            for metal in ("Metal4", "Metal5"):
+                canvas.box(metal, *box)
+            canvas.box("Metal4", min(box[0], power.x0), power.y_vss[0], max(box[2], power.x1), power.y_vss[1])
+            canvas.box("Metal5", min(box[0], power.x0), power.y_vss[0], max(box[2], power.x1), power.y_vss[1])
+            record.wire("vss", ["Metal4", "Metal5"], (box[0], power.y_vss[1], box[2], y0), "y", end_ma)
+            self.ends.append(box)
+        x_left, x_right = self.ends[0][0], self.ends[1][2]
+        sheet = db.Region(mbox((x_left, y0, x_right, self.top)))
+        for hole in self.stacks + self.legs.holes:
+            sheet -= db.Region(mbox(hole)).sized(nm(WIDE_SPACE))
 
         # Metal5 clear of the plates and wider than 30 um both ways gets slits, clear of the
         # plates and the straps' Via4
@@ -304,12 +247,8 @@ class Band:
             while y < box.top:
                 lines.insert(db.Box(box.left, y, box.right, y + nm(SLIT_HOLE)))
                 y += nm(SLIT_PITCH)
-            sheet -= (lines & wide.sized(-nm(1.0))) - vias.sized(nm(0.5))
-        self.canvas.region("Metal5", sheet.merged())
-
-        strap_ma = power.straps
-        self.record.wire("vss", ["Metal5"], (left[0], y0, snap(self.xc - hw - SLIT), self.top), "x",
-                         self.share[0] + self.share[1])
-        self.record.wire("vss", ["Metal5"], (snap(self.xc + hw + SLIT), y0, right[2], self.top), "x",
-                         self.share[2] + self.share[3])
-        self.record.wire("vss", ["Metal5"], middle, "y", strap_ma[2])
+            sheet -= lines & wide.sized(-nm(1.0))
+        # slivers that the slits leave beside the plates go
+        sheet = sheet.merged().sized(-nm(0.15)).sized(nm(0.15))
+        canvas.region("Metal5", sheet.merged())
+        record.wire("vss", ["Metal5"], (x_left, y0, x_right, self.top), "x", end_ma)
