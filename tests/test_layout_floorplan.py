@@ -8,7 +8,7 @@ from arnica.design import load_design
 from arnica.errors import ArnicaError
 from arnica.layout import checks, kit
 from arnica.layout.currents import hold_plan, leg_loads
-from arnica.layout.rings import PSD_OVER
+from arnica.layout.router import stack_width
 from arnica.spec import load_spec
 
 ROOT = Path(__file__).parents[1]
@@ -77,32 +77,100 @@ def test_plates_lie_over_the_cascode_row_and_mirror(drawn):
             assert power.x0 <= x and x + w <= power.x1 and y > power.y_collector[1]
 
 
-def test_pads_beside_the_collectors_and_mirrored(drawn):
+def test_pads_on_the_axis_in_their_lanes(drawn):
     _, _, core, _, _ = drawn
-    cell, power = core.band.cell, core.power
-    p, n = cell.pads["p"], cell.pads["n"]
-    assert p[2] < core.band.xc < n[0]
-    assert p[1] == n[1] and p[3] == n[3]
-    assert p[0] + n[2] == pytest.approx(2 * core.band.xc, abs=0.011)
-    # the drain steps up from its collector to the pad over no more than the n riser's via and its clearances
-    assert p[1] - power.y_collector[1] < 2.5 + cell.riser + 2.0 + 0.011
+    band, power = core.band, core.power
+    p, n = band.pads["p"], band.pads["n"]
+    for pad in (p, n):
+        assert pad[0] + pad[2] == pytest.approx(2 * core.xc, abs=0.011)
+    # the n lane lies next to the cascode row, the p lane above it
+    assert n[3] < p[1]
+    assert band.y_lanes["n"][0] - power.y1 < 6.0
+    for half, pad in band.pads.items():
+        y1, y2 = band.y_lanes[half]
+        assert y1 < pad[1] and pad[3] < y2
 
 
-def test_nothing_outside_the_power_block_width(drawn):
+def test_lanes_reach_both_mirror_gaps_alike(drawn):
+    _, _, core, _, _ = drawn
+    band = core.band
+    gl, gr = core.gaps
+    assert gl + gr == pytest.approx(2 * core.xc, abs=0.011)
+    # each lane runs from one mirror gap to the other, equally tall
+    for half in ("p", "n"):
+        lane = band.lanes[half][0]
+        assert lane[0] + lane[2] == pytest.approx(2 * core.xc, abs=0.011)
+        assert lane[3] - lane[1] == pytest.approx(band.height)
+    # the n neck on the inner side of a gap is the p descent's mirror image about the gap
+    n_neck, p_descent = band.lanes["n"][1], band.lanes["p"][1]
+    assert n_neck[0] - gl == pytest.approx(gl - p_descent[2], abs=0.011)
+    assert n_neck[2] - n_neck[0] == pytest.approx(p_descent[2] - p_descent[0], abs=0.011)
+
+
+def test_pins_on_the_axis(drawn):
     _, _, core, _, _ = drawn
     box = core.canvas.top.dbbox()
-    chains = max(chain.x1 for chain in core.chains.values()) - min(chain.x0 for chain in core.chains.values())
-    # the ring's pSD reaches a little beyond the block's edges
-    assert box.width() <= max(core.power.x1 - core.power.x0, chains) + 2 * PSD_OVER + 1e-6
+    middle = (box.left + box.right) / 2
+    pins = {name: (x1 + x2) / 2 for name, _, (x1, _, x2, _) in core.canvas.pins}
+    for name in ("vss", "vdrv", "vddl", "pwr_p", "pwr_n"):
+        assert pins[name] == pytest.approx(middle, abs=0.02), name
+    # vcas ends on the axis, and the inputs mirror about it
+    vcas = next(box for name, _, box in core.canvas.pins if name == "vcas")
+    assert vcas[2] == pytest.approx(middle, abs=0.02)
+    assert pins["in_p"] + pins["in_n"] == pytest.approx(2 * middle, abs=0.02)
 
 
-def test_hold_current_returns_in_the_gaps(drawn):
+def test_gate_routes_of_the_halves_alike(drawn):
+    _, _, core, _, _ = drawn
+    power = core.power
+    # each half's switch gates leave one from each mirror gap, p on the outer side
+    for half in ("p", "n"):
+        xs = sorted(x for h, x, _, _ in power.escapes if h == half)
+        assert len(xs) == 2
+        assert xs[0] + xs[1] == pytest.approx(2 * core.xc, abs=0.011)
+    gl = core.gaps[0]
+    p = min(x for h, x, _, _ in power.escapes if h == "p")
+    n = min(x for h, x, _, _ in power.escapes if h == "n")
+    assert p < gl < n and gl - p == pytest.approx(n - gl, abs=0.011)
+    # the chains mirror about the axis
+    chain_p, chain_n = core.chains["p"], core.chains["n"]
+    assert chain_p.x0 + chain_n.x1 == pytest.approx(2 * core.xc, abs=0.011)
+    assert chain_p.out_x + chain_n.out_x == pytest.approx(2 * core.xc, abs=0.011)
+
+
+def test_ground_sheets_mirror_about_their_gaps(drawn):
+    _, _, core, _, _ = drawn
+    for g, sheet in zip(core.gaps, core.vss_sheets):
+        assert sheet[0] + sheet[2] == pytest.approx(2 * g, abs=0.011)
+        # under 30 um tall, so that it needs no slits
+        assert sheet[3] - sheet[1] <= 30.0
+
+
+@pytest.mark.parametrize("metal", ["Metal5", "TopMetal1", "TopMetal2"])
+def test_no_metal_too_wide_without_slits(drawn, metal):
+    # Slt.c: the metal, less MIM for Metal5 and TopMetal1, holds no square wider than 30 um
+    _, _, _, gds, _ = drawn
+    found = region(gds, metal)
+    if metal != "TopMetal2":
+        found -= region(gds, "MIM")
+    assert found.sized(-15000).sized(15000).is_empty()
+
+
+def test_nothing_outside_the_power_block_and_its_end_straps(drawn):
+    _, _, core, _, _ = drawn
+    box = core.canvas.top.dbbox()
+    left, right = core.band.ends[0][0], core.band.ends[1][2]
+    assert left < core.power.x0 and core.power.x1 < right
+    assert box.width() <= right - left + 1e-6
+
+
+def test_hold_current_returns_at_both_ends(drawn):
     _, _, core, _, _ = drawn
     counts, per_plate = core.hold
-    straps = core.power.straps
-    assert straps[0] == straps[1] == pytest.approx((counts[0] + counts[1]) * per_plate)
-    assert straps[3] == straps[4] == pytest.approx((counts[2] + counts[3]) * per_plate)
-    assert all(box is not None for box in core.power.strap_boxes)
+    need = stack_width(sum(counts) * per_plate / 2, ["Metal4", "Metal5"])
+    assert len(core.band.ends) == 2
+    for x1, _, x2, _ in core.band.ends:
+        assert x2 - x1 >= need - 1e-6
 
 
 # plan of the plates and the legs' currents
@@ -152,17 +220,17 @@ def test_odd_bends_and_a_single_plate(tmp_path):
 
 
 @pytest.mark.parametrize("margin, fits", [(-0.1, True), (0.1, False)])
-def test_plates_too_wide_for_half_the_block(tmp_path, margin, fits):
-    # two plates and the space between a p and an n group's TopMetal2 just fit, or just do not, over half the block
+def test_plates_too_wide_for_a_group(tmp_path, margin, fits):
+    # a plate just fits, or just does not, between the legs' corridor and the far end of a group
     design = load_design(DESIGNS["small"])
     core, _, _ = draw(design, tmp_path / "probe")
-    low, high = core.power.x0 + 0.6, core.band.xc - 1.5
-    side = round(((high - low) - 2 * 2.6) / 2 + margin, 2)
+    reach = abs(core.power.columns[1].cascode.left - core.gaps[0]) - core.band.legs.corridor
+    side = round(reach + margin, 2)
     wider = copy.deepcopy(design)
     wider["hold"]["w_um"] = wider["hold"]["l_um"] = side
     if fits:
         _, gds, record = draw(wider, tmp_path / "fits")
         assert checks.check_currents(gds, record) == []
     else:
-        with pytest.raises(ArnicaError, match="too wide for the power block"):
+        with pytest.raises(ArnicaError, match="too wide for the cascode groups"):
             draw(wider, tmp_path / "wide")

@@ -133,8 +133,7 @@ class Band:
             far = column.cascode.left if side < 0 else column.cascode.right
             reach = abs(far - g) - corridor
             count = self.counts[k]
-            columns = max(1, int((reach + MIM_GAP) / pitch[0] + 1e-9))
-            columns = min(columns, count) if count else 0
+            columns = max(1, min(int((reach + MIM_GAP) / pitch[0] + 1e-9), count))
             if count and reach < w:
                 raise ArnicaError(f"hold: plates of {w:g} um are too wide for the cascode groups; one of them "
                                   f"does not fit beside the legs over a group's {reach + corridor:.1f} um")
