@@ -4,7 +4,8 @@ from arnica.layout.draw import snap
 from arnica.layout.router import stack_width, via_size
 
 LOW = ["Metal2", "Metal3"]
-LEG_START = 2.0         # from a mirror gap to the first leg
+LEG_START = 1.5         # from the ground strap in a mirror gap to the first leg
+RAIL_RISE = 5.0         # from the lower edge of the plates to the vcas rail
 LEG_SPACE = 2.0         # between neighbouring rppd legs
 RISER_CLEAR = 1.5       # from the last leg to the gate riser
 PLATE_CLEAR = 2.5       # from the gate riser to the first plate
@@ -17,8 +18,8 @@ class Legs:
     image of the other: p's on the outer side, n's on the inner side, from the gap outwards rs,
     rd and rc. Each leg stands upright with its gate end at the top, where a Metal2-Metal3 bar
     joins the half's legs and a riser takes it down to the half's nearest plate column. rd
-    drops into its half's drain lane, rc onto the vcas rail, which runs on Metal4 between the
-    lanes from the pin on the axis, and rs into the ground sheet.
+    drops into its half's drain lane, rc onto the vcas rail, which runs on Metal4 under the
+    plates from the pin on the axis, and rs into the ground sheet.
     """
 
     def __init__(self, band):
@@ -29,12 +30,14 @@ class Legs:
         self.g = band.gaps[0]
         self.names = ("rs", "rd", "rc")
         self.riser = stack_width(sum(self.legs_ma.values()), LOW)
+        # the legs keep clear of the ground strap in the gap
+        self.start = snap(band.core.strap_width / 2 + LEG_START)
         self.widths = {}
         for name in self.names:
             probe = self.canvas.layout.create_cell("rppd", "SG13_dev", self._params(name))
             self.widths[name] = probe.dbbox().width()
         span = sum(self.widths.values()) + LEG_SPACE * (len(self.names) - 1)
-        self.x_riser = snap(LEG_START + span + RISER_CLEAR + self.riser / 2)
+        self.x_riser = snap(self.start + span + RISER_CLEAR + self.riser / 2)
         self.corridor = snap(self.x_riser + self.riser / 2 + PLATE_CLEAR)
         self.stacks = {}
         self.holes = []
@@ -51,7 +54,7 @@ class Legs:
         band = self.band
         self.y_legs = y_legs
         self.legs = {"p": {}, "n": {}}
-        offset = LEG_START
+        offset = self.start
         for name in self.names:
             for half, side in (("p", -1), ("n", 1)):
                 self.legs[half][name] = self._resistor(name, offset, side)
@@ -124,8 +127,8 @@ class Legs:
             rc = legs["rc"]
             router.via("vcas", "Metal1", "Metal4", rc["other"][0], rc["other"][1], self.legs_ma["rc"])
 
-        # the vcas rail runs between the lanes from the pin on the axis to both rc legs
-        y_rail = snap((band.y_lanes["n"][1] + band.y_lanes["p"][0]) / 2)
+        # the vcas rail runs on Metal4 under the first row of plates from the pin on the axis to both rc legs
+        y_rail = snap(band.y_row0 + RAIL_RISE)
         rail_ma = 2 * self.legs_ma["rc"]
         ends = [self.legs[half]["rc"]["other"] for half in ("p", "n")]
         for x, y in ends:

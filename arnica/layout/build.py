@@ -17,6 +17,8 @@ LOW = ["Metal2", "Metal3"]
 HIGH = ["Metal4", "Metal5"]
 CHAIN_GAP = 8.0         # between the two chains, room for both output risers
 BUS_SPACE = 1.0         # between the gate buses under the block
+NECK = 28.0             # widest top metal that needs no slits
+NECK_SPLIT = 4.0        # between the two legs of a ground neck
 
 
 class Core:
@@ -39,16 +41,15 @@ class Core:
         probe = Chain(Canvas("probe"), Record(), design, spec, "p", 0.0, 0.0)
         self.chain_extent = (probe.x1 - probe.x0, probe.y1 - probe.y0)
 
-        # the hold plates return their current through the straps at the block's ends and
-        # along the ground bus
+        # the hold plates return their current through a strap in each mirror gap
         counts, per_plate = self.hold
         self.plates_ma = sum(counts) * per_plate
         self.power = PowerBlock(self.canvas, self.record, self.router, design, self.loads, 0.0, 0.0,
-                                vss_height=max(2.0, stack_width(self.plates_ma / 2, HIGH) + 0.4),
-                                bus_ma=self.plates_ma / 2)
+                                vss_height=4.0)
         self.xc = self.power.xc
         self.gaps = [self.power.mirror_gap(-1), self.power.mirror_gap(1)]
         self._bottom()
+        self.gap_straps = self._gap_straps()
         self._ground()
         self.band = Band(self)
         self.to_origin()
@@ -130,6 +131,20 @@ class Core:
             router.segment(f"in_{half}", LOW, (x, y1 + 0.5), (x, self.y_bottom + (x2 - x1) / 2), 0.3, width=x2 - x1)
             canvas.label("Metal3", f"in_{half}", x1, self.y_bottom, x2, self.y_bottom + 1.0)
 
+    def _gap_straps(self):
+        """The lower part of each mirror gap's ground strap, on Metal4-Metal5 over the switch
+        gates' escapes; the band takes it on up to the plates' ground sheet."""
+        power = self.power
+        width = snap(stack_width(self.plates_ma / 2, ["Metal2", "Metal3", "Metal4", "Metal5"]))
+        self.strap_width = width
+        boxes = []
+        for g in self.gaps:
+            box = (snap(g - width / 2), power.y_vss[0], snap(g + width / 2), power.y1)
+            for metal in ("Metal4", "Metal5"):
+                self.canvas.box(metal, *box)
+            boxes.append(box)
+        return boxes
+
     def _ground(self):
         """Ground on TopMetal1 and TopMetal2: a sheet over each pair of switch groups, symmetric
         about its mirror gap, and a trunk over the chains from the vss pin on the axis to a neck
@@ -141,21 +156,16 @@ class Core:
         # the sheets stay under 30 um tall, which needs no slits
         local_bottom = snap(max(trunk_top + TM2_SPACE, power.vss_top - 29.5))
         drain_ma = self.loads["drain_rms_ma"]
-        reach = 0.0
-        for g, pair in zip(self.gaps, ((1, 2), (3, 4))):
-            for k in pair:
-                group = power.columns[k].switch
-                reach = max(reach, abs(group.left - g), abs(group.right - g))
-        reach = snap(min(reach + 1.0, min(abs(g - self.xc) for g in self.gaps) - TM2_SPACE / 2))
         self.vss_sheets = []
-        for g in self.gaps:
-            box = (snap(g - reach), local_bottom, snap(g + reach), power.vss_top)
+        for (a, b), g in zip(power.vss_spans, self.gaps):
+            box = (a, local_bottom, b, power.vss_top)
             for metal in ("TopMetal1", "TopMetal2"):
                 canvas.box(metal, *box)
             self.vss_sheets.append(box)
             # TopVia1 over the ground bus and the switch groups under the sheet
             metal5 = region_of([(box[0], power.y_vss[0], box[2], power.y_vss[1])]
-                               + [plate for plate in power.vss_plates.values() if box[0] <= plate[0] and plate[2] <= box[2]])
+                               + [plate for plate in power.vss_plates.values() if box[0] <= plate[0] and plate[2] <= box[2]]
+                               + [strap for strap in self.gap_straps if box[0] <= strap[0] and strap[2] <= box[2]])
             under = metal5 & region_of([box])
             fill_cuts(canvas, "TopVia1", under.sized(-nm(0.42)))
             fill_cuts(canvas, "TopVia2", region_of([box]).sized(-nm(0.5)))
@@ -165,14 +175,19 @@ class Core:
                     record.cuts("vss", "TopVia2", (plate[0], plate[1], plate[2], box[3]), drain_ma / 2)
             record.wire("vss", ["TopMetal1", "TopMetal2"], box, "x", drain_ma / 2)
 
-        # the trunk and its necks, on both top metals
-        self.neck = snap(min(2 * reach, 28.0))
-        trunk = (snap(self.gaps[0] - self.neck / 2), trunk_bottom, snap(self.gaps[1] + self.neck / 2), trunk_top)
+        # the trunk and its necks, on both top metals: each neck two legs either side of its
+        # gap, each narrow enough to need no slits
+        self.neck = NECK
+        trunk = (snap(self.gaps[0] - NECK_SPLIT / 2 - NECK), trunk_bottom,
+                 snap(self.gaps[1] + NECK_SPLIT / 2 + NECK), trunk_top)
         boxes = [trunk]
         for g in self.gaps:
-            neck = (snap(g - self.neck / 2), trunk_top - 1.0, snap(g + self.neck / 2), local_bottom + 1.0)
-            boxes.append(neck)
-            record.wire("vss", ["TopMetal1", "TopMetal2"], neck, "y", drain_ma)
+            for side in (-1, 1):
+                x1 = snap(g + side * NECK_SPLIT / 2)
+                neck = (min(x1, snap(x1 + side * NECK)), trunk_top - 1.0, max(x1, snap(x1 + side * NECK)),
+                        local_bottom + 1.0)
+                boxes.append(neck)
+                record.wire("vss", ["TopMetal1", "TopMetal2"], neck, "y", drain_ma / 2)
         y_pin = snap((trunk_bottom + trunk_top) / 2)
         pin = (self.xc - 1.0, y_pin - 1.0, self.xc + 1.0, y_pin + 1.0)
         keep = region_of([chain.vss_bus for chain in chains] + [pin])

@@ -5,7 +5,7 @@ import klayout.db as db
 from arnica.errors import ArnicaError
 from arnica.layout import currents
 from arnica.layout.bias import Legs
-from arnica.layout.draw import nm, snap
+from arnica.layout.draw import fill_cuts, nm, snap
 from arnica.layout.power import TM1_SPACE, TM2_SPACE, WIDE_SPACE
 from arnica.layout.router import stack_width, via_size
 from arnica.layout.sheets import HOLE_MARGIN, draw_sheet, mbox, region_of, wide_part
@@ -22,6 +22,7 @@ SLIT_HOLE = 3.0
 NECK = 28.0             # widest TopMetal2 that needs no slit, for the drain's necks and descents
 PAD_MIN = 12.0          # side of an inductor pad
 PAD_MAX = 28.0          # TopMetal2 wider than 30 um needs slits (Slt.c.TM2)
+LANE = 60.0             # height of the p drain lane
 
 
 class Band:
@@ -64,12 +65,20 @@ class Band:
         for box in power.collectors.values():
             for metal in TOPS:
                 canvas.box(metal, box[0], box[3] - 0.5, box[2], self.y_local)
-        self.height = snap(max(2 * PAD_MIN, currents.width_for(half_ma / 2, "TopMetal2"), 40.0))
+        self.height = snap(max(2 * PAD_MIN, currents.width_for(half_ma / 2, "TopMetal2"), LANE))
+        # The p lane drops to its groups past the n lane's end, which the n lane does not;
+        # the n lane is lower by as much as makes the two routes' resistance equal:
+        # L / h_n = L / h_p + (h_n + 2 s) / NECK, solved for h_n by a few steps.
+        length = abs(self.xc - self.gaps[0])
+        low = self.height
+        for _ in range(20):
+            low = length / (length / self.height + (low + 2 * TM2_SPACE) / NECK)
+        self.heights = {"p": self.height, "n": snap(max(2 * PAD_MIN, low))}
         self.pad = snap(min(PAD_MAX, max(PAD_MIN, currents.width_for(half_ma, "TopMetal2"))))
         gl, gr = self.gaps
         edge = snap(TM2_SPACE / 2)
-        y_n = (snap(self.y_local + TM2_SPACE), snap(self.y_local + TM2_SPACE + self.height))
-        y_p = (snap(y_n[1] + TM2_SPACE), snap(y_n[1] + TM2_SPACE + self.height))
+        y_n = (snap(self.y_local + TM2_SPACE), snap(self.y_local + TM2_SPACE + self.heights["n"]))
+        y_p = (snap(y_n[1] + TM2_SPACE), snap(y_n[1] + TM2_SPACE + self.heights["p"]))
         self.y_lanes = {"n": y_n, "p": y_p}
         self.neck = NECK
         lanes = {
@@ -101,9 +110,11 @@ class Band:
             region = region_of(self.lanes[half])
             keep = region_of([self.pads[half]] + self.legs.stacks.get(half, [])).sized(nm(0.5))
             # the rows of holes pass above and below the pad in the middle of the lane
-            rows = [self.height / 5, self.height * 4 / 5]
-            draw_sheet(canvas, "TopMetal2", region, "x", keep, rows)
-            draw_sheet(canvas, "TopMetal1", region - holes_tm1, "x", keep, rows)
+            height = self.heights[half]
+            rows = [height / 5, height * 4 / 5] if height < 50.0 else [height / 6, height / 2 + 10.0, height * 5 / 6]
+            tm2 = draw_sheet(canvas, "TopMetal2", region, "x", keep, rows)
+            tm1 = draw_sheet(canvas, "TopMetal1", region - holes_tm1, "x", keep, rows)
+            fill_cuts(canvas, "TopVia2", (tm1 & tm2).sized(-nm(0.5)) - region_of(self.legs.stacks.get(half, [])).sized(nm(1.0)))
             pad = self.pads[half]
             canvas.label("TopMetal2", f"pwr_{half}", *pad)
             xm, ym = (pad[0] + pad[2]) / 2, (pad[1] + pad[3]) / 2
@@ -206,7 +217,23 @@ class Band:
             left, right = min(a for a, _ in pair), max(b for _, b in pair)
             canvas.box("TopMetal2", left, y1, right, y2)
             record.wire(f"cg_{half}", ["TopMetal2"], (left, y1, right, y2), "x", self.link_ma)
-        holes = region_of(self.straps).sized(nm(TM1_SPACE))
+        # the mirror gaps' ground straps on up to the ground sheet: Metal4-Metal5 from the
+        # ring, Metal2-Metal3 from above the switches
+        power = self.power
+        y_top = snap(self.y_lanes["p"][1] + 1.5)
+        self.gap_straps = []
+        for box in self.core.gap_straps:
+            x1, _, x2, _ = box
+            canvas.box("Metal4", x1, power.y1 - 1.0, x2, y_top)
+            canvas.box("Metal5", x1, power.y1 - 1.0, x2, y_top)
+            low = snap(power.y_switch + power.wf_switch + WIDE_SPACE)
+            for metal in LOW:
+                canvas.box(metal, x1, low, x2, y_top)
+            canvas.via("Metal2", "Metal5", x1, low, x2, y_top)
+            self.record.wire("vss", ["Metal2", "Metal3", "Metal4", "Metal5"], (x1, power.y1, x2, y_top), "y",
+                             self.core.plates_ma / 2)
+            self.gap_straps.append((x1, low, x2, y_top))
+        holes = region_of(self.straps + self.gap_straps).sized(nm(TM1_SPACE))
         self.draw_lanes(holes)
 
     def _sheet(self):
@@ -215,19 +242,7 @@ class Band:
         legs_top = self.legs.top
         self.top = snap(max(self.top_plates, legs_top + 0.6))
         y0 = snap(self.y_lanes["p"][1] + 1.0)
-        end_ma = self.core.plates_ma / 2
-        w_end = snap(stack_width(end_ma, ["Metal4", "Metal5"]))
-        self.ends = []
-        for side in (-1, 1):
-            x = power.x0 - 1.0 if side < 0 else power.x1 + 1.0
-            box = (snap(min(x, x + side * w_end)), power.y_vss[0], snap(max(x, x + side * w_end)), self.top)
-            for metal in ("Metal4", "Metal5"):
-                canvas.box(metal, *box)
-            canvas.box("Metal4", min(box[0], power.x0), power.y_vss[0], max(box[2], power.x1), power.y_vss[1])
-            canvas.box("Metal5", min(box[0], power.x0), power.y_vss[0], max(box[2], power.x1), power.y_vss[1])
-            record.wire("vss", ["Metal4", "Metal5"], (box[0], power.y_vss[1], box[2], y0), "y", end_ma)
-            self.ends.append(box)
-        x_left, x_right = self.ends[0][0], self.ends[1][2]
+        x_left, x_right = power.x0, power.x1
         sheet = db.Region(mbox((x_left, y0, x_right, self.top)))
         for hole in self.stacks + self.legs.holes:
             sheet -= db.Region(mbox(hole)).sized(nm(WIDE_SPACE))
@@ -250,4 +265,4 @@ class Band:
         # slivers that the slits leave beside the plates go
         sheet = sheet.merged().sized(-nm(0.15)).sized(nm(0.15))
         canvas.region("Metal5", sheet.merged())
-        record.wire("vss", ["Metal5"], (x_left, y0, x_right, self.top), "x", end_ma)
+        record.wire("vss", ["Metal5"], (x_left, y0, x_right, self.top), "x", self.core.plates_ma / 4)

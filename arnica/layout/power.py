@@ -223,18 +223,35 @@ class PowerBlock:
 
     def _vss_bus(self):
         """Switch sources down into a Metal4-Metal5 ground bus over the lower ring side, and
-        Metal5 over each switch group, which TopVia1 takes up to the ground sheet."""
+        Metal5 over each switch group, which TopVia1 takes up to the ground sheet.
+
+        The bus runs only under each mirror gap's pair of switch groups, so that the ground of
+        a p group and of an n group are mirror images.
+        """
         canvas, record = self.canvas, self.record
         y1, y2 = self.y_vss
-        for metal in ("Metal4", "Metal5"):
-            canvas.box(metal, self.x0, y1, self.x1, y2)
-        record.wire("vss", ["Metal4", "Metal5"], (self.x0, y1, self.x1, y2), "x", self.bus_ma)
+        self.reach = 0.0
+        for side, pair in ((-1, (1, 2)), (1, (3, 4))):
+            g = self.mirror_gap(side)
+            for k in pair:
+                group = self.columns[k].switch
+                self.reach = max(self.reach, abs(group.left - g), abs(group.right - g))
+        self.reach = snap(self.reach + 1.0)
+        self.vss_spans = [(snap(self.mirror_gap(side) - self.reach), snap(self.mirror_gap(side) + self.reach))
+                          for side in (-1, 1)]
+        if self.vss_spans[0][1] > self.xc - 2.5:
+            raise ArnicaError("the ground buses of the two mirror gaps meet at the axis")
+        for a, b in self.vss_spans:
+            for metal in ("Metal4", "Metal5"):
+                canvas.box(metal, a, y1, b, y2)
+            record.wire("vss", ["Metal4", "Metal5"], (a, y1, b, y2), "x", self.bus_ma)
         # the ring's Metal1 joins the bus through stacked cuts, clear of the gate escapes
-        edges = [self.x0 + 0.6] + [v for gap in self.clear for v in (gap[0], gap[2])] + [self.x1 - 0.6]
-        for a, b in zip(edges[::2], edges[1::2]):
-            canvas.box("Metal2", a, y1, b, y1 + RING_WIDTH)
-            canvas.box("Metal3", a, y1, b, y1 + RING_WIDTH)
-            canvas.via("Metal1", "Metal4", a, y1, b, y1 + RING_WIDTH)
+        for a, b in self.vss_spans:
+            edges = [a] + [v for gap in self.clear if a < gap[0] < b for v in (gap[0], gap[2])] + [b]
+            for c, d in zip(edges[::2], edges[1::2]):
+                canvas.box("Metal2", c, y1, d, y1 + RING_WIDTH)
+                canvas.box("Metal3", c, y1, d, y1 + RING_WIDTH)
+                canvas.via("Metal1", "Metal4", c, y1, d, y1 + RING_WIDTH)
         self.vss_plates = {}
         for column in self.columns:
             if column.half == "dummy":
