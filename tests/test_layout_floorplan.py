@@ -8,6 +8,7 @@ from arnica.design import load_design
 from arnica.errors import ArnicaError
 from arnica.layout import checks, kit
 from arnica.layout.currents import hold_plan, leg_loads
+from arnica.layout.rings import PSD_OVER
 from arnica.layout.router import stack_width
 from arnica.spec import load_spec
 
@@ -96,11 +97,18 @@ def test_lanes_reach_both_mirror_gaps_alike(drawn):
     band = core.band
     gl, gr = core.gaps
     assert gl + gr == pytest.approx(2 * core.xc, abs=0.011)
-    # each lane runs from one mirror gap to the other, equally tall
+    # each lane runs from one mirror gap to the other
     for half in ("p", "n"):
         lane = band.lanes[half][0]
         assert lane[0] + lane[2] == pytest.approx(2 * core.xc, abs=0.011)
-        assert lane[3] - lane[1] == pytest.approx(band.height)
+        assert lane[3] - lane[1] == pytest.approx(band.heights[half])
+    # the n lane is lower by as much as the p descent past its end adds, in squares of sheet
+    length = abs(core.xc - gl)
+    descent = band.lanes["p"][0][1] - band.y_local
+    p_route = length / band.heights["p"] + descent / (band.lanes["p"][1][2] - band.lanes["p"][1][0])
+    n_route = length / band.heights["n"]
+    assert p_route == pytest.approx(n_route, rel=0.02)
+    assert band.heights["n"] < band.heights["p"]
     # the n neck on the inner side of a gap is the p descent's mirror image about the gap
     n_neck, p_descent = band.lanes["n"][1], band.lanes["p"][1]
     assert n_neck[0] - gl == pytest.approx(gl - p_descent[2], abs=0.011)
@@ -156,21 +164,22 @@ def test_no_metal_too_wide_without_slits(drawn, metal):
     assert found.sized(-15000).sized(15000).is_empty()
 
 
-def test_nothing_outside_the_power_block_and_its_end_straps(drawn):
+def test_nothing_outside_the_power_block_width(drawn):
     _, _, core, _, _ = drawn
     box = core.canvas.top.dbbox()
-    left, right = core.band.ends[0][0], core.band.ends[1][2]
-    assert left < core.power.x0 and core.power.x1 < right
-    assert box.width() <= right - left + 1e-6
+    chains = max(chain.x1 for chain in core.chains.values()) - min(chain.x0 for chain in core.chains.values())
+    # the ring's pSD reaches a little beyond the block's edges
+    assert box.width() <= max(core.power.x1 - core.power.x0, chains) + 2 * PSD_OVER + 1e-6
 
 
-def test_hold_current_returns_at_both_ends(drawn):
+def test_hold_current_returns_in_the_mirror_gaps(drawn):
     _, _, core, _, _ = drawn
     counts, per_plate = core.hold
-    need = stack_width(sum(counts) * per_plate / 2, ["Metal4", "Metal5"])
-    assert len(core.band.ends) == 2
-    for x1, _, x2, _ in core.band.ends:
+    need = stack_width(sum(counts) * per_plate / 2, ["Metal2", "Metal3", "Metal4", "Metal5"])
+    assert len(core.band.gap_straps) == 2
+    for g, (x1, _, x2, _) in zip(core.gaps, core.band.gap_straps):
         assert x2 - x1 >= need - 1e-6
+        assert x1 + x2 == pytest.approx(2 * g, abs=0.011)
 
 
 # plan of the plates and the legs' currents

@@ -159,21 +159,22 @@ class Core:
         self.vss_sheets = []
         for (a, b), g in zip(power.vss_spans, self.gaps):
             box = (a, local_bottom, b, power.vss_top)
-            for metal in ("TopMetal1", "TopMetal2"):
-                canvas.box(metal, *box)
+            canvas.box("TopMetal2", *box)
             self.vss_sheets.append(box)
             # TopVia1 over the ground bus and the switch groups under the sheet
             metal5 = region_of([(box[0], power.y_vss[0], box[2], power.y_vss[1])]
                                + [plate for plate in power.vss_plates.values() if box[0] <= plate[0] and plate[2] <= box[2]]
                                + [strap for strap in self.gap_straps if box[0] <= strap[0] and strap[2] <= box[2]])
-            under = metal5 & region_of([box])
+            # TopMetal1 only where the cuts are
+            under = (metal5 & region_of([box])).merged()
+            canvas.region("TopMetal1", under)
             fill_cuts(canvas, "TopVia1", under.sized(-nm(0.42)))
-            fill_cuts(canvas, "TopVia2", region_of([box]).sized(-nm(0.5)))
+            fill_cuts(canvas, "TopVia2", under.sized(-nm(0.5)))
             for plate in power.vss_plates.values():
                 if box[0] <= plate[0] and plate[2] <= box[2]:
                     record.cuts("vss", "TopVia1", (plate[0], plate[1], plate[2], box[3]), drain_ma / 2)
                     record.cuts("vss", "TopVia2", (plate[0], plate[1], plate[2], box[3]), drain_ma / 2)
-            record.wire("vss", ["TopMetal1", "TopMetal2"], box, "x", drain_ma / 2)
+            record.wire("vss", ["TopMetal2"], box, "x", drain_ma / 2)
 
         # the trunk and its necks, on both top metals: each neck two legs either side of its
         # gap, each narrow enough to need no slits
@@ -187,19 +188,18 @@ class Core:
                 neck = (min(x1, snap(x1 + side * NECK)), trunk_top - 1.0, max(x1, snap(x1 + side * NECK)),
                         local_bottom + 1.0)
                 boxes.append(neck)
-                record.wire("vss", ["TopMetal1", "TopMetal2"], neck, "y", drain_ma / 2)
+                record.wire("vss", ["TopMetal2"], neck, "y", drain_ma / 2)
         y_pin = snap((trunk_bottom + trunk_top) / 2)
         pin = (self.xc - 1.0, y_pin - 1.0, self.xc + 1.0, y_pin + 1.0)
         keep = region_of([chain.vss_bus for chain in chains] + [pin])
-        self.trunk = {}
-        for metal in ("TopMetal1", "TopMetal2"):
-            self.trunk[metal] = draw_sheet(canvas, metal, region_of(boxes), "x", keep)
+        self.trunk = draw_sheet(canvas, "TopMetal2", region_of(boxes), "x", keep)
         for chain in chains:
             x1, y1, x2, y2 = chain.vss_bus
-            canvas.cut_array("TopVia1", x1 + 0.42, y1 + 0.42, x2 - 0.42, y2 - 0.42)
-            canvas.cut_array("TopVia2", x1 + 0.5, y1 + 0.5, x2 - 0.5, y2 - 0.5)
+            canvas.box("TopMetal1", *chain.vss_bus)
+            canvas.cut_array("TopVia1", x1 + 0.42, y1 + 0.42, x2 - 0.42, y2 - 0.42, chunked=True)
+            canvas.cut_array("TopVia2", x1 + 0.5, y1 + 0.5, x2 - 0.5, y2 - 0.5, chunked=True)
             record.cuts("vss", "TopVia1", chain.vss_bus, chain.vss_ma)
-        record.wire("vss", ["TopMetal1", "TopMetal2"], (trunk[0], trunk[1], self.xc, trunk[3]), "x", drain_ma)
+        record.wire("vss", ["TopMetal2"], (trunk[0], trunk[1], self.xc, trunk[3]), "x", drain_ma)
         canvas.label("TopMetal2", "vss", *pin)
 
     def to_origin(self):

@@ -75,7 +75,7 @@ class Group:
         if len(metals) > 1:
             x1, y1, x2, y2 = self.gate_bus
             for lower, upper in zip(metals, metals[1:]):
-                canvas.cut_array(kit.CUTS[lower], x1 + 0.1, y1 + 0.06, x2 - 0.1, y2 - 0.06)
+                canvas.cut_array(kit.CUTS[lower], x1 + 0.1, y1 + 0.06, x2 - 0.1, y2 - 0.06, chunked=len(metals) > 2)
 
     def _strips(self):
         canvas = self.canvas

@@ -45,8 +45,15 @@ class Canvas:
         self.top.insert(db.CellInstArray(cell.cell_index(), transform))
         return cell, transform
 
-    def cut_array(self, cut, x1, y1, x2, y2):
-        """Fill a rectangle with as many cuts as the rules allow; return the count."""
+    def cut_array(self, cut, x1, y1, x2, y2, chunked=False):
+        """Fill a rectangle with as many cuts as the rules allow; return the count.
+
+        chunked splits a large rectangle into separate arrays, which Magic's resistance
+        extraction then takes as separate contacts spread over the area rather than one
+        contact at the middle of a merged array.
+        """
+        if chunked:
+            return sum(self.cut_array(cut, *piece) for piece in chunks(cut, x1, y1, x2, y2))
         rules = kit.CUT_RULES[cut]
         size, space = rules["size"], rules["space"]
         pitch = size + space
@@ -54,8 +61,9 @@ class Canvas:
         rows = max(0, int(math.floor((y2 - y1 - size) / pitch + 1e-6)) + 1)
         if x2 - x1 < size - 1e-6 or y2 - y1 < size - 1e-6:
             return 0
-        x0 = x1 + (x2 - x1 - (columns - 1) * pitch - size) / 2
-        y0 = y1 + (y2 - y1 - (rows - 1) * pitch - size) / 2
+        # the first cut goes on the grid, so that every pitch after it is exact
+        x0 = snap(x1 + (x2 - x1 - (columns - 1) * pitch - size) / 2)
+        y0 = snap(y1 + (y2 - y1 - (rows - 1) * pitch - size) / 2)
         for i in range(columns):
             for j in range(rows):
                 x = snap(x0 + i * pitch)
@@ -63,7 +71,7 @@ class Canvas:
                 self.box(cut, x, y, x + size, y + size)
         return columns * rows
 
-    def via(self, lower, upper, x1, y1, x2, y2):
+    def via(self, lower, upper, x1, y1, x2, y2, chunked=False):
         """Connect two metals over a rectangle through every metal between them.
 
         The rectangle is the overlap; each intermediate metal covers it, and each cut
@@ -77,7 +85,7 @@ class Canvas:
             cut = kit.CUTS[below]
             rules = kit.CUT_RULES[cut]
             margin = max(rules["below"], rules["above"])
-            counts.append(self.cut_array(cut, x1 + margin, y1 + margin, x2 - margin, y2 - margin))
+            counts.append(self.cut_array(cut, x1 + margin, y1 + margin, x2 - margin, y2 - margin, chunked))
             if index + 1 < high:
                 self.box(above, x1, y1, x2, y2)
         return min(counts) if counts else 0
@@ -100,9 +108,47 @@ def snap(value):
     return round(value / kit.GRID) * kit.GRID
 
 
-def fill_cuts(canvas, cut, region):
-    """Cuts on one global grid wherever a whole cut fits in a region (dbu); overlapping fills agree."""
+# side of one array of a chunked via, um; the arrays lie far enough apart that Magic does not merge them
+CHUNK = {"Via1": 6.0, "Via2": 6.0, "Via3": 6.0, "Via4": 6.0, "TopVia1": 8.0, "TopVia2": 10.0}
+
+
+def chunk_gap(cut):
     rules = kit.CUT_RULES[cut]
+    return 2 * rules["space"] + rules["size"]
+
+
+def chunks(cut, x1, y1, x2, y2):
+    """Pieces of a rectangle, each at most CHUNK on a side, chunk_gap apart."""
+    size, gap = CHUNK[cut], chunk_gap(cut)
+
+    def spans(a, b):
+        count = max(1, math.ceil((b - a + gap) / (size + gap)))
+        step = (b - a + gap) / count
+        return [(snap(a + k * step), snap(a + k * step + step - gap)) for k in range(count)]
+
+    return [(a, c, b, d) for a, b in spans(x1, x2) for c, d in spans(y1, y2)]
+
+
+def fill_cuts(canvas, cut, region, chunked=True):
+    """Cuts on one global grid wherever a whole cut fits in a region (dbu); overlapping fills agree.
+
+    chunked leaves lanes free of cuts on a global grid, so that the fill falls into
+    separate arrays at most CHUNK on a side."""
+    rules = kit.CUT_RULES[cut]
+    if chunked:
+        pitch = nm(CHUNK[cut] + chunk_gap(cut))
+        box = region.bbox()
+        lanes = db.Region()
+        gap = nm(chunk_gap(cut))
+        x = (box.left // pitch) * pitch - gap
+        while x < box.right:
+            lanes.insert(db.Box(x, box.bottom, x + gap, box.top))
+            x += pitch
+        y = (box.bottom // pitch) * pitch - gap
+        while y < box.top:
+            lanes.insert(db.Box(box.left, y, box.right, y + gap))
+            y += pitch
+        region = region - lanes
     size, pitch = nm(rules["size"]), nm(rules["size"] + rules["space"])
     name = f"fill_{cut}"
     cell = canvas.layout.cell(name)

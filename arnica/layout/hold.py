@@ -11,6 +11,7 @@ from arnica.layout.router import stack_width, via_size
 from arnica.layout.sheets import HOLE_MARGIN, draw_sheet, mbox, region_of, wide_part
 
 LOW = ["Metal2", "Metal3"]
+STRAP = ["Metal2", "Metal3", "Metal4"]
 TOPS = ["TopMetal1", "TopMetal2"]
 MIM_GAP = 2.0           # between neighbouring plates' MIM (TM1.b between their top plates)
 PLATE_OVER = 0.6        # Metal5 round a MIM (MIM.c)
@@ -63,8 +64,7 @@ class Band:
         # the drain sheets over the cascodes reach up past the ring
         self.y_local = snap(power.y1 + 0.5)
         for box in power.collectors.values():
-            for metal in TOPS:
-                canvas.box(metal, box[0], box[3] - 0.5, box[2], self.y_local)
+            canvas.box("TopMetal2", box[0], box[3] - 0.5, box[2], self.y_local)
         self.height = snap(max(2 * PAD_MIN, currents.width_for(half_ma / 2, "TopMetal2"), LANE))
         # The p lane drops to its groups past the n lane's end, which the n lane does not;
         # the n lane is lower by as much as makes the two routes' resistance equal:
@@ -98,13 +98,13 @@ class Band:
                                snap(self.xc + self.pad / 2), snap(ym + self.pad / 2))
             net = f"pwr_{half}"
             lane, first, second = self.lanes[half]
-            record.wire(net, TOPS, (lane[0], y1, self.xc, y2), "x", half_ma / 2)
-            record.wire(net, TOPS, (self.xc, y1, lane[2], y2), "x", half_ma / 2)
+            record.wire(net, ["TopMetal2"], (lane[0], y1, self.xc, y2), "x", half_ma / 2)
+            record.wire(net, ["TopMetal2"], (self.xc, y1, lane[2], y2), "x", half_ma / 2)
             for neck in (first, second):
-                record.wire(net, TOPS, (neck[0], self.y_local, neck[2], y1), "y", half_ma / 2)
+                record.wire(net, ["TopMetal2"], (neck[0], self.y_local, neck[2], y1), "y", half_ma / 2)
 
-    def draw_lanes(self, holes_tm1):
-        """The lanes on both top metals; TopMetal1 is left out over the gate straps under it."""
+    def draw_lanes(self):
+        """The lanes on TopMetal2 alone: Magic takes TopMetal1 under it as a detour."""
         canvas = self.canvas
         for half in ("n", "p"):
             region = region_of(self.lanes[half])
@@ -112,9 +112,7 @@ class Band:
             # the rows of holes pass above and below the pad in the middle of the lane
             height = self.heights[half]
             rows = [height / 5, height * 4 / 5] if height < 50.0 else [height / 6, height / 2 + 10.0, height * 5 / 6]
-            tm2 = draw_sheet(canvas, "TopMetal2", region, "x", keep, rows)
-            tm1 = draw_sheet(canvas, "TopMetal1", region - holes_tm1, "x", keep, rows)
-            fill_cuts(canvas, "TopVia2", (tm1 & tm2).sized(-nm(0.5)) - region_of(self.legs.stacks.get(half, [])).sized(nm(1.0)))
+            draw_sheet(canvas, "TopMetal2", region, "x", keep, rows)
             pad = self.pads[half]
             canvas.label("TopMetal2", f"pwr_{half}", *pad)
             xm, ym = (pad[0] + pad[2]) / 2, (pad[1] + pad[3]) / 2
@@ -193,9 +191,9 @@ class Band:
                 current = max(len(rows) * self.per_plate, self.link_ma)
                 width = size
                 strap = (snap(x - width / 2), bus[1], snap(x + width / 2), self.y_stack)
-                for metal in LOW:
+                for metal in STRAP:
                     canvas.box(metal, *strap)
-                record.wire(group["net"], LOW, (strap[0], bus[3], strap[2], self.y_stack), "y", current)
+                record.wire(group["net"], STRAP, (strap[0], bus[3], strap[2], self.y_stack), "y", current)
                 box = router.via(group["net"], "Metal3", "TopMetal1", x, self.y_stack, current, minimum=size)
                 self.stacks.append(box)
                 self.stack_groups.append(group["half"])
@@ -229,12 +227,11 @@ class Band:
             low = snap(power.y_switch + power.wf_switch + WIDE_SPACE)
             for metal in LOW:
                 canvas.box(metal, x1, low, x2, y_top)
-            canvas.via("Metal2", "Metal5", x1, low, x2, y_top)
+            canvas.via("Metal2", "Metal5", x1, low, x2, y_top, chunked=True)
             self.record.wire("vss", ["Metal2", "Metal3", "Metal4", "Metal5"], (x1, power.y1, x2, y_top), "y",
                              self.core.plates_ma / 2)
             self.gap_straps.append((x1, low, x2, y_top))
-        holes = region_of(self.straps + self.gap_straps).sized(nm(TM1_SPACE))
-        self.draw_lanes(holes)
+        self.draw_lanes()
 
     def _sheet(self):
         """The Metal5 ground sheet under the plates, with its straps down both ends of the block."""

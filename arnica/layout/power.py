@@ -19,6 +19,7 @@ TM2_SPACE = 5.0        # TopMetal2 of different nets along long runs (TM2.bR)
 TV1_INSET = 0.42       # TopVia1 inside TopMetal1 (TV1.d)
 TV2_INSET = 0.5        # TopVia2 inside TopMetal1 and TopMetal2 (TV2.c, TV2.d)
 GATE_METALS = ["Metal1", "Metal2", "Metal3"]
+CASCODE_GATE = ["Metal1", "Metal2", "Metal3", "Metal4"]
 LOW = ["Metal1", "Metal2", "Metal3"]
 HIGH = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 
@@ -53,10 +54,10 @@ def top_stack(canvas, x1, y1, x2, y2, tm1=True, tm2=True):
     """TopVia1 from Metal5 to TopMetal1 and TopVia2 on to TopMetal2 over a rectangle."""
     if tm1:
         canvas.box("TopMetal1", x1, y1, x2, y2)
-        canvas.cut_array("TopVia1", x1 + TV1_INSET, y1 + TV1_INSET, x2 - TV1_INSET, y2 - TV1_INSET)
+        canvas.cut_array("TopVia1", x1 + TV1_INSET, y1 + TV1_INSET, x2 - TV1_INSET, y2 - TV1_INSET, chunked=True)
     if tm2:
         canvas.box("TopMetal2", x1, y1, x2, y2)
-        canvas.cut_array("TopVia2", x1 + TV2_INSET, y1 + TV2_INSET, x2 - TV2_INSET, y2 - TV2_INSET)
+        canvas.cut_array("TopVia2", x1 + TV2_INSET, y1 + TV2_INSET, x2 - TV2_INSET, y2 - TV2_INSET, chunked=True)
 
 
 class PowerBlock:
@@ -88,7 +89,7 @@ class PowerBlock:
         # gate buses and escapes sized for their currents; a switch gate bus is fed from
         # the end at its escape, so there it carries its group's whole gate current
         self.bus_switch = stack_width(self.gate_ma, GATE_METALS[1:])
-        self.bus_cascode = stack_width(self.cgate_ma, GATE_METALS[1:])
+        self.bus_cascode = stack_width(self.cgate_ma, CASCODE_GATE[1:])
         self.escape = stack_width(self.gate_ma, GATE_METALS[1:])
         gap = snap(2 * self.escape + 3 * WIDE_SPACE + 2.0)
         self.gaps = [gap] * 5
@@ -169,7 +170,7 @@ class PowerBlock:
                                   gate_metals=GATE_METALS, bus=self.bus_switch, strip_width=self.strip["switch"])
             column.cascode = Group(canvas, "nmosHV", self.ng_cascode, self.wf_cascode, self.l_cascode,
                                    snap(column.center - wc / 2), self.y_cascode, {"source": LOW, "drain": HIGH},
-                                   gate_side="top", gate_metals=GATE_METALS, bus=self.bus_cascode,
+                                   gate_side="top", gate_metals=CASCODE_GATE, bus=self.bus_cascode,
                                    strip_width=self.strip["cascode"])
         first, last = self.columns[0].cascode, self.columns[-1].cascode
         canvas.box("ThickGateOx", first.left - TGO_OVER - 0.3, self.y_cascode - 0.55,
@@ -283,7 +284,7 @@ class PowerBlock:
             for metal in ("Metal2", "Metal3"):
                 canvas.box(metal, left, y1, right, y2)
             canvas.box("Metal5", left, y1, right, y2)
-            canvas.via("Metal3", "Metal5", left, y1, right, y2)
+            canvas.via("Metal3", "Metal5", left, y1, right, y2, chunked=True)
             net = f"x_{column.half}"
             per_drain = self.drain_ma / len(s.drains)
             per_source = self.drain_ma / len(c.sources)
@@ -304,7 +305,7 @@ class PowerBlock:
         a, b = c[2].x_bus, c[3].x_bus
         for metal in metals:
             canvas.box(metal, a[2] - 0.1, y1, b[0] + 0.1, y2)
-        canvas.via("Metal3", "Metal5", a[2] - 0.1, y1, b[0] + 0.1, y2)
+        canvas.via("Metal3", "Metal5", a[2] - 0.1, y1, b[0] + 0.1, y2, chunked=True)
         record.wire("x_n", metals, (a[2], y1, b[0], y2), "x", imbalance)
         a, b = c[1].x_bus, c[4].x_bus
         ym = snap((y1 + y2) / 2)
@@ -315,26 +316,23 @@ class PowerBlock:
                             imbalance, width=height)
 
     def _collectors(self):
-        """Cascode drains up on Metal4-Metal5 across the gate bus; Metal5 over the whole group,
-        TopMetal1 and TopMetal2 over it from just above the p node link to above the ring."""
+        """Metal5 over each cascode group's fingers, where its drain strips end, and chunked
+        TopVia1 and TopVia2 over it up to the drain sheet on TopMetal2, which runs on up over
+        the gate bus. TopMetal1 lies only where the cuts are: Magic takes a second sheet in
+        parallel as a detour, not as a help."""
         canvas, record = self.canvas, self.record
-        y1, y2 = self.y_collector
         self.collectors = {}
         for column in self.columns:
             if column.half == "dummy":
                 continue
             c = column.cascode
-            c.extend("drain", "gate", y2, ["Metal4", "Metal5"])
             left, right = c.drains[0] - c.widths["Metal4"] / 2, c.drains[-1] + c.widths["Metal4"] / 2
-            canvas.box("Metal4", left, y1, right, y2)
-            canvas.box("Metal5", left, self.y_cascode, right, y2)
+            canvas.box("Metal5", left, self.y_cascode, right, c.top)
             net = f"pwr_{column.half}"
-            per_drain = self.drain_ma / len(c.drains)
-            for x in c.drains:
-                half = c.widths["Metal4"] / 2
-                record.wire(net, ["Metal4", "Metal5"], (x - half, c.top, x + half, y1), "y", per_drain)
-            box = (snap(left), self.drain_bottom, snap(right), y2)
-            top_stack(canvas, *box)
-            record.cuts(net, "TopVia1", box, self.drain_ma)
-            record.cuts(net, "TopVia2", box, self.drain_ma)
+            cuts = (snap(left), self.drain_bottom, snap(right), snap(c.top))
+            top_stack(canvas, *cuts)
+            record.cuts(net, "TopVia1", cuts, self.drain_ma)
+            record.cuts(net, "TopVia2", cuts, self.drain_ma)
+            box = (snap(left), self.drain_bottom, snap(right), self.y_collector[1])
+            canvas.box("TopMetal2", *box)
             self.collectors[column.half, column.center] = box
