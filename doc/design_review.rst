@@ -98,7 +98,10 @@ Findings of the design review
        16.99 ohm per half, chosen with the other sizes by the optimiser on the class-E model of
        the exact network, which the full bench on the schematic checks at the nine points
        before the design file is written.
-     - @R8@
+     - The full bench, rows pout and drain_eff, at every corner on the extracted core with wire
+       resistance. pout meets its limit at all nine points (18.47 dBm to 19.93 dBm) and
+       drain_eff meets it at all nine points (45.03 % at ff and 125 C to 56.17 % at ss and
+       -40 C), as the README's results give them.
    * - R9
      - At VDD = 1.2 V, ff and 125 C or ss and -40 C, no cascode gate keeps both devices of the
        stack within rating at a 4.27 V drain peak.
@@ -285,5 +288,13 @@ model's packages, is case B above. Its case 3 follows.
        35.9 % drain efficiency at ss and 125 C against 43.7 % with capacitance alone, and its
        halves differed by 0.5 dB without mismatch. The extracted wiring from pad to cascode drains
        was 0.86 ohm in one half and 1.53 ohm in the other.
-     - @C3FIX@
-     - @C3COV@
+     - ``parasitics = "rc"`` on pa_core. The layout puts every pin on the symmetry axis, mirrors
+       the two halves, fans each half's drain and ground out from a gap in the rows over wide
+       TopMetal1 and TopMetal2 lanes to pads on the axis over the cascode row, and spreads the
+       hold plates over the cascode groups. ``python -m arnica extracted`` reports each half's
+       drain, node x, gate and source wiring from the extracted netlist.
+     - The full bench on the core extracted with resistance in CI's ``signoff run``: 45.03 % to
+       56.17 % drain efficiency, with 0.064 ohm to 0.070 ohm from pad to cascode drains and
+       0.072 ohm to 0.073 ohm from the vss pin to the switch sources. The margin at ff and 125 C
+       is 0.03 points. ``tests/test_extracted.py`` holds the resistance report against a hand
+       calculation.

@@ -294,18 +294,22 @@ above the grid's best.
 
 ## Layout
 
-The switch row lies under the cascode row, with the two halves' finger groups in ABBA order and
-two-finger dummies at both ends. Each row has its own p+ guard ring, and the two rings share the
-side between the rows, under the bus that joins each switch drain to its cascode source. Each
-chain has an n-well ring round the PMOS groups of each supply and a p+ ring round its NMOS
-groups. The self-bias network, the hold capacitor and the shunt capacitor of each half sit at
-one upper corner, mirrored, beside a ground spine that runs outside the block from the switches'
-ground bus and returns the current of both capacitors. pwr_p and pwr_n are TopMetal2 pads over the shunt capacitors, each
-with a marker (TEXT layer) at the point where the excluded inductor connects.
+The cascode row lies over the switch row across the block, with the two halves' finger groups in
+p n n p order and dummies at both ends, and each row in its own p+ guard ring. The two chains sit
+below the rows on the symmetry axis, mirrored, and the pins of the supplies, the inputs and
+ground lie on the axis, so that both halves are fed over routes of equal length, width and
+layers. Each half's drain, ground and switch gate fan out from a mirror gap in the rows, one each
+side of the axis. Wide TopMetal1 and TopMetal2 lanes lead the drains from the gaps to the pads
+pwr_p and pwr_n, which lie one above the other on the axis, right over the cascode row, each with
+a marker (TEXT layer) where the excluded inductor connects. The hold plates of each half lie in
+two rows along the upper edge, over their own half's cascode groups, each strapped down to the
+cascode gate bus and standing on a Metal5 ground sheet. The rppd legs of each half stand in its
+mirror gap.
 
 Every wire and via is sized for its RMS current from the current limits of the SG13G2 Process
 Specification (section 2.15), which are applied to the RMS current. The currents come from the
-design file's hand estimates. The drain current is taken as twice its DC value, the switch gate
+design file's estimates, which are the model's: the drain current is taken as twice the largest
+DC current of the nine points, the switch gate
 current as 4.5 times C V f (edges of a tenth of the period), the cascode gate current as a sine of
 the rated thin-oxide swing through the cascode's gate capacitance, and the shunt capacitor's
 current from the drain peak. The record of every sized conductor is written beside the GDS, and
@@ -314,34 +318,100 @@ current from the drain peak. The record of every sized conductor is written besi
 ## Results
 
 The full bench (benches/full.sp) runs one transient at VDD = 1.2 V in auto mode through the load
-network: four cycles to settle and five measured, with each cascode gate started at its operating
-point. The figures below are from the `signoff run signoff/pa_core.toml` of the first of the
-three `bash .ci/run` runs on clean clones of this release, on Magic's extraction of the layout
-that `make` draws from designs/sg13g2_1g9.toml (spec/values.csv of that run, which the other two
-runs reproduced byte for byte).
+network: a two-cycle run that corrects the start of the cascode gates, then three cycles to
+settle and three measured, with each cascode gate started at its operating point. The figures
+below are from the `signoff run signoff/pa_core.toml` of the `bash .ci/run` run on a clean clone
+of this release, on Magic's extraction of the layout that `make` draws from
+designs/sg13g2_1g9.toml, with wire resistance and capacitance (spec/values.csv of that run).
 
 | corner | temp (C) | pout (dBm) | drain_eff (%) |
 |---|---|---|---|
-| tt | -40 | 16.91 | 53.9 |
-| tt | 27 | 16.55 | 50.4 |
-| tt | 125 | 15.85 | 44.2 |
-| ss | -40 | 16.65 | 53.9 |
-| ss | 27 | 16.26 | 50.2 |
-| ss | 125 | 15.51 | 43.7 |
-| ff | -40 | 17.09 | 53.7 |
-| ff | 27 | 16.75 | 50.3 |
-| ff | 125 | 16.10 | 44.3 |
+| tt | -40 | 19.73 | 55.09 |
+| tt | 27 | 19.42 | 52.06 |
+| tt | 125 | 18.80 | 46.32 |
+| ss | -40 | 19.45 | 56.17 |
+| ss | 27 | 19.12 | 53.00 |
+| ss | 125 | 18.47 | 47.03 |
+| ff | -40 | 19.93 | 53.44 |
+| ff | 27 | 19.62 | 50.54 |
+| ff | 125 | 19.02 | 45.03 |
 
-pout meets its limit (at least 14 dBm) at every point. drain_eff misses its limit (at least 45 %)
-at 125 C in every corner and stands in signoff/pending. Every figure of the table is the same, at
-the precision printed, as in the previous release, whose third chain stage ran on vdrv. Both
-supplies are at 1.2 V here. The imbalance of the 30 mismatch samples at tt ranges from 0.0009 dB
-to 0.177 dB, within the stretch row (at most 0.2 dB), which gates nothing. The previous release's
-run reached 0.256 dB. The range, back-off and stress rows have no bench yet.
+pout meets its limit (at least 14 dBm) at every point by 4.5 dB or more, and drain_eff meets its
+limit (at least 45 %) at every point, by 0.03 points at ff and 125 C, 1.3 points at tt and
+125 C and 2.0 points at ss and 125 C. The wiring costs 1.9 to 3.0 points against the schematic at
+125 C (48.3 % at ff, 48.9 % at tt and 49.0 % at ss in the optimiser's check), and the margin at
+ff and 125 C is too small to absorb a change in the layout or the extraction. The first power
+half reached 43.7 % to 44.3 % at 125 C on an extraction of capacitance alone.
 
-In the same run, DRC, LVS, extraction (4852 fF of wiring) and the LEF check pass, and the two
-layout faults (drain_short and open_strap) are caught by LVS. The halved_switch and
-swapped_divider faults are planted but cannot be caught yet, as signoff/pending says.
+The layout went through three forms on the way to these figures, each measured with resistance
+extracted at ss and 125 C. The first power half's layout gave 35.9 %, with 0.86 ohm and 1.53 ohm
+from pad to cascode drains. A first layout of the design of an earlier run of the search (switch
+1600 um, cascode 3480 um), with the pads beside the cascode row and the hold spread along the
+gate bus, gave 42.5 %, with 0.26 ohm of drain and 0.22 ohm to 0.32 ohm of source wiring. Its
+halves differed by 1 dB without mismatch; its supply pins sat at one side, and the n chain lagged
+the p chain by 1 ps, 4 ps and 9 ps after its first three stages and by 18.5 ps at the switch gate.
+The layout of this release puts every pin on the axis and mirrors the halves, and gives 47.0 %.
+Schematic runs with one added resistor at tt and 27 C put the cost of 0.25 ohm in the drain at
+2.3 points, of 0.3 ohm in the source at 2.1 points and of 0.5 ohm in the cascode gate path at 0.8
+points, and of 2 ohm in the switch gate at 0.06 points.
+
+`python -m arnica extracted` reads the extracted netlist of the same run (tt, 27 C) and gives
+the resistance of each net's wiring between two sets of terminals, each set joined, and the
+net's wiring capacitance to every other net. The netlist holds 41969 wiring resistors, 332
+wiring capacitors and 2234 devices. The block is 780.1 um by 311.8 um (0.243 mm^2).
+
+| half | net | R (ohm) | C (fF) | between |
+|---|---|---|---|---|
+| p | drain | 0.070 | 1209 | pad and the cascode drains |
+| p | node x | 0.044 | 1815 | the cascode sources and the switch drains |
+| p | switch gate | 2.072 | 588 | the chain's output and the switch gates |
+| p | cascode gate | 0.108 | 1495 | the self-bias and hold terminals and the cascode gates |
+| p | source | 0.072 | | the vss pin and the switch sources |
+| n | drain | 0.064 | 1127 | pad and the cascode drains |
+| n | node x | 0.044 | 1704 | the cascode sources and the switch drains |
+| n | switch gate | 2.044 | 590 | the chain's output and the switch gates |
+| n | cascode gate | 0.108 | 1553 | the self-bias and hold terminals and the cascode gates |
+| n | source | 0.073 | | the vss pin and the switch sources |
+
+In the same run, DRC, LVS, extraction with resistance and the LEF check pass. The drain_short
+and open_strap faults could not be planted, because their patches no longer applied to the
+merged layout generator; the patches are renewed in this release after that run. The
+halved_switch fault ran but gave no figure: signoff runs a fault's spec rows on its own
+extraction without LVS, so that netlist lacks the schematic's internal net names, and the full
+bench's start of the cascode gates (`.ic v(xdut.xp_cg)`) stops ngspice at all nine points. It
+stands in signoff/pending as a `tool:` row. Before it was planted, `python -m arnica faults`
+gave the halved design 46.6 % to 55.6 % on the schematic (47.0 % at ff and 125 C, 46.6 % at ss
+and 125 C), 1.3 to 2.4 points under the design, which on the schematic is not under the limit.
+The swapped_divider fault stays open until the stress bench exists.
+
+### Imbalance
+
+The imbalance row compares the fundamental amplitudes at the two drains over 30 mismatch samples
+at tt and 27 C. Mismatch in a chain shifts the switching instants of its half against the other
+half, and the stage turns that skew into a difference in amplitude. The studies below ran
+`signoff sim signoff/pa_core.toml full --schematic --corner tt --samples 30 --at temp=27 --seed N`
+on the schematic.
+
+On the design of an earlier run of the search (switch 1600 um, last chain stage 126 um), a
+chain that tapered by 3 from a first stage of 4.7 um gave a spread (standard deviation) of
+0.097 dB and a largest sample of 0.47 dB, 0.32 dB and 0.33 dB at seeds 1, 2 and 3. With the
+kit's mismatch switched off (mm_ok=0) on all devices but one group at a time (seed 3, first
+stage 28 um), the spread split into 0.032 dB from the first three chain stages, 0.034 dB from the
+last stage, 0.015 dB from the switch and cascode and 0.0007 dB from the rppd legs and MIM plates.
+A first stage of 28 um, with the next two stages growing from it to the last, brought the
+spread to 0.052 dB to 0.057 dB at the three seeds. First stages of 40 um and 56 um did not lower
+the largest sample further, because the last stage then dominates, and the drive bound of the
+search sets the last stage's size.
+
+The design therefore never makes its first stage narrower than 28 um. On the committed design
+the spread is 0.055 dB, 0.054 dB and 0.065 dB at seeds 1, 2 and 3, and one sample of 30 lies
+over 0.2 dB at each seed (0.266 dB, 0.251 dB and 0.232 dB). The row is a stretch row, which gates
+nothing, and its miss stands in this section and in the closing note of the release.
+
+On the extracted core, the signoff run's 30 samples at the configured seed lie between
+0.036 dB and 0.145 dB (mean 0.092 dB, spread 0.026 dB), within the stretch row. Without mismatch
+the extracted halves differ by 0.084 dB to 0.110 dB at the nine points, so there the layout's
+remaining asymmetry sets most of the imbalance.
 
 ### Mid supply
 
