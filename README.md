@@ -376,13 +376,15 @@ wiring capacitors and 2234 devices. The block is 780.1 um by 311.8 um (0.243 mm^
 In the same run, DRC, LVS, extraction with resistance and the LEF check pass. The drain_short
 and open_strap faults could not be planted, because their patches no longer applied to the
 merged layout generator; the patches are renewed in this release after that run. The
-halved_switch fault ran but gave no figure: signoff runs a fault's spec rows on its own
-extraction without LVS, so that netlist lacks the schematic's internal net names, and the full
-bench's start of the cascode gates (`.ic v(xdut.xp_cg)`) stops ngspice at all nine points. It
-stands in signoff/pending as a `tool:` row. Before it was planted, `python -m arnica faults`
-gave the halved design 46.6 % to 55.6 % on the schematic (47.0 % at ff and 125 C, 46.6 % at ss
-and 125 C), 1.3 to 2.4 points under the design, which on the schematic is not under the limit.
-The swapped_divider fault stays open until the stress bench exists.
+halved_switch fault ran but gave no figure. Its build draws the halved design (switch 800 um in
+320 fingers of 2.5 um), and LVS of that layout, run afterwards on a copy of the project, fails:
+the cascode gates and node x of the halved core touch vss. signoff runs a fault's spec rows without LVS, so
+the extracted netlist has no internal net names, and the full bench's start of the cascode gates
+(`.ic v(xdut.xp_cg)`) stops ngspice at all nine points. The fault stands in signoff/pending with
+that reason. Before it was planted, `python -m arnica faults` gave the halved design 46.3 % to
+55.3 % on the schematic (46.7 % at ff and 125 C, 46.3 % at ss and 125 C), 1.6 to 2.7 points under
+the design and over the limit there; on the extracted core the design's own margin at ff and
+125 C is 0.03 points. The swapped_divider fault stays open until the stress bench exists.
 
 ### Imbalance
 
@@ -466,37 +468,38 @@ drain to its cascode gate returns current from VCAS into the stage supply.
 
 ## Tests and run time
 
-`make test` runs pytest (496 tests and 11 listed misses, about 90 s) and then `signoff run` on
-both blocks. pytest includes the mid-supply bench at its 15 points, the model against the full
-bench on the schematic at its ten points and against the ideal-switch deck at three networks, a
-regeneration of the tt_27 switch tables (about 10 s), the first compilation of the model's
-kernels in a fresh clone (about 15 s), and a test that starts four PCell loaders sharing one
-TMPDIR at the same moment, five times over. The listed misses are the mid-supply point at ff,
-125 C and 0.5 V, the four model points above, the size that the table tests aim at, and five
+`make test` runs pytest (584 tests and 16 listed misses, about 4 minutes) and then `signoff run`
+on both blocks. pytest includes the mid-supply bench at its 15 points, the model against the
+full bench on the schematic at its ten points and against the ideal-switch deck at three
+networks, a short seeded search that must repeat itself, a regeneration of the tt_27 switch
+tables (about 10 s), the first compilation of the model's kernels in a fresh clone (about 15 s),
+and a test that starts four PCell loaders sharing one TMPDIR at the same moment, five times over.
+The listed misses are the three mid-supply points, the six model points at mid supply, the
+model's drive power against the mid-supply bench, the size that the table tests aim at, and five
 points where lv_ron_w lies more than 5 % under vds/id at the nearest usable point of lv_id_w.
 That point is at 75 mV against the table's 25 mV, and a line through the points at 75 mV and
-150 mV meets lv_ron_w within 1.5 % at all nine points.
+150 mV meets lv_ron_w within 1.5 % at all nine points. tests/cases/regenerate.py writes the
+broken design files of tests/cases/design and the patches of tests/faults that follow the design
+file, after a new search.
 
-On this machine (8 cores, as `nproc` reports), fresh clones with an empty HOME ran
-`bash .ci/run` green at two commits of this release, in 686 s and 732 s of wall time, each
-including about a minute to set up build/venv. In the second, the pa_core sign-off spent 299 s on
-the spec rows, 267 s on the faults and 42 s on DRC. On
-another fresh clone with an empty HOME and PDK_ROOT set, `make` (which set up build/venv) and
-then `make test` passed, in 61 s and 642 s. The previous release passed three consecutive
-clean-clone runs of `bash .ci/run`.
+@CIRUNS@
 
-One full-bench transient on the extracted core (tt, 27 C, 1120 device instances, 94 wiring
-capacitances and 6 resistors) takes 43.0 s of CPU time with one ngspice thread, as
-`/usr/bin/time` measured it on the deck that the third run's sign-off wrote, with the machine
-otherwise idle. The bench keeps its transient short to achieve this: four cycles to settle and
-five to measure, and a 10 ps ceiling on the time step, which moved pout by 0.02 dB against a 2 ps
-ceiling and cut the run threefold.
+One full-bench transient on the core extracted with resistance (tt, 27 C, 2234 device instances,
+41969 wiring resistors and 332 wiring capacitances) took 184 s of CPU time and 187 s of wall time with one ngspice thread, as `/usr/bin/time` measured it on the deck that the first clean-clone run's sign-off wrote, with other runs sharing the cores; it gave the same pout and drain_eff as that run. Extraction with resistance took
+403 s of the sign-off run, against 80 s for capacitance alone on the first power half. The bench
+keeps its transient short: a two-cycle run that corrects the start of the cascode gates, three
+cycles to settle and three to measure, a 10 ps ceiling on the time step, and the KLU solver,
+which on the first power half's RC extraction ran a two-cycle transient in 13 s of CPU time
+against 65 s for ngspice's default Sparse 1.3 with the same figures to five digits.
 
 The plan budgets 60 core-minutes for all spec simulations and assumes transients of at most 20 s.
 The full bench needs 39 transients (9 corner points and 30 mismatch samples for the imbalance
-row), which is about 28 core-minutes, nearly half the budget. The transient takes 2.2 times the
-plan's assumption, so the sweep and stress benches will not fit beside it until the transient is
-made faster or the bench forms are cut further.
+row), which at the measured transient is about 120 core-minutes, over the whole budget before the
+sweep and stress benches exist. The pa_core sign-off spent 1916 s on the spec rows in the first
+clean-clone run of this release, with other runs sharing the cores. The sweep and stress benches
+will not fit within the plan's 30-minute aim until the extracted core simulates faster, for
+example with fewer wiring nodes or a reduced RC network, or the mismatch samples run on a
+lighter bench.
 
 ## Open items
 
