@@ -282,7 +282,7 @@ def verification_jobs(design, sweep, out):
 
 
 def judge(problem, label, vdd, solved, ngspice):
-    """The misses of one verified point: limits and ratings on ngspice's figures, and disagreement with the model."""
+    """The misses of one checked point: limits and ratings on ngspice's figures, and disagreement with the model."""
     spec = problem.spec
     misses = []
     if math.isclose(vdd, problem.vdd):

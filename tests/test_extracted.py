@@ -3,7 +3,7 @@ import pytest
 from arnica import extracted
 from arnica.errors import ArnicaError
 
-# two half cores drawn by hand: the drain of each reaches its two cascode fingers through a
+# two half cores written out for the test: the drain of each reaches its two cascode fingers through a
 # trunk and two branches, so the hand calculation is a series and a parallel resistance
 HALF = """Rw{k}0 pwr_{h} pwr_{h}__a {trunk}
 Rw{k}1 pwr_{h}__a pwr_{h}__t1 {branch}
