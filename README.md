@@ -320,8 +320,8 @@ current from the drain peak. The record of every sized conductor is written besi
 The full bench (benches/full.sp) runs one transient at VDD = 1.2 V in auto mode through the load
 network: a two-cycle run that corrects the start of the cascode gates, then three cycles to
 settle and three measured, with each cascode gate started at its operating point. The figures
-below are from the `signoff run signoff/pa_core.toml` of the `bash .ci/run` run on a clean clone
-of this release, on Magic's extraction of the layout that `make` draws from
+below are from the `signoff run signoff/pa_core.toml` of the passing `bash .ci/run` run on a
+clean clone of this release (the second of the two below, whose figures equal the first's), on Magic's extraction of the layout that `make` draws from
 designs/sg13g2_1g9.toml, with wire resistance and capacitance (spec/values.csv of that run).
 
 | corner | temp (C) | pout (dBm) | drain_eff (%) |
@@ -336,9 +336,9 @@ designs/sg13g2_1g9.toml, with wire resistance and capacitance (spec/values.csv o
 | ff | 27 | 19.62 | 50.54 |
 | ff | 125 | 19.02 | 45.03 |
 
-pout meets its limit (at least 14 dBm) at every point by 4.5 dB or more, and drain_eff meets its
+pout meets its limit (at least 14 dBm) at every point by 4.4 dB or more, and drain_eff meets its
 limit (at least 45 %) at every point, by 0.03 points at ff and 125 C, 1.3 points at tt and
-125 C and 2.0 points at ss and 125 C. The wiring costs 1.9 to 3.0 points against the schematic at
+125 C and 2.0 points at ss and 125 C. The wiring costs 2.0 to 3.3 points against the schematic at
 125 C (48.3 % at ff, 48.9 % at tt and 49.0 % at ss in the optimiser's check), and the margin at
 ff and 125 C is too small to absorb a change in the layout or the extraction. The first power
 half reached 43.7 % to 44.3 % at 125 C on an extraction of capacitance alone.
@@ -373,9 +373,8 @@ wiring capacitors and 2234 devices. The block is 780.1 um by 311.8 um (0.243 mm^
 | n | cascode gate | 0.108 | 1553 | the self-bias and hold terminals and the cascode gates |
 | n | source | 0.073 | | the vss pin and the switch sources |
 
-In the same run, DRC, LVS, extraction with resistance and the LEF check pass. The drain_short
-and open_strap faults could not be planted, because their patches no longer applied to the
-merged layout generator; the patches are renewed in this release after that run. The
+In the same run, DRC, LVS, extraction with resistance and the LEF check pass, and LVS catches the
+drain_short and open_strap faults. The
 halved_switch fault ran but gave no figure. Its build draws the halved design (switch 800 um in
 320 fingers of 2.5 um), and LVS of that layout, run afterwards on a copy of the project, fails:
 the cascode gates and node x of the halved core touch vss. signoff runs a fault's spec rows without LVS, so
@@ -482,7 +481,17 @@ That point is at 75 mV against the table's 25 mV, and a line through the points 
 broken design files of tests/cases/design and the patches of tests/faults that follow the design
 file, after a new search.
 
-@CIRUNS@
+On this machine (8 cores, as `nproc` reports), fresh clones with an empty HOME ran `bash .ci/run`
+at two commits of this release. The first ended in SIGNOFF FAIL after 2611 s, because the
+drain_short and open_strap patches no longer applied to the merged layout generator. The second,
+with the patches renewed, passed in 2480 s of wall time (41 minutes, within the 60 that CI
+allows and over the plan's 30-minute aim): pa_core ended in SIGNOFF OPEN with DRC, LVS,
+extraction with resistance, the LEF check, pout and drain_eff passing, the drain_short and
+open_strap faults caught, and the halved_switch and swapped_divider faults open on the pending
+list. Its pa_core sign-off spent 1769 s on the spec rows, 396 s on the faults, 353 s on
+extraction and 108 s on DRC, and its spec/values.csv equals that of the first run. The commits
+after it change the README, the design review, the reasons of signoff/pending and the wording of
+two comments.
 
 One full-bench transient on the core extracted with resistance (tt, 27 C, 2234 device instances,
 41969 wiring resistors and 332 wiring capacitances) took 184 s of CPU time and 187 s of wall time with one ngspice thread, as `/usr/bin/time` measured it on the deck that the first clean-clone run's sign-off wrote, with other runs sharing the cores; it gave the same pout and drain_eff as that run. Extraction with resistance took
