@@ -44,8 +44,9 @@ class Core:
         # the hold plates return their current through a strap in each mirror gap
         counts, per_plate = self.hold
         self.plates_ma = sum(counts) * per_plate
+        self.strap_width = snap(stack_width(self.plates_ma / 2, ["Metal2", "Metal3", "Metal4", "Metal5"]))
         self.power = PowerBlock(self.canvas, self.record, self.router, design, self.loads, 0.0, 0.0,
-                                vss_height=4.0)
+                                vss_height=4.0, gap_strap=self.strap_width)
         self.xc = self.power.xc
         self.gaps = [self.power.mirror_gap(-1), self.power.mirror_gap(1)]
         self._bottom()
@@ -135,8 +136,7 @@ class Core:
         """The lower part of each mirror gap's ground strap, on Metal4-Metal5 over the switch
         gates' escapes; the band takes it on up to the plates' ground sheet."""
         power = self.power
-        width = snap(stack_width(self.plates_ma / 2, ["Metal2", "Metal3", "Metal4", "Metal5"]))
-        self.strap_width = width
+        width = self.strap_width
         boxes = []
         for g in self.gaps:
             box = (snap(g - width / 2), power.y_vss[0], snap(g + width / 2), power.y1)

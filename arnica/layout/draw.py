@@ -97,6 +97,10 @@ class Canvas:
         self.top.shapes(self.layer(layer, 25)).insert(text)
         self.pins.append((name, layer, (x1, y1, x2, y2)))
 
+    def net_label(self, layer, name, x, y):
+        """A text that names an inner net on the metal under it, without a pin shape."""
+        self.top.shapes(self.layer(layer, 25)).insert(db.Text(name, db.Trans(nm(x), nm(y))))
+
     def text(self, layer, string, x, y):
         self.top.shapes(self.layer(layer)).insert(db.Text(string, db.Trans(nm(x), nm(y))))
 

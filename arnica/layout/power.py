@@ -13,6 +13,8 @@ WIDE_SPACE = 0.6       # Metal2 to Metal5 space beside wide lines (Mn.f)
 RING_MARGIN = 1.2      # from the active area to the inner edge of a ring
 TGO_OVER = 0.4
 COLLECTOR = 2.4        # height of the drain collector above the cascodes
+COLLECTOR_CUTS = 3.0   # least height of the drain's TopVia1 and TopVia2 over a cascode group
+GROUP_EDGE = 0.2       # strips and buses reach at most this far beyond a group's active area
 X_IMBALANCE = 0.1      # share of a group's current that may cross between the groups of a half
 TM1_SPACE = 1.64       # TopMetal1 of different nets (TM1.b)
 TM2_SPACE = 5.0        # TopMetal2 of different nets along long runs (TM2.bR)
@@ -74,7 +76,7 @@ class PowerBlock:
     the switch gates of a p and an n group leave through that gap side by side.
     """
 
-    def __init__(self, canvas, record, router, design, loads, x0, y0, vss_height=2.0, bus_ma=0.0):
+    def __init__(self, canvas, record, router, design, loads, x0, y0, vss_height=2.0, bus_ma=0.0, gap_strap=0.0):
         self.canvas, self.record, self.router = canvas, record, router
         switch, cascode = design["switch"], design["cascode"]
         self.ng_switch, self.ng_cascode = switch["ng"] // 2, cascode["ng"] // 2
@@ -92,7 +94,11 @@ class PowerBlock:
         self.bus_cascode = stack_width(self.cgate_ma, CASCODE_GATE[1:])
         self.escape = stack_width(self.gate_ma, GATE_METALS[1:])
         gap = snap(2 * self.escape + 3 * WIDE_SPACE + 2.0)
-        self.gaps = [gap] * 5
+        # A mirror gap also holds a ground strap over the full height of the rows, which must keep
+        # clear of the strips and buses at the groups' edges. A narrow switch has narrow escapes,
+        # and a gap sized by them alone put the strap over node x and the cascode gates.
+        mirror = max(gap, snap(gap_strap + 2 * (WIDE_SPACE + GROUP_EDGE)))
+        self.gaps = [gap, mirror, gap, mirror, gap]
         width = max(active_width(self.ng_switch, self.l_switch), active_width(self.ng_cascode, self.l_cascode))
         dummy = max(active_width(2, self.l_switch), active_width(2, self.l_cascode))
 
@@ -151,6 +157,7 @@ class PowerBlock:
         self._vss_bus()
         self._x_buses()
         self._collectors()
+        self._net_labels()
 
     def _devices(self):
         canvas = self.canvas
@@ -315,6 +322,18 @@ class PowerBlock:
         self.router.segment("x_p", ["TopMetal1"], (snap((a[0] + a[2]) / 2), ym), (snap((b[0] + b[2]) / 2), ym),
                             imbalance, width=height)
 
+    def _net_labels(self):
+        """Each half's node x, switch gate and cascode gate named in the top cell as the schematic's
+        instance and net (xp_cg for cg of xp), so that a bench finds them in an extraction that LVS
+        has not named."""
+        for column in self.columns:
+            if column.half == "dummy":
+                continue
+            for layer, net, (x1, y1, x2, y2) in (("Metal5", "x", column.x_bus),
+                                                 ("Metal3", "g", column.switch.gate_bus),
+                                                 ("Metal4", "cg", column.cascode.gate_bus)):
+                self.canvas.net_label(layer, f"x{column.half}_{net}", snap((x1 + x2) / 2), snap((y1 + y2) / 2))
+
     def _collectors(self):
         """Metal5 over each cascode group's fingers, where its drain strips end, and chunked
         TopVia1 and TopVia2 over it up to the drain sheet on TopMetal2, which runs on up over
@@ -327,9 +346,12 @@ class PowerBlock:
                 continue
             c = column.cascode
             left, right = c.drains[0] - c.widths["Metal4"] / 2, c.drains[-1] + c.widths["Metal4"] / 2
-            canvas.box("Metal5", left, self.y_cascode, right, c.top)
+            # Short fingers leave no room for the cuts under the top of the group, so the Metal5
+            # then goes on up over the gate bus, which stays on Metal1 to Metal4.
+            top = snap(max(c.top, self.drain_bottom + COLLECTOR_CUTS))
+            canvas.box("Metal5", left, self.y_cascode, right, top)
             net = f"pwr_{column.half}"
-            cuts = (snap(left), self.drain_bottom, snap(right), snap(c.top))
+            cuts = (snap(left), self.drain_bottom, snap(right), top)
             top_stack(canvas, *cuts)
             record.cuts(net, "TopVia1", cuts, self.drain_ma)
             record.cuts(net, "TopVia2", cuts, self.drain_ma)
