@@ -10,7 +10,7 @@ from arnica import verify
 from arnica.compare import read_tolerance
 from arnica.design import load_design
 from arnica.errors import ArnicaError
-from arnica.optimise import RATED, cascode_gate_f_um, estimates_for_bench
+from arnica.optimise import RATED, cascode_gate_f_um
 from arnica.spec import load_spec
 from arnica.tables import load_point
 
@@ -74,7 +74,6 @@ def run(args):
     jobs = []
     for k, values in enumerate(points):
         candidate = sizing.compose(spec, values, gate_f_um)
-        candidate["estimates"] = estimates_for_bench(spec, candidate)
         jobs.append((f"grid {k + 1}", verify.run_full,
                      (candidate, CORNER, TEMP, vdd, Path(args.out) / "runs" / f"{k + 1:03d}")))
     jobs.append(("optimiser's design", verify.run_full, (chosen, CORNER, TEMP, vdd, Path(args.out) / "runs" / "design")))

@@ -5,7 +5,7 @@ import re
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
-from arnica.design import gate_voltage, load_design
+from arnica.design import load_design
 from arnica.errors import ArnicaError
 from arnica.layout.kit import pdk_root
 from arnica.ngspice import corner_header, run_deck
@@ -26,7 +26,7 @@ FIGURES = ("pout_dbm", "pout_mw", "drain_eff_pct", "tap_p_mw", "tap_n_mw", "taps
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
-def deck_text(bench_text, bench_dir, corner, temp, vdd, cg_init, kit):
+def deck_text(bench_text, bench_dir, corner, temp, vdd, kit):
     """The bench with the corner's models, temperature and supply, and its includes made absolute."""
     lines = bench_text.splitlines()
     if not lines or lines[0].startswith("."):
@@ -38,7 +38,7 @@ def deck_text(bench_text, bench_dir, corner, temp, vdd, cg_init, kit):
         if match and not os.path.isabs(match.group(1)):
             line = f".include {(Path(bench_dir) / match.group(1)).resolve()}"
         elif re.match(r"(?i)^\.param\s+vdd=", line):
-            line = f".param vdd={vdd:g} cg_init={cg_init:.4f} vcas={VCAS_V:g}"
+            line = f".param vdd={vdd:g} vcas={VCAS_V:g}"
         body.append(line)
     if not any(line.startswith(".param vdd=") for line in body):
         raise ArnicaError("the bench deck has no '.param vdd=' line to set the supply on")
@@ -74,10 +74,10 @@ def judge(figures):
     return worst, drawn[worst], miss
 
 
-def run_point(bench, corner, temp, vdd, cg_init, folder, kit):
+def run_point(bench, corner, temp, vdd, folder, kit):
     if not Path(bench).is_file():
         raise ArnicaError(f"{bench}: no such bench deck")
-    run_deck(deck_text(bench.read_text(), bench.parent, corner, temp, vdd, cg_init, kit), folder, kit)
+    run_deck(deck_text(bench.read_text(), bench.parent, corner, temp, vdd, kit), folder, kit)
     return log_figures(Path(folder) / "run.log")
 
 
@@ -95,8 +95,8 @@ def log_figures(log, names=FIGURES):
 
 def sweep(design_path, out=OUT, points=POINTS, supplies=SUPPLIES_V, workers=None, progress=print, bench=BENCH):
     """Run the bench at every point and supply, one ngspice thread a run, and return one row each."""
-    design = load_design(design_path)
-    resistors = {name: leg["r_ohm"] for name, leg in design["bias"].items()}
+    # the bench runs the committed cells/pa_core.spice, so the design file is only checked
+    load_design(design_path)
     kit = pdk_root()
     jobs = [(corner, temp, vdd) for corner, temp in points for vdd in supplies]
     workers = workers or os.cpu_count() or 1
@@ -105,8 +105,7 @@ def sweep(design_path, out=OUT, points=POINTS, supplies=SUPPLIES_V, workers=None
         futures = {}
         for corner, temp, vdd in jobs:
             folder = Path(out) / f"{corner}_{temp:g}C_{vdd:.2f}V"
-            cg_init = gate_voltage(resistors, vdd, VCAS_V)
-            futures[pool.submit(run_point, Path(bench), corner, temp, vdd, cg_init, folder, kit)] = (corner, temp, vdd)
+            futures[pool.submit(run_point, Path(bench), corner, temp, vdd, folder, kit)] = (corner, temp, vdd)
         for done in as_completed(futures):
             corner, temp, vdd = futures[done]
             figures = done.result()

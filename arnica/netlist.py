@@ -6,7 +6,6 @@ from arnica.design import load_design, replace_file, shown_path
 CELL = Path("cells/pa_core.spice")
 LOAD = Path("benches/include/load_network.spice")
 FIXED = Path("benches/include/load_network_fixed.spice")
-BIAS = Path("benches/include/pa_core_bias.spice")
 
 # diffusion lengths of the kit's MOS cards (z1 at an outer source, z2 shared between two fingers)
 KIT_Z1_UM = 0.34
@@ -104,11 +103,6 @@ def load_text(design, header, fixed):
     return "\n".join(lines) + "\n"
 
 
-def bias_text(design, header):
-    return "\n".join(header + ["* operating point of the self-biased cascode gates, for .ic",
-                               f".param cg_init={design['estimates']['cg_v']:g}"]) + "\n"
-
-
 def write_all(design_path, root="."):
     design = load_design(design_path)
     shown = shown_path(design_path, root)
@@ -117,7 +111,6 @@ def write_all(design_path, root="."):
         CELL: cell_text(design, header),
         LOAD: load_text(design, header, fixed=False),
         FIXED: load_text(design, header, fixed=True),
-        BIAS: bias_text(design, header),
     }
     written = []
     for relative, text in texts.items():

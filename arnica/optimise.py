@@ -242,17 +242,11 @@ def estimates(problem, design):
         "least_pout_dbm": round(min(r["pout_dbm"] for r in rows.values()), 2),
         "least_drain_eff_pct": round(min(r["drain_eff_pct"] for r in rows.values()), 1),
         "peak_factor": round(max(r["peak_factor"] for r in rows.values()), 3),
-        # the bias file starts the benches' cascode gates at the network's DC level
+        # the network's DC level with the drain at the supply, nominal and with rc and rs swapped
         "cg_v": round(sizing.gate_voltage(resistors, problem.vdd, vcas), 3),
         "cg_swapped_v": round(sizing.gate_voltage(resistors, problem.vdd, vcas, swapped=True), 3),
         "taps_mw": round(max(r["taps_mw"] for r in rows.values()), 2),
     }
-
-
-def estimates_for_bench(spec, design):
-    """What the netlist writers need of the estimates: the cascode gate's DC level at full supply."""
-    resistors = {name: leg["r_ohm"] for name, leg in design["bias"].items()}
-    return {"cg_v": round(sizing.gate_voltage(resistors, spec["supply"]["vdd_max_v"], spec["supply"]["vcas_v"]), 3)}
 
 
 def method_text(spec, generations, members, seed, sweep):
@@ -266,8 +260,8 @@ def method_text(spec, generations, members, seed, sweep):
             f"{spec['target']['peak_factor_max']:g} times the supply at {len(sweep)} supplies from "
             f"{min(sweep):g} V to {max(sweep):g} V. The full bench on the schematic checked it in ngspice at the nine "
             f"points at {max(sweep):g} V and {min(sweep):g} V before this file was written. The estimates are "
-            f"the model's at the nine points at {max(sweep):g} V, except cg_v, the network's DC level at which the "
-            f"benches start the cascode gates.")
+            f"the model's at the nine points at {max(sweep):g} V, except cg_v, the network's DC level of the cascode "
+            f"gates with the drain at the supply.")
 
 
 # verification on the schematic

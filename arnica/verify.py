@@ -7,11 +7,10 @@ from pathlib import Path
 import numpy as np
 
 from arnica.corners import CORNERS
-from arnica.design import gate_voltage
 from arnica.errors import ArnicaError
-from arnica.midsupply import VCAS_V, deck_text, log_figures
+from arnica.midsupply import deck_text, log_figures
 from arnica.model import peak, stack_pairs
-from arnica.netlist import bias_text, cell_text, load_text
+from arnica.netlist import cell_text, load_text
 from arnica.ngspice import fresh_folder, kit_folder, run_deck
 from arnica.waves import read_waves
 
@@ -154,9 +153,7 @@ def full_deck(design, corner, temp, vdd, folder, kit, bench=FULL_BENCH, correcti
         texts = {
             "cells/pa_core.spice": cell_text(design, HEADER),
             "include/load_network.spice": load_text(design, HEADER, fixed=False),
-            "include/pa_core_bias.spice": bias_text(design, HEADER),
         }
-        resistors = {name: leg["r_ohm"] for name, leg in design["bias"].items()}
     except KeyError as error:
         raise ArnicaError(f"design: {error.args[0]}: missing") from None
     try:
@@ -178,15 +175,14 @@ def full_deck(design, corner, temp, vdd, folder, kit, bench=FULL_BENCH, correcti
     for relative, text in texts.items():
         (folder / relative).parent.mkdir(parents=True, exist_ok=True)
         (folder / relative).write_text(text)
-    cg_init = gate_voltage(resistors, vdd, VCAS_V)
-    return deck_text("\n".join(lines) + "\n", folder, corner, temp, vdd, cg_init, kit)
+    return deck_text("\n".join(lines) + "\n", folder, corner, temp, vdd, kit)
 
 
 def _without_correction(lines, bench):
-    """The deck without its two-cycle run that corrects the start of the cascode gates."""
+    """The deck without its two-cycle run that corrects the start of the cascode gates; the op start stays."""
     starts = [k for k, line in enumerate(lines) if re.match(r"^tran\s", line)]
-    ends = [k for k, line in enumerate(lines) if line.strip() == "reset"]
-    if len(starts) != 1 or len(ends) != 1 or ends[0] < starts[0]:
+    ends = [k for k, line in enumerate(lines) if line.strip() == "reset" and starts and k > starts[0]]
+    if len(starts) != 1 or not ends:
         raise ArnicaError(f"{bench}: no single 'tran' to 'reset' block of the start correction to take out")
     return lines[:starts[0]] + lines[ends[0] + 1:]
 

@@ -1,6 +1,5 @@
 * pa_core at full power: VDD = 1.2 V through the load network, auto mode
 .include include/load_network.spice
-.include include/pa_core_bias.spice
 .param vdd=1.2 vcas=2.5
 .param period={1/1.9e9} edge=20p
 
@@ -17,8 +16,9 @@ vinn in_n 0 pulse(0 1.2 {period/2} {edge} {edge} {period/2-edge} {period})
 xdut in_p in_n pwr_p pwr_n vdrv vddl vcas 0 pa_core
 xload pwr_p pwr_n drv_p drv_n ct out load_network
 
-* The cascode gates settle over about 100 cycles, so they start at their operating point.
-.param cg_p_init={cg_init} cg_n_init={cg_init}
+* The cascode gates settle over about 100 cycles, so they start at their operating point; the op
+* at the head of the control section replaces these placeholders with this netlist's own levels.
+.param cg_p_init=0 cg_n_init=0
 .ic v(xdut.xp.cg)={cg_p_init} v(xdut.xn.cg)={cg_n_init}
 
 * three cycles to settle, then three kept, with a step of 1/256 cycle for the resampling; on the
@@ -34,6 +34,14 @@ xload pwr_p pwr_n drv_p drv_n ct out load_network
 
 .control
 set num_threads=1
+
+* The gates start at this netlist's op. ngspice ignores .ic in an op, so it gives their free DC level.
+op
+let cg_p_op = v(xdut.xp.cg)
+let cg_n_op = v(xdut.xn.cg)
+alterparam cg_p_init = $&cg_p_op
+alterparam cg_n_init = $&cg_n_op
+reset
 
 * The first cycle of switching pulls each gate off its operating point by the charge that the
 * cascode's channel then takes. A two-cycle run measures that step, and the start is raised by it.

@@ -1,8 +1,8 @@
 * pa_core at mid supply: VDD = vdrv through the load network, auto mode, one point
 .include include/load_network.spice
 .include ../cells/pa_core.spice
-* vdd and cg_init come from the runner (python -m arnica midsupply)
-.param vdd=0.6 cg_init=1.0 vcas=2.5
+* vdd comes from the runner (python -m arnica midsupply)
+.param vdd=0.6 vcas=2.5
 .param period={1/1.9e9} edge=20p
 
 * supplies: the stage supply feeds the taps and the last chain stage alike
@@ -18,7 +18,8 @@ vinn in_n 0 pulse(0 1.2 {period/2} {edge} {edge} {period/2-edge} {period})
 xdut in_p in_n pwr_p pwr_n vdrv vddl vcas 0 pa_core
 xload pwr_p pwr_n drv_p drv_n ct out load_network
 
-.param cg_p_init={cg_init} cg_n_init={cg_init}
+* placeholders that the op of the same run replaces, as in the full bench
+.param cg_p_init=0 cg_n_init=0
 .ic v(xdut.xp.cg)={cg_p_init} v(xdut.xn.cg)={cg_n_init}
 
 * four cycles to settle, then five kept, as in the full bench
@@ -26,6 +27,15 @@ xload pwr_p pwr_n drv_p drv_n ct out load_network
 
 .control
 set num_threads=1
+
+* the cascode gates start from this netlist's op, as in the full bench
+op
+let cg_p_op = v(xdut.xp.cg)
+let cg_n_op = v(xdut.xn.cg)
+alterparam cg_p_init = $&cg_p_op
+alterparam cg_n_init = $&cg_n_op
+reset
+
 * the same two-cycle correction of the cascode gates' start as in the full bench
 tran 2.0559211p 1.0526316n 0 10p
 linearize v(xdut.xp.cg) v(xdut.xn.cg)

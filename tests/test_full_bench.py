@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from arnica.design import load_design
+from arnica.design import gate_voltage, load_design
 from waves import fundamental, read_waves
 
 ROOT = Path(__file__).parents[1]
@@ -94,6 +94,7 @@ def test_gates_have_settled(run):
     figures = run[0]
     assert figures["cg_drift_mv"] < 5
     # the gates sit near the network's DC level, with the drain's mean at the supply
-    level = load_design(ROOT / "designs" / "sg13g2_1g9.toml")["estimates"]["cg_v"]
+    bias = load_design(ROOT / "designs" / "sg13g2_1g9.toml")["bias"]
+    level = gate_voltage({name: leg["r_ohm"] for name, leg in bias.items()}, 1.2, 2.5)
     assert figures["cg_p_v"] == pytest.approx(level, abs=0.05)
     assert figures["cg_n_v"] == pytest.approx(level, abs=0.05)

@@ -91,21 +91,20 @@ def test_bad_log_fails(text, says):
 ])
 def test_bad_deck_fails(tmp_path, bench, corner, says):
     with pytest.raises(ArnicaError, match=re.escape(says)):
-        midsupply.deck_text(bench, tmp_path, corner, 27, 0.6, 1.5, tmp_path)
+        midsupply.deck_text(bench, tmp_path, corner, 27, 0.6, tmp_path)
 
 
 def test_missing_bench_fails(tmp_path):
     with pytest.raises(ArnicaError, match="no such bench deck"):
-        midsupply.run_point(tmp_path / "none.sp", "tt", 27, 0.6, 1.5, tmp_path / "run", tmp_path)
+        midsupply.run_point(tmp_path / "none.sp", "tt", 27, 0.6, tmp_path / "run", tmp_path)
 
 
 def test_deck_sets_corner_and_supply(tmp_path):
-    deck = midsupply.deck_text((ROOT / midsupply.BENCH).read_text(), ROOT / "benches", "ss", -40, 0.7, 1.58,
-                               "/kit")
+    deck = midsupply.deck_text((ROOT / midsupply.BENCH).read_text(), ROOT / "benches", "ss", -40, 0.7, "/kit")
     assert ".lib /kit/libs.tech/ngspice/models/cornerMOShv.lib mos_ss" in deck
     assert ".lib /kit/libs.tech/ngspice/models/cornerRES.lib res_wcs" in deck
     assert ".temp -40" in deck
-    assert ".param vdd=0.7 cg_init=1.5800 vcas=2.5" in deck
+    assert ".param vdd=0.7 vcas=2.5" in deck
     assert f".include {ROOT / 'cells' / 'pa_core.spice'}" in deck
 
 

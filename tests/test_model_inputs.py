@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from arnica import midsupply, model
-from arnica.design import gate_voltage, load_design
+from arnica.design import load_design
 from arnica.errors import ArnicaError
 from arnica.layout.kit import pdk_root
 from arnica.tables import load_point
@@ -104,9 +104,7 @@ def test_a_fixed_cascode_gate_gains_power_and_lowers_node_x(design):
                    "0 V and tapers by 3, while the design's first three stages are wider")
 def test_gate_drive_power_agrees_with_the_mid_supply_bench(design, tmp_path):
     # a second simulation: the bench's vdrv and VDDL supplies feed only the two chains
-    resistors = {name: leg["r_ohm"] for name, leg in design["bias"].items()}
-    figures = midsupply.run_point(ROOT / midsupply.BENCH, "tt", 27, 0.9, gate_voltage(resistors, 0.9, 2.5),
-                                  tmp_path / "run", pdk_root())
+    figures = midsupply.run_point(ROOT / midsupply.BENCH, "tt", 27, 0.9, tmp_path / "run", pdk_root())
     solved = model.solve_point(design, load_point("tt", 27, TABLES), 0.9)
     bench_mw = figures["vdrv_mw"] + figures["vddl_mw"]
     assert solved["drive_mw"] == pytest.approx(bench_mw, rel=0.15)

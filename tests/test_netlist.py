@@ -14,7 +14,7 @@ from arnica.errors import ArnicaError
 ROOT = Path(__file__).parents[1]
 CASES = Path(__file__).parent / "cases" / "design"
 DESIGN = "designs/sg13g2_1g9.toml"
-FILES = [netlist.CELL, netlist.LOAD, netlist.FIXED, netlist.BIAS]
+FILES = [netlist.CELL, netlist.LOAD, netlist.FIXED]
 KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "rppd", "cap_cmim"}
 
 
