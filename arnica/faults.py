@@ -1,4 +1,5 @@
 import csv
+import math
 import os
 from pathlib import Path
 
@@ -6,10 +7,13 @@ from arnica import model, verify
 from arnica.corners import POINTS, point_name
 from arnica.design import gate_voltage, load_design
 from arnica.errors import ArnicaError
+from arnica.optimise import RATED
 from arnica.spec import load_spec
 from arnica.tables import load_point
 
 OUT = Path("build/faults")
+OXIDES = {"lv_v": "thin oxide", "hv_v": "thick oxide"}
+SWAPPED_FIGURES = ("pout_dbm", "drain_eff_pct", "cg_p_v", "cg_n_v")
 
 
 def halved_rows(design, vdd, workers, tables="data/tables", out=OUT, progress=print):
@@ -28,6 +32,54 @@ def halved_rows(design, vdd, workers, tables="data/tables", out=OUT, progress=pr
                      "halved": model.solve_point(halved, points, vdd),
                      "ngspice": ngspice})
     return rows
+
+
+def swapped_rows(design, vdd, workers, out=OUT, progress=print):
+    """The swapped-divider design at the nine points: the full bench on the schematic, started from its own netlist."""
+    swapped = model.swapped_divider(design)
+    jobs = []
+    for corner, temp in POINTS:
+        label = f"{point_name(corner, temp)} {vdd:.2f} V"
+        jobs.append((label, verify.run_full,
+                     (swapped, corner, temp, vdd, Path(out) / "swapped" / label.replace(" ", "_"))))
+    results = verify.run_many(jobs, workers, progress)
+    return [{"point": point_name(corner, temp), "ngspice": ngspice} for (corner, temp), ngspice in zip(POINTS, results)]
+
+
+def figure(row, *keys):
+    """A finite number of a row's bench result, such as figure(row, "worse", "cas_ds"); a gap names the row."""
+    if not isinstance(row, dict) or not isinstance(row.get("point"), str):
+        raise ArnicaError(f"a row without a point: {row!r:.80}")
+    value = row.get("ngspice")
+    for key in keys:
+        value = value.get(key) if isinstance(value, dict) else None
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ArnicaError(f"{row['point']}: {'.'.join(keys)}: expected a finite number, found {value!r:.40}")
+    return float(value)
+
+
+def largest(rows, pair):
+    """The point and voltage where the worse half's pair is largest over the rows."""
+    if not rows:
+        raise ArnicaError("no rows to pick the largest from")
+    values = [(figure(row, "worse", pair), row["point"]) for row in rows]
+    value, point = max(values, key=lambda found: found[0])
+    return point, value
+
+
+def write_swapped(rows, hand_v, path):
+    """The swapped design's rows as CSV; every row is checked before the file is opened."""
+    lines = []
+    for row in rows:
+        values = ([figure(row, key) for key in SWAPPED_FIGURES] + [hand_v]
+                  + [figure(row, "worse", pair) for pair in model.PAIRS])
+        lines.append([row["point"]] + [f"{value:.4f}" for value in values])
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["point", *SWAPPED_FIGURES, "cg_hand_v", *(f"{pair}_v" for pair in model.PAIRS)])
+        writer.writerows(lines)
 
 
 def least(rows, key, source):
@@ -66,6 +118,7 @@ def run(args):
     vdd, vcas = spec["supply"]["vdd_max_v"], spec["supply"]["vcas_v"]
     limit = spec["target"]["drain_eff_min_pct"]
 
+    # halved switch
     print(f"halved switch ({design['switch']['w_um'] / 2:g} um) at the nine points, {vdd:g} V")
     rows = halved_rows(design, vdd, workers, args.tables, args.out)
     print(f"{'point':<10}{'design model %':>16}{'halved model %':>16}{'halved ngspice %':>18}")
@@ -80,7 +133,33 @@ def run(args):
     print(f"least drain_eff of the halved design on the schematic: {worst['ngspice']['drain_eff_pct']:.1f} % at "
           f"{worst['point']}; the drain_eff row ({limit:g} %) {'fails' if caught else 'still passes'} on the schematic")
 
+    # swapped divider
     resistors = {name: leg["r_ohm"] for name, leg in design["bias"].items()}
-    print(f"swapped self-bias divider: cascode gate {gate_voltage(resistors, vdd, vcas, swapped=True):.3f} V "
-          f"against {gate_voltage(resistors, vdd, vcas):.3f} V, nominal resistors, drain at {vdd:g} V")
+    hand = gate_voltage(resistors, vdd, vcas, swapped=True)
+    print()
+    print(f"swapped self-bias divider (rc and rs exchanged) at the nine points, {vdd:g} V; by hand the cascode gate "
+          f"is {hand:.3f} V against {gate_voltage(resistors, vdd, vcas):.3f} V (nominal resistors, drain at {vdd:g} V)")
+    rows = swapped_rows(design, vdd, workers, args.out)
+    print(f"{'point':<10}{'pout dBm':>9}{'eff %':>7}{'cg_p V':>8}{'cg_n V':>8}{'hand V':>8}"
+          + "".join(f"{pair:>8}" for pair in model.PAIRS))
+    for row in rows:
+        print(f"{row['point']:<10}{figure(row, 'pout_dbm'):9.2f}{figure(row, 'drain_eff_pct'):7.2f}"
+              f"{figure(row, 'cg_p_v'):8.3f}{figure(row, 'cg_n_v'):8.3f}{hand:8.3f}"
+              + "".join(f"{figure(row, 'worse', pair):8.3f}" for pair in model.PAIRS))
+    report = Path(args.out) / "swapped_divider.csv"
+    write_swapped(rows, hand, report)
+    print(report)
+
+    print("largest of each stack pair of the swapped design on the schematic, over both halves and the nine points:")
+    over = []
+    for pair in model.PAIRS:
+        point, value = largest(rows, pair)
+        rating = spec["ratings"][RATED[pair]]
+        print(f"{pair:<8}{value:7.3f} V at {point:<8} against {rating:g} V ({OXIDES[RATED[pair]]})")
+        if value > rating:
+            over.append(pair)
+    if over:
+        print(f"over their ratings on the schematic: {', '.join(over)}")
+    else:
+        print("no stack pair of the swapped design exceeds its rating on the schematic")
     return 0

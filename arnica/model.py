@@ -337,6 +337,17 @@ def halved_switch(design):
     return changed
 
 
+def swapped_divider(design):
+    """The design with the VCAS and VSS legs of its self-bias exchanged, everything else the same."""
+    bias = design.get("bias") if isinstance(design, dict) else None
+    for name in ("rc", "rs"):
+        if not isinstance(bias, dict) or not isinstance(bias.get(name), dict):
+            raise ArnicaError(f"design: bias.{name}: missing")
+    changed = copy.deepcopy(design)
+    changed["bias"]["rc"], changed["bias"]["rs"] = changed["bias"]["rs"], changed["bias"]["rc"]
+    return changed
+
+
 def worst(rows, key, lowest=True):
     """The row with the least (or greatest) value of key."""
     if not rows:

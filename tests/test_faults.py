@@ -1,0 +1,113 @@
+import copy
+import math
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from arnica import faults, model, verify
+from arnica.design import gate_voltage, load_design
+from arnica.errors import ArnicaError
+
+ROOT = Path(__file__).parents[1]
+DESIGN = ROOT / "designs" / "sg13g2_1g9.toml"
+
+
+@pytest.fixture(scope="module")
+def design():
+    return load_design(DESIGN)
+
+
+def row(point, **pairs):
+    worse = {pair: 1.0 for pair in model.PAIRS}
+    worse.update(pairs)
+    return {"point": point, "ngspice": {"pout_dbm": -15.0, "drain_eff_pct": 0.5, "cg_p_v": 0.58, "cg_n_v": 0.58,
+                                        "worse": worse}}
+
+
+# the swapped design
+def test_swapped_design_exchanges_only_rc_and_rs(design):
+    before = copy.deepcopy(design)
+    swapped = model.swapped_divider(design)
+    assert design == before
+    assert swapped["bias"]["rc"] == design["bias"]["rs"]
+    assert swapped["bias"]["rs"] == design["bias"]["rc"]
+    assert swapped["bias"]["rc"] != swapped["bias"]["rs"]
+    swapped["bias"]["rc"], swapped["bias"]["rs"] = swapped["bias"]["rs"], swapped["bias"]["rc"]
+    assert swapped == design
+
+
+def test_swapped_design_is_what_the_patch_plants(design, tmp_path):
+    copied = tmp_path / "designs" / DESIGN.name
+    copied.parent.mkdir()
+    shutil.copy(DESIGN, copied)
+    patch = ROOT / "tests" / "faults" / "swapped_divider.patch"
+    done = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    planted = load_design(copied)
+    assert planted == model.swapped_divider(design)
+
+
+@pytest.mark.parametrize("bias", [None, {"rd": {}, "rc": {}}, {"rd": {}, "rc": {}, "rs": 2170.3}, "rc rs"])
+def test_swapped_design_without_both_legs_fails(design, bias):
+    broken = copy.deepcopy(design)
+    if bias is None:
+        del broken["bias"]
+    else:
+        broken["bias"] = bias
+    with pytest.raises(ArnicaError, match=r"bias\.r[cs]: missing"):
+        model.swapped_divider(broken)
+
+
+# the largest pair over the rows
+@pytest.mark.parametrize("values, point", [((1.33, 1.28), "a"), ((1.28, 1.33), "b")])
+def test_largest_pair_in_both_orders(values, point):
+    rows = [row(name, cas_gd=value) for name, value in zip("ab", values)]
+    assert faults.largest(rows, "cas_gd") == (point, 1.33)
+    assert faults.largest(rows, "sw_ds") == ("a", 1.0)
+
+
+@pytest.mark.parametrize("rows, says", [
+    ([], "no rows"),
+    ([row("a"), {"ngspice": row("b")["ngspice"]}], "without a point"),
+    ([row("a"), "b"], "without a point"),
+    ([row("a"), {"point": "b"}], "b: worse.cas_ds"),
+    ([row("a"), {"point": "b", "ngspice": {"worse": {}}}], "b: worse.cas_ds"),
+    ([row("a", cas_ds="1.2")], "a: worse.cas_ds"),
+    ([row("a", cas_ds=math.nan)], "a: worse.cas_ds"),
+    ([row("a", cas_ds=True)], "a: worse.cas_ds"),
+])
+def test_largest_of_missing_or_garbled_rows_fails(rows, says):
+    with pytest.raises(ArnicaError, match=re.escape(says)):
+        faults.largest(rows, "cas_ds")
+
+
+def test_report_of_a_garbled_row_fails_and_writes_nothing(tmp_path):
+    broken = row("b")
+    broken["ngspice"]["cg_n_v"] = None
+    path = tmp_path / "swapped_divider.csv"
+    with pytest.raises(ArnicaError, match=re.escape("b: cg_n_v")):
+        faults.write_swapped([row("a"), broken], 0.59, path)
+    assert not path.exists()
+
+
+def test_report_has_a_row_a_point(tmp_path):
+    path = tmp_path / "swapped_divider.csv"
+    faults.write_swapped([row("a", cas_gd=1.33), row("b")], 0.592, path)
+    lines = path.read_text().splitlines()
+    assert lines[0].split(",")[:6] == ["point", "pout_dbm", "drain_eff_pct", "cg_p_v", "cg_n_v", "cg_hand_v"]
+    assert lines[1].split(",")[0] == "a" and lines[1].split(",")[5] == "0.5920"
+    assert lines[1].split(",")[6 + model.PAIRS.index("cas_gd")] == "1.3300"
+    assert len(lines) == 3
+
+
+# the swapped gate on the schematic against the hand value; a factor of 2 either way is far outside
+def test_swapped_gate_agrees_with_the_hand_value(design, tmp_path):
+    resistors = {name: leg["r_ohm"] for name, leg in design["bias"].items()}
+    hand = gate_voltage(resistors, 1.2, 2.5, swapped=True)
+    assert hand < 0.7
+    result = verify.run_full(model.swapped_divider(design), "tt", 27, 1.2, tmp_path / "run")
+    assert result["cg_p_v"] == pytest.approx(hand, abs=0.05)
+    assert result["cg_n_v"] == pytest.approx(hand, abs=0.05)
