@@ -10,6 +10,7 @@ from arnica.layout.draw import Canvas, fill_cuts, nm, snap
 from arnica.layout.hold import Band
 from arnica.layout.lef import lef_text
 from arnica.layout.power import TM2_SPACE, PowerBlock, top_stack
+from arnica.layout.rings import RING_WIDTH
 from arnica.layout.router import Router, stack_width
 from arnica.layout.sheets import draw_sheet, region_of
 
@@ -19,6 +20,7 @@ CHAIN_GAP = 8.0         # between the two chains, room for both output risers
 BUS_SPACE = 1.0         # between the gate buses under the block
 NECK = 28.0             # widest top metal that needs no slits
 NECK_SPLIT = 4.0        # between the two legs of a ground neck
+RING_CLEAR = 0.2        # from a ring's row of cuts to a via stack beside it
 
 
 class Core:
@@ -31,6 +33,10 @@ class Core:
     """
 
     def __init__(self, design, spec):
+        if design["shunt"]["w_um"] > 0:
+            raise ArnicaError(f"shunt: the layout does not draw a shunt capacitor yet, and this design asks for "
+                              f"{design['shunt']['c_f'] * 1e12:.3g} pF at each drain; a layout without it would "
+                              f"not match the netlist")
         self.design, self.spec = design, spec
         self.canvas = Canvas("pa_core")
         self.record = Record()
@@ -116,9 +122,11 @@ class Core:
                 if supply == "vdrv":
                     router.segment("vdrv", HIGH, (x, y1 + w / 2), (x, y_vdrv), current)
                 else:
-                    # vddl crosses the vdrv bus on the lower metals
-                    y_top = snap((y1 + y2) / 2)
-                    router.via("vddl", "Metal2", "Metal5", x, y_top, current, minimum=w)
+                    # vddl crosses the vdrv bus on the lower metals; its via stack keeps above the
+                    # ring's row of cuts at the foot of the bus, whose grid it would cross
+                    ring_top = y1 + RING_WIDTH + RING_CLEAR
+                    y_top = snap((ring_top + y2) / 2)
+                    router.via("vddl", "Metal2", "Metal5", x, y_top, current, minimum=w, height=snap(y2 - ring_top))
                     router.segment("vddl", LOW, (x, y_top), (x, y_vddl), current)
                     router.via("vddl", "Metal2", "Metal5", x, y_vddl, current, minimum=w_vddl)
         canvas.label("Metal5", "vdrv", self.xc - 1.0, y_vdrv - w_vdrv / 2, self.xc + 1.0, y_vdrv + w_vdrv / 2)

@@ -3,6 +3,8 @@ import math
 from arnica.layout import currents, kit
 from arnica.layout.draw import snap
 
+INNER_AREA = 0.144      # least area of Metal2 to Metal5 (Mn.d)
+
 
 def stack_width(current_ma, metals):
     """Width of a line stacked on several metals that share a current equally."""
@@ -51,8 +53,12 @@ class Router:
         order = kit.METALS
         levels = [kit.CUTS[order[i]] for i in range(order.index(lower), order.index(upper))]
         width, tall = via_size(lower, upper, current_ma, minimum, height)
+        inner = order[order.index(lower) + 1:order.index(upper)]
         for metal in order[order.index(lower):order.index(upper) + 1]:
             floor = kit.METAL_RULES[metal]["width"]
+            # a metal that only passes the stack through stands alone, so it must reach the least area
+            if metal in inner and width * tall < INNER_AREA:
+                floor = max(floor, snap(math.sqrt(INNER_AREA) + 0.005))
             gx, gy = max(0.0, floor - width) / 2, max(0.0, floor - tall) / 2
             self.canvas.box(metal, snap(x - width / 2 - gx), snap(y - tall / 2 - gy),
                             snap(x + width / 2 + gx), snap(y + tall / 2 + gy))
