@@ -55,8 +55,8 @@ Findings of the design review
        (2.2 kohm) to VCAS and rs (21.7 kohm) to VSS, so rs is ten times rc. The design file
        records the gate at 1.87 V (cg_v, chosen by the optimiser) and the swapped gate at
        0.592 V (cg_swapped_v), both at 1.2 V with nominal resistors. ``python -m arnica
-       faults`` prints both before the fault is planted. The report at every corner is not
-       written yet.
+       faults`` runs the swapped core on the schematic at the nine points and reports its
+       gates and the largest voltage of each terminal pair of the stack (case 11 below).
      - ``tests/test_design.py::test_gate_voltages`` and
        ``tests/test_design.py::test_gate_voltage_both_orders`` cover the two gate voltages. The
        fault swapped_divider (``tests/faults/swapped_divider.patch``, must fail spec:stress_hv)
@@ -158,8 +158,9 @@ Findings of the design review
    * - m3
      - The self-biased gate settles in about 100 RF cycles, longer than a bench transient.
      - minor
-     - The full bench initialises each cascode gate at its operating point from the design
-       file's cg_v and corrects the start by the step of a two-cycle run.
+     - The full and mid-supply benches start each cascode gate at the operating point of the
+       netlist that they simulate, found by an op analysis in the same run, and correct the start
+       by the step of a two-cycle run.
      - The full bench reports the drift of each gate from the first to the last cycle of its
        three-cycle window (cg_drift_mv), which no row limits yet. The sweep and stress benches are not written yet.
    * - m4
@@ -298,3 +299,59 @@ model's packages, is case B above. Its case 3 follows.
        0.072 ohm to 0.073 ohm from the vss pin to the switch sources. The margin at ff and 125 C
        is 0.03 points. ``tests/test_extracted.py`` holds the resistance report against a hand
        calculation.
+
+Cases of the review of the sign-off loop
+----------------------------------------
+
+The third review measured the landed power half on a clean clone and found three defects of the
+sign-off loop. Cases 10 to 12 are taken up here. Case 13, the budget of the sweep and stress
+benches, belongs to the work on the speed of the extracted transient.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 30 25
+
+   * - case
+     - failing case
+     - fix in the design
+     - covered by
+   * - 10
+     - Starting the cascode gates from the model's periodic solution without a correction reads
+       high: 49.62 % against 48.40 % after 400 cycles of natural settling at ff and 125 C on the
+       schematic, because the first cycles move charge onto the gate that a periodic solution
+       does not hold.
+     - The benches take no start from the design file or the model. Each run finds the gates'
+       operating point of its own netlist with an op analysis, starts the transient there and
+       keeps the two-cycle correction.
+     - ``tests/test_verify.py`` checks that the full deck starts its gates from its own op. On the
+       schematic at tt, 27 C and ff, 125 C the new start gives the figures of the old one within
+       0.0002 dB and 0.0005 points. The two-sided check against a 400-cycle run and the drift
+       bound belong to the work on the extracted transient and are not done here.
+   * - 11
+     - With the VCAS and VSS legs exchanged, the benches started the gates from the committed
+       cg_v of 1.87 V, and from there the swapped core read 19.19 dBm at ff and 125 C: the
+       start hid the fault.
+     - The start comes from the netlist (case 10). On the schematic the swapped core now sits at
+       0.591 V to 0.592 V at all nine points, against 0.592 V by hand, and gives -22.8 dBm to
+       -13.1 dBm. Its largest stack voltages are 1.245 V (switch gate to source and gate to
+       drain) and 1.323 V (cascode drain to source), far under the ratings, so no stress row can
+       catch the swap, and the design is not moved towards its ratings to make one.
+     - ``python -m arnica faults`` and ``tests/test_faults.py``, which holds the simulated
+       swapped gate at tt and 27 C against the hand calculation. The fault entry keeps
+       fails = spec:stress_hv and stays on the pending list with these figures.
+   * - 12
+     - The generator drew the halved switch (750 um in 300 fingers of 2.5 um) with its mirror
+       gaps sized by the switch gates' escapes alone. The ground strap in each gap, sized by the
+       hold plates' current, was wider than the gap and lay over node x and the cascode gates,
+       so LVS found vss on both. The halved design also lay outside the designs that the
+       generator's tests drew.
+     - Each mirror gap is made wide enough for its ground strap and the wide-line space to the
+       groups beside it. Each half's node x, switch gate and cascode gate carry a label in the
+       top cell (xp_x, xp_g, xp_cg and the n half's), so that a bench finds them in an
+       extraction that LVS has not named. The halved and swapped designs join a set of designs
+       at the edges of the search, each built on a copy and run through ``signoff run --only
+       drc,lvs``; the README lists the verdicts.
+     - ``tests/test_layout_designs.py`` draws the set and checks guard rings, the current
+       record, the plates, the inner labels and the ground straps' clearance. With the gaps
+       sized as before, the clearance test fails for the halved switch and for the widest
+       cascode.

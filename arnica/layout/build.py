@@ -20,7 +20,7 @@ CHAIN_GAP = 8.0         # between the two chains, room for both output risers
 BUS_SPACE = 1.0         # between the gate buses under the block
 NECK = 28.0             # widest top metal that needs no slits
 NECK_SPLIT = 4.0        # between the two legs of a ground neck
-RING_CLEAR = 0.2        # from a ring's row of cuts to a via stack beside it
+RING_CLEAR = 0.3        # from a ring's row of cuts to a via stack beside it, past the notch rule (Mn.b)
 
 
 class Core:

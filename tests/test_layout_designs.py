@@ -1,0 +1,150 @@
+import os
+import re
+import shutil
+import subprocess
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from arnica.design import load_design
+from arnica.errors import ArnicaError
+from arnica.layout import checks, kit
+from arnica.layout.power import WIDE_SPACE
+from arnica.spec import load_spec
+
+ROOT = Path(__file__).parents[1]
+CASES = ROOT / "tests" / "cases" / "layout"
+COMMITTED = ROOT / "designs" / "sg13g2_1g9.toml"
+
+# the designs at the edges of the search (tests/cases/layout/edges.py) and those of the two faults
+# that change the design file
+EDGES = ["switch_narrowest", "switch_widest", "cascode_narrowest", "cascode_widest", "shunt_largest",
+         "chain_widest", "fingers_even", "fingers_1u"]
+PATCHED = {"halved_switch": "tests/faults/halved_switch.patch", "swapped_divider": "tests/faults/swapped_divider.patch"}
+REFUSED = {
+    "switch_narrowest": ("switch: .* in each strip needs", "listed miss: the 5 um switch fingers that the tool chooses "
+                         "cannot carry the drain current of a 300 um switch within the finger pitch"),
+    "shunt_largest": ("switch: .* in each strip needs|shunt: the layout does not draw",
+                      "listed miss: the layout draws no shunt capacitor"),
+}
+LABELS = {"Metal5": "x", "Metal3": "g", "Metal4": "cg"}
+
+
+def design_file(name, folder):
+    if name in PATCHED:
+        path = folder / "design.toml"
+        shutil.copy(COMMITTED, path)
+        patch = (ROOT / PATCHED[name]).read_text()
+        subprocess.run(["patch", "-s", str(path)], input=patch, text=True, check=True)
+        return path
+    return CASES / f"{name}.toml"
+
+
+def group_extent(group):
+    """Leftmost and rightmost edge of a device group's gate bus and strips on every metal."""
+    widest = max(group.widths.values())
+    centres = group.sources + group.drains
+    return (min(group.gate_bus[0], group.strips[0][0], min(centres) - widest / 2),
+            max(group.gate_bus[2], group.strips[-1][1], max(centres) + widest / 2))
+
+
+def draw(name, folder):
+    """Draw one design in a worker process and return what the tests read of it."""
+    from arnica.layout.build import build_layout
+
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    design = load_design(design_file(name, folder))
+    spec = load_spec(ROOT / "specs" / "sg13g2_1g9.toml")
+    gds, record = folder / "pa_core.gds", folder / "pa_core.currents.json"
+    try:
+        core = build_layout(design, spec, str(gds), str(record))
+    except ArnicaError as error:
+        return {"refused": str(error)}
+    power = core.power
+    extents = []
+    for column in power.columns:
+        if column.half == "dummy":
+            continue
+        extents += [group_extent(column.switch), group_extent(column.cascode), (column.x_bus[0], column.x_bus[2])]
+    straps = [(box[0], box[2]) for box in core.gap_straps] + [(box[0], box[2]) for box in core.band.gap_straps]
+    return {"refused": "", "gds": str(gds), "record": str(record), "plates": design["hold"]["plates"],
+            "extents": extents, "straps": straps, "rings": checks.ring_report(gds),
+            "currents": checks.check_currents(gds, record)}
+
+
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory):
+    names = EDGES + list(PATCHED)
+    folder = tmp_path_factory.mktemp("designs")
+    with ProcessPoolExecutor(max_workers=min(len(names), os.cpu_count() or 1)) as pool:
+        results = pool.map(draw, names, [folder / name for name in names])
+        return dict(zip(names, results))
+
+
+def drawable():
+    return [name for name in EDGES + list(PATCHED) if name not in REFUSED]
+
+
+@pytest.mark.parametrize("name", [pytest.param(name, marks=pytest.mark.xfail(strict=True, reason=reason))
+                                  for name, (_, reason) in REFUSED.items()])
+def test_refused_designs_draw(drawn, name):
+    assert not drawn[name]["refused"], drawn[name]["refused"]
+
+
+@pytest.mark.parametrize("name", list(REFUSED))
+def test_refusal_names_its_cause(drawn, name):
+    assert re.search(REFUSED[name][0], drawn[name]["refused"])
+
+
+@pytest.mark.parametrize("name", drawable())
+def test_draws(drawn, name):
+    assert drawn[name]["refused"] == ""
+
+
+@pytest.mark.parametrize("name", drawable())
+def test_guard_rings(drawn, name):
+    report = drawn[name]["rings"]
+    assert report["findings"] == []
+    assert report["groups"] == {"NMOS": 20, "PMOS": 8}
+
+
+@pytest.mark.parametrize("name", drawable())
+def test_currents(drawn, name):
+    assert drawn[name]["currents"] == []
+
+
+@pytest.mark.parametrize("name", drawable())
+def test_ground_straps_clear_the_groups(drawn, name):
+    # each mirror gap's ground strap keeps the wide-line space from every group and node bus beside it
+    found = drawn[name]
+    assert len(found["straps"]) == 4
+    for x1, x2 in found["straps"]:
+        for left, right in found["extents"]:
+            gap = max(left - x2, x1 - right)
+            assert gap >= WIDE_SPACE - 1e-6, (x1, x2, left, right)
+
+
+@pytest.mark.parametrize("name", drawable())
+def test_every_plate_drawn(drawn, name):
+    layout = db.Layout()
+    layout.read(drawn[name]["gds"])
+    mim = db.Region(layout.top_cell().begin_shapes_rec(layout.layer(*kit.LAYERS["MIM"]))).merged()
+    assert mim.count() == 2 * drawn[name]["plates"]
+
+
+@pytest.mark.parametrize("name", drawable())
+def test_inner_nets_labelled_on_their_metal(drawn, name):
+    layout = db.Layout()
+    layout.read(drawn[name]["gds"])
+    top = layout.top_cell()
+    for metal, net in LABELS.items():
+        number = kit.LAYERS[metal][0]
+        shapes = db.Region(top.begin_shapes_rec(layout.layer(number, 0)))
+        texts = [text for text in db.Texts(top.begin_shapes_rec(layout.layer(number, 25)))
+                 if text.string in (f"xp_{net}", f"xn_{net}")]
+        assert sorted({text.string for text in texts}) == [f"xn_{net}", f"xp_{net}"]
+        for text in texts:
+            assert shapes.interacting(db.Region(text.bbox().enlarged(1, 1))).count() == 1, text
