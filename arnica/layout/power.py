@@ -15,6 +15,7 @@ TGO_OVER = 0.4
 COLLECTOR = 2.4        # height of the drain collector above the cascodes
 COLLECTOR_CUTS = 3.0   # least height of the drain's TopVia1 and TopVia2 over a cascode group
 GROUP_EDGE = 0.2       # strips and buses reach at most this far beyond a group's active area
+LINK_INSET = 0.3       # from a node bus to the cuts of the link between the n groups
 X_IMBALANCE = 0.1      # share of a group's current that may cross between the groups of a half
 TM1_SPACE = 1.64       # TopMetal1 of different nets (TM1.b)
 TM2_SPACE = 5.0        # TopMetal2 of different nets along long runs (TM2.bR)
@@ -312,7 +313,8 @@ class PowerBlock:
         a, b = c[2].x_bus, c[3].x_bus
         for metal in metals:
             canvas.box(metal, a[2] - 0.1, y1, b[0] + 0.1, y2)
-        canvas.via("Metal3", "Metal5", a[2] - 0.1, y1, b[0] + 0.1, y2, chunked=True)
+        # the link's cuts keep clear of the buses' own, whose grid they would cross
+        canvas.via("Metal3", "Metal5", a[2] + LINK_INSET, y1, b[0] - LINK_INSET, y2, chunked=True)
         record.wire("x_n", metals, (a[2], y1, b[0], y2), "x", imbalance)
         a, b = c[1].x_bus, c[4].x_bus
         ym = snap((y1 + y2) / 2)

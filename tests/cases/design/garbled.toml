@@ -1,7 +1,7 @@
 # switch table header left open
 
 spec = "specs/sg13g2_1g9.toml"
-method = "Seeded differential evolution (scipy; seed 1921; 40 generations of 70 candidates) over the seven variables of [search.variables] on the class-E model of the exact network with the switch tables of the nine points. It maximised the least drain efficiency at 1.2 V with pout of at least 15 dBm and a gate drive of at most 25 % of the load power at every point, and held every terminal pair of the stack within its rating less the model's tolerance and the drain peak within 3.6 times the supply at 6 supplies from 0.25 V to 1.2 V. The full bench on the schematic checked it in ngspice at the nine points at 1.2 V and 0.25 V before this file was written. The estimates are the model's at the nine points at 1.2 V, except cg_v, the network's DC level at which the benches start the cascode gates."
+method = "Seeded differential evolution (scipy; seed 1921; 40 generations of 70 candidates) over the seven variables of [search.variables] on the class-E model of the exact network with the switch tables of the nine points. It maximised the least drain efficiency at 1.2 V with pout of at least 15 dBm and a gate drive of at most 25 % of the load power at every point, and held every terminal pair of the stack within its rating less the model's tolerance and the drain peak within 3.6 times the supply at 6 supplies from 0.25 V to 1.2 V. The full bench on the schematic checked it in ngspice at the nine points at 1.2 V and 0.25 V before this file was written. The estimates are the model's at the nine points at 1.2 V, except cg_v, the network's DC level of the cascode gates with the drain at the supply."
 
 [switch
 w_um = 1500.0
