@@ -1,9 +1,11 @@
 import csv
 import math
 import os
+import re
 from pathlib import Path
 
 from arnica import model, verify
+from arnica.compare import DRAIN_EFF_POINTS
 from arnica.corners import POINTS, point_name
 from arnica.design import gate_voltage, load_design
 from arnica.errors import ArnicaError
@@ -102,16 +104,69 @@ def write_rows(rows, path):
                              f"{row['ngspice']['pout_dbm']:.3f}"])
 
 
+def read_values(path, row="drain_eff"):
+    """One row's figures at the nine points from a sign-off run's spec/values.csv, by point name."""
+    path = Path(path)
+    try:
+        with open(path, newline="") as handle:
+            records = list(csv.DictReader(handle))
+    except OSError as error:
+        raise ArnicaError(f"{path}: cannot read the values ({error.strerror})") from None
+    found = {}
+    for number, record in enumerate(records, 2):
+        if None in record or any(value is None for value in record.values()):
+            raise ArnicaError(f"{path}: line {number}: not a row of row, where, value, unit, netlist")
+        if record.get("row") != row:
+            continue
+        corner = re.match(r"\s*(tt|ss|ff)\b", record["where"])
+        temp = re.search(r"temp\s*=\s*(-?\d+(?:\.\d+)?)", record["where"])
+        if not corner or not temp:
+            raise ArnicaError(f"{path}: line {number}: cannot read the point of {record['where']!r}")
+        try:
+            value = float(record["value"])
+        except ValueError:
+            raise ArnicaError(f"{path}: line {number}: {record['value']!r} is not a number") from None
+        name = point_name(corner.group(1), round(float(temp.group(1))))
+        if name in found:
+            raise ArnicaError(f"{path}: line {number}: {row} at {name} stands twice")
+        found[name] = value
+    missing = [point_name(*point) for point in POINTS if point_name(*point) not in found]
+    if missing:
+        raise ArnicaError(f"{path}: no {row} at {', '.join(missing)}")
+    return found
+
+
+def falls(design_values, halved_values, model_rows, tolerance=DRAIN_EFF_POINTS):
+    """Point by point, the fall of drain_eff from the design to the halved core on the extracted netlists
+    against the fall that the model predicts, and whether the two agree within the tolerance."""
+    rows = []
+    for row in model_rows:
+        point = row["point"]
+        if point not in design_values or point not in halved_values:
+            raise ArnicaError(f"no extracted drain_eff at {point}")
+        extracted = design_values[point] - halved_values[point]
+        predicted = row["design"]["drain_eff_pct"] - row["halved"]["drain_eff_pct"]
+        rows.append({"point": point, "design": design_values[point], "halved": halved_values[point],
+                     "extracted_fall": extracted, "model_fall": predicted,
+                     "agrees": abs(extracted - predicted) <= tolerance})
+    return rows
+
+
 def add_arguments(parser):
     parser.add_argument("design", metavar="DESIGN", help="design file (TOML)")
     parser.add_argument("--workers", type=int, metavar="N", help="ngspice runs at once (default: one a core)")
     parser.add_argument("--tables", metavar="DIR", default="data/tables", help="switch tables (default: %(default)s)")
     parser.add_argument("--out", metavar="DIR", default=str(OUT), help="run folders and report (default: %(default)s)")
+    parser.add_argument("--extracted", nargs=2, metavar=("DESIGN_VALUES", "HALVED_VALUES"),
+                        help="in place of the schematic runs, compare the fall of drain_eff from the design to the "
+                             "halved core in two sign-off runs' spec/values.csv with the model's")
 
 
 def run(args):
     design = load_design(args.design)
     spec = load_spec(design["spec"])
+    if args.extracted:
+        return run_extracted(design, spec, args)
     workers = args.workers or os.cpu_count() or 1
     if workers < 1:
         raise ArnicaError(f"--workers: {workers} must be at least 1")
@@ -162,4 +217,28 @@ def run(args):
         print(f"over their ratings on the schematic: {', '.join(over)}")
     else:
         print("no stack pair of the swapped design exceeds its rating on the schematic")
+    return 0
+
+
+def run_extracted(design, spec, args):
+    vdd = spec["supply"]["vdd_max_v"]
+    design_values, halved_values = (read_values(path) for path in args.extracted)
+    halved = model.halved_switch(design)
+    model_rows = []
+    for corner, temp in POINTS:
+        points = load_point(corner, temp, args.tables)
+        model_rows.append({"point": point_name(corner, temp), "design": model.solve_point(design, points, vdd),
+                           "halved": model.solve_point(halved, points, vdd)})
+    rows = falls(design_values, halved_values, model_rows)
+    print(f"drain_eff of the design and the halved core on the extracted netlists, and its fall against the "
+          f"model's (within {DRAIN_EFF_POINTS:g} points)")
+    print(f"{'point':<10}{'design %':>10}{'halved %':>10}{'fall':>8}{'model fall':>12}")
+    for row in rows:
+        print(f"{row['point']:<10}{row['design']:10.2f}{row['halved']:10.2f}{row['extracted_fall']:8.2f}"
+              f"{row['model_fall']:12.2f}  {'agrees' if row['agrees'] else 'DISAGREES'}")
+    off = [row["point"] for row in rows if not row["agrees"]]
+    if off:
+        print(f"the extracted fall leaves the model's by more than {DRAIN_EFF_POINTS:g} points at {', '.join(off)}")
+        return 1
+    print("the extracted fall agrees with the model's at every point")
     return 0

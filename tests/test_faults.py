@@ -111,3 +111,77 @@ def test_swapped_gate_agrees_with_the_hand_value(design, tmp_path):
     result = verify.run_full(model.swapped_divider(design), "tt", 27, 1.2, tmp_path / "run")
     assert result["cg_p_v"] == pytest.approx(hand, abs=0.05)
     assert result["cg_n_v"] == pytest.approx(hand, abs=0.05)
+
+
+# the halved core's extracted fall against the model's
+POINT_NAMES = ["tt_m40", "tt_27", "tt_125", "ss_m40", "ss_27", "ss_125", "ff_m40", "ff_27", "ff_125"]
+
+
+def values_csv(path, values, extra=""):
+    lines = ["row,where,value,unit,netlist"]
+    for name, value in values.items():
+        corner, temp = name.split("_")
+        temp = temp.replace("m", "-")
+        lines.append(f"drain_eff,\"{corner}, temp={temp}\",{value},%,layout")
+        lines.append(f"pout,\"{corner}, temp={temp}\",19.0,dBm,layout")
+    path.write_text("\n".join(lines) + "\n" + extra)
+    return path
+
+
+def model_rows(design_eff, halved_eff):
+    return [{"point": name, "design": {"drain_eff_pct": design_eff}, "halved": {"drain_eff_pct": halved_eff}}
+            for name in POINT_NAMES]
+
+
+def test_read_values_by_point(tmp_path):
+    values = {name: 40.0 + k for k, name in enumerate(POINT_NAMES)}
+    found = faults.read_values(values_csv(tmp_path / "values.csv", values))
+    assert found == values
+
+
+@pytest.mark.parametrize("extra, match", [
+    ("drain_eff,\"tt, temp=27\",50,%,layout\n", "stands twice"),
+    ("drain_eff,\"tt, temp=27\",fifty,%,layout\n", "not a number"),
+    ("drain_eff,\"somewhere\",50,%,layout\n", "cannot read the point"),
+    ("drain_eff,\"tt, temp=27\"\n", "not a row of"),
+])
+def test_read_values_refuses_a_garbled_line(tmp_path, extra, match):
+    values = {name: 50.0 for name in POINT_NAMES}
+    with pytest.raises(ArnicaError, match=match):
+        faults.read_values(values_csv(tmp_path / "values.csv", values, extra))
+
+
+def test_read_values_refuses_a_missing_point_or_file(tmp_path):
+    values = {name: 50.0 for name in POINT_NAMES if name != "ff_125"}
+    with pytest.raises(ArnicaError, match="no drain_eff at ff_125"):
+        faults.read_values(values_csv(tmp_path / "values.csv", values))
+    with pytest.raises(ArnicaError, match="cannot read the values"):
+        faults.read_values(tmp_path / "none.csv")
+
+
+@pytest.mark.parametrize("extracted_fall, agrees", [(2.0 + faults.DRAIN_EFF_POINTS - 0.01, True),
+                                                    (2.0 + faults.DRAIN_EFF_POINTS + 0.01, False),
+                                                    (2.0 - faults.DRAIN_EFF_POINTS - 0.01, False)])
+def test_falls_against_the_model_at_the_tolerance(extracted_fall, agrees):
+    # the model predicts a fall of 2 points; by hand the extracted fall is 48 - (48 - fall)
+    design = {name: 48.0 for name in POINT_NAMES}
+    halved = {name: 48.0 - extracted_fall for name in POINT_NAMES}
+    rows = faults.falls(design, halved, model_rows(50.0, 48.0))
+    assert [row["agrees"] for row in rows] == [agrees] * 9
+    assert rows[0]["extracted_fall"] == pytest.approx(extracted_fall)
+    assert rows[0]["model_fall"] == pytest.approx(2.0)
+
+
+def test_falls_keep_their_sense():
+    # a halved core that reads higher than the design is a rise, not a fall of the same size
+    design = {name: 45.0 for name in POINT_NAMES}
+    halved = {name: 47.0 for name in POINT_NAMES}
+    rows = faults.falls(design, halved, model_rows(50.0, 48.0))
+    assert rows[0]["extracted_fall"] == pytest.approx(-2.0)
+    assert not rows[0]["agrees"]
+
+
+def test_falls_need_every_point():
+    design = {name: 45.0 for name in POINT_NAMES[:-1]}
+    with pytest.raises(ArnicaError, match="no extracted drain_eff at ff_125"):
+        faults.falls(design, dict(design), model_rows(50.0, 48.0))

@@ -18,6 +18,7 @@ GROUP_EDGE = 0.2       # strips and buses reach at most this far beyond a group'
 LINK_INSET = 0.3       # from a node bus to the cuts of the link between the n groups
 X_IMBALANCE = 0.1      # share of a group's current that may cross between the groups of a half
 TM1_SPACE = 1.64       # TopMetal1 of different nets (TM1.b)
+TM1_WIDTH = 1.64       # least TopMetal1 width (TM1.a)
 TM2_SPACE = 5.0        # TopMetal2 of different nets along long runs (TM2.bR)
 TV1_INSET = 0.42       # TopVia1 inside TopMetal1 (TV1.d)
 TV2_INSET = 0.5        # TopVia2 inside TopMetal1 and TopMetal2 (TV2.c, TV2.d)
@@ -147,7 +148,9 @@ class PowerBlock:
 
         # the p node link on TopMetal1 runs between the rows; the top metals of the ground
         # below it and of the drains above it keep clear of it
-        self.y_link = (snap(self.y_xbus[0] + 0.1), snap(self.y_xbus[1] - 0.1))
+        middle = (self.y_xbus[0] + self.y_xbus[1]) / 2
+        link = max(self.y_xbus[1] - self.y_xbus[0] - 0.2, TM1_WIDTH)
+        self.y_link = (snap(middle - link / 2), snap(middle + link / 2))
         self.vss_top = snap(self.y_link[0] - TM1_SPACE - 0.05)
         self.drain_bottom = snap(self.y_link[1] + TM1_SPACE + 0.05)
 
