@@ -9,7 +9,7 @@ from arnica.layout.currents import Record
 from arnica.layout.draw import Canvas, fill_cuts, nm, snap
 from arnica.layout.hold import Band
 from arnica.layout.lef import lef_text
-from arnica.layout.power import TM2_SPACE, PowerBlock, top_stack
+from arnica.layout.power import TM1_WIDTH, TM2_SPACE, PowerBlock, top_stack
 from arnica.layout.rings import RING_WIDTH
 from arnica.layout.router import Router, stack_width
 from arnica.layout.sheets import draw_sheet, region_of
@@ -173,8 +173,10 @@ class Core:
             metal5 = region_of([(box[0], power.y_vss[0], box[2], power.y_vss[1])]
                                + [plate for plate in power.vss_plates.values() if box[0] <= plate[0] and plate[2] <= box[2]]
                                + [strap for strap in self.gap_straps if box[0] <= strap[0] and strap[2] <= box[2]])
-            # TopMetal1 only where the cuts are
+            # TopMetal1 only where the cuts are, and not on a strip too narrow for it
             under = (metal5 & region_of([box])).merged()
+            under = db.Region([piece for piece in under.each()
+                               if min(piece.bbox().width(), piece.bbox().height()) >= nm(TM1_WIDTH)])
             canvas.region("TopMetal1", under)
             fill_cuts(canvas, "TopVia1", under.sized(-nm(0.42)))
             fill_cuts(canvas, "TopVia2", under.sized(-nm(0.5)))

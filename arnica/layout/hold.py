@@ -81,13 +81,18 @@ class Band:
         y_p = (snap(y_n[1] + TM2_SPACE), snap(y_n[1] + TM2_SPACE + self.heights["p"]))
         self.y_lanes = {"n": y_n, "p": y_p}
         self.neck = NECK
+        # A neck starts beside its gap, unless its group's drain sheet starts so far from the gap
+        # (a cascode narrower than the switch) that the neck would not land on half its width.
+        inner = power.columns[2]
+        sheet = power.collectors[inner.half, inner.center][0]
+        off = snap(max(edge, sheet - gl - self.neck / 2))
         lanes = {
             "n": [(gl + edge, y_n[0], gr - edge, y_n[1])]
-            + [(gl + edge, self.y_local - 1.0, gl + edge + self.neck, y_n[0] + 1.0),
-               (gr - edge - self.neck, self.y_local - 1.0, gr - edge, y_n[0] + 1.0)],
-            "p": [(gl - edge - self.neck, y_p[0], gr + edge + self.neck, y_p[1])]
-            + [(gl - edge - self.neck, self.y_local - 1.0, gl - edge, y_p[0] + 1.0),
-               (gr + edge, self.y_local - 1.0, gr + edge + self.neck, y_p[0] + 1.0)],
+            + [(gl + off, self.y_local - 1.0, gl + off + self.neck, y_n[0] + 1.0),
+               (gr - off - self.neck, self.y_local - 1.0, gr - off, y_n[0] + 1.0)],
+            "p": [(gl - off - self.neck, y_p[0], gr + off + self.neck, y_p[1])]
+            + [(gl - off - self.neck, self.y_local - 1.0, gl - off, y_p[0] + 1.0),
+               (gr + off, self.y_local - 1.0, gr + off + self.neck, y_p[0] + 1.0)],
         }
         self.lanes = {half: [tuple(snap(v) for v in box) for box in boxes] for half, boxes in lanes.items()}
         self.pads = {}
