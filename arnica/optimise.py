@@ -364,6 +364,8 @@ def add_arguments(parser):
 
 
 def run(args):
+    from arnica.layout.build import check_drawable
+
     spec = load_spec(args.spec)
     workers = args.workers or os.cpu_count() or 1
     out_file = Path(args.out) if args.out else Path("designs") / f"{Path(args.spec).stem}.toml"
@@ -375,6 +377,8 @@ def run(args):
     problem = Problem(spec, args.tables)
     design = problem.design(x)
     _, design["estimates"] = estimates(problem, design)
+    # a design that the layout generator cannot draw is not written
+    check_drawable(design, spec)
     spec_path = sizing.shown_path(args.spec)
     command = f"python -m arnica optimise {spec_path}"
     design["method"] = method_text(spec, counts["generations"], counts["population"], args.seed, problem.sweep)

@@ -26,8 +26,7 @@ PATCHED = {"halved_switch": "tests/faults/halved_switch.patch", "swapped_divider
 REFUSED = {
     "switch_narrowest": ("switch: .* in each strip needs", "listed miss: the 5 um switch fingers that the tool chooses "
                          "cannot carry the drain current of a 300 um switch within the finger pitch"),
-    "shunt_largest": ("switch: .* in each strip needs|shunt: the layout does not draw",
-                      "listed miss: the layout draws no shunt capacitor"),
+    "shunt_largest": ("shunt: the layout does not draw", "listed miss: the layout draws no shunt capacitor"),
 }
 LABELS = {"Metal5": "x", "Metal3": "g", "Metal4": "cg"}
 
@@ -148,3 +147,28 @@ def test_inner_nets_labelled_on_their_metal(drawn, name):
         assert sorted({text.string for text in texts}) == [f"xn_{net}", f"xp_{net}"]
         for text in texts:
             assert shapes.interacting(db.Region(text.bbox().enlarged(1, 1))).count() == 1, text
+
+
+# the check that the optimiser runs before it writes a design file
+@pytest.mark.parametrize("per_strip_ma, drawable", [(1.19, True), (1.21, False)])
+def test_switch_strips_just_inside_and_past_the_pitch(per_strip_ma, drawable):
+    from arnica.layout.build import check_drawable
+
+    # 75 drain strips in each of a half's two switch groups, twice the DC current as RMS, 1.2 V
+    design = load_design(COMMITTED)
+    groups, strips = 2, design["switch"]["ng"] // 4
+    design["estimates"]["taps_mw"] = per_strip_ma * strips * groups * 1.2
+    spec = load_spec(ROOT / "specs" / "sg13g2_1g9.toml")
+    if drawable:
+        check_drawable(design, spec)
+    else:
+        with pytest.raises(ArnicaError, match="switch: 1.21 mA in each strip"):
+            check_drawable(design, spec)
+
+
+def test_a_shunt_is_refused_before_drawing():
+    from arnica.layout.build import check_drawable
+
+    design = load_design(CASES / "shunt_largest.toml")
+    with pytest.raises(ArnicaError, match="shunt: the layout does not draw a shunt capacitor"):
+        check_drawable(design, load_spec(ROOT / "specs" / "sg13g2_1g9.toml"))

@@ -9,7 +9,7 @@ from arnica.layout.currents import Record
 from arnica.layout.draw import Canvas, fill_cuts, nm, snap
 from arnica.layout.hold import Band
 from arnica.layout.lef import lef_text
-from arnica.layout.power import TM1_WIDTH, TM2_SPACE, PowerBlock, top_stack
+from arnica.layout.power import TM1_WIDTH, TM2_SPACE, PowerBlock, strip_widths, top_stack
 from arnica.layout.rings import RING_WIDTH
 from arnica.layout.router import Router, stack_width
 from arnica.layout.sheets import draw_sheet, region_of
@@ -33,10 +33,7 @@ class Core:
     """
 
     def __init__(self, design, spec):
-        if design["shunt"]["w_um"] > 0:
-            raise ArnicaError(f"shunt: the layout does not draw a shunt capacitor yet, and this design asks for "
-                              f"{design['shunt']['c_f'] * 1e12:.3g} pF at each drain; a layout without it would "
-                              f"not match the netlist")
+        check_drawable(design, spec)
         self.design, self.spec = design, spec
         self.canvas = Canvas("pa_core")
         self.record = Record()
@@ -233,6 +230,15 @@ class Core:
             with open(lef_path, "w") as handle:
                 handle.write(lef_text(self.canvas, "pa_core", command))
 
+
+
+def check_drawable(design, spec):
+    """Refuse, before anything is drawn, a design whose layout the generator cannot draw to match its netlist."""
+    if design["shunt"]["w_um"] > 0:
+        raise ArnicaError(f"shunt: the layout does not draw a shunt capacitor yet, and this design asks for "
+                          f"{design['shunt']['c_f'] * 1e12:.3g} pF at each drain; a layout without it would "
+                          f"not match the netlist")
+    strip_widths(design, currents.loads(design, spec))
 
 
 def build_layout(design, spec, gds_path, record_path=None, lef_path=None, command="python -m arnica layout"):

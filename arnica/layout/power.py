@@ -54,6 +54,22 @@ def lateral_current(sources, sinks):
     return worst
 
 
+def strip_widths(design, loads):
+    """Width of the switch's and the cascode's drain strips, each as wide as its share of a group's
+    current needs; a design whose strips do not fit within the finger pitch is refused."""
+    drain_ma = loads["drain_rms_ma"] / 2
+    widths = {}
+    for row in ("switch", "cascode"):
+        device = design[row]
+        per_strip = drain_ma / (device["ng"] // 4)
+        need = stack_width(per_strip, ["Metal2", "Metal3"])
+        if need > widest_strip(device["l_um"]):
+            raise ArnicaError(f"{row}: {per_strip:.2f} mA in each strip needs {need:.2f} um of strip, wider than "
+                              f"the {widest_strip(device['l_um']):.2f} um that the finger pitch allows; use more fingers")
+        widths[row] = need
+    return widths
+
+
 def top_stack(canvas, x1, y1, x2, y2, tm1=True, tm2=True):
     """TopVia1 from Metal5 to TopMetal1 and TopVia2 on to TopMetal2 over a rectangle."""
     if tm1:
@@ -113,15 +129,7 @@ class PowerBlock:
         self.x0, self.x1 = x0, snap(x + RING_MARGIN + RING_WIDTH)
         self.xc = snap((self.x0 + self.x1) / 2)
 
-        # strips as wide as their share of a group's current needs, within the finger pitch
-        self.strip = {}
-        for row, ng, length in (("switch", self.ng_switch, self.l_switch), ("cascode", self.ng_cascode, self.l_cascode)):
-            per_strip = self.drain_ma / (ng // 2)
-            need = stack_width(per_strip, ["Metal2", "Metal3"])
-            if need > widest_strip(length):
-                raise ArnicaError(f"{row}: {per_strip:.2f} mA in each strip needs {need:.2f} um of strip, wider than "
-                                  f"the {widest_strip(length):.2f} um that the finger pitch allows; use more fingers")
-            self.strip[row] = need
+        self.strip = strip_widths(design, loads)
 
         # the node between switch and cascode carries sideways what the two rows' strips do not share
         ws, wc = active_width(self.ng_switch, self.l_switch), active_width(self.ng_cascode, self.l_cascode)
