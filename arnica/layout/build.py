@@ -172,8 +172,8 @@ class Core:
                                + [strap for strap in self.gap_straps if box[0] <= strap[0] and strap[2] <= box[2]])
             # TopMetal1 only where the cuts are, and not on a strip too narrow for it
             under = (metal5 & region_of([box])).merged()
-            under = db.Region([piece for piece in under.each()
-                               if min(piece.bbox().width(), piece.bbox().height()) >= nm(TM1_WIDTH)])
+            half = nm(TM1_WIDTH / 2) - 1
+            under = under.sized(-half).sized(half) & under
             canvas.region("TopMetal1", under)
             fill_cuts(canvas, "TopVia1", under.sized(-nm(0.42)))
             fill_cuts(canvas, "TopVia2", under.sized(-nm(0.5)))
