@@ -16,9 +16,9 @@ MISSES = {
     "ss -40 C 0.70 V design": "the gate reaches only 0.50 V; ngspice gives -24.0 dBm at -1.4 %, the model -71.6 dBm",
     "ss -40 C 0.90 V design": "pout 12.01 dBm and drain_eff 35.1 % in the model against 13.02 dBm and 40.1 % in ngspice",
     "ff 125 C 0.50 V design": "the gate reaches only 0.43 V; ngspice gives -14.2 dBm, the model -20.5 dBm",
-    "ff 125 C 0.70 V design": "pout 8.45 dBm and a drain peak of 1.079 V in the model against 8.99 dBm and 1.262 V "
+    "ff 125 C 0.70 V design": "pout 8.45 dBm and a drain peak of 1.079 V in the model against 8.99 dBm and 1.263 V "
                               "in ngspice (14.5 % under)",
-    "ff 125 C 0.90 V design": "pout 14.52 dBm and drain_eff 36.5 % in the model against 15.32 dBm and 40.0 % in ngspice",
+    "ff 125 C 0.90 V design": "pout 14.52 dBm and drain_eff 36.5 % in the model against 15.32 dBm and 39.9 % in ngspice",
 }
 
 

@@ -52,7 +52,7 @@ that failed stands in signoff/pending.
 | `compare DESIGN` | runs the full bench on the schematic at the compared points, puts the model beside it, and with `--write-tolerance` writes the model's stress tolerances |
 | `benchmark DESIGN` | times model solutions against ngspice transients of the same point and prints the ratio |
 | `grid SPEC` | runs the full bench on the schematic at ss and 125 C over a coarse grid of the search variables and compares its best point with the design file |
-| `faults DESIGN` | reports the halved-switch design's drain efficiency at the nine points (model and schematic) and the swapped divider's gate voltage, before the faults are planted |
+| `faults DESIGN` | reports the halved-switch design's drain efficiency at the nine points (model and schematic), and the swapped-divider core on the schematic at the nine points (pout, drain_eff, the cascode gates and the largest voltage of each terminal pair of the stack), before the faults are planted |
 | `extracted NETLIST` | reports the extracted resistance and capacitance of the drain, node x, switch gate, cascode gate and source of each half from an RC-extracted core |
 
 A bad specification file is refused with a message that names the key, before anything is written.
@@ -145,16 +145,16 @@ peaks are those of the worse half.
 
 | point | pout model / ngspice (dBm) | drain_eff model / ngspice (%) | drain peak model / ngspice (V) | node x peak model / ngspice (V) |
 |---|---|---|---|---|
-| tt, 27 C, 1.2 V | 19.70 / 19.85 | 53.8 / 54.3 | 3.609 / 3.489 | 1.110 / 1.152 |
-| ss, 125 C, 1.2 V | 18.75 / 18.94 | 48.6 / 49.0 | 3.229 / 3.155 | 1.057 / 1.101 |
-| ff, -40 C, 1.2 V | 20.19 / 20.34 | 56.5 / 56.5 | 3.808 / 3.721 | 1.186 / 1.219 |
-| tt, 27 C, 1.2 V, switch at half width | 19.00 / 19.15 | 51.4 / 52.3 | 3.315 / 3.206 | 1.104 / 1.125 |
+| tt, 27 C, 1.2 V | 19.70 / 19.85 | 53.8 / 54.3 | 3.609 / 3.489 | 1.110 / 1.153 |
+| ss, 125 C, 1.2 V | 18.75 / 18.94 | 48.6 / 49.0 | 3.229 / 3.151 | 1.057 / 1.102 |
+| ff, -40 C, 1.2 V | 20.19 / 20.34 | 56.5 / 56.5 | 3.808 / 3.721 | 1.186 / 1.218 |
+| tt, 27 C, 1.2 V, switch at half width | 19.00 / 19.15 | 51.4 / 52.3 | 3.315 / 3.207 | 1.104 / 1.126 |
 | ss, -40 C, 0.5 V | none / -33.4 | 0.0 / -0.1 | 0.500 / 0.504 | 0.500 / 0.506 |
 | ss, -40 C, 0.7 V | -71.6 / -24.0 | 0.0 / -1.4 | 0.700 / 0.715 | 0.700 / 0.727 |
-| ss, -40 C, 0.9 V | 12.01 / 13.02 | 35.1 / 40.1 | 1.628 / 1.638 | 0.886 / 0.929 |
-| ff, 125 C, 0.5 V | -20.49 / -14.18 | 1.5 / 2.6 | 0.513 / 0.534 | 0.510 / 0.531 |
-| ff, 125 C, 0.7 V | 8.45 / 8.99 | 21.0 / 21.3 | 1.079 / 1.262 | 0.882 / 0.924 |
-| ff, 125 C, 0.9 V | 14.52 / 15.32 | 36.5 / 40.0 | 1.953 / 2.059 | 1.077 / 1.110 |
+| ss, -40 C, 0.9 V | 12.01 / 13.02 | 35.1 / 40.1 | 1.628 / 1.637 | 0.886 / 0.929 |
+| ff, 125 C, 0.5 V | -20.49 / -14.19 | 1.5 / 2.6 | 0.513 / 0.534 | 0.510 / 0.531 |
+| ff, 125 C, 0.7 V | 8.45 / 8.99 | 21.0 / 21.2 | 1.079 / 1.263 | 0.882 / 0.924 |
+| ff, 125 C, 0.9 V | 14.52 / 15.32 | 36.5 / 39.9 | 1.953 / 2.059 | 1.077 / 1.111 |
 
 The sizing needs 0.5 dB of pout, 3 points of drain efficiency and 5 % of the drain peak. Every
 point at 1.2 V agrees within 0.19 dB, 0.9 points and 3.5 %. The six points at mid supply miss and
@@ -162,16 +162,19 @@ stand as listed misses of tests/test_model_kit.py. At ss, -40 C, 0.5 V and 0.7 V
 125 C, 0.5 V the switch gate reaches only 0.02 V, 0.50 V and 0.43 V, the stage converts almost
 nothing, and what ngspice puts out there passes mostly through the switch's gate-to-drain
 capacitance, which the model leaves out. At 0.9 V the model's pout is 0.8 dB to 1.0 dB low and its
-efficiency 3.5 to 5.0 points low, and at ff, 125 C, 0.7 V its drain peak is 14.5 % low. The
+efficiency 3.4 to 5.0 points low, and at ff, 125 C, 0.7 V its drain peak is 14.5 % low. The
 previous release's design agreed within the needed margins at 0.9 V at both corners. The searched
 design has a wider switch (1500 um against 1000 um) driven by a last chain stage of fanout 11
 against 9; the cause of the larger difference at mid supply has not been traced.
 
 The largest difference of node x and of each terminal pair of the stack over these points is the
 model's stated tolerance, which arnica/data/model_tolerance.toml holds for the optimiser's stress
-constraints: 0.045 V for node x and the switch's drain-source pair, 0.099 V for its gate-source
-pair, 0.021 V for its gate-drain pair, and 0.023 V, 0.096 V and 0.194 V for the cascode's
-gate-source, gate-drain and drain-source pairs.
+constraints: 0.046 V for node x and the switch's drain-source pair, 0.099 V for its gate-source
+pair, 0.022 V for its gate-drain pair, and 0.023 V, 0.095 V and 0.193 V for the cascode's
+gate-source, gate-drain and drain-source pairs. They were written again by `python -m arnica compare
+designs/sg13g2_1g9.toml --write-tolerance` in this release, after the benches came to start the
+cascode gates from their own netlist's operating point, which moved the full bench's peaks by up to
+4 mV.
 
 The self-biased cascode gate costs the stage against a gate held at its DC level
 (`--fixed-gate`). With the searched design's hold of three times the cascode's gate capacitance,
@@ -228,11 +231,14 @@ none. The constraints are these.
 
 Every generation prints the best candidate's least drain efficiency and where it lies, its least
 pout and its tightest constraint with the margin left, and the count of candidates that meet the
-constraints. The run of this release (build/optimise/search.log, 6 workers, sharing the cores with other
+constraints. The search that chose the committed design (6 workers, sharing the cores with other
 runs) took 242 s for 2870 candidates and 154980 model solutions, of which 10 failed to converge
 and ranked their candidates last. The tightest constraint of the chosen design is the drive bound
 at ss and 125 C. A second run with the same seed on 4 workers wrote the same design file byte for
-byte.
+byte. The run of this release (build/optimise/search.log, 4 workers, sharing the cores with a
+sign-off run) took 386 s and wrote the same sizes again, with a method line that no longer says
+that the benches start the cascode gates at cg_v. Before it writes the design file, the optimiser
+refuses a design that the layout generator cannot draw (Designs at the edges of the search, below).
 
 The sizes that the variables do not set follow from rules of the tool. The hold capacitor is three
 times the cascode's gate capacitance (at ss and 125 C the model gave 43.6 % with the first half's
@@ -243,7 +249,7 @@ rc and settle in about 100 cycles. The chain has four stages, the last one on vd
 below).
 
 Before the design file is written, the full bench on the schematic runs at the nine points at
-1.2 V and at 0.25 V (18 transients, 4 s on 6 workers). The check fails, and the design file is not
+1.2 V and at 0.25 V (18 transients, 7 s on 4 workers in the run of this release). The check fails, and the design file is not
 written, where ngspice puts pout under 14 dBm or drain efficiency under 45 % at 1.2 V, where a
 terminal pair of the stack passes its rating or the drain peak passes 3.6 times the supply, or
 where the model leaves the agreement that the sizing needs (0.5 dB, 3 points, 5 % of the drain
@@ -253,19 +259,19 @@ peak) at 1.2 V. Nothing missed for the chosen design.
 |---|---|---|---|---|
 | tt, -40 C | 20.00 / 20.18 | 56.5 / 57.3 | 3.693 / 3.583 | 1.100 / 1.139 |
 | tt, 27 C | 19.70 / 19.85 | 53.8 / 54.4 | 3.609 / 3.489 | 1.110 / 1.153 |
-| tt, 125 C | 19.11 / 19.23 | 48.9 / 48.9 | 3.430 / 3.316 | 1.131 / 1.170 |
-| ss, -40 C | 19.68 / 19.94 | 56.4 / 57.7 | 3.465 / 3.416 | 1.018 / 1.075 |
+| tt, 125 C | 19.11 / 19.23 | 48.9 / 48.9 | 3.430 / 3.315 | 1.131 / 1.171 |
+| ss, -40 C | 19.68 / 19.94 | 56.4 / 57.7 | 3.465 / 3.415 | 1.018 / 1.076 |
 | ss, 27 C | 19.37 / 19.59 | 53.6 / 54.6 | 3.395 / 3.319 | 1.031 / 1.083 |
-| ss, 125 C | 18.75 / 18.94 | 48.6 / 49.0 | 3.229 / 3.154 | 1.057 / 1.101 |
-| ff, -40 C | 20.19 / 20.34 | 56.5 / 56.5 | 3.808 / 3.721 | 1.186 / 1.219 |
-| ff, 27 C | 19.90 / 20.03 | 53.8 / 53.6 | 3.719 / 3.622 | 1.193 / 1.230 |
-| ff, 125 C | 19.31 / 19.42 | 48.7 / 48.3 | 3.541 / 3.436 | 1.211 / 1.245 |
+| ss, 125 C | 18.75 / 18.94 | 48.6 / 49.0 | 3.229 / 3.151 | 1.057 / 1.102 |
+| ff, -40 C | 20.19 / 20.34 | 56.5 / 56.5 | 3.808 / 3.721 | 1.186 / 1.218 |
+| ff, 27 C | 19.89 / 20.03 | 53.8 / 53.6 | 3.719 / 3.622 | 1.193 / 1.230 |
+| ff, 125 C | 19.31 / 19.43 | 48.7 / 48.3 | 3.541 / 3.436 | 1.211 / 1.247 |
 
-Over the 18 transients the largest stack voltages in ngspice are 1.243 V (switch gate-source),
-1.249 V (switch gate-drain) and 1.245 V (node x) against 1.65 V, and 1.702 V (cascode
-gate-source), 1.627 V (gate-drain) and 2.543 V (drain-source) against 3.3 V, all at 1.2 V. At
-0.25 V the switch stays off at every point and every pair is under 0.3 V, except the cascode's
-gate to its source and drain, which the self-bias holds near 1.1 V.
+Over the 18 transients of the run of this release the largest stack voltages in ngspice are
+1.241 V (switch gate-source), 1.249 V (switch gate-drain) and 1.247 V (node x) against 1.65 V, and
+1.703 V (cascode gate-source), 1.627 V (gate-drain) and 2.543 V (drain-source) against 3.3 V, all
+at 1.2 V. At 0.25 V the switch stays off at every point and every pair is under 0.37 V, except the
+cascode's gate to its source and drain, which the self-bias holds at up to 1.27 V.
 
 The stated stress tolerances (arnica/data/model_tolerance.toml) were written again by
 `python -m arnica compare designs/sg13g2_1g9.toml --write-tolerance` on this design, after the
@@ -304,7 +310,9 @@ pwr_p and pwr_n, which lie one above the other on the axis, right over the casco
 a marker (TEXT layer) where the excluded inductor connects. The hold plates of each half lie in
 two rows along the upper edge, over their own half's cascode groups, each strapped down to the
 cascode gate bus and standing on a Metal5 ground sheet. The rppd legs of each half stand in its
-mirror gap.
+mirror gap. Each half's node x, switch gate and cascode gate carry a label in the top cell (xp_x,
+xp_g, xp_cg and the n half's), so that a bench finds them by the names that it uses on the schematic
+in an extraction that LVS has not named, as under a fault that rebuilds the layout.
 
 Every wire and via is sized for its RMS current from the current limits of the SG13G2 Process
 Specification (section 2.15), which are applied to the RMS current. The currents come from the
@@ -315,11 +323,59 @@ the rated thin-oxide swing through the cascode's gate capacitance, and the shunt
 current from the drain peak. The record of every sized conductor is written beside the GDS, and
 `check-layout` holds the drawn layout against it.
 
+### Designs at the edges of the search
+
+Besides the committed design, the generator is held on a fixed set of designs: designs at the
+edges of the search ranges of specs/sg13g2_1g9.toml, which tests/cases/layout/edges.py writes
+through the optimiser's own composition and the model's estimates at the nine points, the older
+layout case tests/cases/layout/small.toml, and the designs that the halved_switch and
+swapped_divider patches plant. tests/test_layout_designs.py draws each of them and checks its
+guard rings, its current record, its hold plates, the labels of its inner nets and the space
+between each mirror gap's ground strap and the groups beside it. Outside CI, each design was built
+on its own copy of the project with `make from-design` and run through `signoff run
+signoff/pa_core.toml --only drc,lvs` at commit 7d20531. The later commits of this release draw
+the same GDS for each of these designs.
+
+| design | switch | cascode | other sizes | DRC | LVS |
+|---|---|---|---|---|---|
+| committed | 1500 um in 300 fingers of 5 um | 3640 um in 364 fingers of 10 um | 14 hold plates | pass | pass |
+| halved_switch | 750 um in 300 of 2.5 um | as committed | | pass | pass |
+| swapped_divider | as committed | as committed | rc and rs exchanged | pass | pass |
+| small | 600 um in 120 of 5 um | 1200 um in 120 of 10 um | first chain stage 4 um | pass | pass |
+| switch_widest | 2000 um in 400 of 5 um | 3640 um | | pass | pass |
+| cascode_narrowest | 1500 um | 600 um in 60 of 10 um | 3 hold plates | pass | pass |
+| cascode_widest | 1500 um | 5000 um in 500 of 10 um | 19 hold plates | pass | pass |
+| chain_widest | 2000 um | 3640 um | fanout 3.05, last chain NMOS 656 um | pass | pass |
+| fingers_even | 1520 um in 304 of 5 um | 3680 um in 368 of 10 um | even finger pairs in each group | pass | pass |
+| fingers_1u | 600 um in 600 of 1 um | 1200 um in 1200 of 1 um | 2.4 mm wide | pass | pass |
+| switch_narrowest | 300 um in 60 of 5 um | 3640 um | | refused | refused |
+| shunt_largest | 1500 um | 3640 um | 3 pF shunt at each drain | refused | refused |
+
+The set found eight faults of the generator, each mended in this release: the mirror gaps were
+sized by the switch gates' escapes alone, so that a narrow switch put the ground strap over node x
+and the cascode gates (the halved switch's short); the vddl riser's via stack crossed the cut
+grid of the chain ring beside it; a via stack's lone intermediate metals fell under their least
+area at small currents; the cuts of the n groups' node link crossed those of the node buses; the
+p node link could be narrower than TopMetal1's least width; the drain necks missed a cascode group
+narrower than its switch group; TopMetal1 was laid over ground strips too narrow for it; and
+cascode fingers of 1 um left no room for the drain's TopVia1 and TopVia2. The committed design's
+power path is drawn as before; its layout changed only in the vddl risers, in the cuts of the node
+link and in two lone via metals of the rs legs.
+
+Two designs of the search ranges are refused before anything is drawn, and stand as listed misses
+of tests/test_layout_designs.py; the first also stands in signoff/pending. The narrowest switch (300 um) draws about
+100 mA of drain current per half, and its 5 um fingers, which the tool chooses for every switch,
+would need 3.4 mA in each drain strip, 0.85 um of strip where the finger pitch leaves 0.30 um. The
+layout draws no shunt capacitor, so any design with one is refused rather than drawn without it.
+The optimiser runs the same check before it writes a design file, so it writes neither of them.
+
 ## Results
 
 The full bench (benches/full.sp) runs one transient at VDD = 1.2 V in auto mode through the load
 network: a two-cycle run that corrects the start of the cascode gates, then three cycles to
-settle and three measured, with each cascode gate started at its operating point. The figures
+settle and three measured. Each cascode gate starts at the operating point that an op analysis of the
+simulated netlist gives in the same run, so a fault that changes the netlist starts from its own
+state. The figures
 below are from the `signoff run signoff/pa_core.toml` of the passing `bash .ci/run` run on a
 clean clone of this release (the second of the two below, whose figures equal the first's), on Magic's extraction of the layout that `make` draws from
 designs/sg13g2_1g9.toml, with wire resistance and capacitance (spec/values.csv of that run).
@@ -430,7 +486,7 @@ designs/sg13g2_1g9.toml` runs it, one ngspice thread a run, and writes
 build/midsupply/midsupply.csv. A half draws the DC power of its own tap and half of the power
 that vdrv delivers to both halves. A point misses where the worse half draws more than 1 mW at
 under 10 % drain efficiency (load power over the DC power of both taps). Each cascode gate starts
-at its operating point, as in the full bench, and drifts by at most 0.7 mV over the kept cycles.
+at the operating point of its own netlist, as in the full bench, and drifts by at most 0.7 mV over the kept cycles.
 pytest runs the same 15 points, fails on any miss that signoff/pending does not list, and fails
 on a drift of 5 mV or more. The figures below are from that
 command on this release. The last column is the same bench on a copy of the project with
@@ -441,21 +497,21 @@ the first power half had it. A test applies that patch and expects a miss at tt 
 |---|---|---|---|---|---|---|---|---|---|
 | tt | 27 | 0.5 | -0.11 to 0.13 | -0.17 | 0.48 | 0.07 | -35.2 | -0.1 | 5.56 |
 | tt | 27 | 0.6 | -0.10 to 0.43 | -0.08 | 1.68 | 0.76 | -23.7 | -2.6 | 20.77 |
-| tt | 27 | 0.7 | -0.09 to 0.65 | 5.93 | 3.55 | 7.71 | -0.4 | 7.6 | 30.75 |
-| tt | 27 | 0.8 | -0.08 to 0.77 | 20.12 | 5.91 | 23.08 | 11.1 | 31.8 | 40.54 |
+| tt | 27 | 0.7 | -0.09 to 0.65 | 5.93 | 3.55 | 7.71 | -0.4 | 7.6 | 30.74 |
+| tt | 27 | 0.8 | -0.08 to 0.78 | 20.12 | 5.91 | 23.08 | 11.1 | 31.8 | 40.53 |
 | tt | 27 | 0.9 | -0.07 to 0.93 | 35.11 | 8.32 | 39.27 | 14.9 | 44.2 | 54.58 |
 | ss | -40 | 0.5 | -0.11 to 0.02 | -0.16 | 0.05 | -0.13 | -33.4 | -0.1 | 0.85 |
 | ss | -40 | 0.6 | -0.11 to 0.14 | -0.18 | 0.59 | 0.12 | -35.1 | -0.1 | 8.09 |
-| ss | -40 | 0.7 | -0.10 to 0.50 | -0.14 | 2.13 | 0.93 | -24.0 | -1.4 | 29.25 |
-| ss | -40 | 0.8 | -0.09 to 0.74 | 7.10 | 4.51 | 9.36 | 3.4 | 15.3 | 36.61 |
-| ss | -40 | 0.9 | -0.08 to 0.88 | 24.99 | 7.30 | 28.65 | 13.0 | 40.1 | 47.16 |
-| ff | 125 | 0.5 | -0.09 to 0.43 | 0.73 | 1.56 | 1.51 | -14.2 | 2.6 | 14.99 |
-| ff | 125 | 0.6 | -0.08 to 0.57 | 7.26 | 2.98 | 8.75 | 1.2 | 9.1 | 25.00 |
-| ff | 125 | 0.7 | -0.07 to 0.69 | 18.66 | 4.91 | 21.14 | 9.0 | 21.2 | 35.61 |
-| ff | 125 | 0.8 | -0.06 to 0.83 | 29.54 | 7.00 | 33.06 | 12.9 | 33.0 | 47.32 |
+| ss | -40 | 0.7 | -0.10 to 0.50 | -0.14 | 2.13 | 0.92 | -24.0 | -1.4 | 29.27 |
+| ss | -40 | 0.8 | -0.09 to 0.74 | 7.10 | 4.51 | 9.37 | 3.4 | 15.3 | 36.67 |
+| ss | -40 | 0.9 | -0.08 to 0.88 | 25.00 | 7.30 | 28.66 | 13.0 | 40.1 | 47.14 |
+| ff | 125 | 0.5 | -0.09 to 0.43 | 0.73 | 1.56 | 1.51 | -14.2 | 2.6 | 14.98 |
+| ff | 125 | 0.6 | -0.08 to 0.57 | 7.25 | 2.98 | 8.75 | 1.2 | 9.1 | 25.00 |
+| ff | 125 | 0.7 | -0.07 to 0.69 | 18.66 | 4.91 | 21.15 | 9.0 | 21.2 | 35.60 |
+| ff | 125 | 0.8 | -0.06 to 0.83 | 29.54 | 7.00 | 33.05 | 12.9 | 33.0 | 47.32 |
 | ff | 125 | 0.9 | -0.05 to 0.94 | 42.63 | 8.99 | 47.13 | 15.3 | 40.0 | 59.50 |
 
-With the third stage back on vdrv, 7 of the 15 points miss. With the present chain, three points
+With the third stage back on vdrv, 6 of the 15 points miss. With the present chain, three points
 miss, all of them where the switch gate reaches about 0.45 V to 0.65 V and the stage conducts
 without converting: at tt and 27 C, 0.7 V (7.71 mW at 7.6 %) and at ff and 125 C, 0.5 V and
 0.6 V (1.51 mW at 2.6 % and 8.75 mW at 9.1 %). The first power half, whose switch was 1000 um
