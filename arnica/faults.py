@@ -9,6 +9,7 @@ from arnica.compare import DRAIN_EFF_POINTS
 from arnica.corners import POINTS, point_name
 from arnica.design import gate_voltage, load_design
 from arnica.errors import ArnicaError
+from arnica.midsupply import log_figures
 from arnica.optimise import RATED
 from arnica.spec import load_spec
 from arnica.tables import load_point
@@ -105,8 +106,11 @@ def write_rows(rows, path):
 
 
 def read_values(path, row="drain_eff"):
-    """One row's figures at the nine points from a sign-off run's spec/values.csv, by point name."""
+    """One row's figures at the nine points, by point name, from a sign-off run's spec/values.csv or
+    from its folder of full-bench runs (spec/full), which is all that a fault's run leaves."""
     path = Path(path)
+    if path.is_dir():
+        return _read_runs(path, f"{row}_pct")
     try:
         with open(path, newline="") as handle:
             records = list(csv.DictReader(handle))
@@ -136,6 +140,18 @@ def read_values(path, row="drain_eff"):
     return found
 
 
+def _read_runs(folder, figure):
+    found = {}
+    for run in sorted(folder.iterdir()):
+        match = re.fullmatch(r"(tt|ss|ff)_temp_(-?\d+)", run.name)
+        if run.is_dir() and match:
+            found[point_name(match.group(1), int(match.group(2)))] = log_figures(run / "run.log", (figure,))[figure]
+    missing = [point_name(*point) for point in POINTS if point_name(*point) not in found]
+    if missing:
+        raise ArnicaError(f"{folder}: no run at {', '.join(missing)}")
+    return found
+
+
 def falls(design_values, halved_values, model_rows, tolerance=DRAIN_EFF_POINTS):
     """Point by point, the fall of drain_eff from the design to the halved core on the extracted netlists
     against the fall that the model predicts, and whether the two agree within the tolerance."""
@@ -159,7 +175,8 @@ def add_arguments(parser):
     parser.add_argument("--out", metavar="DIR", default=str(OUT), help="run folders and report (default: %(default)s)")
     parser.add_argument("--extracted", nargs=2, metavar=("DESIGN_VALUES", "HALVED_VALUES"),
                         help="in place of the schematic runs, compare the fall of drain_eff from the design to the "
-                             "halved core in two sign-off runs' spec/values.csv with the model's")
+                             "halved core in two sign-off runs (each its spec/values.csv or its spec/full folder) "
+                             "with the model's")
 
 
 def run(args):

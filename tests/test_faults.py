@@ -185,3 +185,26 @@ def test_falls_need_every_point():
     design = {name: 45.0 for name in POINT_NAMES[:-1]}
     with pytest.raises(ArnicaError, match="no extracted drain_eff at ff_125"):
         faults.falls(design, dict(design), model_rows(50.0, 48.0))
+
+
+def runs_folder(path, values, garble=None):
+    for name, value in values.items():
+        corner, temp = name.split("_")
+        run = path / f"{corner}_temp_{temp.replace('m', '-')}"
+        run.mkdir(parents=True)
+        text = f"pout_dbm = 1.9e+01\ndrain_eff_pct = {value:.10e}\n"
+        (run / "run.log").write_text("drain_eff_pct = fifty\n" if name == garble else text)
+    return path
+
+
+def test_read_values_from_a_folder_of_runs(tmp_path):
+    values = {name: 44.0 + k / 10 for k, name in enumerate(POINT_NAMES)}
+    assert faults.read_values(runs_folder(tmp_path / "full", values)) == pytest.approx(values)
+
+
+def test_read_values_from_runs_refuses_a_missing_run_or_a_garbled_log(tmp_path):
+    values = {name: 50.0 for name in POINT_NAMES}
+    with pytest.raises(ArnicaError, match="no run at ss_125"):
+        faults.read_values(runs_folder(tmp_path / "one", {k: v for k, v in values.items() if k != "ss_125"}))
+    with pytest.raises(ArnicaError, match="run.log"):
+        faults.read_values(runs_folder(tmp_path / "two", values, garble="tt_27"))
