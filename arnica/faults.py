@@ -140,12 +140,12 @@ def read_values(path, row="drain_eff"):
     return found
 
 
-def _read_runs(folder, figure):
+def _read_runs(folder, name):
     found = {}
     for run in sorted(folder.iterdir()):
         match = re.fullmatch(r"(tt|ss|ff)_temp_(-?\d+)", run.name)
         if run.is_dir() and match:
-            found[point_name(match.group(1), int(match.group(2)))] = log_figures(run / "run.log", (figure,))[figure]
+            found[point_name(match.group(1), int(match.group(2)))] = log_figures(run / "run.log", (name,))[name]
     missing = [point_name(*point) for point in POINTS if point_name(*point) not in found]
     if missing:
         raise ArnicaError(f"{folder}: no run at {', '.join(missing)}")

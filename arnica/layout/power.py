@@ -114,7 +114,7 @@ class PowerBlock:
         gap = snap(2 * self.escape + 3 * WIDE_SPACE + 2.0)
         # A mirror gap also holds a ground strap over the full height of the rows, which must keep
         # clear of the strips and buses at the groups' edges. A narrow switch has narrow escapes,
-        # and a gap sized by them alone put the strap over node x and the cascode gates.
+        # and a gap sized by them alone would put the strap over node x and the cascode gates.
         mirror = max(gap, snap(gap_strap + 2 * (WIDE_SPACE + GROUP_EDGE)))
         self.gaps = [gap, mirror, gap, mirror, gap]
         width = max(active_width(self.ng_switch, self.l_switch), active_width(self.ng_cascode, self.l_cascode))
