@@ -209,8 +209,8 @@ def run(args):
     resistors = {name: leg["r_ohm"] for name, leg in design["bias"].items()}
     hand = gate_voltage(resistors, vdd, vcas, swapped=True)
     print()
-    print(f"swapped self-bias divider (rc and rs exchanged) at the nine points, {vdd:g} V; by hand the cascode gate "
-          f"is {hand:.3f} V against {gate_voltage(resistors, vdd, vcas):.3f} V (nominal resistors, drain at {vdd:g} V)")
+    print(f"swapped self-bias divider (rc and rs exchanged) at the nine points, {vdd:g} V; the divider's formula puts "
+          f"the cascode gate at {hand:.3f} V against {gate_voltage(resistors, vdd, vcas):.3f} V (nominal resistors, drain at {vdd:g} V)")
     rows = swapped_rows(design, vdd, workers, args.out)
     print(f"{'point':<10}{'pout dBm':>9}{'eff %':>7}{'cg_p V':>8}{'cg_n V':>8}{'hand V':>8}"
           + "".join(f"{pair:>8}" for pair in model.PAIRS))

@@ -332,10 +332,11 @@ benches, belongs to the work on the speed of the extracted transient.
        cg_v of 1.87 V, and from there the swapped core read 19.19 dBm at ff and 125 C: the
        start hid the fault.
      - The start comes from the netlist (case 10). On the schematic the swapped core now sits at
-       0.591 V to 0.592 V at all nine points, against 0.592 V by hand, and gives -22.8 dBm to
-       -13.1 dBm. Its largest stack voltages are 1.245 V (switch gate to source and gate to
-       drain) and 1.323 V (cascode drain to source), far under the ratings, so no stress row can
-       catch the swap, and the design is not moved towards its ratings to make one.
+       0.591 V to 0.592 V at all nine points, against 0.592 V from the divider's formula, and
+       gives -22.8 dBm to -13.1 dBm. Its largest stack voltages are 1.245 V (switch gate to
+       source and gate to drain) and 1.323 V (cascode drain to source), far under the ratings,
+       so no stress row can catch the swap, and the design is not moved towards its ratings to
+       make one.
      - ``python -m arnica faults`` and ``tests/test_faults.py``, which holds the simulated
        swapped gate at tt and 27 C against the hand calculation. The fault entry keeps
        fails = spec:stress_hv and stays on the pending list with these figures.

@@ -163,7 +163,7 @@ def test_read_values_refuses_a_missing_point_or_file(tmp_path):
                                                     (2.0 + faults.DRAIN_EFF_POINTS + 0.01, False),
                                                     (2.0 - faults.DRAIN_EFF_POINTS - 0.01, False)])
 def test_falls_against_the_model_at_the_tolerance(extracted_fall, agrees):
-    # the model predicts a fall of 2 points; by hand the extracted fall is 48 - (48 - fall)
+    # the model predicts a fall of 2 points, and the extracted fall is 48 - (48 - fall)
     design = {name: 48.0 for name in POINT_NAMES}
     halved = {name: 48.0 - extracted_fall for name in POINT_NAMES}
     rows = faults.falls(design, halved, model_rows(50.0, 48.0))
