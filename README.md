@@ -52,7 +52,7 @@ that failed stands in signoff/pending.
 | `compare DESIGN` | runs the full bench on the schematic at the compared points, puts the model beside it, and with `--write-tolerance` writes the model's stress tolerances |
 | `benchmark DESIGN` | times model solutions against ngspice transients of the same point and prints the ratio |
 | `grid SPEC` | runs the full bench on the schematic at ss and 125 C over a coarse grid of the search variables and compares its best point with the design file |
-| `faults DESIGN` | reports the halved-switch design's drain efficiency at the nine points (model and schematic), and the swapped-divider core on the schematic at the nine points (pout, drain_eff, the cascode gates and the largest voltage of each terminal pair of the stack), before the faults are planted |
+| `faults DESIGN` | reports the halved-switch design's drain efficiency at the nine points (model and schematic), and the swapped-divider core on the schematic at the nine points (pout, drain_eff, the cascode gates and the largest voltage of each terminal pair of the stack), before the faults are planted; with `--extracted`, the fall of the halved core's extracted drain_eff from the design's against the model's fall |
 | `extracted NETLIST` | reports the extracted resistance and capacitance of the drain, node x, switch gate, cascode gate and source of each half from an RC-extracted core |
 
 A bad specification file is refused with a message that names the key, before anything is written.
@@ -376,20 +376,21 @@ network: a two-cycle run that corrects the start of the cascode gates, then thre
 settle and three measured. Each cascode gate starts at the operating point that an op analysis of the
 simulated netlist gives in the same run, so a fault that changes the netlist starts from its own
 state. The figures
-below are from the `signoff run signoff/pa_core.toml` of the passing `bash .ci/run` run on a
-clean clone of this release (the second of the two below, whose figures equal the first's), on Magic's extraction of the layout that `make` draws from
-designs/sg13g2_1g9.toml, with wire resistance and capacitance (spec/values.csv of that run).
+below are from the `signoff run signoff/pa_core.toml` of the `bash .ci/run` run on a clean clone
+of this release (Tests and run time, below), on Magic's extraction of the layout that `make`
+draws from designs/sg13g2_1g9.toml, with wire resistance and capacitance (spec/values.csv of
+that run).
 
 | corner | temp (C) | pout (dBm) | drain_eff (%) |
 |---|---|---|---|
 | tt | -40 | 19.73 | 55.09 |
-| tt | 27 | 19.42 | 52.06 |
-| tt | 125 | 18.80 | 46.32 |
-| ss | -40 | 19.45 | 56.17 |
-| ss | 27 | 19.12 | 53.00 |
-| ss | 125 | 18.47 | 47.03 |
-| ff | -40 | 19.93 | 53.44 |
-| ff | 27 | 19.62 | 50.54 |
+| tt | 27 | 19.42 | 52.05 |
+| tt | 125 | 18.80 | 46.30 |
+| ss | -40 | 19.45 | 56.16 |
+| ss | 27 | 19.12 | 52.99 |
+| ss | 125 | 18.47 | 47.00 |
+| ff | -40 | 19.93 | 53.46 |
+| ff | 27 | 19.62 | 50.55 |
 | ff | 125 | 19.02 | 45.03 |
 
 pout meets its limit (at least 14 dBm) at every point by 4.4 dB or more, and drain_eff meets its
@@ -413,7 +414,7 @@ points, and of 2 ohm in the switch gate at 0.06 points.
 
 `python -m arnica extracted` reads the extracted netlist of the same run (tt, 27 C) and gives
 the resistance of each net's wiring between two sets of terminals, each set joined, and the
-net's wiring capacitance to every other net. The netlist holds 41969 wiring resistors, 332
+net's wiring capacitance to every other net. The netlist holds 41579 wiring resistors, 332
 wiring capacitors and 2234 devices. The block is 780.1 um by 311.8 um (0.243 mm^2).
 
 | half | net | R (ohm) | C (fF) | between |
@@ -429,17 +430,41 @@ wiring capacitors and 2234 devices. The block is 780.1 um by 311.8 um (0.243 mm^
 | n | cascode gate | 0.108 | 1553 | the self-bias and hold terminals and the cascode gates |
 | n | source | 0.073 | | the vss pin and the switch sources |
 
-In the same run, DRC, LVS, extraction with resistance and the LEF check pass, and LVS catches the
-drain_short and open_strap faults. The
-halved_switch fault ran but gave no figure. Its build draws the halved design (switch 800 um in
-320 fingers of 2.5 um), and LVS of that layout, run afterwards on a copy of the project, fails:
-the cascode gates and node x of the halved core touch vss. signoff runs a fault's spec rows without LVS, so
-the extracted netlist has no internal net names, and the full bench's start of the cascode gates
-(`.ic v(xdut.xp_cg)`) stops ngspice at all nine points. The fault stands in signoff/pending with
-that reason. Before it was planted, `python -m arnica faults` gave the halved design 46.3 % to
-55.3 % on the schematic (46.7 % at ff and 125 C, 46.3 % at ss and 125 C), 1.6 to 2.7 points under
-the design and over the limit there; on the extracted core the design's own margin at ff and
-125 C is 0.03 points. The swapped_divider fault stays open until the stress bench exists.
+In the same run, DRC, LVS, extraction with resistance and the LEF check pass, LVS catches the
+drain_short and open_strap faults, and the drain_eff row catches the halved_switch fault. signoff
+builds the halved design (switch 750 um in 300 fingers of 2.5 um) on a copy of the project,
+extracts it with resistance and runs the drain_eff row at the nine points without LVS, and the
+benches find the inner nets by the labels in the top cell. The halved core's least drain_eff is
+44.93 % at ff and 125 C, under the 45 % limit. The catch counts because the halved core is DRC-
+and LVS-clean (Designs at the edges of the search, above) and because its fall from the design
+agrees with the model's at every point within the 3 points of drain efficiency that the sizing
+needs, as `python -m arnica faults designs/sg13g2_1g9.toml --extracted` gave it on the two runs'
+figures (the design's spec/values.csv and the fault's spec/full).
+
+| point | design, extracted (%) | halved, extracted (%) | fall (points) | model's fall (points) |
+|---|---|---|---|---|
+| tt, -40 C | 55.09 | 54.15 | 0.94 | 2.38 |
+| tt, 27 C | 52.05 | 51.28 | 0.77 | 2.40 |
+| tt, 125 C | 46.30 | 45.72 | 0.58 | 2.46 |
+| ss, -40 C | 56.16 | 54.33 | 1.82 | 3.05 |
+| ss, 27 C | 52.99 | 51.33 | 1.66 | 3.19 |
+| ss, 125 C | 47.00 | 45.51 | 1.49 | 3.40 |
+| ff, -40 C | 53.46 | 53.11 | 0.35 | 1.84 |
+| ff, 27 C | 50.55 | 50.31 | 0.24 | 1.91 |
+| ff, 125 C | 45.03 | 44.93 | 0.09 | 2.06 |
+
+The extracted fall is 1.2 to 2.0 points smaller than the model's at every point, and the catch
+rests on the design's own margin of 0.03 points at ff and 125 C: the halved core misses the
+limit by 0.07 points. A design with more margin, which the sizing with wiring aims at, will
+leave this fault uncaught unless the halved core falls further.
+
+The swapped_divider fault stays open until the stress bench exists. `python -m arnica faults`
+runs the swapped core on the schematic at the nine points, each run started from its own
+netlist's operating point: its cascode gates sit at 0.591 V to 0.592 V (the divider's formula
+gives 0.592 V), it puts out -22.8 dBm to -13.1 dBm, and its largest stack voltages are 1.245 V
+(switch gate-source and gate-drain) against 1.65 V and 1.323 V (cascode drain-source) against
+3.3 V, both at ss and -40 C. The stress rows are therefore not expected to catch the swap, and its
+pending row says so.
 
 ### Imbalance
 
@@ -465,10 +490,10 @@ the spread is 0.055 dB, 0.054 dB and 0.065 dB at seeds 1, 2 and 3, and one sampl
 over 0.2 dB at each seed (0.266 dB, 0.251 dB and 0.232 dB). The row is a stretch row, which gates
 nothing, and its miss stands in this section and in the closing note of the release.
 
-On the extracted core, the signoff run's 30 samples at the configured seed lie between
-0.036 dB and 0.145 dB (mean 0.092 dB, spread 0.026 dB), within the stretch row. Without mismatch
-the extracted halves differ by 0.084 dB to 0.110 dB at the nine points, so there the layout's
-remaining asymmetry sets most of the imbalance.
+On the extracted core, the 30 samples of the clean-clone run's sign-off at the configured seed lie
+between 0.039 dB and 0.145 dB (mean 0.086 dB, spread 0.027 dB), within the stretch row. Without
+mismatch the extracted halves differ by 0.078 dB to 0.103 dB at the nine points, so there the
+layout's remaining asymmetry sets most of the imbalance.
 
 ### Mid supply
 
@@ -523,35 +548,40 @@ drain to its cascode gate returns current from VCAS into the stage supply.
 
 ## Tests and run time
 
-`make test` runs pytest (584 tests and 16 listed misses, about 4 minutes) and then `signoff run`
-on both blocks. pytest includes the mid-supply bench at its 15 points, the model against the
-full bench on the schematic at its ten points and against the ideal-switch deck at three
-networks, a short seeded search that must repeat itself, a regeneration of the tt_27 switch
+`make test` runs pytest (669 tests and 18 listed misses, 265 s in the clean-clone run below) and
+then `signoff run` on both blocks. pytest includes the mid-supply bench at its 15 points, the model
+against the full bench on the schematic at its ten points and against the ideal-switch deck at
+three networks, a short seeded search that must repeat itself, a regeneration of the tt_27 switch
 tables (about 10 s), the first compilation of the model's kernels in a fresh clone (about 15 s),
-and a test that starts four PCell loaders sharing one TMPDIR at the same moment, five times over.
-The listed misses are the three mid-supply points, the six model points at mid supply, the
-model's drive power against the mid-supply bench, the size that the table tests aim at, and five
-points where lv_ron_w lies more than 5 % under vds/id at the nearest usable point of lv_id_w.
-That point is at 75 mV against the table's 25 mV, and a line through the points at 75 mV and
-150 mV meets lv_ron_w within 1.5 % at all nine points. tests/cases/regenerate.py writes the
+the layout generator on the designs at the edges of the search (one process a design), the swapped
+core against the divider's formula at tt and 27 C, and a test that starts four PCell loaders
+sharing one TMPDIR at the same moment, five times over. The listed misses are the three mid-supply
+points, the six model points at mid supply, the model's drive power against the mid-supply bench,
+the size that the table tests aim at, the two designs of the search that the generator refuses,
+and five points where lv_ron_w lies more than 5 % under vds/id at the nearest usable point of
+lv_id_w. That point is at 75 mV against the table's 25 mV, and a line through the points at 75 mV
+and 150 mV meets lv_ron_w within 1.5 % at all nine points. tests/cases/regenerate.py writes the
 broken design files of tests/cases/design and the patches of tests/faults that follow the design
-file, after a new search.
+file, after a new search, and tests/cases/layout/edges.py writes the designs at the edges of the
+search.
 
-On this machine (8 cores, as `nproc` reports), fresh clones with an empty HOME ran `bash .ci/run`
-at two commits of this release. The first ended in SIGNOFF FAIL after 2611 s, because the
-drain_short and open_strap patches no longer applied to the merged layout generator. The second,
-with the patches renewed, passed in 2480 s of wall time (41 minutes, within the 60 that CI
-allows and over the plan's 30-minute aim): pa_core ended in SIGNOFF OPEN with DRC, LVS,
-extraction with resistance, the LEF check, pout and drain_eff passing, the drain_short and
-open_strap faults caught, and the halved_switch and swapped_divider faults open on the pending
-list. Its pa_core sign-off spent 1769 s on the spec rows, 396 s on the faults, 353 s on
-extraction and 108 s on DRC, and its spec/values.csv equals that of the first run. The commits
-after it change the README, the design review, the reasons of signoff/pending and the wording of
-two comments.
+On this machine (8 cores, as `nproc` reports), a fresh clone with an empty HOME ran `bash .ci/run`
+at commit 6b9be65 of this release and passed in 2503 s of wall time (42 minutes, within the 60
+that CI allows and over the plan's 30-minute aim), with only short runs of the tool beside it.
+pa_core ended in SIGNOFF OPEN with the lock, DRC, LVS,
+extraction with resistance, the LEF check, pout and drain_eff passing, the drain_short,
+open_strap and halved_switch faults caught, and the swapped_divider fault open on the pending
+list. Its pa_core sign-off spent 1196 s on the spec rows, 947 s on the faults (of which the
+halved switch's extraction with resistance and its nine transients take most), 283 s on
+extraction and 76 s on DRC. The commits after it change the README, two comments, the name of
+one argument and the wording of a printed line, the design review and a pending row.
 
-One full-bench transient on the core extracted with resistance (tt, 27 C, 2234 device instances,
-41969 wiring resistors and 332 wiring capacitances) took 184 s of CPU time and 187 s of wall time with one ngspice thread, as `/usr/bin/time` measured it on the deck that the first clean-clone run's sign-off wrote, with other runs sharing the cores; it gave the same pout and drain_eff as that run. Extraction with resistance took
-403 s of the sign-off run, against 80 s for capacitance alone on the first power half. The bench
+One full-bench run on the core extracted with resistance (tt, 27 C, 2234 device instances, 41579
+wiring resistors and 332 wiring capacitances) took 142.6 s of user CPU time and 143 s of wall time
+with one ngspice thread, as `/usr/bin/time` measured it on the deck that the clean-clone run's
+sign-off wrote, alone on the machine; it gave the same pout and drain_eff as that run to eleven
+digits. The run holds the op analysis that starts the cascode gates, the two-cycle correction and
+the six-cycle transient. Extraction with resistance took 283 s of the sign-off run. The bench
 keeps its transient short: a two-cycle run that corrects the start of the cascode gates, three
 cycles to settle and three to measure, a 10 ps ceiling on the time step, and the KLU solver,
 which on the first power half's RC extraction ran a two-cycle transient in 13 s of CPU time
@@ -559,12 +589,12 @@ against 65 s for ngspice's default Sparse 1.3 with the same figures to five digi
 
 The plan budgets 60 core-minutes for all spec simulations and assumes transients of at most 20 s.
 The full bench needs 39 transients (9 corner points and 30 mismatch samples for the imbalance
-row), which at the measured transient is about 120 core-minutes, over the whole budget before the
-sweep and stress benches exist. The pa_core sign-off spent 1916 s on the spec rows in the first
-clean-clone run of this release, with other runs sharing the cores. The sweep and stress benches
-will not fit within the plan's 30-minute aim until the extracted core simulates faster, for
-example with fewer wiring nodes or a reduced RC network, or the mismatch samples run on a
-lighter bench.
+row), which at the measured run is about 93 core-minutes, over the whole budget before the sweep
+and stress benches exist. The pa_core sign-off spent 1196 s on the spec rows in the clean-clone
+run of this release, and 947 s on the faults, which now include the halved switch's nine extracted
+runs. The sweep and stress benches will not fit within the plan's 30-minute aim until the extracted
+core simulates faster, for example with fewer wiring nodes or a reduced RC network, or the
+mismatch samples run on a lighter bench.
 
 ## Open items
 
