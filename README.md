@@ -5,7 +5,8 @@ stage-convertible class-E core for 1.9 GHz on IHP SG13G2 (pa_core). This release
 power half of the core. Each half has a tapered inverter chain whose last stage alone runs on
 vdrv, an sg13_lv_nmos switch under an sg13_hv_nmos cascode, a three-leg rppd self-bias network
 for the cascode gate with a cap_cmim hold capacitor spread along the gate bus, and a cap_cmim
-shunt capacitor at the drain where one is needed. The tool searches the sizes of the power half
+shunt capacitor at the drain where one is needed (the layout does not draw one yet and refuses a
+design that has one). The tool searches the sizes of the power half
 on its own class-E model of the exact network, checks the result in ngspice and writes the design
 file. From that file it writes the core netlist and the load network for the benches and draws
 the layout from the kit's PCells with its own router.
@@ -187,10 +188,13 @@ half, whose hold was 1.1 times the gate capacitance, lost 0.5 dB to 0.7 dB and 1
 
 `python -m arnica benchmark designs/sg13g2_1g9.toml` takes 15 rounds at tt, 27 C and 1.2 V, each
 of five model solutions from the model's own start and one ngspice transient of the full bench's
-six cycles on the schematic (one thread, process start included). On this machine, with this
-release and with other runs sharing the cores, the median solution took 10.2 ms and the median
-transient 1.18 s, and the median of the rounds' ratios was 111, over the 100 that the optimiser
-needs.
+six cycles on the schematic (one thread, process start included). On this machine, with other
+runs sharing the cores, the previous release gave a median solution of 10.2 ms, a median transient
+of 1.18 s and a median ratio of the rounds of 111. With the machine to itself, two runs of this
+release gave 9.3 ms and 5.5 ms, 0.68 s and 0.67 s, and ratios of 77 and 118, and the previous
+release's code in the same minutes gave 8.9 ms, 0.59 s and 66. The model's time moves by a factor
+of 1.7 from run to run, so the ratio lies on either side of the 100 that the optimiser needs, and
+the op analysis that now starts the cascode gates adds about 0.08 s to the transient.
 The first solution in a process loads the compiled kernels from arnica/__pycache__ (about 0.4 s),
 and the first one after a change to the kernels compiles them (about 15 s).
 
