@@ -252,12 +252,12 @@ rc and settle in about 100 cycles. The chain has four stages, the last one on vd
 3 from its first stage up to the last, but its first stage is never under 28 um (see Imbalance
 below).
 
-Before the design file is written, the full bench on the schematic runs at the nine points at
-1.2 V and at 0.25 V (18 transients, 7 s on 4 workers in the run of this release). The check fails, and the design file is not
-written, where ngspice puts pout under 14 dBm or drain efficiency under 45 % at 1.2 V, where a
-terminal pair of the stack passes its rating or the drain peak passes 3.6 times the supply, or
-where the model leaves the agreement that the sizing needs (0.5 dB, 3 points, 5 % of the drain
-peak) at 1.2 V. Nothing missed for the chosen design.
+Before the design file is written, the full bench on the schematic runs at the nine points at 1.2 V
+and at 0.25 V (18 transients, 7 s on 4 workers in the run of this release). The check fails, and the
+design file is not written, where ngspice puts pout under 14 dBm or drain efficiency under 45 % at
+1.2 V, where a terminal pair of the stack passes its rating or the drain peak passes 3.6 times the
+supply, or where the model leaves the agreement that the sizing needs (0.5 dB, 3 points, 5 % of the
+drain peak) at 1.2 V. Nothing missed for the chosen design.
 
 | point | pout model / ngspice (dBm) | drain_eff model / ngspice (%) | drain peak model / ngspice (V) | node x peak model / ngspice (V) |
 |---|---|---|---|---|
@@ -366,24 +366,24 @@ cascode fingers of 1 um left no room for the drain's TopVia1 and TopVia2. The co
 power path is drawn as before; its layout changed only in the vddl risers, in the cuts of the node
 link and in two lone via metals of the rs legs.
 
-Two designs of the search ranges are refused before anything is drawn, and stand as listed misses
-of tests/test_layout_designs.py; the first also stands in signoff/pending. The narrowest switch (300 um) draws about
-100 mA of drain current per half, and its 5 um fingers, which the tool chooses for every switch,
-would need 3.4 mA in each drain strip, 0.85 um of strip where the finger pitch leaves 0.30 um. The
-layout draws no shunt capacitor, so any design with one is refused rather than drawn without it.
-The optimiser runs the same check before it writes a design file, so it writes neither of them.
+Two designs of the search ranges are refused before anything is drawn, and stand as listed misses of
+tests/test_layout_designs.py; the first also stands in signoff/pending. The narrowest switch (300
+um) draws about 100 mA of drain current per half, and its 5 um fingers, which the tool chooses for
+every switch, would need 3.4 mA in each drain strip, 0.85 um of strip where the finger pitch leaves
+0.30 um. The layout draws no shunt capacitor, so any design with one is refused rather than drawn
+without it. The optimiser runs the same check before it writes a design file, so it writes neither
+of them.
 
 ## Results
 
 The full bench (benches/full.sp) runs one transient at VDD = 1.2 V in auto mode through the load
-network: a two-cycle run that corrects the start of the cascode gates, then three cycles to
-settle and three measured. Each cascode gate starts at the operating point that an op analysis of the
+network: a two-cycle run that corrects the start of the cascode gates, then three cycles to settle
+and three measured. Each cascode gate starts at the operating point that an op analysis of the
 simulated netlist gives in the same run, so a fault that changes the netlist starts from its own
-state. The figures
-below are from the `signoff run signoff/pa_core.toml` of the `bash .ci/run` run on a clean clone
-of this release (Tests and run time, below), on Magic's extraction of the layout that `make`
-draws from designs/sg13g2_1g9.toml, with wire resistance and capacitance (spec/values.csv of
-that run).
+state. The figures below are from the `signoff run signoff/pa_core.toml` of the `bash .ci/run` run
+on a clean clone of this release (Tests and run time, below), on Magic's extraction of the layout
+that `make` draws from designs/sg13g2_1g9.toml, with wire resistance and capacitance
+(spec/values.csv of that run).
 
 | corner | temp (C) | pout (dBm) | drain_eff (%) |
 |---|---|---|---|
@@ -508,19 +508,18 @@ output could not rise, and the last stage would hold the switch on. With one sta
 pull-up at low vdrv only shortens and lowers the gate pulse, and the switch fades towards off.
 The tool refuses a design file that puts any other stage on vdrv.
 
-The mid-supply bench (benches/midsupply.sp) ties VDD and vdrv together and runs one transient
-at each supply from 0.5 V to 0.9 V in 0.1 V steps, at tt and 27 C, ss and -40 C, and ff and
-125 C, on the schematic through the load network. `python -m arnica midsupply
-designs/sg13g2_1g9.toml` runs it, one ngspice thread a run, and writes
-build/midsupply/midsupply.csv. A half draws the DC power of its own tap and half of the power
-that vdrv delivers to both halves. A point misses where the worse half draws more than 1 mW at
-under 10 % drain efficiency (load power over the DC power of both taps). Each cascode gate starts
-at the operating point of its own netlist, as in the full bench, and drifts by at most 0.7 mV over the kept cycles.
-pytest runs the same 15 points, fails on any miss that signoff/pending does not list, and fails
-on a drift of 5 mV or more. The figures below are from that
-command on this release. The last column is the same bench on a copy of the project with
-tests/faults/two_stages_on_vdrv.patch applied, which puts the third chain stage back on vdrv as
-the first power half had it. A test applies that patch and expects a miss at tt and 27 C, 0.6 V.
+The mid-supply bench (benches/midsupply.sp) ties VDD and vdrv together and runs one transient at
+each supply from 0.5 V to 0.9 V in 0.1 V steps, at tt and 27 C, ss and -40 C, and ff and 125 C, on
+the schematic through the load network. `python -m arnica midsupply designs/sg13g2_1g9.toml` runs
+it, one ngspice thread a run, and writes build/midsupply/midsupply.csv. A half draws the DC power of
+its own tap and half of the power that vdrv delivers to both halves. A point misses where the worse
+half draws more than 1 mW at under 10 % drain efficiency (load power over the DC power of both
+taps). Each cascode gate starts at the operating point of its own netlist, as in the full bench, and
+drifts by at most 0.7 mV over the kept cycles. pytest runs the same 15 points, fails on any miss
+that signoff/pending does not list, and fails on a drift of 5 mV or more. The figures below are from
+that command on this release. The last column is the same bench on a copy of the project with
+tests/faults/two_stages_on_vdrv.patch applied, which puts the third chain stage back on vdrv as the
+first power half had it. A test applies that patch and expects a miss at tt and 27 C, 0.6 V.
 
 | corner | temp (C) | VDD (V) | switch gate (V) | tap, each half (mW) | vdrv (mW) | worse half (mW) | pout (dBm) | drain_eff (%) | worse half, two stages on vdrv (mW) |
 |---|---|---|---|---|---|---|---|---|---|
