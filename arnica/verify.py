@@ -32,7 +32,7 @@ FEED_STEP_LIMIT_PCT = 0.1
 FULL_FIGURES = ("pout_dbm", "drain_eff_pct", "imbalance_db", "peak_factor", "x_peak_v", "cg_p_v", "cg_n_v",
                 "cg_drift_mv")
 FULL_FREQUENCY_HZ = 1.9e9
-FULL_KEPT_CYCLES = 3
+FULL_KEPT_CYCLES = 1
 WAVE_POINTS = 256
 
 

@@ -21,16 +21,20 @@ xload pwr_p pwr_n drv_p drv_n ct out load_network
 .param cg_p_init=0 cg_n_init=0
 .ic v(xdut.xp.cg)={cg_p_init} v(xdut.xn.cg)={cg_n_init}
 
-* three cycles to settle, then three kept, with a step of 1/256 cycle for the resampling; on the
-* schematic of the searched design every cycle from the third on gave pout within 0.003 dB and
-* drain_eff within 0.05 points of the last. A 10 ps ceiling on the time step moved pout by
-* 0.02 dB against 2 ps and cut the run threefold.
-.tran 2.0559211p 3.1578947n 1.5789474n 10p
+* three cycles to settle, then one kept, with a step of 1/256 cycle for the resampling. After the
+* start correction every cycle from the fourth on gave pout within 0.01 dB and drain_eff within 0.01
+* points of the sixth, on the RC-extracted core at tt 27 C and ff 125 C; the third read 0.14 points
+* low and moved the imbalance by up to 0.035 dB. A 10 ps ceiling on the time step reads drain_eff
+* 0.13 to 0.16 points under a 1 ps ceiling on the schematic, and 20 ps reads 0.25 to 0.28 under it.
+.tran 2.0559211p 2.1052632n 1.5789474n 10p
 
 * KLU factors the RC-extracted core about five times faster than Sparse 1.3 with the same figures
 * (tt, 27 C: pout and drain_eff the same to five digits), and needs a 1e12 ohm shunt at every node,
 * because some nodes float at the operating point
 .options klu rshunt=1e12
+
+* only the vectors that the control section reads
+.save v(out) i(vstage) v(ct) v(pwr_p) v(pwr_n) v(xdut.xp.x) v(xdut.xn.x) v(xdut.xp.cg) v(xdut.xn.cg) v(xdut.xp.g) v(xdut.xn.g)
 
 .control
 set num_threads=1
@@ -45,7 +49,8 @@ reset
 
 * The first cycle of switching pulls each gate off its operating point by the charge that the
 * cascode's channel then takes. A two-cycle run measures that step, and the start is raised by it.
-tran 2.0559211p 1.0526316n 0 10p
+* The step needs no fine time grid: a 40 ps ceiling moved drain_eff by 0.02 points against 10 ps.
+tran 2.0559211p 1.0526316n 0 40p
 linearize v(xdut.xp.cg) v(xdut.xn.cg)
 let cg_p_next = 2*v(xdut.xp.cg)[0] - mean(v(xdut.xp.cg)[256,511])
 let cg_n_next = 2*v(xdut.xn.cg)[0] - mean(v(xdut.xn.cg)[256,511])
@@ -59,9 +64,9 @@ set wr_singlescale
 set wr_vecnames
 wrdata full_waves.txt v(out) i(vstage) v(ct) v(pwr_p) v(pwr_n) v(xdut.xp.x) v(xdut.xn.x) v(xdut.xp.cg) v(xdut.xn.cg) v(xdut.xp.g) v(xdut.xn.g)
 
-* the three kept cycles on an even grid, 768 points
+* the kept cycle on an even grid, 256 points and the cycle's end
 linearize v(out) i(vstage) v(ct) v(pwr_p) v(pwr_n) v(xdut.xp.x) v(xdut.xn.x) v(xdut.xp.cg) v(xdut.xn.cg)
-let last = 767
+let last = 255
 let phase = 2*pi*1.9e9*time[0,last]
 
 * fundamentals
@@ -73,12 +78,16 @@ let n_amp = 2*sqrt(mean(v(pwr_n)[0,last]*cos(phase))^2 + mean(v(pwr_n)[0,last]*s
 let taps_w = mean(-v(ct)[0,last]*i(vstage)[0,last])
 let supply_v = mean(v(ct)[0,last])
 
-* cascode gates over the kept cycles, and their drift from the first cycle to the last
+* cascode gates over the kept cycle, and their drift from its start to its end at the same phase
 let cg_p_v = mean(v(xdut.xp.cg)[0,last])
 let cg_n_v = mean(v(xdut.xn.cg)[0,last])
-let drift_p = abs(mean(v(xdut.xp.cg)[512,last]) - mean(v(xdut.xp.cg)[0,255]))
-let drift_n = abs(mean(v(xdut.xn.cg)[512,last]) - mean(v(xdut.xn.cg)[0,255]))
+let drift_p = abs(v(xdut.xp.cg)[last+1] - v(xdut.xp.cg)[0])
+let drift_n = abs(v(xdut.xn.cg)[last+1] - v(xdut.xn.cg)[0])
+let cg_drift_mv = 1000*(drift_p + drift_n + abs(drift_p - drift_n))/2
 
+* A gate that still drifts by 6 mV over the kept cycle moves drain_eff by 0.1 point at ff and
+* -40 C (0.0166 points a millivolt on the schematic, the steepest of the nine points), so such a
+* run is voided with an ngspice error and prints no figure.
 let pout_w = out_amp^2/(2*50)
 let pout_dbm = 10*log10(pout_w/1e-3)
 let drain_eff_pct = 100*pout_w/taps_w
@@ -89,8 +98,12 @@ let x_p = vecmax(v(xdut.xp.x))
 let x_n = vecmax(v(xdut.xn.x))
 let peak_factor = (peak_p + peak_n + abs(peak_p - peak_n))/2/supply_v
 let x_peak_v = (x_p + x_n + abs(x_p - x_n))/2
-let cg_drift_mv = 1000*(drift_p + drift_n + abs(drift_p - drift_n))/2
-print pout_dbm drain_eff_pct imbalance_db
-print peak_factor x_peak_v cg_p_v cg_n_v cg_drift_mv
+if cg_drift_mv > 6
+  echo "Error: the cascode gate drifts by $&cg_drift_mv mV over the kept cycle, more than 6 mV"
+  let void = cascode_gate_not_settled
+else
+  print pout_dbm drain_eff_pct imbalance_db
+  print peak_factor x_peak_v cg_p_v cg_n_v cg_drift_mv
+end
 .endc
 .end

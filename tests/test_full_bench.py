@@ -31,7 +31,7 @@ def run(tmp_path_factory):
     # (at most 10 ps, 0.02 cycle) after the window opens, so the window is taken back from the end
     first, stop = columns["time"][0], columns["time"][-1]
     cycles = (stop - first) * FREQUENCY_HZ
-    assert abs(cycles - round(cycles)) < 0.02 and round(cycles) >= 3, f"the waves span {cycles:g} cycles"
+    assert abs(cycles - round(cycles)) < 0.02 and round(cycles) >= 1, f"the waves span {cycles:g} cycles"
     start = stop - round(cycles) / FREQUENCY_HZ
     return figures, columns, start, stop
 
