@@ -16,10 +16,13 @@ vinn in_n 0 pulse(0 1.2 {period/2} {edge} {edge} {period/2-edge} {period})
 xdut in_p in_n pwr_p pwr_n vdrv vddl vcas 0 pa_core
 xload pwr_p pwr_n drv_p drv_n ct out load_network
 
-* The cascode gates settle over about 100 cycles, so they start at their operating point; the op
-* at the head of the control section replaces these placeholders with this netlist's own levels.
-.param cg_p_init=0 cg_n_init=0
+* The cascode gates settle over about 100 cycles, so they start near their periodic level. The
+* first transient starts at this netlist's operating point with no initial condition, and the
+* control section then sets these placeholders and the flag that brings in the .ic line.
+.param cg_start=0 cg_p_init=0 cg_n_init=0
+.if (cg_start == 1)
 .ic v(xdut.xp.cg)={cg_p_init} v(xdut.xn.cg)={cg_n_init}
+.endif
 
 * three cycles to settle, then one kept, with a step of 1/256 cycle for the resampling. After the
 * start correction every cycle from the fourth on gave pout within 0.01 dB and drain_eff within 0.01
@@ -39,23 +42,17 @@ xload pwr_p pwr_n drv_p drv_n ct out load_network
 .control
 set num_threads=1
 
-* The gates start at this netlist's op. ngspice ignores .ic in an op, so it gives their free DC level.
-op
-let cg_p_op = v(xdut.xp.cg)
-let cg_n_op = v(xdut.xn.cg)
-alterparam cg_p_init = $&cg_p_op
-alterparam cg_n_init = $&cg_n_op
-reset
-
 * The first cycle of switching pulls each gate off its operating point by the charge that the
-* cascode's channel then takes. A two-cycle run measures that step, and the start is raised by it.
-* The step needs no fine time grid: a 40 ps ceiling moved drain_eff by 0.02 points against 10 ps.
+* cascode's channel then takes. A two-cycle run from the operating point measures that step, and
+* the measured run starts each gate raised by it. The step needs no fine time grid: a 40 ps
+* ceiling moved drain_eff by 0.02 points against 10 ps.
 tran 2.0559211p 1.0526316n 0 40p
 linearize v(xdut.xp.cg) v(xdut.xn.cg)
 let cg_p_next = 2*v(xdut.xp.cg)[0] - mean(v(xdut.xp.cg)[256,511])
 let cg_n_next = 2*v(xdut.xn.cg)[0] - mean(v(xdut.xn.cg)[256,511])
 alterparam cg_p_init = $&cg_p_next
 alterparam cg_n_init = $&cg_n_next
+alterparam cg_start = 1
 reset
 run
 
@@ -85,9 +82,6 @@ let drift_p = abs(v(xdut.xp.cg)[last+1] - v(xdut.xp.cg)[0])
 let drift_n = abs(v(xdut.xn.cg)[last+1] - v(xdut.xn.cg)[0])
 let cg_drift_mv = 1000*(drift_p + drift_n + abs(drift_p - drift_n))/2
 
-* A gate that still drifts by 6 mV over the kept cycle moves drain_eff by 0.1 point at ff and
-* -40 C (0.0166 points a millivolt on the schematic, the steepest of the nine points), so such a
-* run is voided with an ngspice error and prints no figure.
 let pout_w = out_amp^2/(2*50)
 let pout_dbm = 10*log10(pout_w/1e-3)
 let drain_eff_pct = 100*pout_w/taps_w
@@ -98,6 +92,9 @@ let x_p = vecmax(v(xdut.xp.x))
 let x_n = vecmax(v(xdut.xn.x))
 let peak_factor = (peak_p + peak_n + abs(peak_p - peak_n))/2/supply_v
 let x_peak_v = (x_p + x_n + abs(x_p - x_n))/2
+* A gate that still drifts by 6 mV over the kept cycle moves drain_eff by 0.1 point at ff and
+* -40 C (0.0166 points a millivolt on the schematic, the steepest of the nine points), so such a
+* run is voided with an ngspice error and prints no figure.
 if cg_drift_mv > 6
   echo "Error: the cascode gate drifts by $&cg_drift_mv mV over the kept cycle, more than 6 mV"
   let void = cascode_gate_not_settled

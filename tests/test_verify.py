@@ -276,17 +276,21 @@ def test_run_many_passes_a_failure_on():
 def test_full_deck_starts_the_gates_from_its_own_op(tmp_path):
     deck = verify.full_deck(load_design(DESIGN), "tt", 27, 1.2, tmp_path / "run", "/kit").splitlines()
     assert not any("cg_init" in line for line in deck)
-    assert ".param cg_p_init=0 cg_n_init=0" in deck
+    assert ".param cg_start=0 cg_p_init=0 cg_n_init=0" in deck
+    # the .ic stays out of the first transient, which starts at the netlist's own operating point
+    guard = deck.index(".if (cg_start == 1)")
+    assert deck[guard + 1].startswith(".ic ") and deck[guard + 2] == ".endif"
     control = deck[deck.index(".control"):]
-    assert control.index("op") < control.index("alterparam cg_p_init = $&cg_p_op") < control.index("reset")
-    assert control.index("reset") < next(k for k, line in enumerate(control) if line.startswith("tran "))
+    first = next(k for k, line in enumerate(control) if line.startswith("tran "))
+    assert first < control.index("alterparam cg_p_init = $&cg_p_next") < control.index("alterparam cg_start = 1")
+    assert control.index("alterparam cg_start = 1") < control.index("reset") < control.index("run")
 
 
 def test_time_transient(tmp_path):
     seconds, figures = verify.time_transient(load_design(DESIGN), "tt", 27, 1.2, tmp_path / "run")
     deck = (tmp_path / "run" / "run.sp").read_text()
     assert "cg_p_next" not in deck and re.search(r"(?m)^tran ", deck) is None
-    # the start from the op stays
-    assert deck.count("alterparam") == 2 and deck.count("\nreset\n") == 1
+    # the run starts from the operating point, without the .ic
+    assert "alterparam" not in deck and "\nreset\n" not in deck and "\nrun\n" in deck
     assert seconds > 0
     assert 10 < figures["pout_dbm"] < 20
