@@ -20,6 +20,7 @@ COMMANDS = {
     "model": ("arnica.model", "solve the periodic steady state of the power half at one point of the tables"),
     "compare": ("arnica.compare", "hold the model against the full bench on the schematic at the compared points"),
     "benchmark": ("arnica.benchmark", "time a model solution against an ngspice transient of the same point"),
+    "settle": ("arnica.settle", "hold the full bench's start against a natural-settling run on the schematic"),
     "midsupply": ("arnica.midsupply", "run the mid-supply bench over VDD = vdrv at three corners and judge the power drawn"),
     "grid": ("arnica.grid", "run a coarse ngspice grid over the search variables at ss and 125 C and compare its best point"),
     "extracted": ("arnica.extracted", "report the extracted R and C of the drain, node x and gates of each half"),

@@ -199,7 +199,7 @@ def read_full(folder):
         if name not in waves:
             raise ArnicaError(f"{path}: no column {name}")
 
-    # the kept cycles, counted back from the end
+    # the kept cycle, counted back from the end
     period = 1 / FULL_FREQUENCY_HZ
     times = waves["time"]
     stop = times[-1]
@@ -242,11 +242,31 @@ def run_full(design, corner, temp, vdd, folder, kit=None, bench=FULL_BENCH):
 
 
 def time_transient(design, corner, temp, vdd, folder, kit=None, bench=FULL_BENCH):
-    """Wall time of one ngspice process that runs the full bench's nine cycles without the start correction."""
+    """Wall time of one ngspice run of the full bench's four measured cycles, with no start correction."""
     kit = kit_folder(kit)
     deck = full_deck(design, corner, temp, vdd, folder, kit, bench, correction=False)
     elapsed = run_deck(deck, folder, kit, fresh=False)
     return elapsed, log_figures(Path(folder) / "run.log", FULL_FIGURES)
+
+
+def natural_deck(design, corner, temp, vdd, folder, kit, cycles, bench=FULL_BENCH):
+    """The full bench without its start correction, run for cycles from the operating point with the last one kept."""
+    if isinstance(cycles, bool) or not isinstance(cycles, int) or cycles < 2:
+        raise ArnicaError(f"natural settling: cycles: {cycles!r} must be a whole number of at least 2")
+    deck = full_deck(design, corner, temp, vdd, folder, kit, bench, correction=False)
+    period = 1 / FULL_FREQUENCY_HZ
+    pattern = r"(?m)^\.tran\s+(\S+)\s+\S+\s+\S+\s+(\S+)\s*$"
+    if len(re.findall(pattern, deck)) != 1:
+        raise ArnicaError(f"{bench}: no single '.tran step stop start ceiling' line to lengthen")
+    return re.sub(pattern, lambda m: f".tran {m.group(1)} {cycles * period:.10g} {(cycles - 1) * period:.10g} "
+                  f"{m.group(2)}", deck)
+
+
+def run_natural(design, corner, temp, vdd, folder, cycles, kit=None, bench=FULL_BENCH):
+    kit = kit_folder(kit)
+    deck = natural_deck(design, corner, temp, vdd, folder, kit, cycles, bench)
+    elapsed = run_deck(deck, folder, kit, fresh=False)
+    return {**read_full(folder), "elapsed_s": elapsed}
 
 
 def run_many(jobs, workers, progress=print):
