@@ -398,5 +398,5 @@ def test_generator_refuses_strips_too_narrow_for_their_current():
     # the last stage in a quarter of its fingers puts four times the current on each strip
     last["ng_n"] = max(1, last["ng_n"] // 4)
     last["wn_um"] = round(last["wn_um"] / last["ng_n"] / 0.01) * 0.01 * last["ng_n"]
-    with pytest.raises(ArnicaError, match="chain stage 4: the nmos strips need"):
+    with pytest.raises(ArnicaError, match=r"chain\[4\]\.ng_n: \d+ fingers put .* use more fingers"):
         build_layout(design, load_spec(ROOT / "specs" / "sg13g2_1g9.toml"), "/nonexistent/never.gds")

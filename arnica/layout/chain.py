@@ -1,31 +1,12 @@
-from arnica.layout import currents
-from arnica.errors import ArnicaError
-from arnica.layout.devices import Group, widest_strip
+from arnica.layout.devices import Group
 from arnica.layout.draw import snap
 from arnica.layout.power import GATE_METALS, HIGH, LOW, WIDE_SPACE, active_width
 from arnica.layout.router import stack_width
 from arnica.layout.rings import NWELL_OVER, RING_WIDTH, guard_ring
+from arnica.layout.strips import chain_strip_width, stage_loads
 
 NWELL_GAP = 1.8        # p-well between n-wells of different nets (NW.b1)
 SIDE = 0.6             # strip-free margin inside a ring beside the outer groups
-
-
-def stage_loads(design, spec):
-    """RMS current of each stage's output and supply, mA, from the gate capacitance it drives."""
-    frequency = spec["frequency_hz"]
-    stages = design["chain"]
-    supply = {"vddl": spec["supply"]["vddl_v"], "vdrv": spec["supply"]["vdd_max_v"]}
-    result = []
-    for k, stage in enumerate(stages):
-        if k + 1 < len(stages):
-            following = stages[k + 1]
-            load = (following["wn_um"] * currents.GATE_CAP["sg13_lv_nmos"]
-                    + following["wp_um"] * currents.GATE_CAP["sg13_lv_pmos"])
-        else:
-            load = design["switch"]["w_um"] * currents.GATE_CAP["sg13_lv_nmos"]
-        output = currents.EDGE_RMS * load * supply[stage["supply"]] * frequency * 1000
-        result.append({"output_ma": output, "supply_ma": output / 2 ** 0.5})
-    return result
 
 
 class Chain:
@@ -110,16 +91,8 @@ class Chain:
             middle = (a + b) / 2
             wfn, wfp = snap(stage["wn_um"] / stage["ng_n"]), snap(stage["wp_um"] / stage["ng_p"])
             pw, nw = active_width(stage["ng_p"], lv[1]), active_width(stage["ng_n"], lv[0])
-            strips = {}
-            for kind, ng, length in (("pmos", stage["ng_p"], lv[1]), ("nmos", stage["ng_n"], lv[0])):
-                # each device carries its supply current in its sources and half the output current in its drains
-                per_source = self.loads[k]["supply_ma"] / (ng // 2 + 1)
-                per_drain = self.loads[k]["output_ma"] / 2 ** 0.5 / ((ng + 1) // 2)
-                need = max(stack_width(per_source, ["Metal4", "Metal5"]), stack_width(per_drain, ["Metal2", "Metal3"]))
-                if need > widest_strip(length):
-                    raise ArnicaError(f"chain stage {k + 1}: the {kind} strips need {need:.2f} um, wider than the "
-                                      f"{widest_strip(length):.2f} um that the finger pitch allows; use more fingers")
-                strips[kind] = need
+            strips = {kind: chain_strip_width(self.loads[k], stage[ng], length, f"chain[{k + 1}].{ng}")
+                      for kind, ng, length in (("pmos", "ng_p", lv[1]), ("nmos", "ng_n", lv[0]))}
             pmos = Group(canvas, "pmos", stage["ng_p"], wfp, lv[1], snap(middle - pw / 2), self.y_p,
                          {"source": HIGH, "drain": LOW}, gate_metals=GATE_METALS, bus=input_width[k],
                          strip_width=strips["pmos"])

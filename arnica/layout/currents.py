@@ -44,6 +44,12 @@ def width_for(current_ma, metal):
     return max(limits["minimum"], math.ceil(current_ma / limits["ma_per_um"] / 0.01 - 1e-9) * 0.01)
 
 
+def stack_width(current_ma, metals):
+    """Width of a line stacked on several metals that share a current equally."""
+    share = current_ma / len(metals)
+    return max(width_for(share, metal) for metal in metals)
+
+
 def cuts_for(current_ma, cut):
     return max(1, math.ceil(current_ma / CUT_LIMITS_MA[cut] - 1e-9))
 

@@ -101,14 +101,6 @@ class Group:
         return edge
 
 
-def widest_strip(length):
-    """Widest strip above Metal1 that the finger pitch leaves room for (Mn.b, Mn.e)."""
-    pitch = 0.38 + length
-    if pitch - 0.24 > 0.39:
-        return snap(pitch - 0.24)
-    return min(0.39, snap(pitch - 0.21))
-
-
 def strip_centres(ng, length, x):
     """Centres of the ng + 1 contacted strips of a PCell placed at x."""
     return [x + k * (0.38 + length) + 0.15 for k in range(ng + 1)]

@@ -3,6 +3,7 @@ import math
 import klayout.db as db
 
 from arnica.layout import kit
+from arnica.layout.kit import snap
 
 
 def nm(value):
@@ -106,10 +107,6 @@ class Canvas:
 
     def write(self, path):
         self.layout.write(path)
-
-
-def snap(value):
-    return round(value / kit.GRID) * kit.GRID
 
 
 # side of one array of a chunked via, um; the arrays lie far enough apart that Magic does not merge them

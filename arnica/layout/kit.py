@@ -69,6 +69,10 @@ CUT_RULES = {
 GRID = 0.005
 
 
+def snap(value):
+    return round(value / GRID) * GRID
+
+
 def pdk_root():
     root = os.environ.get("PDK_ROOT")
     if not root:

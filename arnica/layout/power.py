@@ -3,10 +3,11 @@ from dataclasses import dataclass
 
 from arnica.errors import ArnicaError
 from arnica.layout import currents
-from arnica.layout.devices import Group, strip_centres, widest_strip
+from arnica.layout.devices import Group, strip_centres
 from arnica.layout.draw import snap
 from arnica.layout.router import stack_width
 from arnica.layout.rings import RING_WIDTH, guard_ring
+from arnica.layout.strips import widest_strip
 
 ORDER = ["dummy", "p", "n", "n", "p", "dummy"]
 WIDE_SPACE = 0.6       # Metal2 to Metal5 space beside wide lines (Mn.f)

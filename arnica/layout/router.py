@@ -1,15 +1,10 @@
 import math
 
 from arnica.layout import currents, kit
+from arnica.layout.currents import stack_width
 from arnica.layout.draw import snap
 
 INNER_AREA = 0.144      # least area of Metal2 to Metal5 (Mn.d)
-
-
-def stack_width(current_ma, metals):
-    """Width of a line stacked on several metals that share a current equally."""
-    share = current_ma / len(metals)
-    return max(currents.width_for(share, metal) for metal in metals)
 
 
 class Router:
