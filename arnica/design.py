@@ -340,9 +340,9 @@ def _check_sizes(path, design):
             fail(key, f"{value:g} um is off the {GRID_UM:g} um grid")
 
     def fingers(key, w, ng, least):
-        finger = w / ng
         if ng < 1:
             fail(key, f"needs at least one finger, found ng = {ng}")
+        finger = w / ng
         if finger < least - 1e-9 or abs(finger / 0.01 - round(finger / 0.01)) > 1e-6:
             fail(key, f"finger width {finger:g} um is not a multiple of 0.01 um of at least {least:g} um")
 

@@ -260,6 +260,8 @@ def leg(name, key, value):
     (lambda d: d["chain"][-2].update(supply="vdrv"), "chain[3].supply"),
     (lambda d: d["chain"][-1].update(supply="vddl"), "chain[4].supply"),
     (lambda d: d["chain"][1].update(ng_n=13), "chain[2].wn_um"),
+    (lambda d: d["chain"][0].update(ng_n=0), "chain[1].wn_um"),
+    (at("switch", "ng", 0), "switch.w_um"),
 ])
 def test_limits_are_refused(tmp_path, change, key):
     assert f": {key}:" in refusal(write_variant(tmp_path, change))
