@@ -35,6 +35,7 @@ def run(args):
     if Path(design["spec"]).resolve() != Path(args.spec).resolve() and design["spec"] != args.spec:
         raise ArnicaError(f"{design_path}: spec: the design was searched for {design['spec']}, not {args.spec}")
     print(f"      {design_path}: {design['method'].split(';')[0]}")
+    print(f"      {sizing.chain_finger_text(design, spec)}")
 
     print("[3/4] netlists and load networks", flush=True)
     for path in netlist.write_all(design_path, root):

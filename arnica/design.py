@@ -4,6 +4,9 @@ from pathlib import Path
 
 from arnica.errors import ArnicaError, read_toml
 from arnica.kits import find_kit
+from arnica.layout.currents import GATE_CAP
+from arnica.layout.strips import (chain_strip_width, chain_strips_fit, stage_gate_f, stage_load, stage_loads,
+                                  stage_supply_v, switch_gate_f)
 from arnica.spec import load_spec
 
 KIT = "ihp-sg13g2"
@@ -47,9 +50,18 @@ CHAIN_TAPER = 3.0
 # drawing
 SWITCH_FINGER_UM = 5.0
 CASCODE_FINGER_UM = 10.0
-# fingers of 2 um give the last stage enough drain strips for the switch gate current
-CHAIN_FINGER_MAX_UM = 2.0
 CHAIN_P_OVER_N = 2.0
+CHAIN_FINGER_MIN_UM = 0.5
+# Each chain device takes the fewest fingers whose strips carry its stage's current
+# (arnica.layout.strips) and whose gate, contacted at one end, charges within a twentieth of the
+# chain's edge. The edge is taken as 20 ps, under the fastest 10 % to 90 % edge inside the chain
+# (the first stage falls in 32 ps to 35 ps at tt and 27 C on the schematic). The kit's sg13_lv
+# cards leave the gate resistance out (rfmode = 0), so neither the schematic nor the extracted
+# core sees this time constant.
+CHAIN_EDGE_S = 20e-12
+CHAIN_GATE_TAU_S = CHAIN_EDGE_S / 20
+# GatPoly sheet resistance, typical (RPSQ in the kit's libs.tech/parasitics/itf/sg13g2_typ.itf)
+GATE_POLY_OHM_SQ = 7.0
 GRID_UM = 0.005
 
 # rppd as the kit's resistors_mod.lib draws it (res_typ, 27 C)
@@ -129,7 +141,7 @@ def compose(spec, values, cascode_gate_f_um):
     r_thevenin = SETTLING_CYCLES / frequency / (hold["c_f"] + c_gate)
     bias = {name: _rppd(r_thevenin / g) for name, g in (("rd", g_d), ("rc", g_c), ("rs", g_s))}
 
-    chain = _chain(switch["w_um"] / values["fanout"])
+    chain = _chain(switch["w_um"] / values["fanout"], switch, spec)
     del omega
     return {"switch": switch, "cascode": cascode, "chain": chain, "bias": bias, "hold": hold, "shunt": shunt,
             "load": load}
@@ -180,19 +192,90 @@ def _fingered(w_um, finger_um, l_um):
     return {"w_um": round(ng * finger_um, 3), "l_um": l_um, "ng": ng}
 
 
-def _chain(wn_last):
+def _chain(wn_last, switch, spec):
     """Four inverters whose last NMOS is wn_last wide, each stage CHAIN_TAPER times the one before, none
-    under CHAIN_FIRST_WN_UM; only the last stage runs on vdrv."""
+    under CHAIN_FIRST_WN_UM; only the last stage runs on vdrv. Each stage's fingers follow from the
+    load of the next stage, so the stages are fingered from the switch back."""
+    models, lengths = _chain_devices(spec)
     first = max(CHAIN_FIRST_WN_UM, wn_last / CHAIN_TAPER ** (CHAIN_STAGES - 1))
     taper = (wn_last / first) ** (1 / (CHAIN_STAGES - 1)) if wn_last > first else 1.0
     chain = []
-    for k in range(CHAIN_STAGES):
+    load_f = switch_gate_f(switch)
+    for k in reversed(range(CHAIN_STAGES)):
         wn = first * taper ** k
-        n_w, n_ng = _chain_device(wn)
-        p_w, p_ng = _chain_device(CHAIN_P_OVER_N * wn)
-        chain.append({"wn_um": n_w, "ng_n": n_ng, "wp_um": p_w, "ng_p": p_ng,
-                      "supply": SUPPLIES[1] if k == CHAIN_STAGES - 1 else SUPPLIES[0]})
+        supply = SUPPLIES[1] if k == CHAIN_STAGES - 1 else SUPPLIES[0]
+        load = stage_load(load_f, stage_supply_v(spec, supply), spec["frequency_hz"])
+        n_w, n_ng = _chain_device(wn, load, models[0], lengths[0], f"chain[{k + 1}].wn_um")
+        p_w, p_ng = _chain_device(CHAIN_P_OVER_N * wn, load, models[1], lengths[1], f"chain[{k + 1}].wp_um")
+        stage = {"wn_um": n_w, "ng_n": n_ng, "wp_um": p_w, "ng_p": p_ng, "supply": supply}
+        chain.insert(0, stage)
+        load_f = stage_gate_f(stage)
     return chain
+
+
+def _chain_devices(spec):
+    """Models and gate lengths of the chain's NMOS and PMOS, checked for the finger rule."""
+    models, lengths = [], []
+    for role in ("chain_nmos", "chain_pmos"):
+        device = spec["devices"].get(role, {})
+        model, length = device.get("model"), device.get("l_um")
+        if model not in GATE_CAP:
+            raise ArnicaError(f"devices.{role}.model: {model!r} has no gate capacitance for the chain's fingers "
+                              f"(known: {', '.join(sorted(GATE_CAP))})")
+        if isinstance(length, bool) or not isinstance(length, (int, float)) or not length > 0:
+            raise ArnicaError(f"devices.{role}.l_um: expected a positive gate length, found {length!r}")
+        models.append(model)
+        lengths.append(float(length))
+    return models, lengths
+
+
+def gate_tau_s(finger_um, l_um, model):
+    """Time constant of a finger's gate contacted at one end: Rsh W / 3 L through the gate capacitance."""
+    return GATE_POLY_OHM_SQ * finger_um / (3 * l_um) * GATE_CAP[model] * finger_um
+
+
+def _chain_device(w_um, load, model, l_um, key):
+    """Width and finger count of a chain device: the fewest fingers whose gate charges within CHAIN_GATE_TAU_S
+    and whose strips fit the finger pitch."""
+    ng = 1
+    while True:
+        finger = round(w_um / ng, 2)
+        if finger < CHAIN_FINGER_MIN_UM:
+            raise ArnicaError(f"{key}: no fingers of at least {CHAIN_FINGER_MIN_UM:g} um make {w_um:.3f} um with "
+                              f"strips that fit the finger pitch and a gate time constant within "
+                              f"{CHAIN_GATE_TAU_S * 1e12:g} ps")
+        if gate_tau_s(finger, l_um, model) <= CHAIN_GATE_TAU_S and chain_strips_fit(load, ng, l_um):
+            return round(finger * ng, 3), ng
+        ng += 1
+
+
+def chain_fingers(design, spec):
+    """Each chain device's key, finger width and gate time constant, widest finger first."""
+    models, lengths = _chain_devices(spec)
+    found = []
+    for k, stage in enumerate(design["chain"], 1):
+        for w, ng, model, length in (("wn_um", "ng_n", models[0], lengths[0]), ("wp_um", "ng_p", models[1], lengths[1])):
+            finger = stage[w] / stage[ng]
+            found.append((f"chain[{k}].{w}", finger, gate_tau_s(finger, length, model)))
+    return sorted(found, key=lambda item: -item[1])
+
+
+def check_chain(design, spec):
+    """Refuse a chain device whose finger's gate is slower than CHAIN_GATE_TAU_S or whose strips do not fit."""
+    for key, finger, tau in chain_fingers(design, spec):
+        if tau > CHAIN_GATE_TAU_S * (1 + 1e-9):
+            raise ArnicaError(f"{key}: fingers of {finger:.3f} um have a gate time constant of {tau * 1e12:.3f} ps, "
+                              f"over the {CHAIN_GATE_TAU_S * 1e12:g} ps that the chain allows; use more fingers")
+    _, lengths = _chain_devices(spec)
+    for k, (stage, load) in enumerate(zip(design["chain"], stage_loads(design, spec)), 1):
+        for ng, length in (("ng_n", lengths[0]), ("ng_p", lengths[1])):
+            chain_strip_width(load, stage[ng], length, f"chain[{k}].{ng}")
+
+
+def chain_finger_text(design, spec):
+    key, finger, tau = chain_fingers(design, spec)[0]
+    return (f"widest chain finger {finger:.2f} um ({key}), gate time constant {tau * 1e12:.3f} ps "
+            f"of at most {CHAIN_GATE_TAU_S * 1e12:g} ps")
 
 
 def _plates(c_f):
@@ -201,12 +284,6 @@ def _plates(c_f):
     count = max(1, math.ceil(c_f / largest - 1e-9))
     plate = _mim(c_f / count)
     return {"w_um": plate["w_um"], "l_um": plate["l_um"], "plates": count, "c_f": _sig(count * plate["c_f"])}
-
-
-def _chain_device(w_um):
-    ng = max(1, math.ceil(w_um / CHAIN_FINGER_MAX_UM - 1e-9))
-    finger = max(0.5, round(w_um / ng, 2))
-    return round(finger * ng, 3), ng
 
 
 def _grid(value):
@@ -357,7 +434,7 @@ def _check_sizes(path, design):
     for k, stage in enumerate(design["chain"], 1):
         for w, ng in (("wn_um", "ng_n"), ("wp_um", "ng_p")):
             on_grid(f"chain[{k}].{w}", stage[w])
-            fingers(f"chain[{k}].{w}", stage[w], stage[ng], 0.5)
+            fingers(f"chain[{k}].{w}", stage[w], stage[ng], CHAIN_FINGER_MIN_UM)
     for leg in LEGS:
         values = design["bias"][leg]
         on_grid(f"bias.{leg}.w_um", values["w_um"])

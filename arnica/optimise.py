@@ -391,6 +391,7 @@ def run(args):
     print(f"best candidate: {candidate}")
     for name, value in design["search"]["variables"].items():
         print(f"  {name:<14}{value:>10.4g}")
+    print(f"  {sizing.chain_finger_text(design, spec)}")
 
     print(f"checking it on the schematic: {2 * len(POINTS)} transients of the full bench", flush=True)
     start = time.perf_counter()

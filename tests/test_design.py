@@ -4,6 +4,7 @@ import math
 import os
 import re
 import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
@@ -11,6 +12,7 @@ import pytest
 
 from arnica import design
 from arnica.errors import ArnicaError
+from arnica.layout import currents, strips
 from arnica.optimise import cascode_gate_f_um
 from arnica.spec import load_spec
 from arnica.tables import load_point
@@ -159,7 +161,7 @@ def test_hold_plates():
 
 @pytest.mark.parametrize("last, first", [(300.0, 300.0 / 27), (50.0, design.CHAIN_FIRST_WN_UM)])
 def test_chain_first_stage(last, first):
-    chain = design._chain(last)
+    chain = design._chain(last, {"w_um": 10 * last}, load_spec(ROOT / SPEC))
     assert chain[0]["wn_um"] == pytest.approx(max(first, design.CHAIN_FIRST_WN_UM), abs=0.02)
     assert chain[-1]["wn_um"] == pytest.approx(last, abs=0.1)
 
@@ -280,3 +282,87 @@ def test_limits_are_refused(tmp_path, change, key):
 ])
 def test_limits_are_accepted(tmp_path, change):
     design.load_design(write_variant(tmp_path, change))
+
+
+# chain fingers
+NO_LOAD = {"output_ma": 0.0, "supply_ma": 0.0}
+
+
+def last_stage_load(switch_um):
+    spec = load_spec(ROOT / SPEC)
+    return strips.stage_load(strips.switch_gate_f({"w_um": switch_um}), spec["supply"]["vdd_max_v"], spec["frequency_hz"])
+
+
+def test_widest_finger_within_the_gate_time_constant():
+    assert design.gate_tau_s(5.27, 0.13, "sg13_lv_nmos") <= design.CHAIN_GATE_TAU_S
+    assert design.gate_tau_s(5.28, 0.13, "sg13_lv_nmos") > design.CHAIN_GATE_TAU_S
+    assert design._chain_device(5.27, NO_LOAD, "sg13_lv_nmos", 0.13, "chain[1].wn_um") == (5.27, 1)
+    assert design._chain_device(5.28, NO_LOAD, "sg13_lv_nmos", 0.13, "chain[1].wn_um") == (5.28, 2)
+    assert design._chain_device(2 * 5.27, NO_LOAD, "sg13_lv_pmos", 0.13, "chain[1].wp_um") == (10.54, 2)
+    assert design._chain_device(2 * 5.28, NO_LOAD, "sg13_lv_pmos", 0.13, "chain[1].wp_um") == (10.56, 3)
+
+
+def test_fewest_fingers_whose_strips_fit():
+    # 1 um fingers, so that the time constant never binds; the drains set the count, one strip to two fingers
+    load = last_stage_load(1500.0)
+    fewest = next(ng for ng in range(1, 200) if strips.chain_strips_fit(load, ng, 0.13))
+    assert not strips.chain_strips_fit(load, fewest - 1, 0.13)
+    assert design._chain_device(float(fewest), load, "sg13_lv_nmos", 0.13, "chain[4].wn_um") == (float(fewest), fewest)
+    # just past the current that fewest fingers carry, the device takes the next count with one more drain strip
+    per_drain = load["output_ma"] / 2 ** 0.5 / ((fewest + 1) // 2)
+    limit = sum(currents.metal_capacity(metal, strips.widest_strip(0.13)) for metal in strips.CHAIN_DRAIN_METALS)
+    heavier = {name: value * limit / per_drain * 1.001 for name, value in load.items()}
+    lighter = {name: value * limit / per_drain * 0.999 for name, value in load.items()}
+    assert design._chain_device(60.0, lighter, "sg13_lv_nmos", 0.13, "chain[4].wn_um")[1] == fewest
+    assert design._chain_device(60.0, heavier, "sg13_lv_nmos", 0.13, "chain[4].wn_um")[1] == fewest + 2
+
+
+def test_committed_chain_takes_the_fewest_fingers_that_the_rule_allows():
+    spec = load_spec(ROOT / SPEC)
+    loaded = design.load_design(DESIGN)
+    design.check_chain(loaded, spec)
+    loads = strips.stage_loads(loaded, spec)
+    for k, (stage, load) in enumerate(zip(loaded["chain"], loads), 1):
+        for w, ng, model in (("wn_um", "ng_n", "sg13_lv_nmos"), ("wp_um", "ng_p", "sg13_lv_pmos")):
+            fewer = stage[ng] - 1
+            if fewer < 1:
+                continue
+            finger = round(stage[w] / fewer, 2)
+            slow = design.gate_tau_s(finger, 0.13, model) > design.CHAIN_GATE_TAU_S
+            assert slow or not strips.chain_strips_fit(load, fewer, 0.13), f"chain[{k}].{w}"
+
+
+@pytest.mark.parametrize("finger, refused", [(5.27, False), (5.28, True)])
+def test_chain_finger_just_past_the_time_constant_is_refused(finger, refused):
+    spec = load_spec(ROOT / SPEC)
+    loaded = design.load_design(DESIGN)
+    stage = loaded["chain"][0]
+    stage["wn_um"] = round(finger * stage["ng_n"], 3)
+    if refused:
+        with pytest.raises(ArnicaError, match=r"chain\[1\]\.wn_um: fingers of 5\.280 um have a gate time constant"):
+            design.check_chain(loaded, spec)
+    else:
+        design.check_chain(loaded, spec)
+
+
+@pytest.mark.parametrize("role, key, value", [
+    ("chain_pmos", "model", "sg13_hv_pmos"),
+    ("chain_nmos", "l_um", "0.13"),
+    ("chain_nmos", "l_um", None),
+    ("chain_pmos", "model", None),
+])
+def test_compose_refuses_a_garbled_or_missing_chain_device(role, key, value):
+    spec = copy.deepcopy(load_spec(ROOT / SPEC))
+    if value is None:
+        del spec["devices"][role][key]
+    else:
+        spec["devices"][role][key] = value
+    with pytest.raises(ArnicaError, match=rf"devices\.{role}\.{key}:"):
+        design.compose(spec, middle(), 3e-15)
+
+
+def test_sizing_imports_no_klayout():
+    # the strip rule that the sizing shares with the layout needs no klayout, so the sizing never imports it
+    done = subprocess.run([sys.executable, "-c", "import sys, arnica.design; print('klayout' in sys.modules)"],
+                          capture_output=True, text=True, cwd=ROOT)
+    assert done.stdout.strip() == "False", done.stderr

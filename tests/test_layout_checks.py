@@ -7,7 +7,7 @@ import klayout.db as db
 import pytest
 
 from arnica.errors import ArnicaError
-from arnica.layout import checks, kit
+from arnica.layout import checks, kit, strips
 from arnica.layout.currents import CUT_LIMITS_MA, METAL_LIMITS, metal_capacity, width_for
 from arnica.spec import load_spec
 
@@ -394,9 +394,12 @@ def test_generator_refuses_strips_too_narrow_for_their_current():
     from arnica.layout.build import build_layout
 
     design = load_design(ROOT / "designs" / "sg13g2_1g9.toml")
+    spec = load_spec(ROOT / "specs" / "sg13g2_1g9.toml")
     last = design["chain"][-1]
-    # the last stage in a quarter of its fingers puts four times the current on each strip
-    last["ng_n"] = max(1, last["ng_n"] // 4)
+    # one finger fewer in the last stage's NMOS than the fewest whose strips fit, each finger still within
+    # the gate's time constant
+    load = strips.stage_loads(design, spec)[-1]
+    last["ng_n"] = next(ng for ng in range(1, 1000) if strips.chain_strips_fit(load, ng, 0.13)) - 1
     last["wn_um"] = round(last["wn_um"] / last["ng_n"] / 0.01) * 0.01 * last["ng_n"]
     with pytest.raises(ArnicaError, match=r"chain\[4\]\.ng_n: \d+ fingers put .* use more fingers"):
-        build_layout(design, load_spec(ROOT / "specs" / "sg13g2_1g9.toml"), "/nonexistent/never.gds")
+        build_layout(design, spec, "/nonexistent/never.gds")

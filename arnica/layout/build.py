@@ -2,6 +2,7 @@ import os
 
 import klayout.db as db
 
+from arnica.design import check_chain
 from arnica.errors import ArnicaError
 from arnica.layout import currents
 from arnica.layout.chain import Chain
@@ -233,12 +234,14 @@ class Core:
 
 
 def check_drawable(design, spec):
-    """Refuse, before anything is drawn, a design whose layout the generator cannot draw to match its netlist."""
+    """Refuse, before anything is drawn, a design whose layout the generator cannot draw to match its netlist, or
+    whose chain fingers break the rule by which the tool chooses them."""
     if design["shunt"]["w_um"] > 0:
         raise ArnicaError(f"shunt: the layout does not draw a shunt capacitor yet, and this design asks for "
                           f"{design['shunt']['c_f'] * 1e12:.3g} pF at each drain; a layout without it would "
                           f"not match the netlist")
     strip_widths(design, currents.loads(design, spec))
+    check_chain(design, spec)
 
 
 def build_layout(design, spec, gds_path, record_path=None, lef_path=None, command="python -m arnica layout"):
