@@ -303,18 +303,19 @@ def test_widest_finger_within_the_gate_time_constant():
 
 
 def test_fewest_fingers_whose_strips_fit():
-    # 1 um fingers, so that the time constant never binds; the drains set the count, one strip to two fingers
+    # the last PMOS in 1 um fingers, so that the time constant never binds; the drains set the count, one
+    # strip to two fingers
     load = last_stage_load(1500.0)
     fewest = next(ng for ng in range(1, 200) if strips.chain_strips_fit(load, ng, 0.13))
     assert not strips.chain_strips_fit(load, fewest - 1, 0.13)
-    assert design._chain_device(float(fewest), load, "sg13_lv_nmos", 0.13, "chain[4].wn_um") == (float(fewest), fewest)
+    assert design._chain_device(float(fewest), load, "sg13_lv_pmos", 0.13, "chain[4].wp_um") == (float(fewest), fewest)
     # just past the current that fewest fingers carry, the device takes the next count with one more drain strip
     per_drain = load["output_ma"] / 2 ** 0.5 / ((fewest + 1) // 2)
     limit = sum(currents.metal_capacity(metal, strips.widest_strip(0.13)) for metal in strips.CHAIN_DRAIN_METALS)
     heavier = {name: value * limit / per_drain * 1.001 for name, value in load.items()}
     lighter = {name: value * limit / per_drain * 0.999 for name, value in load.items()}
-    assert design._chain_device(60.0, lighter, "sg13_lv_nmos", 0.13, "chain[4].wn_um")[1] == fewest
-    assert design._chain_device(60.0, heavier, "sg13_lv_nmos", 0.13, "chain[4].wn_um")[1] == fewest + 2
+    assert design._chain_device(60.0, lighter, "sg13_lv_pmos", 0.13, "chain[4].wp_um")[1] == fewest
+    assert design._chain_device(60.0, heavier, "sg13_lv_pmos", 0.13, "chain[4].wp_um")[1] == fewest + 2
 
 
 def test_committed_chain_takes_the_fewest_fingers_that_the_rule_allows():
@@ -324,12 +325,36 @@ def test_committed_chain_takes_the_fewest_fingers_that_the_rule_allows():
     loads = strips.stage_loads(loaded, spec)
     for k, (stage, load) in enumerate(zip(loaded["chain"], loads), 1):
         for w, ng, model in (("wn_um", "ng_n", "sg13_lv_nmos"), ("wp_um", "ng_p", "sg13_lv_pmos")):
+            # the last nmos keeps its 2 um fingers
+            if (k, w) == (len(loaded["chain"]), "wn_um"):
+                continue
             fewer = stage[ng] - 1
             if fewer < 1:
                 continue
             finger = round(stage[w] / fewer, 2)
             slow = design.gate_tau_s(finger, 0.13, model) > design.CHAIN_GATE_TAU_S
             assert slow or not strips.chain_strips_fit(load, fewer, 0.13), f"chain[{k}].{w}"
+
+
+def test_last_nmos_keeps_fingers_of_at_most_2_um():
+    # the fanout that the search and the model read is the switch width over this device's composed width
+    spec = load_spec(ROOT / SPEC)
+    loaded = design.load_design(DESIGN)
+    last = loaded["chain"][-1]
+    assert (last["wn_um"], last["ng_n"]) == (131.99, 67)
+    wanted = loaded["switch"]["w_um"] / loaded["search"]["variables"]["fanout"]
+    assert (last["wn_um"], last["ng_n"]) == design._last_nmos(wanted)
+    assert last["wn_um"] / last["ng_n"] <= design.LAST_NMOS_FINGER_MAX_UM
+    # its strips fit with more fingers than the rule would take
+    load = strips.stage_loads(loaded, spec)[-1]
+    assert design._chain_device(last["wn_um"], load, "sg13_lv_nmos", 0.13, "chain[4].wn_um")[1] < last["ng_n"]
+    assert strips.chain_strips_fit(load, last["ng_n"], 0.13)
+
+
+@pytest.mark.parametrize("w_um, expected", [(20.0, (20.0, 10)), (20.01, (20.02, 11)), (132.28, (131.99, 67)),
+                                            (656.0, (656.0, 328))])
+def test_last_nmos_composition(w_um, expected):
+    assert design._last_nmos(w_um) == expected
 
 
 @pytest.mark.parametrize("finger, refused", [(5.27, False), (5.28, True)])
