@@ -52,8 +52,8 @@ SWITCH_FINGER_UM = 5.0
 CASCODE_FINGER_UM = 10.0
 CHAIN_P_OVER_N = 2.0
 CHAIN_FINGER_MIN_UM = 0.5
-LAST_NMOS_FINGER_MAX_UM = 2.0
-# Each chain device but the last NMOS takes the fewest fingers whose strips carry its stage's current
+CHAIN_NARROW_FINGER_UM = 2.0
+# The last stage's PMOS takes the fewest fingers whose strips carry its stage's current
 # (arnica.layout.strips) and whose gate, contacted at one end, charges within a twentieth of the
 # chain's edge. The edge is taken as 20 ps, under the fastest 10 % to 90 % edge inside the chain
 # (the first stage falls in 32 ps to 35 ps at tt and 27 C on the schematic). The kit's sg13_lv
@@ -206,15 +206,17 @@ def _chain(wn_last, switch, spec):
         wn = first * taper ** k
         supply = SUPPLIES[1] if k == CHAIN_STAGES - 1 else SUPPLIES[0]
         load = stage_load(load_f, stage_supply_v(spec, supply), spec["frequency_hz"])
+        # Only the last PMOS takes the rule's fingers; the other devices keep fingers of at most 2 um. The
+        # first three stages' finger widths set the chain's duty through the kit's width-dependent
+        # thresholds: on the schematic the full bench lost 0.10 to 0.11 points of drain efficiency with
+        # those stages at the rule's widest fingers and 0.015 to 0.030 points at 3 um. The search and the
+        # model read the fanout from the last NMOS's composed width, so another composition of it moves
+        # the search. Both follow the rule once the search sees the chain's fingers.
+        n_w, n_ng = _narrow_fingers(wn)
         if k == CHAIN_STAGES - 1:
-            # The last NMOS keeps fingers of at most 2 um. The search and the model read the fanout from
-            # this device's composed width, and a different composition moves every candidate's drive and
-            # with it the search. Its fingers follow the rule when the search runs again with the wiring
-            # in the model.
-            n_w, n_ng = _last_nmos(wn)
+            p_w, p_ng = _chain_device(CHAIN_P_OVER_N * wn, load, models[1], lengths[1], f"chain[{k + 1}].wp_um")
         else:
-            n_w, n_ng = _chain_device(wn, load, models[0], lengths[0], f"chain[{k + 1}].wn_um")
-        p_w, p_ng = _chain_device(CHAIN_P_OVER_N * wn, load, models[1], lengths[1], f"chain[{k + 1}].wp_um")
+            p_w, p_ng = _narrow_fingers(CHAIN_P_OVER_N * wn)
         stage = {"wn_um": n_w, "ng_n": n_ng, "wp_um": p_w, "ng_p": p_ng, "supply": supply}
         chain.insert(0, stage)
         load_f = stage_gate_f(stage)
@@ -257,8 +259,8 @@ def _chain_device(w_um, load, model, l_um, key):
         ng += 1
 
 
-def _last_nmos(w_um):
-    ng = max(1, math.ceil(w_um / LAST_NMOS_FINGER_MAX_UM - 1e-9))
+def _narrow_fingers(w_um):
+    ng = max(1, math.ceil(w_um / CHAIN_NARROW_FINGER_UM - 1e-9))
     finger = max(CHAIN_FINGER_MIN_UM, round(w_um / ng, 2))
     return round(finger * ng, 3), ng
 

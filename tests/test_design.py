@@ -318,34 +318,31 @@ def test_fewest_fingers_whose_strips_fit():
     assert design._chain_device(60.0, heavier, "sg13_lv_pmos", 0.13, "chain[4].wp_um")[1] == fewest + 2
 
 
-def test_committed_chain_takes_the_fewest_fingers_that_the_rule_allows():
+def test_committed_last_pmos_takes_the_fewest_fingers_that_the_rule_allows():
     spec = load_spec(ROOT / SPEC)
     loaded = design.load_design(DESIGN)
     design.check_chain(loaded, spec)
-    loads = strips.stage_loads(loaded, spec)
-    for k, (stage, load) in enumerate(zip(loaded["chain"], loads), 1):
-        for w, ng, model in (("wn_um", "ng_n", "sg13_lv_nmos"), ("wp_um", "ng_p", "sg13_lv_pmos")):
-            # the last nmos keeps its 2 um fingers
-            if (k, w) == (len(loaded["chain"]), "wn_um"):
-                continue
-            fewer = stage[ng] - 1
-            if fewer < 1:
-                continue
-            finger = round(stage[w] / fewer, 2)
-            slow = design.gate_tau_s(finger, 0.13, model) > design.CHAIN_GATE_TAU_S
-            assert slow or not strips.chain_strips_fit(load, fewer, 0.13), f"chain[{k}].{w}"
+    stage, load = loaded["chain"][-1], strips.stage_loads(loaded, spec)[-1]
+    fewer = stage["ng_p"] - 1
+    finger = round(stage["wp_um"] / fewer, 2)
+    slow = design.gate_tau_s(finger, 0.13, "sg13_lv_pmos") > design.CHAIN_GATE_TAU_S
+    assert slow or not strips.chain_strips_fit(load, fewer, 0.13)
+    assert stage["wp_um"] / stage["ng_p"] > design.CHAIN_NARROW_FINGER_UM
 
 
-def test_last_nmos_keeps_fingers_of_at_most_2_um():
-    # the fanout that the search and the model read is the switch width over this device's composed width
+def test_other_chain_devices_keep_fingers_of_at_most_2_um():
+    # the fanout that the search and the model read is the switch width over the last NMOS's composed width
     spec = load_spec(ROOT / SPEC)
     loaded = design.load_design(DESIGN)
     last = loaded["chain"][-1]
     assert (last["wn_um"], last["ng_n"]) == (131.99, 67)
     wanted = loaded["switch"]["w_um"] / loaded["search"]["variables"]["fanout"]
-    assert (last["wn_um"], last["ng_n"]) == design._last_nmos(wanted)
-    assert last["wn_um"] / last["ng_n"] <= design.LAST_NMOS_FINGER_MAX_UM
-    # its strips fit with more fingers than the rule would take
+    assert (last["wn_um"], last["ng_n"]) == design._narrow_fingers(wanted)
+    devices = [(stage["wn_um"], stage["ng_n"]) for stage in loaded["chain"]]
+    devices += [(stage["wp_um"], stage["ng_p"]) for stage in loaded["chain"][:-1]]
+    for w, ng in devices:
+        assert w / ng <= design.CHAIN_NARROW_FINGER_UM
+    # the last NMOS's strips fit with more fingers than the rule would take
     load = strips.stage_loads(loaded, spec)[-1]
     assert design._chain_device(last["wn_um"], load, "sg13_lv_nmos", 0.13, "chain[4].wn_um")[1] < last["ng_n"]
     assert strips.chain_strips_fit(load, last["ng_n"], 0.13)
@@ -353,8 +350,8 @@ def test_last_nmos_keeps_fingers_of_at_most_2_um():
 
 @pytest.mark.parametrize("w_um, expected", [(20.0, (20.0, 10)), (20.01, (20.02, 11)), (132.28, (131.99, 67)),
                                             (656.0, (656.0, 328))])
-def test_last_nmos_composition(w_um, expected):
-    assert design._last_nmos(w_um) == expected
+def test_narrow_composition(w_um, expected):
+    assert design._narrow_fingers(w_um) == expected
 
 
 @pytest.mark.parametrize("finger, refused", [(5.27, False), (5.28, True)])

@@ -14,24 +14,24 @@ l_um = 0.6
 ng = 364
 
 [[chain]]
-wn_um = 28.02
-ng_n = 6
-wp_um = 55.99
-ng_p = 11
+wn_um = 28.0
+ng_n = 14
+wp_um = 56.0
+ng_p = 28
 supply = "vddl"
 
 [[chain]]
-wn_um = 46.98
-ng_n = 9
-wp_um = 93.96
-ng_p = 18
+wn_um = 47.04
+ng_n = 24
+wp_um = 94.0
+ng_p = 47
 supply = "vddl"
 
 [[chain]]
-wn_um = 78.9
-ng_n = 15
-wp_um = 157.8
-ng_p = 30
+wn_um = 78.8
+ng_n = 40
+wp_um = 158.0
+ng_p = 79
 supply = "vddl"
 
 [[chain]]
