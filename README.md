@@ -146,36 +146,36 @@ peaks are those of the worse half.
 
 | point | pout model / ngspice (dBm) | drain_eff model / ngspice (%) | drain peak model / ngspice (V) | node x peak model / ngspice (V) |
 |---|---|---|---|---|
-| tt, 27 C, 1.2 V | 19.70 / 19.85 | 53.8 / 54.3 | 3.609 / 3.489 | 1.110 / 1.153 |
-| ss, 125 C, 1.2 V | 18.75 / 18.94 | 48.6 / 49.0 | 3.229 / 3.151 | 1.057 / 1.102 |
-| ff, -40 C, 1.2 V | 20.19 / 20.34 | 56.5 / 56.5 | 3.808 / 3.721 | 1.186 / 1.218 |
-| tt, 27 C, 1.2 V, switch at half width | 19.00 / 19.15 | 51.4 / 52.3 | 3.315 / 3.207 | 1.104 / 1.126 |
+| tt, 27 C, 1.2 V | 19.70 / 19.84 | 53.8 / 54.4 | 3.609 / 3.473 | 1.110 / 1.153 |
+| ss, 125 C, 1.2 V | 18.75 / 18.92 | 48.6 / 49.1 | 3.229 / 3.141 | 1.057 / 1.102 |
+| ff, -40 C, 1.2 V | 20.19 / 20.34 | 56.5 / 56.5 | 3.808 / 3.713 | 1.186 / 1.217 |
+| tt, 27 C, 1.2 V, switch at half width | 19.00 / 19.14 | 51.4 / 52.3 | 3.315 / 3.198 | 1.104 / 1.125 |
 | ss, -40 C, 0.5 V | none / -33.4 | 0.0 / -0.1 | 0.500 / 0.504 | 0.500 / 0.506 |
-| ss, -40 C, 0.7 V | -71.6 / -24.0 | 0.0 / -1.4 | 0.700 / 0.715 | 0.700 / 0.727 |
-| ss, -40 C, 0.9 V | 12.01 / 13.02 | 35.1 / 40.1 | 1.628 / 1.637 | 0.886 / 0.929 |
-| ff, 125 C, 0.5 V | -20.49 / -14.19 | 1.5 / 2.6 | 0.513 / 0.534 | 0.510 / 0.531 |
-| ff, 125 C, 0.7 V | 8.45 / 8.99 | 21.0 / 21.2 | 1.079 / 1.263 | 0.882 / 0.924 |
-| ff, 125 C, 0.9 V | 14.52 / 15.32 | 36.5 / 39.9 | 1.953 / 2.059 | 1.077 / 1.111 |
+| ss, -40 C, 0.7 V | -71.6 / -23.8 | 0.0 / -1.6 | 0.700 / 0.715 | 0.700 / 0.727 |
+| ss, -40 C, 0.9 V | 12.01 / 12.96 | 35.1 / 39.9 | 1.628 / 1.637 | 0.886 / 0.929 |
+| ff, 125 C, 0.5 V | -20.49 / -14.63 | 1.5 / 2.5 | 0.513 / 0.532 | 0.510 / 0.530 |
+| ff, 125 C, 0.7 V | 8.45 / 8.89 | 21.0 / 21.0 | 1.079 / 1.252 | 0.882 / 0.922 |
+| ff, 125 C, 0.9 V | 14.52 / 15.29 | 36.5 / 39.9 | 1.953 / 2.049 | 1.077 / 1.108 |
 
 The sizing needs 0.5 dB of pout, 3 points of drain efficiency and 5 % of the drain peak. Every
-point at 1.2 V agrees within 0.19 dB, 0.9 points and 3.5 %. The six points at mid supply miss and
+point at 1.2 V agrees within 0.17 dB, 0.9 points and 3.9 %. The six points at mid supply miss and
 stand as listed misses of tests/test_model_kit.py. At ss, -40 C, 0.5 V and 0.7 V and at ff,
 125 C, 0.5 V the switch gate reaches only 0.02 V, 0.50 V and 0.43 V, the stage converts almost
 nothing, and what ngspice puts out there passes mostly through the switch's gate-to-drain
 capacitance, which the model leaves out. At 0.9 V the model's pout is 0.8 dB to 1.0 dB low and its
-efficiency 3.4 to 5.0 points low, and at ff, 125 C, 0.7 V its drain peak is 14.5 % low. The
+efficiency 3.5 to 4.8 points low, and at ff, 125 C, 0.7 V its drain peak is 13.8 % low. The
 previous release's design agreed within the needed margins at 0.9 V at both corners. The searched
 design has a wider switch (1500 um against 1000 um) driven by a last chain stage of fanout 11
 against 9; the cause of the larger difference at mid supply has not been traced.
 
 The largest difference of node x and of each terminal pair of the stack over these points is the
 model's stated tolerance, which arnica/data/model_tolerance.toml holds for the optimiser's stress
-constraints: 0.046 V for node x and the switch's drain-source pair, 0.099 V for its gate-source
-pair, 0.022 V for its gate-drain pair, and 0.023 V, 0.095 V and 0.193 V for the cascode's
+constraints: 0.046 V for node x and the switch's drain-source pair, 0.097 V for its gate-source
+pair, 0.020 V for its gate-drain pair, and 0.023 V, 0.098 V and 0.181 V for the cascode's
 gate-source, gate-drain and drain-source pairs. They were written again by `python -m arnica compare
-designs/sg13g2_1g9.toml --write-tolerance` in this release, after the benches came to start the
-cascode gates from their own netlist's operating point, which moved the full bench's peaks by up to
-4 mV.
+designs/sg13g2_1g9.toml --write-tolerance` in this release, after the full bench came to keep one
+cycle and the last chain stage's PMOS came to wider fingers (The optimiser, below), which moved
+them by up to 12 mV.
 
 The self-biased cascode gate costs the stage against a gate held at its DC level
 (`--fixed-gate`). With the searched design's hold of three times the cascode's gate capacitance,
@@ -251,6 +251,40 @@ of at most 40 um a side. The three rppd legs hold the gate at the chosen voltage
 rc and settle in about 100 cycles. The chain has four stages, the last one on vdrv, and grows by
 3 from its first stage up to the last, but its first stage is never under 28 um (see Imbalance
 below).
+
+The finger width of a chain device is a choice of the tool. The rule takes the widest finger that
+two bounds allow. The gate of a finger contacted at one end has a time constant of the GatPoly
+sheet resistance (7.0 ohm a square in the kit's sg13g2_typ.itf) times W / 3L times the finger's
+gate capacitance, which must stay under 1 ps, a twentieth of the 20 ps input edge, and that allows
+fingers of up to 5.27 um at 0.13 um. The kit's sg13_lv cards leave gate resistance out, so neither
+the schematic nor the extraction sees it, and this bound is its only guard. The drain and source
+strips that the layout draws for the stage's current must also fit the finger pitch
+(arnica/layout/strips.py, which the composition and the generator share).
+
+Only the last stage's PMOS takes the rule's fingers (51 of 5.19 um in place of 133 of 1.99 um).
+The first three stages' finger widths set the chain's duty through the kit's width-dependent
+thresholds. The full bench on the schematic weighed them at ff and 125 C, tt and 27 C, ss and
+125 C and ff and -40 C, each with the last PMOS on the rule's fingers, against the chain in 2 um
+fingers throughout.
+
+| first three stages in fingers of | drain_eff change (points) |
+|---|---|
+| at most 2 um | +0.006 to +0.039 |
+| at most 2.5 um | -0.007 to +0.023 |
+| at most 3 um | -0.030 to -0.015 |
+| the rule's widest (up to 5.26 um) | -0.113 to -0.096 |
+
+The first three stages therefore keep fingers of at most 2 um. The last NMOS keeps them too,
+because the search and the model read the fanout from its composed width. The rule's 37 fingers,
+which its strips limit, moved that width by 0.36 %, the committed design (which sits on the drive
+bound at ss and 125 C) went over the bound, and the search ended at a design with a 0.117 pF shunt
+that the layout does not draw, so it wrote nothing. Both follow the rule once the search sees the
+chain's fingers.
+
+The chain has 700 fingers in both halves (864 with 2 um fingers throughout) and the extracted core
+2070 devices (2234). The search with this composition (6 workers, build/optimise of this release,
+143 s) wrote the design file with the same sizes and method line as before, and only the last
+PMOS's lines changed.
 
 Before the design file is written, the full bench on the schematic runs at the nine points at 1.2 V
 and at 0.25 V (18 transients, 7 s on 4 workers in the run of this release). The check fails, and the
@@ -514,35 +548,36 @@ the schematic through the load network. `python -m arnica midsupply designs/sg13
 it, one ngspice thread a run, and writes build/midsupply/midsupply.csv. A half draws the DC power of
 its own tap and half of the power that vdrv delivers to both halves. A point misses where the worse
 half draws more than 1 mW at under 10 % drain efficiency (load power over the DC power of both
-taps). Each cascode gate starts at the operating point of its own netlist, as in the full bench, and
-drifts by at most 0.7 mV over the kept cycles. pytest runs the same 15 points, fails on any miss
-that signoff/pending does not list, and fails on a drift of 5 mV or more. The figures below are from
-that command on this release. The last column is the same bench on a copy of the project with
-tests/faults/two_stages_on_vdrv.patch applied, which puts the third chain stage back on vdrv as the
-first power half had it. A test applies that patch and expects a miss at tt and 27 C, 0.6 V.
+taps). Each cascode gate starts at the operating point of its own netlist with the two-cycle
+correction that the full bench had before this release, and drifts by at most 0.9 mV over the kept
+cycles. pytest runs the same 15 points, fails on any miss that signoff/pending does not list, and
+fails on a drift of 5 mV or more. The figures below are from that command on this release. The last
+column is the same bench on a copy of the project with tests/faults/two_stages_on_vdrv.patch
+applied, which puts the third chain stage back on vdrv as the first power half had it. A test
+applies that patch and expects a miss at tt and 27 C, 0.6 V.
 
 | corner | temp (C) | VDD (V) | switch gate (V) | tap, each half (mW) | vdrv (mW) | worse half (mW) | pout (dBm) | drain_eff (%) | worse half, two stages on vdrv (mW) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 27 | 0.5 | -0.11 to 0.13 | -0.17 | 0.48 | 0.07 | -35.2 | -0.1 | 5.56 |
-| tt | 27 | 0.6 | -0.10 to 0.43 | -0.08 | 1.68 | 0.76 | -23.7 | -2.6 | 20.77 |
-| tt | 27 | 0.7 | -0.09 to 0.65 | 5.93 | 3.55 | 7.71 | -0.4 | 7.6 | 30.74 |
-| tt | 27 | 0.8 | -0.08 to 0.78 | 20.12 | 5.91 | 23.08 | 11.1 | 31.8 | 40.53 |
-| tt | 27 | 0.9 | -0.07 to 0.93 | 35.11 | 8.32 | 39.27 | 14.9 | 44.2 | 54.58 |
-| ss | -40 | 0.5 | -0.11 to 0.02 | -0.16 | 0.05 | -0.13 | -33.4 | -0.1 | 0.85 |
-| ss | -40 | 0.6 | -0.11 to 0.14 | -0.18 | 0.59 | 0.12 | -35.1 | -0.1 | 8.09 |
-| ss | -40 | 0.7 | -0.10 to 0.50 | -0.14 | 2.13 | 0.92 | -24.0 | -1.4 | 29.27 |
-| ss | -40 | 0.8 | -0.09 to 0.74 | 7.10 | 4.51 | 9.37 | 3.4 | 15.3 | 36.67 |
-| ss | -40 | 0.9 | -0.08 to 0.88 | 25.00 | 7.30 | 28.66 | 13.0 | 40.1 | 47.14 |
-| ff | 125 | 0.5 | -0.09 to 0.43 | 0.73 | 1.56 | 1.51 | -14.2 | 2.6 | 14.98 |
-| ff | 125 | 0.6 | -0.08 to 0.57 | 7.25 | 2.98 | 8.75 | 1.2 | 9.1 | 25.00 |
-| ff | 125 | 0.7 | -0.07 to 0.69 | 18.66 | 4.91 | 21.15 | 9.0 | 21.2 | 35.60 |
-| ff | 125 | 0.8 | -0.06 to 0.83 | 29.54 | 7.00 | 33.05 | 12.9 | 33.0 | 47.32 |
-| ff | 125 | 0.9 | -0.05 to 0.94 | 42.63 | 8.99 | 47.13 | 15.3 | 40.0 | 59.50 |
+| tt | 27 | 0.5 | -0.11 to 0.12 | -0.17 | 0.49 | 0.07 | -35.1 | -0.1 | 5.56 |
+| tt | 27 | 0.6 | -0.10 to 0.43 | -0.08 | 1.68 | 0.76 | -23.7 | -2.6 | 20.79 |
+| tt | 27 | 0.7 | -0.09 to 0.65 | 5.85 | 3.54 | 7.62 | -0.6 | 7.5 | 30.63 |
+| tt | 27 | 0.8 | -0.08 to 0.77 | 19.94 | 5.88 | 22.88 | 11.0 | 31.6 | 40.28 |
+| tt | 27 | 0.9 | -0.07 to 0.93 | 34.88 | 8.31 | 39.04 | 14.9 | 44.1 | 54.36 |
+| ss | -40 | 0.5 | -0.11 to 0.02 | -0.16 | 0.06 | -0.13 | -33.3 | -0.1 | 0.85 |
+| ss | -40 | 0.6 | -0.11 to 0.14 | -0.18 | 0.60 | 0.13 | -35.0 | -0.1 | 8.08 |
+| ss | -40 | 0.7 | -0.10 to 0.49 | -0.13 | 2.15 | 0.94 | -23.8 | -1.5 | 29.34 |
+| ss | -40 | 0.8 | -0.09 to 0.74 | 7.07 | 4.50 | 9.33 | 3.3 | 15.3 | 36.57 |
+| ss | -40 | 0.9 | -0.08 to 0.88 | 24.85 | 7.28 | 28.49 | 13.0 | 39.9 | 46.93 |
+| ff | 125 | 0.5 | -0.09 to 0.42 | 0.68 | 1.54 | 1.45 | -14.6 | 2.5 | 14.93 |
+| ff | 125 | 0.6 | -0.08 to 0.57 | 7.07 | 2.96 | 8.55 | 1.0 | 8.9 | 24.79 |
+| ff | 125 | 0.7 | -0.07 to 0.69 | 18.50 | 4.88 | 20.94 | 8.9 | 21.0 | 35.34 |
+| ff | 125 | 0.8 | -0.06 to 0.83 | 29.34 | 7.00 | 32.84 | 12.9 | 32.9 | 47.10 |
+| ff | 125 | 0.9 | -0.05 to 0.94 | 42.40 | 8.99 | 46.90 | 15.3 | 39.9 | 59.28 |
 
 With the third stage back on vdrv, 6 of the 15 points miss. With the present chain, three points
 miss, all of them where the switch gate reaches about 0.45 V to 0.65 V and the stage conducts
-without converting: at tt and 27 C, 0.7 V (7.71 mW at 7.6 %) and at ff and 125 C, 0.5 V and
-0.6 V (1.51 mW at 2.6 % and 8.75 mW at 9.1 %). The first power half, whose switch was 1000 um
+without converting: at tt and 27 C, 0.7 V (7.62 mW at 7.5 %) and at ff and 125 C, 0.5 V and
+0.6 V (1.45 mW at 2.5 % and 8.55 mW at 8.9 %). The first power half, whose switch was 1000 um
 wide, missed only at ff and 125 C, 0.5 V (1.25 mW). The searched switch is 1500 um wide, and a wider
 switch that is partly on draws more for the same gate voltage. The misses
 stand in signoff/pending under the back-off row, whose operating point lies in this window.
