@@ -61,10 +61,8 @@ def holes(region, metal, along="x", keep=None, rows=None):
                 y += length + bridge
             column += pitch
             k += 1
-    # Holes stay in the wide part: a narrower neck joined to it needs no slits, and a hole across it
-    # would take away width that its current needs. A hole that the metal's end shortens keeps its
-    # width; one that an edge along it would narrow goes.
-    clipped = (pattern & inner & wide).merged()
+    # a hole that the metal's end shortens keeps its width; one that an edge along it would narrow goes
+    clipped = (pattern & inner).merged()
     cut = db.Region()
     shortest = nm(5.0)
     for polygon in clipped.each():
