@@ -199,7 +199,8 @@ class Core:
                 record.wire("vss", ["TopMetal2"], neck, "y", drain_ma / 2)
         y_pin = snap((trunk_bottom + trunk_top) / 2)
         pin = (self.xc - 1.0, y_pin - 1.0, self.xc + 1.0, y_pin + 1.0)
-        keep = region_of([chain.vss_bus for chain in chains] + [pin])
+        # no hole in a neck: each is narrow enough to need none, and its current needs its whole width
+        keep = region_of([chain.vss_bus for chain in chains] + [pin] + boxes[1:])
         self.trunk = draw_sheet(canvas, "TopMetal2", region_of(boxes), "x", keep)
         for chain in chains:
             x1, y1, x2, y2 = chain.vss_bus
