@@ -200,11 +200,11 @@ class Core:
         y_pin = snap((trunk_bottom + trunk_top) / 2)
         pin = (self.xc - 1.0, y_pin - 1.0, self.xc + 1.0, y_pin + 1.0)
         # No hole in a neck: each is narrow enough to need none, and its current needs its whole width.
-        # A hole row over a chain's ground bus or the pin keeps its holes, split by their metal, since a
-        # row dropped there would leave the trunk wider than the slit rule allows.
-        self.trunk = draw_sheet(canvas, "TopMetal2", region_of(boxes), "x", region_of(boxes[1:]))
-        for box in [chain.vss_bus for chain in chains] + [pin]:
-            canvas.box("TopMetal2", *box)
+        # A hole row through the pin keeps its hole, split by the pin's own metal, since a hole dropped
+        # there would leave the trunk wider than the slit rule allows.
+        keep = region_of([chain.vss_bus for chain in chains] + boxes[1:])
+        self.trunk = draw_sheet(canvas, "TopMetal2", region_of(boxes), "x", keep)
+        canvas.box("TopMetal2", *pin)
         for chain in chains:
             x1, y1, x2, y2 = chain.vss_bus
             canvas.box("TopMetal1", *chain.vss_bus)
