@@ -199,12 +199,9 @@ class Core:
                 record.wire("vss", ["TopMetal2"], neck, "y", drain_ma / 2)
         y_pin = snap((trunk_bottom + trunk_top) / 2)
         pin = (self.xc - 1.0, y_pin - 1.0, self.xc + 1.0, y_pin + 1.0)
-        # No hole in a neck: each is narrow enough to need none, and its current needs its whole width.
-        # A hole row through the pin keeps its hole, split by the pin's own metal, since a hole dropped
-        # there would leave the trunk wider than the slit rule allows.
-        keep = region_of([chain.vss_bus for chain in chains] + boxes[1:])
+        # no hole in a neck: each is narrow enough to need none, and its current needs its whole width
+        keep = region_of([chain.vss_bus for chain in chains] + [pin] + boxes[1:])
         self.trunk = draw_sheet(canvas, "TopMetal2", region_of(boxes), "x", keep)
-        canvas.box("TopMetal2", *pin)
         for chain in chains:
             x1, y1, x2, y2 = chain.vss_bus
             canvas.box("TopMetal1", *chain.vss_bus)
