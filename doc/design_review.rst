@@ -294,18 +294,17 @@ model's packages, is case B above. Its case 3 follows.
        TopMetal1 and TopMetal2 lanes to pads on the axis over the cascode row, and spreads the
        hold plates over the cascode groups. ``python -m arnica extracted`` reports each half's
        drain, node x, gate and source wiring from the extracted netlist.
-     - The full bench on the core extracted with resistance in CI's ``signoff run``: 45.03 % to
-       56.17 % drain efficiency, with 0.064 ohm to 0.070 ohm from pad to cascode drains and
-       0.072 ohm to 0.073 ohm from the vss pin to the switch sources. The margin at ff and 125 C
-       is 0.03 points. ``tests/test_extracted.py`` holds the resistance report against a hand
+     - The full bench on the core extracted with resistance in a clean-clone ``signoff run``:
+       45.21 % to 56.26 % drain efficiency, with 0.064 ohm to 0.070 ohm from pad to cascode
+       drains and 0.071 ohm to 0.072 ohm from the vss pin to the switch sources. The margin at
+       ff and 125 C is 0.21 points. ``tests/test_extracted.py`` holds the resistance report against a hand
        calculation.
 
 Cases of the review of the sign-off loop
 ----------------------------------------
 
 The third review measured the landed power half on a clean clone and found three defects of the
-sign-off loop. Cases 10 to 12 are taken up here. Case 13, the budget of the sweep and stress
-benches, belongs to the work on the speed of the extracted transient.
+sign-off loop. Cases 10 to 13 are taken up here.
 
 .. list-table::
    :header-rows: 1
@@ -320,21 +319,28 @@ benches, belongs to the work on the speed of the extracted transient.
        high: 49.62 % against 48.40 % after 400 cycles of natural settling at ff and 125 C on the
        schematic, because the first cycles move charge onto the gate that a periodic solution
        does not hold.
-     - The benches take no start from the design file or the model. Each run finds the gates'
-       operating point of its own netlist with an op analysis, starts the transient there and
-       keeps the two-cycle correction.
-     - ``tests/test_verify.py`` checks that the full deck starts its gates from its own op. On the
-       schematic at tt, 27 C and ff, 125 C the new start gives the figures of the old one within
-       0.0002 dB and 0.0005 points. The two-sided check against a 400-cycle run and the drift
-       bound belong to the work on the extracted transient and are not done here.
+     - The benches take no start from the design file or the model. In the full bench the first
+       transient starts at the operating point of its own netlist and measures the step that the
+       first switching puts on each gate over two cycles. The measured transient starts each gate
+       raised by that step, settles for three cycles and keeps one.
+     - ``tests/test_verify.py`` checks that the full deck's first transient starts at its own
+       netlist's operating point with no initial condition. ``python -m arnica settle`` holds the
+       bench against a natural-settling run on the schematic: at ff and 125 C it reads 19.417 dBm
+       and 48.30 % against 19.416 dBm and 48.32 % after 800 cycles, and ``tests/test_settle.py``
+       repeats the check against 400 cycles with the agreement of 0.05 dB and 0.3 points either
+       way. The bench voids a run whose cascode gate drifts by more than 6 mV over the kept
+       cycle, the drift that moves drain_eff by 0.1 point at the steepest of the nine points;
+       ``tests/test_full_bench_drift.py`` runs the bench on a stand-in core whose gates ramp by
+       6.1 mV and 5.9 mV a cycle, in either half, and expects the first voided and the second
+       counted.
    * - 11
      - With the VCAS and VSS legs exchanged, the benches started the gates from the committed
        cg_v of 1.87 V, and from there the swapped core read 19.19 dBm at ff and 125 C: the
        start hid the fault.
      - The start comes from the netlist (case 10). On the schematic the swapped core now sits at
        0.591 V to 0.592 V at all nine points, against 0.592 V from the divider's formula, and
-       gives -22.8 dBm to -13.1 dBm. Its largest stack voltages are 1.245 V (switch gate to
-       source and gate to drain) and 1.323 V (cascode drain to source), far under the ratings,
+       gives -22.8 dBm to -13.0 dBm. Its largest stack voltages are 1.246 V (switch gate to
+       source, 1.245 V gate to drain) and 1.323 V (cascode drain to source), far under the ratings,
        so no stress row can catch the swap, and the design is not moved towards its ratings to
        make one.
      - ``python -m arnica faults`` and ``tests/test_faults.py``, which holds the simulated
@@ -356,3 +362,15 @@ benches, belongs to the work on the speed of the extracted transient.
        record, the plates, the inner labels and the ground straps' clearance. With the gaps
        sized as before, the clearance test fails for the halved switch and for the widest
        cascode.
+   * - 13
+     - Budget. 200 transients of 30 s are 100 core-minutes, not 60. The swapped-divider fault
+       reruns the stress bench at nine points (45 transients), each fault that re-simulates needs
+       its own RC extraction, and a return edge of lp or pd recharges the hold through the
+       self-bias in about 300 cycles, which no short transient covers.
+     - The README budgets every row and fault in simulated cycles and in wall minutes on 8
+       cores. The stress bench is to start each return edge with the drive held until the gate
+       is back, so that the edge starts from the full bench's state, and to cover the recharge
+       with the drive stopped, which has no switching, by short runs started at a few gate
+       levels.
+     - README, section The extracted transient. The stress bench is not built (pending rows
+       stress_*).

@@ -52,6 +52,7 @@ that failed stands in signoff/pending.
 | `model DESIGN --corner C --temp T --vdd V` | solves the periodic steady state of the power half at one point (or `--all` nine) and writes its figures and waves as JSON under build/model/ |
 | `compare DESIGN` | runs the full bench on the schematic at the compared points, puts the model beside it, and with `--write-tolerance` writes the model's stress tolerances |
 | `benchmark DESIGN` | times model solutions against ngspice transients of the same point and prints the ratio |
+| `settle DESIGN` | runs the full bench and a natural-settling run of the same netlist (800 cycles from the operating point, the last one kept; ff and 125 C unless named) on the schematic and fails where they differ by more than 0.05 dB of pout or 0.3 points of drain_eff |
 | `grid SPEC` | runs the full bench on the schematic at ss and 125 C over a coarse grid of the search variables and compares its best point with the design file |
 | `faults DESIGN` | reports the halved-switch design's drain efficiency at the nine points (model and schematic), and the swapped-divider core on the schematic at the nine points (pout, drain_eff, the cascode gates and the largest voltage of each terminal pair of the stack), before the faults are planted; with `--extracted`, the fall of the halved core's extracted drain_eff from the design's against the model's fall |
 | `extracted NETLIST` | reports the extracted resistance and capacitance of the drain, node x, switch gate, cascode gate and source of each half from an RC-extracted core |
@@ -187,14 +188,13 @@ half, whose hold was 1.1 times the gate capacitance, lost 0.5 dB to 0.7 dB and 1
 ### Speed
 
 `python -m arnica benchmark designs/sg13g2_1g9.toml` takes 15 rounds at tt, 27 C and 1.2 V, each
-of five model solutions from the model's own start and one ngspice transient of the full bench's
-six cycles on the schematic (one thread, process start included). On this machine, with other
-runs sharing the cores, the previous release gave a median solution of 10.2 ms, a median transient
-of 1.18 s and a median ratio of the rounds of 111. With the machine to itself, two runs of this
-release gave 9.3 ms and 5.5 ms, 0.68 s and 0.67 s, and ratios of 77 and 118, and the previous
-release's code in the same minutes gave 8.9 ms, 0.59 s and 66. The model's time moves by a factor
-of 1.7 from run to run, so the ratio lies on either side of the 100 that the optimiser needs, and
-the op analysis that now starts the cascode gates adds about 0.08 s to the transient.
+of five model solutions from the model's own start and one ngspice run of the full bench's four
+measured cycles from the operating point, without the start correction, on the schematic (one
+thread, process start included). With the machine to itself, the run of this
+release gave a median solution of 8.6 ms, a median transient of 0.70 s and a median ratio of the
+rounds of 81. The previous release's two runs, whose transient held six cycles and a separate op,
+gave ratios of 77 and 118, and the model's time moves by a factor of 1.7 from run to run, so the
+ratio lies on either side of the 100 that the optimiser needs.
 The first solution in a process loads the compiled kernels from arnica/__pycache__ (about 0.4 s),
 and the first one after a change to the kernels compiles them (about 15 s).
 
@@ -239,9 +239,8 @@ constraints. The search that chose the committed design (6 workers, sharing the 
 runs) took 242 s for 2870 candidates and 154980 model solutions, of which 10 failed to converge
 and ranked their candidates last. The tightest constraint of the chosen design is the drive bound
 at ss and 125 C. A second run with the same seed on 4 workers wrote the same design file byte for
-byte. The run of this release (build/optimise/search.log, 4 workers, sharing the cores with a
-sign-off run) took 386 s and wrote the same sizes again, with a method line that no longer says
-that the benches start the cascode gates at cg_v. Before it writes the design file, the optimiser
+byte. The run of this release (6 workers, alone on the machine) took 143 s for the search and
+wrote the same sizes and method line again, with the last chain PMOS's new fingers (below). Before it writes the design file, the optimiser
 refuses a design that the layout generator cannot draw (Designs at the edges of the search, below).
 
 The sizes that the variables do not set follow from rules of the tool. The hold capacitor is three
@@ -287,7 +286,7 @@ The chain has 700 fingers in both halves (864 with 2 um fingers throughout) and 
 PMOS's lines changed.
 
 Before the design file is written, the full bench on the schematic runs at the nine points at 1.2 V
-and at 0.25 V (18 transients, 7 s on 4 workers in the run of this release). The check fails, and the
+and at 0.25 V (18 transients, 2 s on 6 workers in the run of this release). The check fails, and the
 design file is not written, where ngspice puts pout under 14 dBm or drain efficiency under 45 % at
 1.2 V, where a terminal pair of the stack passes its rating or the drain peak passes 3.6 times the
 supply, or where the model leaves the agreement that the sizing needs (0.5 dB, 3 points, 5 % of the
@@ -295,19 +294,19 @@ drain peak) at 1.2 V. Nothing missed for the chosen design.
 
 | point | pout model / ngspice (dBm) | drain_eff model / ngspice (%) | drain peak model / ngspice (V) | node x peak model / ngspice (V) |
 |---|---|---|---|---|
-| tt, -40 C | 20.00 / 20.18 | 56.5 / 57.3 | 3.693 / 3.583 | 1.100 / 1.139 |
-| tt, 27 C | 19.70 / 19.85 | 53.8 / 54.4 | 3.609 / 3.489 | 1.110 / 1.153 |
-| tt, 125 C | 19.11 / 19.23 | 48.9 / 48.9 | 3.430 / 3.315 | 1.131 / 1.171 |
-| ss, -40 C | 19.68 / 19.94 | 56.4 / 57.7 | 3.465 / 3.415 | 1.018 / 1.076 |
-| ss, 27 C | 19.37 / 19.59 | 53.6 / 54.6 | 3.395 / 3.319 | 1.031 / 1.083 |
-| ss, 125 C | 18.75 / 18.94 | 48.6 / 49.0 | 3.229 / 3.151 | 1.057 / 1.102 |
-| ff, -40 C | 20.19 / 20.34 | 56.5 / 56.5 | 3.808 / 3.721 | 1.186 / 1.218 |
-| ff, 27 C | 19.89 / 20.03 | 53.8 / 53.6 | 3.719 / 3.622 | 1.193 / 1.230 |
-| ff, 125 C | 19.31 / 19.43 | 48.7 / 48.3 | 3.541 / 3.436 | 1.211 / 1.247 |
+| tt, -40 C | 20.00 / 20.17 | 56.5 / 57.3 | 3.693 / 3.573 | 1.100 / 1.143 |
+| tt, 27 C | 19.70 / 19.84 | 53.8 / 54.4 | 3.609 / 3.473 | 1.110 / 1.153 |
+| tt, 125 C | 19.11 / 19.21 | 48.9 / 48.9 | 3.430 / 3.306 | 1.131 / 1.170 |
+| ss, -40 C | 19.68 / 19.93 | 56.4 / 57.7 | 3.465 / 3.404 | 1.018 / 1.075 |
+| ss, 27 C | 19.37 / 19.58 | 53.6 / 54.6 | 3.395 / 3.304 | 1.031 / 1.081 |
+| ss, 125 C | 18.75 / 18.92 | 48.6 / 49.1 | 3.229 / 3.141 | 1.057 / 1.102 |
+| ff, -40 C | 20.19 / 20.34 | 56.5 / 56.5 | 3.808 / 3.713 | 1.186 / 1.217 |
+| ff, 27 C | 19.89 / 20.02 | 53.8 / 53.6 | 3.719 / 3.614 | 1.193 / 1.230 |
+| ff, 125 C | 19.31 / 19.42 | 48.7 / 48.3 | 3.541 / 3.430 | 1.211 / 1.246 |
 
 Over the 18 transients of the run of this release the largest stack voltages in ngspice are
-1.241 V (switch gate-source), 1.249 V (switch gate-drain) and 1.247 V (node x) against 1.65 V, and
-1.703 V (cascode gate-source), 1.627 V (gate-drain) and 2.543 V (drain-source) against 3.3 V, all
+1.241 V (switch gate-source), 1.249 V (switch gate-drain) and 1.246 V (node x) against 1.65 V, and
+1.702 V (cascode gate-source), 1.626 V (gate-drain) and 2.536 V (drain-source) against 3.3 V, all
 at 1.2 V. At 0.25 V the switch stays off at every point and every pair is under 0.37 V, except the
 cascode's gate to its source and drain, which the self-bias holds at up to 1.27 V.
 
@@ -371,8 +370,8 @@ swapped_divider patches plant. tests/test_layout_designs.py draws each of them a
 guard rings, its current record, its hold plates, the labels of its inner nets and the space
 between each mirror gap's ground strap and the groups beside it. Outside CI, each design was built
 on its own copy of the project with `make from-design` and run through `signoff run
-signoff/pa_core.toml --only drc,lvs` at commit 7d20531. The later commits of this release draw
-the same GDS for each of these designs.
+signoff/pa_core.toml --only drc,lvs` at commit f5f85f7. The later commits of this release leave the
+generator and these designs as they are there.
 
 | design | switch | cascode | other sizes | DRC | LVS |
 |---|---|---|---|---|---|
@@ -383,22 +382,23 @@ the same GDS for each of these designs.
 | switch_widest | 2000 um in 400 of 5 um | 3640 um | | pass | pass |
 | cascode_narrowest | 1500 um | 600 um in 60 of 10 um | 3 hold plates | pass | pass |
 | cascode_widest | 1500 um | 5000 um in 500 of 10 um | 19 hold plates | pass | pass |
-| chain_widest | 2000 um | 3640 um | fanout 3.05, last chain NMOS 656 um | pass | pass |
+| chain_widest | 2000 um | 3640 um | fanout 3.05, last chain NMOS 656 um | fail (Slt.c.TM2) | pass |
 | fingers_even | 1520 um in 304 of 5 um | 3680 um in 368 of 10 um | even finger pairs in each group | pass | pass |
 | fingers_1u | 600 um in 600 of 1 um | 1200 um in 1200 of 1 um | 2.4 mm wide | pass | pass |
 | switch_narrowest | 300 um in 60 of 5 um | 3640 um | | refused | refused |
 | shunt_largest | 1500 um | 3640 um | 3 pF shunt at each drain | refused | refused |
 
-The set found eight faults of the generator, each mended in this release: the mirror gaps were
-sized by the switch gates' escapes alone, so that a narrow switch put the ground strap over node x
-and the cascode gates (the halved switch's short); the vddl riser's via stack crossed the cut
-grid of the chain ring beside it; a via stack's lone intermediate metals fell under their least
-area at small currents; the cuts of the n groups' node link crossed those of the node buses; the
-p node link could be narrower than TopMetal1's least width; the drain necks missed a cascode group
-narrower than its switch group; TopMetal1 was laid over ground strips too narrow for it; and
-cascode fingers of 1 um left no room for the drain's TopVia1 and TopVia2. The committed design's
-power path is drawn as before; its layout changed only in the vddl risers, in the cuts of the node
-link and in two lone via metals of the rs legs.
+The last chain stage's PMOS in fingers of about 5.2 um makes the chain's PMOS row taller, and with
+it the ground trunk of TopMetal2 over the chains. On the set this found two more faults of the
+generator. The trunk's rows of slit holes could cross a ground neck, which needs no slits, and a
+hole across it left the widest switch's neck 0.34 mA short of its 80.34 mA. The necks now take no
+holes, and the committed design's GDS is the same as before. The second fault stays open: on
+chain_widest, whose chains are the tallest of the set, a row of holes falls on the chains' ground
+buses and on the vss pin between them, neither of which takes holes, so the row is dropped and
+31 um of solid TopMetal2 is left at the pin, over the 30 um that Slt.c.TM2 allows. Splitting those
+holes by the buses' and the pin's metal moved the violation to the buses' ends; the rows have to
+be placed clear of the buses. The committed design and the other eight
+designs pass. The eight faults that the set found in the previous release stay mended.
 
 Two designs of the search ranges are refused before anything is drawn, and stand as listed misses of
 tests/test_layout_designs.py; the first also stands in signoff/pending. The narrowest switch (300
@@ -410,33 +410,38 @@ of them.
 
 ## Results
 
-The full bench (benches/full.sp) runs one transient at VDD = 1.2 V in auto mode through the load
-network: a two-cycle run that corrects the start of the cascode gates, then three cycles to settle
-and three measured. Each cascode gate starts at the operating point that an op analysis of the
-simulated netlist gives in the same run, so a fault that changes the netlist starts from its own
-state. The figures below are from the `signoff run signoff/pa_core.toml` of the `bash .ci/run` run
-on a clean clone of this release (Tests and run time, below), on Magic's extraction of the layout
-that `make` draws from designs/sg13g2_1g9.toml, with wire resistance and capacitance
-(spec/values.csv of that run).
+The full bench (benches/full.sp) runs at VDD = 1.2 V in auto mode through the load network. A
+two-cycle transient from the operating point of the simulated netlist measures the step that the
+first switching puts on each cascode gate, and the measured transient starts each gate raised by
+that step, settles for three cycles and keeps one (The extracted transient, below). A fault that
+changes the netlist therefore starts from its own state. The figures below are from the `signoff
+run signoff/pa_core.toml` of a `bash .ci/run` run on a clean clone at commit c430709 of this
+release (Tests and run time, below), on Magic's extraction of the layout that `make` draws from
+designs/sg13g2_1g9.toml, with wire resistance and capacitance (spec/values.csv of that run). The
+later commits draw the same GDS for the committed design (compared with KLayout's XOR of every
+layer) and write the same netlists.
 
 | corner | temp (C) | pout (dBm) | drain_eff (%) |
 |---|---|---|---|
-| tt | -40 | 19.73 | 55.09 |
-| tt | 27 | 19.42 | 52.05 |
-| tt | 125 | 18.80 | 46.30 |
-| ss | -40 | 19.45 | 56.16 |
-| ss | 27 | 19.12 | 52.99 |
-| ss | 125 | 18.47 | 47.00 |
-| ff | -40 | 19.93 | 53.46 |
-| ff | 27 | 19.62 | 50.55 |
-| ff | 125 | 19.02 | 45.03 |
+| tt | -40 | 19.71 | 55.22 |
+| tt | 27 | 19.40 | 52.21 |
+| tt | 125 | 18.78 | 46.49 |
+| ss | -40 | 19.42 | 56.26 |
+| ss | 27 | 19.08 | 53.10 |
+| ss | 125 | 18.43 | 47.16 |
+| ff | -40 | 19.91 | 53.61 |
+| ff | 27 | 19.60 | 50.71 |
+| ff | 125 | 19.00 | 45.21 |
 
 pout meets its limit (at least 14 dBm) at every point by 4.4 dB or more, and drain_eff meets its
-limit (at least 45 %) at every point, by 0.03 points at ff and 125 C, 1.3 points at tt and
-125 C and 2.0 points at ss and 125 C. The wiring costs 2.0 to 3.3 points against the schematic at
-125 C (48.3 % at ff, 48.9 % at tt and 49.0 % at ss in the optimiser's check), and the margin at
-ff and 125 C is too small to absorb a change in the layout or the extraction. The first power
-half reached 43.7 % to 44.3 % at 125 C on an extraction of capacitance alone.
+limit (at least 45 %) at every point, by 0.21 points at ff and 125 C, 1.5 points at tt and 125 C
+and 2.2 points at ss and 125 C. Against the previous release's run, drain_eff rose by 0.10 to
+0.19 points at every point and pout fell by 0.02 dB to 0.04 dB. The last chain stage's PMOS in
+51 fingers of 5.19 um (The optimiser, above) made nearly all of that change: on one netlist the
+shortened bench moved drain_eff by at most 0.01 points (The extracted transient, below). The wiring costs 1.9 to 3.1 points against
+the schematic at 125 C (48.3 % at ff, 48.9 % at tt and 49.1 % at ss in the optimiser's check), and
+the margin at ff and 125 C is still too small to absorb a change in the layout or the extraction.
+The first power half reached 43.7 % to 44.3 % at 125 C on an extraction of capacitance alone.
 
 The layout went through three forms on the way to these figures, each measured with resistance
 extracted at ss and 125 C. The first power half's layout gave 35.9 %, with 0.86 ohm and 1.53 ohm
@@ -452,57 +457,56 @@ points, and of 2 ohm in the switch gate at 0.06 points.
 
 `python -m arnica extracted` reads the extracted netlist of the same run (tt, 27 C) and gives
 the resistance of each net's wiring between two sets of terminals, each set joined, and the
-net's wiring capacitance to every other net. The netlist holds 41579 wiring resistors, 332
-wiring capacitors and 2234 devices. The block is 780.1 um by 311.8 um (0.243 mm^2).
+net's wiring capacitance to every other net. The netlist holds 41481 wiring resistors, 329
+wiring capacitors and 2070 devices. The block is 780.1 um by 315.0 um (0.246 mm^2).
 
 | half | net | R (ohm) | C (fF) | between |
 |---|---|---|---|---|
 | p | drain | 0.070 | 1209 | pad and the cascode drains |
 | p | node x | 0.044 | 1815 | the cascode sources and the switch drains |
-| p | switch gate | 2.072 | 588 | the chain's output and the switch gates |
+| p | switch gate | 2.033 | 567 | the chain's output and the switch gates |
 | p | cascode gate | 0.108 | 1495 | the self-bias and hold terminals and the cascode gates |
-| p | source | 0.072 | | the vss pin and the switch sources |
+| p | source | 0.071 | | the vss pin and the switch sources |
 | n | drain | 0.064 | 1127 | pad and the cascode drains |
 | n | node x | 0.044 | 1704 | the cascode sources and the switch drains |
-| n | switch gate | 2.044 | 590 | the chain's output and the switch gates |
+| n | switch gate | 2.005 | 568 | the chain's output and the switch gates |
 | n | cascode gate | 0.108 | 1553 | the self-bias and hold terminals and the cascode gates |
-| n | source | 0.073 | | the vss pin and the switch sources |
+| n | source | 0.072 | | the vss pin and the switch sources |
 
-In the same run, DRC, LVS, extraction with resistance and the LEF check pass, LVS catches the
-drain_short and open_strap faults, and the drain_eff row catches the halved_switch fault. signoff
-builds the halved design (switch 750 um in 300 fingers of 2.5 um) on a copy of the project,
-extracts it with resistance and runs the drain_eff row at the nine points without LVS, and the
-benches find the inner nets by the labels in the top cell. The halved core's least drain_eff is
-44.93 % at ff and 125 C, under the 45 % limit. The catch counts because the halved core is DRC-
-and LVS-clean (Designs at the edges of the search, above) and because its fall from the design
-agrees with the model's at every point within the 3 points of drain efficiency that the sizing
-needs, as `python -m arnica faults designs/sg13g2_1g9.toml --extracted` gave it on the two runs'
-figures (the design's spec/values.csv and the fault's spec/full).
+In the same run, DRC, LVS, extraction with resistance and the LEF check pass, and LVS catches the
+drain_short and open_strap faults. The drain_eff row no longer catches the halved_switch fault,
+and its pending row says so. signoff builds the halved design (switch 750 um in 300 fingers of
+2.5 um) on a copy of the project, extracts it with resistance and runs the drain_eff row at the
+nine points without LVS, and the benches find the inner nets by the labels in the top cell. The
+halved core's least drain_eff is 45.01 % at ff and 125 C, 0.01 points over the limit. Its fall
+from the design agrees with the model's at every point within the 3 points of drain efficiency
+that the sizing needs, as `python -m arnica faults designs/sg13g2_1g9.toml --extracted` gave it
+on the two runs' figures (the design's spec/values.csv and the fault's spec/full).
 
 | point | design, extracted (%) | halved, extracted (%) | fall (points) | model's fall (points) |
 |---|---|---|---|---|
-| tt, -40 C | 55.09 | 54.15 | 0.94 | 2.38 |
-| tt, 27 C | 52.05 | 51.28 | 0.77 | 2.40 |
-| tt, 125 C | 46.30 | 45.72 | 0.58 | 2.46 |
-| ss, -40 C | 56.16 | 54.33 | 1.82 | 3.05 |
-| ss, 27 C | 52.99 | 51.33 | 1.66 | 3.19 |
-| ss, 125 C | 47.00 | 45.51 | 1.49 | 3.40 |
-| ff, -40 C | 53.46 | 53.11 | 0.35 | 1.84 |
-| ff, 27 C | 50.55 | 50.31 | 0.24 | 1.91 |
-| ff, 125 C | 45.03 | 44.93 | 0.09 | 2.06 |
+| tt, -40 C | 55.22 | 54.21 | 1.01 | 2.38 |
+| tt, 27 C | 52.21 | 51.36 | 0.86 | 2.40 |
+| tt, 125 C | 46.49 | 45.81 | 0.68 | 2.46 |
+| ss, -40 C | 56.26 | 54.38 | 1.88 | 3.05 |
+| ss, 27 C | 53.10 | 51.37 | 1.73 | 3.19 |
+| ss, 125 C | 47.16 | 45.57 | 1.59 | 3.40 |
+| ff, -40 C | 53.61 | 53.20 | 0.41 | 1.84 |
+| ff, 27 C | 50.71 | 50.41 | 0.31 | 1.91 |
+| ff, 125 C | 45.21 | 45.01 | 0.21 | 2.06 |
 
-The extracted fall is 1.2 to 2.0 points smaller than the model's at every point, and the catch
-rests on the design's own margin of 0.03 points at ff and 125 C: the halved core misses the
-limit by 0.07 points. A design with more margin, which the sizing with wiring aims at, will
-leave this fault uncaught unless the halved core falls further.
+The extracted fall is 1.2 to 1.9 points smaller than the model's at every point. In the previous
+release the catch rested on the design's own margin of 0.03 points at ff and 125 C. With 0.21
+points of margin the halved core stays over the limit, and the design is not moved back to catch
+it.
 
 The swapped_divider fault stays open until the stress bench exists. `python -m arnica faults`
 runs the swapped core on the schematic at the nine points, each run started from its own
 netlist's operating point: its cascode gates sit at 0.591 V to 0.592 V (the divider's formula
-gives 0.592 V), it puts out -22.8 dBm to -13.1 dBm, and its largest stack voltages are 1.245 V
-(switch gate-source and gate-drain) against 1.65 V and 1.323 V (cascode drain-source) against
-3.3 V, both at ss and -40 C. The stress rows are therefore not expected to catch the swap, and its
-pending row says so.
+gives 0.592 V), it puts out -22.8 dBm to -13.0 dBm, and its largest stack voltages are 1.246 V
+(switch gate-source) against 1.65 V and 1.323 V (cascode drain-source) against 3.3 V, both at ss
+and -40 C. The stress rows are therefore not expected to catch the swap, and its pending row says
+so.
 
 ### Imbalance
 
@@ -529,9 +533,13 @@ over 0.2 dB at each seed (0.266 dB, 0.251 dB and 0.232 dB). The row is a stretch
 nothing, and its miss stands in this section and in the closing note of the release.
 
 On the extracted core, the 30 samples of the clean-clone run's sign-off at the configured seed lie
-between 0.039 dB and 0.145 dB (mean 0.086 dB, spread 0.027 dB), within the stretch row. Without
-mismatch the extracted halves differ by 0.078 dB to 0.103 dB at the nine points, so there the
-layout's remaining asymmetry sets most of the imbalance.
+between 0.076 dB and 0.181 dB (mean 0.110 dB, spread 0.024 dB), within the stretch row. Without
+mismatch the extracted halves differ by 0.088 dB to 0.109 dB at the nine points, so there the
+layout's remaining asymmetry sets most of the imbalance. The previous release's samples lay
+between 0.039 dB and 0.145 dB (mean 0.086 dB) and its halves differed by 0.078 dB to 0.103 dB.
+The rise comes with the last chain stage's PMOS in 51 fingers of 5.19 um. On one sample's netlist
+the shortened bench and the previous form agree within 0.002 dB, while the same sample (tt,
+sample 1) reads 0.109 dB on the previous release's netlist and 0.181 dB on this one.
 
 ### Mid supply
 
@@ -586,53 +594,130 @@ drain to its cascode gate returns current from VCAS into the stage supply.
 
 ## Tests and run time
 
-`make test` runs pytest (669 tests and 18 listed misses, 265 s in the clean-clone run below) and
-then `signoff run` on both blocks. pytest includes the mid-supply bench at its 15 points, the model
-against the full bench on the schematic at its ten points and against the ideal-switch deck at
-three networks, a short seeded search that must repeat itself, a regeneration of the tt_27 switch
-tables (about 10 s), the first compilation of the model's kernels in a fresh clone (about 15 s),
-the layout generator on the designs at the edges of the search (one process a design), the swapped
-core against the divider's formula at tt and 27 C, and a test that starts four PCell loaders
-sharing one TMPDIR at the same moment, five times over. The listed misses are the three mid-supply
-points, the six model points at mid supply, the model's drive power against the mid-supply bench,
-the size that the table tests aim at, the two designs of the search that the generator refuses,
-and five points where lv_ron_w lies more than 5 % under vds/id at the nearest usable point of
-lv_id_w. That point is at 75 mV against the table's 25 mV, and a line through the points at 75 mV
-and 150 mV meets lv_ron_w within 1.5 % at all nine points. tests/cases/regenerate.py writes the
-broken design files of tests/cases/design and the patches of tests/faults that follow the design
-file, after a new search, and tests/cases/layout/edges.py writes the designs at the edges of the
-search.
+`make test` runs pytest (705 tests and 18 listed misses, 197 s in the clean-clone run below)
+and then `signoff run` on both blocks. pytest includes the mid-supply bench at its 15 points, the
+model against the full bench on the schematic at its ten points and against the ideal-switch deck
+at three networks, the full bench against 400 cycles of natural settling at ff and 125 C (about
+20 s), the full bench's drift check on a stand-in core, a short seeded search that must repeat
+itself, a regeneration of the tt_27 switch tables (about 10 s), the first compilation of the
+model's kernels in a fresh clone (about 15 s), the layout generator on the designs at the edges of
+the search (one process a design), the swapped core against the divider's formula at tt and 27 C,
+and a test that starts four PCell loaders sharing one TMPDIR at the same moment, five times over.
+The listed misses are the three mid-supply points, the six model points at mid supply, the model's
+drive power against the mid-supply bench, the size that the table tests aim at, the two designs of
+the search that the generator refuses, and five points where lv_ron_w lies more than 5 % under
+vds/id at the nearest usable point of lv_id_w. That point is at 75 mV against the table's 25 mV,
+and a line through the points at 75 mV and 150 mV meets lv_ron_w within 1.5 % at all nine points.
+tests/cases/regenerate.py writes the broken design files of tests/cases/design and the patches of
+tests/faults that follow the design file, after a new search, and tests/cases/layout/edges.py
+writes the designs at the edges of the search.
 
 On this machine (8 cores, as `nproc` reports), a fresh clone with an empty HOME ran `bash .ci/run`
-at commit 6b9be65 of this release and passed in 2503 s of wall time (42 minutes, within the 60
-that CI allows and over the plan's 30-minute aim), with only short runs of the tool beside it.
-pa_core ended in SIGNOFF OPEN with the lock, DRC, LVS,
-extraction with resistance, the LEF check, pout and drain_eff passing, the drain_short,
-open_strap and halved_switch faults caught, and the swapped_divider fault open on the pending
-list. Its pa_core sign-off spent 1196 s on the spec rows, 947 s on the faults (of which the
-halved switch's extraction with resistance and its nine transients take most), 283 s on
-extraction and 76 s on DRC. The commits after it change the README, two comments, the name of
-one argument and the wording of a printed line, the design review and a pending row.
+at commit c430709 of this release, with the DRC and LVS runs of the designs at the edges of the
+search beside it, and ended in SIGNOFF FAIL after 2441 s of wall time. pa_core passed the lock, DRC,
+LVS, extraction with resistance, the LEF check, pout and drain_eff and caught the drain_short and
+open_strap faults, but the halved_switch fault was no longer caught (Results, above), and its
+pending row was written after that run. The sign-off spent 1220 s on the spec rows, 950 s on the
+faults and 267 s on extraction.
 
-One full-bench run on the core extracted with resistance (tt, 27 C, 2234 device instances, 41579
-wiring resistors and 332 wiring capacitances) took 142.6 s of user CPU time and 143 s of wall time
-with one ngspice thread, as `/usr/bin/time` measured it on the deck that the clean-clone run's
-sign-off wrote, alone on the machine; it gave the same pout and drain_eff as that run to eleven
-digits. The run holds the op analysis that starts the cascode gates, the two-cycle correction and
-the six-cycle transient. Extraction with resistance took 283 s of the sign-off run. The bench
-keeps its transient short: a two-cycle run that corrects the start of the cascode gates, three
-cycles to settle and three to measure, a 10 ps ceiling on the time step, and the KLU solver,
-which on the first power half's RC extraction ran a two-cycle transient in 13 s of CPU time
-against 65 s for ngspice's default Sparse 1.3 with the same figures to five digits.
+### The extracted transient
 
-The plan budgets 60 core-minutes for all spec simulations and assumes transients of at most 20 s.
-The full bench needs 39 transients (9 corner points and 30 mismatch samples for the imbalance
-row), which at the measured run is about 93 core-minutes, over the whole budget before the sweep
-and stress benches exist. The pa_core sign-off spent 1196 s on the spec rows in the clean-clone
-run of this release, and 947 s on the faults, which now include the halved switch's nine extracted
-runs. The sweep and stress benches will not fit within the plan's 30-minute aim until the extracted
-core simulates faster, for example with fewer wiring nodes or a reduced RC network, or the
-mismatch samples run on a lighter bench.
+One run of the full bench holds two transients. The first starts at the operating point of the
+simulated netlist, with no initial condition, and runs two cycles on a 40 ps ceiling of the time
+step, which measures the step that the first switching puts on each cascode gate. The second
+starts each gate raised by that step, runs three cycles to settle and one to measure on a 10 ps
+ceiling, and the bench reads its figures from that last cycle. Both use the KLU solver, and the
+bench saves only the eleven vectors that it reads. A run whose cascode gate drifts by more than
+6 mV from the start to the end of the kept cycle is voided with an ngspice error and prints no
+figure. That drift moves drain_eff by 0.1 point at ff and -40 C, the steepest of the nine points
+on the schematic (0.0166 points a millivolt, against 0.0057 at ss and 125 C).
+
+Each step was timed with `/usr/bin/time` on the tt, 27 C deck of a clean-clone sign-off, one
+ngspice thread a run, alone on the machine and one run after another, twice over. The previous
+release's deck (2234 devices) came from the run at commit 50f7d50, and this release's (2070
+devices, 41481 wiring resistors, 329 wiring capacitors) from the run at commit c430709.
+
+| step | deck | bench | CPU, two runs (s) | pout (dBm) | drain_eff (%) |
+|---|---|---|---|---|---|
+| the previous form | previous release | op, two-cycle correction, six cycles with three kept | 151.8, 148.8 | 19.4200 | 52.053 |
+| start and vectors | previous release | this release's form | 104.2, 129.6 | 19.4206 | 52.061 |
+| devices, previous form | this release | the previous form | 128.5, 179.6 | 19.3973 | 52.206 |
+| devices and start | this release | this release's form | 106.8, 126.2 | 19.3980 | 52.215 |
+
+The vectors alone, saved with `.save`, cut the resident memory from 288 MB to 245 MB and left the
+CPU time within the spread of repeated runs (171 s against 179 s side by side under load). The
+shortened start cuts the run by about a quarter on either deck (22 % and 24 % on the means of the
+two runs): the measured transient takes 991 Newton iterations at 275 accepted time points against
+1475 at 403 for the previous form's six cycles on the same deck, and the separate op and one parse
+of the netlist are gone. The devices step, the last chain PMOS in 51 fingers in place of 133,
+removes 164 of the 2234 devices, and its effect lies within the spread of repeated runs, which ran
+one deck in 128.5 s and 179.6 s. No wiring was redrawn for speed, and no solver option was taken.
+The whole run on this release's deck takes 116 s on the mean of the two runs, 22 % under the
+previous form on the previous deck and nearly four times the 30 s that the sweep and stress rows
+need.
+
+The shortened bench agrees with the previous form and with natural settling within 0.05 dB and 0.3
+points either way:
+
+| reference | netlist | pout, reference / bench (dBm) | drain_eff, reference / bench (%) |
+|---|---|---|---|
+| 800 cycles of natural settling, ff and 125 C (`python -m arnica settle`) | schematic | 19.416 / 19.417 | 48.32 / 48.30 |
+| the previous form, tt and 27 C | this release's extraction | 19.3973 / 19.3980 | 52.206 / 52.215 |
+| the previous form, ff and 125 C | this release's extraction | 19.0026 / 19.0029 | 45.212 / 45.214 |
+| the previous form, tt and 27 C | the previous release's extraction | 19.4200 / 19.4206 | 52.053 / 52.061 |
+
+Fewer cycles did not hold. After the two-cycle correction the third cycle alone read drain_eff 0.14
+points low and moved the imbalance by up to 0.035 dB on the previous release's extracted core, and a
+one-cycle correction set the halves' gates apart and put 0.2 dB of imbalance on the schematic. The
+fourth cycle agreed with the sixth within 0.01 points of drain_eff, 0.001 dB of pout and 0.003 dB of
+imbalance at tt and 27 C and at ff and 125 C.
+
+What limits the rest is the size of the extracted network. In the measured transient of this
+release's deck, evaluating the devices takes 26.3 s and factoring the matrix 30.7 s of
+60.7 s, and the first transient with its operating point and the second parse of the
+netlist after the start correction take most of the remainder. Merging all of vss into one node, an
+experiment on a copy of the previous release's netlist, cut the factor time of a two-cycle run
+from 20.6 s to 3.4 s, and merging node x cut it to 13.0 s. Magic's extraction joins every device's
+bulk terminal to a few star nodes of the substrate under each row (2173 and 1675 resistors on the
+two largest, with values up to 1e14 ohm), so that network grows with the device count, and 1328 of
+the 2070 devices are the power stack's fingers. The switch cannot take wider fingers: its drain
+current needs at least 260 fingers a half for the strips that the finger pitch allows. The cascode
+in 20 um fingers draws, but the block then becomes 427 um by 512 um and its drain lanes move, and
+the margin of drain_eff at ff and 125 C (0.21 points) cannot carry a change of the power path
+that the sizing does not see. Those steps wait for the search that sees the wiring. A 20 ps
+ceiling on the time step cut the accepted points by a quarter but moved drain_eff by 0.67 points
+on the extracted core, and on the schematic even the 10 ps ceiling reads 0.13 to 0.16 points under
+a 1 ps ceiling. A tighter local error bound (trtol of 1 or 0.3) or Gear integration took more
+time points than the 10 ps ceiling for no better agreement.
+
+### Budget
+
+Every extracted transient of the full bench simulates six cycles after its operating point. The
+table counts the transients that each row and fault needs today and once the driver stage and the
+sweep and stress benches exist, at 116 s of CPU a transient, as measured above on today's
+deck, and gives the wall time on 8 cores with the transients spread evenly; an extraction with
+resistance takes 4.5 minutes. The driver stage adds its own devices, which are not sized yet,
+and each transient grows with the device count.
+
+| item | transients | simulated cycles | core-minutes | wall minutes on 8 cores |
+|---|---|---|---|---|
+| full bench, nine points and 30 mismatch samples (today) | 39 | 234 | 75.6 | 9.5 |
+| halved_switch fault, nine points (today), and its extraction | 9 | 54 | 17.4 | 2.2 and 4.5 |
+| sweep, at most six a point at nine points | 54 | 324 | 104.4 | 13.1 |
+| stress, at most five a point at nine points | 45 | 270 | 87.0 | 10.9 |
+| swapped_divider fault on the whole stress bench, and its extraction | 45 | 270 | 87.0 | 10.9 and 4.5 |
+| all of them | 192 | 1152 | 371.2 | 46.4 and 9.0 |
+
+At today's cost the rows and faults to come need about 46.4 wall minutes of transients and two
+more extractions, which with the tests, DRC, LVS and the design's own extraction leaves no room in
+the 60 minutes that CI allows. At 30 s a transient the same work would take 12.0 minutes.
+signoff runs the four faults side by side with two jobs each, so the halved switch's nine
+transients take five rounds, and in the clean-clone run at commit c430709 they took 514 s after
+its extraction. A return edge of lp or pd recharges the hold through the self-bias in about 300
+cycles. The stress bench is to hold the drive after a mode release until the gate is back, so
+that the return edge starts from the full bench's state within its five transients a point, and
+to cover the recharge with the drive stopped, which has no switching, by short runs started at a
+few gate levels.
 
 ## Open items
 
