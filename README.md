@@ -415,19 +415,17 @@ two-cycle transient from the operating point of the simulated netlist measures t
 first switching puts on each cascode gate, and the measured transient starts each gate raised by
 that step, settles for three cycles and keeps one (The extracted transient, below). A fault that
 changes the netlist therefore starts from its own state. The figures below are from the `signoff
-run signoff/pa_core.toml` of a `bash .ci/run` run on a clean clone at commit c430709 of this
+run signoff/pa_core.toml` of a `bash .ci/run` run on a clean clone at commit 910258e of this
 release (Tests and run time, below), on Magic's extraction of the layout that `make` draws from
-designs/sg13g2_1g9.toml, with wire resistance and capacitance (spec/values.csv of that run). The
-later commits draw the same GDS for the committed design (compared with KLayout's XOR of every
-layer) and write the same netlists.
+designs/sg13g2_1g9.toml, with wire resistance and capacitance (spec/values.csv of that run).
 
 | corner | temp (C) | pout (dBm) | drain_eff (%) |
 |---|---|---|---|
 | tt | -40 | 19.71 | 55.22 |
 | tt | 27 | 19.40 | 52.21 |
-| tt | 125 | 18.78 | 46.49 |
-| ss | -40 | 19.42 | 56.26 |
-| ss | 27 | 19.08 | 53.10 |
+| tt | 125 | 18.78 | 46.48 |
+| ss | -40 | 19.42 | 56.25 |
+| ss | 27 | 19.08 | 53.09 |
 | ss | 125 | 18.43 | 47.16 |
 | ff | -40 | 19.91 | 53.61 |
 | ff | 27 | 19.60 | 50.71 |
@@ -435,8 +433,8 @@ layer) and write the same netlists.
 
 pout meets its limit (at least 14 dBm) at every point by 4.4 dB or more, and drain_eff meets its
 limit (at least 45 %) at every point, by 0.21 points at ff and 125 C, 1.5 points at tt and 125 C
-and 2.2 points at ss and 125 C. Against the previous release's run, drain_eff rose by 0.10 to
-0.19 points at every point and pout fell by 0.02 dB to 0.04 dB. The last chain stage's PMOS in
+and 2.2 points at ss and 125 C. Against the previous release's run, drain_eff rose by 0.09 to
+0.18 points at every point and pout fell by 0.02 dB to 0.04 dB. The last chain stage's PMOS in
 51 fingers of 5.19 um (The optimiser, above) made nearly all of that change: on one netlist the
 shortened bench moved drain_eff by at most 0.01 points (The extracted transient, below). The wiring costs 1.9 to 3.1 points against
 the schematic at 125 C (48.3 % at ff, 48.9 % at tt and 49.1 % at ss in the optimiser's check), and
@@ -478,22 +476,22 @@ drain_short and open_strap faults. The drain_eff row no longer catches the halve
 and its pending row says so. signoff builds the halved design (switch 750 um in 300 fingers of
 2.5 um) on a copy of the project, extracts it with resistance and runs the drain_eff row at the
 nine points without LVS, and the benches find the inner nets by the labels in the top cell. The
-halved core's least drain_eff is 45.01 % at ff and 125 C, 0.01 points over the limit. Its fall
+halved core's least drain_eff is 45.08 % at ff and 125 C, 0.08 points over the limit. Its fall
 from the design agrees with the model's at every point within the 3 points of drain efficiency
 that the sizing needs, as `python -m arnica faults designs/sg13g2_1g9.toml --extracted` gave it
 on the two runs' figures (the design's spec/values.csv and the fault's spec/full).
 
 | point | design, extracted (%) | halved, extracted (%) | fall (points) | model's fall (points) |
 |---|---|---|---|---|
-| tt, -40 C | 55.22 | 54.21 | 1.01 | 2.38 |
-| tt, 27 C | 52.21 | 51.36 | 0.86 | 2.40 |
-| tt, 125 C | 46.49 | 45.81 | 0.68 | 2.46 |
-| ss, -40 C | 56.26 | 54.38 | 1.88 | 3.05 |
-| ss, 27 C | 53.10 | 51.37 | 1.73 | 3.19 |
+| tt, -40 C | 55.22 | 54.18 | 1.03 | 2.38 |
+| tt, 27 C | 52.21 | 51.36 | 0.85 | 2.40 |
+| tt, 125 C | 46.48 | 45.81 | 0.67 | 2.46 |
+| ss, -40 C | 56.25 | 54.38 | 1.87 | 3.05 |
+| ss, 27 C | 53.09 | 51.38 | 1.71 | 3.19 |
 | ss, 125 C | 47.16 | 45.57 | 1.59 | 3.40 |
 | ff, -40 C | 53.61 | 53.20 | 0.41 | 1.84 |
-| ff, 27 C | 50.71 | 50.41 | 0.31 | 1.91 |
-| ff, 125 C | 45.21 | 45.01 | 0.21 | 2.06 |
+| ff, 27 C | 50.71 | 50.41 | 0.30 | 1.91 |
+| ff, 125 C | 45.21 | 45.08 | 0.13 | 2.06 |
 
 The extracted fall is 1.2 to 1.9 points smaller than the model's at every point. In the previous
 release the catch rested on the design's own margin of 0.03 points at ff and 125 C. With 0.21
@@ -533,13 +531,14 @@ over 0.2 dB at each seed (0.266 dB, 0.251 dB and 0.232 dB). The row is a stretch
 nothing, and its miss stands in this section and in the closing note of the release.
 
 On the extracted core, the 30 samples of the clean-clone run's sign-off at the configured seed lie
-between 0.076 dB and 0.181 dB (mean 0.110 dB, spread 0.024 dB), within the stretch row. Without
-mismatch the extracted halves differ by 0.088 dB to 0.109 dB at the nine points, so there the
+between 0.074 dB and 0.180 dB (mean 0.108 dB, spread 0.024 dB), within the stretch row. Without
+mismatch the extracted halves differ by 0.085 dB to 0.108 dB at the nine points, so there the
 layout's remaining asymmetry sets most of the imbalance. The previous release's samples lay
 between 0.039 dB and 0.145 dB (mean 0.086 dB) and its halves differed by 0.078 dB to 0.103 dB.
 The rise comes with the last chain stage's PMOS in 51 fingers of 5.19 um. On one sample's netlist
 the shortened bench and the previous form agree within 0.002 dB, while the same sample (tt,
-sample 1) reads 0.109 dB on the previous release's netlist and 0.181 dB on this one.
+sample 1) reads 0.109 dB on the previous release's netlist and 0.181 dB on the netlist of commit
+c430709.
 
 ### Mid supply
 
@@ -613,12 +612,16 @@ tests/faults that follow the design file, after a new search, and tests/cases/la
 writes the designs at the edges of the search.
 
 On this machine (8 cores, as `nproc` reports), a fresh clone with an empty HOME ran `bash .ci/run`
-at commit c430709 of this release, with the DRC and LVS runs of the designs at the edges of the
-search beside it, and ended in SIGNOFF FAIL after 2441 s of wall time. pa_core passed the lock, DRC,
-LVS, extraction with resistance, the LEF check, pout and drain_eff and caught the drain_short and
-open_strap faults, but the halved_switch fault was no longer caught (Results, above), and its
-pending row was written after that run. The sign-off spent 1220 s on the spec rows, 950 s on the
-faults and 267 s on extraction.
+at commit 910258e of this release alone on the machine and passed in 1987 s of wall time (33
+minutes, within the 60 that CI allows and over the 25 minutes that this release aimed at).
+pa_core ended in SIGNOFF OPEN with the lock, DRC, LVS, extraction with resistance, the LEF check,
+pout and drain_eff passing, the drain_short and open_strap faults caught, and the halved_switch
+and swapped_divider faults open on the pending list. Its sign-off spent 954 s on the spec rows,
+754 s on the faults, 295 s on extraction and 76 s on DRC, and pytest took 201 s. An earlier run
+at commit c430709, with the DRC and LVS runs of the designs at the edges of the search beside it,
+ended in SIGNOFF FAIL after 2441 s: the halved_switch fault was no longer caught, and its pending
+row came after that run. The commits after 910258e change only the README and the figures of
+the halved_switch row in signoff/pending.
 
 ### The extracted transient
 
@@ -696,23 +699,23 @@ Every extracted transient of the full bench simulates six cycles after its opera
 table counts the transients that each row and fault needs today and once the driver stage and the
 sweep and stress benches exist, at 116 s of CPU a transient, as measured above on today's
 deck, and gives the wall time on 8 cores with the transients spread evenly; an extraction with
-resistance takes 4.5 minutes. The driver stage adds its own devices, which are not sized yet,
+resistance takes 4.9 minutes. The driver stage adds its own devices, which are not sized yet,
 and each transient grows with the device count.
 
 | item | transients | simulated cycles | core-minutes | wall minutes on 8 cores |
 |---|---|---|---|---|
 | full bench, nine points and 30 mismatch samples (today) | 39 | 234 | 75.6 | 9.5 |
-| halved_switch fault, nine points (today), and its extraction | 9 | 54 | 17.4 | 2.2 and 4.5 |
+| halved_switch fault, nine points (today), and its extraction | 9 | 54 | 17.4 | 2.2 and 4.9 |
 | sweep, at most six a point at nine points | 54 | 324 | 104.4 | 13.1 |
 | stress, at most five a point at nine points | 45 | 270 | 87.0 | 10.9 |
-| swapped_divider fault on the whole stress bench, and its extraction | 45 | 270 | 87.0 | 10.9 and 4.5 |
-| all of them | 192 | 1152 | 371.2 | 46.4 and 9.0 |
+| swapped_divider fault on the whole stress bench, and its extraction | 45 | 270 | 87.0 | 10.9 and 4.9 |
+| all of them | 192 | 1152 | 371.2 | 46.4 and 9.8 |
 
 At today's cost the rows and faults to come need about 46.4 wall minutes of transients and two
 more extractions, which with the tests, DRC, LVS and the design's own extraction leaves no room in
 the 60 minutes that CI allows. At 30 s a transient the same work would take 12.0 minutes.
 signoff runs the four faults side by side with two jobs each, so the halved switch's nine
-transients take five rounds, and in the clean-clone run at commit c430709 they took 514 s after
+transients take five rounds, and in the clean-clone run at commit 910258e they took 460 s after
 its extraction. A return edge of lp or pd recharges the hold through the self-bias in about 300
 cycles. The stress bench is to hold the drive after a mode release until the gate is back, so
 that the return edge starts from the full bench's state within its five transients a point, and
