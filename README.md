@@ -278,7 +278,9 @@ because the search and the model read the fanout from its composed width. The ru
 which its strips limit, moved that width by 0.36 %, the committed design (which sits on the drive
 bound at ss and 125 C) went over the bound, and the search ended at a design with a 0.117 pF shunt
 that the layout does not draw, so it wrote nothing. Both follow the rule once the search sees the
-chain's fingers.
+chain's fingers. On the extracted core the last PMOS on the rule's fingers raised drain_eff by 0.09
+to 0.18 points and the imbalance of the mismatch samples by 0.02 dB on average (Results and
+Imbalance, below).
 
 The chain has 700 fingers in both halves (864 with 2 um fingers throughout) and the extracted core
 2070 devices (2234). The search with this composition (6 workers, build/optimise of this release,
@@ -676,22 +678,22 @@ fourth cycle agreed with the sixth within 0.01 points of drain_eff, 0.001 dB of 
 imbalance at tt and 27 C and at ff and 125 C.
 
 What limits the rest is the size of the extracted network. In the measured transient of this
-release's deck, evaluating the devices takes 26.3 s and factoring the matrix 30.7 s of
-60.7 s, and the first transient with its operating point and the second parse of the
-netlist after the start correction take most of the remainder. Merging all of vss into one node, an
-experiment on a copy of the previous release's netlist, cut the factor time of a two-cycle run
-from 20.6 s to 3.4 s, and merging node x cut it to 13.0 s. Magic's extraction joins every device's
-bulk terminal to a few star nodes of the substrate under each row (2173 and 1675 resistors on the
-two largest, with values up to 1e14 ohm), so that network grows with the device count, and 1328 of
-the 2070 devices are the power stack's fingers. The switch cannot take wider fingers: its drain
-current needs at least 260 fingers a half for the strips that the finger pitch allows. The cascode
-in 20 um fingers draws, but the block then becomes 427 um by 512 um and its drain lanes move, and
-the margin of drain_eff at ff and 125 C (0.21 points) cannot carry a change of the power path
-that the sizing does not see. Those steps wait for the search that sees the wiring. A 20 ps
-ceiling on the time step cut the accepted points by a quarter but moved drain_eff by 0.67 points
-on the extracted core, and on the schematic even the 10 ps ceiling reads 0.13 to 0.16 points under
-a 1 ps ceiling. A tighter local error bound (trtol of 1 or 0.3) or Gear integration took more
-time points than the 10 ps ceiling for no better agreement.
+release's deck, evaluating the devices takes 26.3 s and factoring the matrix 30.7 s of 60.7 s, and
+the first transient with its operating point and the second parse of the netlist after the start
+correction take most of the remainder. Merging all of vss into one node, an experiment on a copy of
+the previous release's netlist, cut the factor time of a two-cycle run from 20.6 s to 3.4 s, and
+merging node x cut it to 13.0 s. Magic's extraction joins every device's bulk terminal to a few star
+nodes of the substrate under each row (2173 and 1675 resistors on the two largest, with values up to
+1e14 ohm), so that network grows with the device count, and 1328 of the 2070 devices are the power
+stack's fingers. The switch cannot take wider fingers: its drain current needs at least 260 fingers
+a half for the strips that the finger pitch allows. The cascode in 20 um fingers draws, but the
+block then becomes 427 um by 512 um and its drain lanes move, and the margin of drain_eff at ff and
+125 C (0.21 points) cannot carry a change of the power path that the sizing does not see. Those
+steps wait for the search that sees the wiring. A 20 ps ceiling on the time step cut the accepted
+points by a quarter but moved drain_eff by 0.67 points on the extracted core, and on the schematic
+even the 10 ps ceiling reads 0.13 to 0.16 points under a 1 ps ceiling. A tighter local error bound
+(trtol of 1 or 0.3) came closer to the 1 ps ceiling but took two to three times the time points, and
+Gear integration read lower than the trapezoidal rule at every ceiling from 2.5 ps up.
 
 ### Budget
 
