@@ -623,7 +623,11 @@ and swapped_divider faults open on the pending list. Its sign-off spent 954 s on
 at commit c430709, with the DRC and LVS runs of the designs at the edges of the search beside it,
 ended in SIGNOFF FAIL after 2441 s: the halved_switch fault was no longer caught, and its pending
 row came after that run. The commits after 910258e change only the README and the figures of
-the halved_switch row in signoff/pending.
+the halved_switch row in signoff/pending. Two more clean clones with empty HOMEs then ran `bash
+.ci/run` at commit 018d618, side by side with each other and with other work on the machine, and
+both passed (exit 0, pa_core in SIGNOFF OPEN with the same items open) in 2475 s and 2509 s. With
+the run at 910258e, that makes three clean-clone runs in a row that passed, and no clean-clone run
+has failed since the halved_switch row went onto the pending list.
 
 ### The extracted transient
 
