@@ -24,6 +24,8 @@ COMMANDS = {
     "midsupply": ("arnica.midsupply", "run the mid-supply bench over VDD = vdrv at three corners and judge the power drawn"),
     "grid": ("arnica.grid", "run a coarse ngspice grid over the search variables at ss and 125 C and compare its best point"),
     "extracted": ("arnica.extracted", "report the extracted R and C of the drain, node x and gates of each half"),
+    "wiring": ("arnica.wiring", "write the lumped wiring of the model from extracted cores"),
+    "wired": ("arnica.wired", "hold the model with the layout's wiring against the full bench on the extracted core"),
     "faults": ("arnica.faults", "report the halved switch and the swapped divider of a design before they are planted"),
     "tables": ("arnica.tables", "characterise the kit's devices as switches at the nine points and write data/tables"),
 }

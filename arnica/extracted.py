@@ -4,6 +4,7 @@ from pathlib import Path
 
 import numpy as np
 from scipy.sparse import coo_matrix
+from scipy.sparse.csgraph import connected_components
 from scipy.sparse.linalg import spsolve
 
 from arnica.errors import ArnicaError
@@ -62,6 +63,18 @@ class Extracted:
         if not self.devices:
             raise ArnicaError(f"{self.path}: no devices in the extracted netlist")
 
+    def channel_ends(self, model, gate_net, net):
+        """The drain or source nodes on a net of the devices of a model whose gate is on gate_net.
+
+        Magic names the two ends of a finger in either order, so an end is found by its net.
+        """
+        found = []
+        for device in self.devices:
+            pins = device["pins"]
+            if device["model"] == model and net_of(pins[1]) == gate_net:
+                found += [pin for pin in (pins[0], pins[2]) if net_of(pin) == net]
+        return found
+
     def terminals(self, model, pin, gate_net, drain_net=None):
         """Nodes of one pin (0 drain, 1 gate, 2 source) of the devices of a model whose gate (and drain) is on a net."""
         found = []
@@ -115,9 +128,89 @@ class Extracted:
             raise ArnicaError(f"{self.path}: net {net}: the start nodes are not joined to the end nodes")
         return value
 
+    def shared_resistance(self, net, sources, sinks, joined_sinks=False):
+        """The resistance that the wiring of one net shows to a current shared evenly among terminals.
+
+        1 A enters spread evenly over the source terminals and leaves spread evenly over the sink
+        terminals, or through the sinks joined into one node. The figure is the power that the
+        wiring then takes, over 1 A squared: the resistance that a lumped model puts in series
+        when every finger carries its share.
+        """
+        sources, sinks = list(sources), list(sinks)
+        if not sources or not sinks:
+            raise ArnicaError(f"{self.path}: net {net}: no {'source' if not sources else 'sink'} terminals")
+        index = {}
+        count = [0]
+        if joined_sinks:
+            index.update(dict.fromkeys(sinks, 0))
+            count[0] = 1
+
+        def node(name):
+            if name not in index:
+                index[name] = count[0]
+                count[0] += 1
+            return index[name]
+
+        rows, columns, values = [], [], []
+        for left, right, ohm in self.resistors:
+            if net_of(left) != net or net_of(right) != net:
+                continue
+            i, j = node(left), node(right)
+            if i == j:
+                continue
+            g = 1 / ohm
+            rows += [i, j, i, j]
+            columns += [i, j, j, i]
+            values += [g, g, -g, -g]
+        injected = {}
+        for name in sources:
+            k = node(name)
+            injected[k] = injected.get(k, 0.0) + 1 / len(sources)
+        reference = node(sinks[0])
+        if not joined_sinks:
+            for name in sinks:
+                k = node(name)
+                injected[k] = injected.get(k, 0.0) - 1 / len(sinks)
+        size = count[0]
+        matrix = coo_matrix((values, (rows, columns)), shape=(size, size)).tocsr()
+        # Each piece of the wiring that current enters must pass it on within the piece: the piece of
+        # the first sink is held at 0 V, and any other piece must take out what it takes in.
+        _, component = connected_components(matrix, directed=False)
+        grounded = {component[reference]: reference}
+        for k in sorted(injected):
+            piece = component[k]
+            if piece in grounded:
+                continue
+            balance = sum(amount for j, amount in injected.items() if component[j] == piece)
+            if abs(balance) > 1e-9:
+                raise ArnicaError(f"{self.path}: net {net}: a piece of its wiring takes {balance:.3g} of the "
+                                  f"current and is not joined to the others")
+            grounded[piece] = k
+        pieces = np.isin(component, list(grounded))
+        keep = np.flatnonzero(pieces & ~np.isin(np.arange(size), list(grounded.values())))
+        if keep.size == 0:
+            return 0.0
+        current = np.zeros(size)
+        for k, amount in injected.items():
+            current[k] = amount
+        solved = np.atleast_1d(spsolve(matrix[keep][:, keep].tocsc(), current[keep]))
+        power = float(solved @ current[keep])
+        if not np.isfinite(power) or power < 0:
+            raise ArnicaError(f"{self.path}: net {net}: the shared resistance is not a finite positive figure")
+        return power
+
     def capacitance(self, net):
         """Wiring capacitance of a net to every other net."""
         return sum(c for left, right, c in self.capacitors if (net_of(left) == net) != (net_of(right) == net))
+
+    def couplings(self, net):
+        """Wiring capacitance of a net to each other net, by the other net's name."""
+        found = defaultdict(float)
+        for left, right, c in self.capacitors:
+            a, b = net_of(left), net_of(right)
+            if (a == net) != (b == net):
+                found[b if a == net else a] += c
+        return dict(found)
 
 
 def core_report(path):
@@ -126,28 +219,34 @@ def core_report(path):
     rows = []
     for half in HALVES:
         x, g, cg, pad = f"x{half}_x", f"x{half}_g", f"x{half}_cg", f"pwr_{half}"
-        cascode_drains = core.terminals("sg13_hv_nmos", 0, cg)
-        cascode_sources = core.terminals("sg13_hv_nmos", 2, cg)
+        cascode_drains = core.channel_ends("sg13_hv_nmos", cg, pad)
+        cascode_sources = core.channel_ends("sg13_hv_nmos", cg, x)
         cascode_gates = core.terminals("sg13_hv_nmos", 1, cg)
-        switch_drains = core.terminals("sg13_lv_nmos", 0, g)
+        switch_drains = core.channel_ends("sg13_lv_nmos", g, x)
         switch_gates = core.terminals("sg13_lv_nmos", 1, g)
-        switch_sources = core.terminals("sg13_lv_nmos", 2, g)
+        switch_sources = core.channel_ends("sg13_lv_nmos", g, "vss")
         drivers = [d["pins"][0] for d in core.devices if net_of(d["pins"][0]) == g and net_of(d["pins"][1]) != g]
         bias = [pin for d in core.devices if d["model"] in ("rppd", "cap_cmim") for pin in d["pins"] if net_of(pin) == cg]
-        if not (cascode_drains and switch_drains and drivers and bias):
+        # the cascode gates' current at the switching frequency flows to the hold plates
+        hold = [pin for d in core.devices if d["model"] == "cap_cmim" for pin in d["pins"] if net_of(pin) == cg]
+        if not (cascode_drains and switch_drains and drivers and bias and hold):
             raise ArnicaError(f"{path}: half {half}: cannot find its cascodes, switches, chain output or self-bias")
-        rows += [
-            {"half": half, "net": "drain", "r_ohm": core.resistance(pad, [pad], cascode_drains),
-             "c_f": core.capacitance(pad), "between": "pad to the cascode drains"},
-            {"half": half, "net": "node x", "r_ohm": core.resistance(x, cascode_sources, switch_drains),
-             "c_f": core.capacitance(x), "between": "cascode sources to switch drains"},
-            {"half": half, "net": "switch gate", "r_ohm": core.resistance(g, drivers, switch_gates),
-             "c_f": core.capacitance(g), "between": "chain output to switch gates"},
-            {"half": half, "net": "cascode gate", "r_ohm": core.resistance(cg, bias, cascode_gates),
-             "c_f": core.capacitance(cg), "between": "self-bias and hold to cascode gates"},
-            {"half": half, "net": "source", "r_ohm": core.resistance("vss", ["vss"], switch_sources),
-             "c_f": None, "between": "vss pin to the switch sources"},
-        ]
+        nets = (
+            ("drain", pad, (cascode_drains, [pad], True), "pad and the cascode drains"),
+            ("node x", x, (cascode_sources, switch_drains, False), "the cascode sources and the switch drains"),
+            ("switch gate", g, (drivers, switch_gates, False), "the chain's output and the switch gates"),
+            ("cascode gate", cg, (bias, cascode_gates, False), "the self-bias and hold terminals and the cascode gates"),
+            ("source", "vss", (switch_sources, ["vss"], True), "the vss pin and the switch sources"),
+        )
+        for name, net, (sources, sinks, joined), between in nets:
+            rows.append({
+                "half": half, "net": name, "net_name": net,
+                "r_ohm": core.resistance(net, sources, sinks),
+                "r_shared_ohm": core.shared_resistance(net, hold if name == "cascode gate" else sources, sinks,
+                                                       joined_sinks=joined),
+                "c_f": core.capacitance(net) if net != "vss" else None,
+                "couplings": core.couplings(net) if net != "vss" else None,
+                "between": between})
     return rows
 
 

@@ -105,12 +105,16 @@ def write_rows(rows, path):
                              f"{row['ngspice']['pout_dbm']:.3f}"])
 
 
+# the names under which the full bench prints the figures of the rows
+PRINTED = {"drain_eff": "drain_eff_pct", "pout": "pout_dbm"}
+
+
 def read_values(path, row="drain_eff"):
     """One row's figures at the nine points, by point name, from a sign-off run's spec/values.csv or
     from its folder of full-bench runs (spec/full), which is all that a fault's run leaves."""
     path = Path(path)
     if path.is_dir():
-        return _read_runs(path, f"{row}_pct")
+        return _read_runs(path, PRINTED.get(row, f"{row}_pct"))
     try:
         with open(path, newline="") as handle:
             records = list(csv.DictReader(handle))

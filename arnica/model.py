@@ -43,6 +43,40 @@ def trapezoid(time, period, rise, fall, duty):
     return np.where(t < fall_start, up, 1.0 - down)
 
 
+# The lumped wiring of one half: the resistance of each net's wiring, each net's capacitance to
+# ground (every net that does not swing with the half), and the couplings between the half's nets.
+WIRING_KEYS = ("r_drain_ohm", "r_x_ohm", "r_source_ohm", "r_gate_ohm", "r_cg_ohm",
+               "c_drain_f", "c_x_f", "c_gate_f", "c_cg_f", "c_drain_x_f", "c_drain_cg_f", "c_x_cg_f", "c_x_gate_f")
+NO_WIRING = dict.fromkeys(WIRING_KEYS, 0.0)
+
+
+def check_wiring(wiring):
+    """The lumped wiring of one half, every key present, finite and not negative; None is no wiring."""
+    if wiring is None:
+        return dict(NO_WIRING)
+    if not isinstance(wiring, dict):
+        raise ArnicaError(f"wiring: expected a table of {', '.join(WIRING_KEYS)}")
+    checked = {}
+    for key in WIRING_KEYS:
+        value = wiring.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+            raise ArnicaError(f"wiring: {key}: expected a finite number of at least 0, found {value!r}")
+        checked[key] = float(value)
+    unknown = sorted(set(wiring) - set(WIRING_KEYS))
+    if unknown:
+        raise ArnicaError(f"wiring: {', '.join(unknown)}: not a lumped element of the model")
+    return checked
+
+
+def low_pass(wave, tau, period):
+    """A periodic wave through a first-order RC of time constant tau."""
+    if tau <= 0:
+        return wave
+    spectrum = np.fft.rfft(wave)
+    frequency = np.arange(spectrum.size) / period
+    return np.fft.irfft(spectrum / (1 + 2j * math.pi * frequency * tau), n=wave.size)
+
+
 def gate_wave(samples, phase):
     """The chain's output at phases of the period, from its even samples, by periodic interpolation."""
     samples = np.asarray(samples, dtype=float)
@@ -85,6 +119,8 @@ class Devices:
         self.cascode_drain = self._unit("hv_cdb_w")
         self.gate_source = self._gate_source()
         self.gate_drain = self._gate_drain()
+        # the switch's gate capacitance per um over a swing to 1.2 V, from its gate charge
+        self.switch_gate_f_um = tables.scalar("lv_qg_w") / VDDL_V
         self.scalars = {name: tables.scalar(name) for name in
                         ("rppd_rsq", "rppd_rbend", "rppd_rend", "cmim_ca", "cmim_cp")}
 
@@ -142,16 +178,22 @@ class Devices:
 class Stage:
     """One half of the differential power stage through the exact load network."""
 
-    def __init__(self, design, devices, vdd, vdrv=None, points=POINTS_PER_PERIOD, fixed_gate=False):
+    def __init__(self, design, devices, vdd, vdrv=None, points=POINTS_PER_PERIOD, fixed_gate=False, wiring=None):
         load = design["load"]
         self.design, self.devices, self.vdd = design, devices, float(vdd)
         self.vdrv = self.vdd if vdrv is None else float(vdrv)
+        self.wiring = check_wiring(wiring)
+        wiring = self.wiring
         self.frequency = load["frequency_hz"]
         self.period = 1 / self.frequency
         omega = 2 * math.pi * self.frequency
         self.r_low, self.r_load = load["r_low_ohm"], load["r_load_ohm"]
         self.w_switch, self.w_cascode = design["switch"]["w_um"], design["cascode"]["w_um"]
-        self.fanout = self.w_switch / design["chain"][-1]["wn_um"]
+        # The switch gate's wiring loads the chain as a switch of the same gate charge would: a
+        # wider switch, as the chain's tables count it.
+        gate_f_um = devices.switch_gate_f_um
+        self.w_gate_load = self.w_switch + wiring["c_gate_f"] / gate_f_um
+        self.fanout = self.w_gate_load / design["chain"][-1]["wn_um"]
         self.wave = devices.drive(self.vdrv, self.fanout)
         self.resistors = {name: devices.rppd_ohm(leg) for name, leg in design["bias"].items()}
         self.c_hold = design["hold"]["plates"] * devices.mim_farad(design["hold"])
@@ -161,28 +203,53 @@ class Stage:
         self.circuit = c
         c.fix("vdd", self.vdd)
         c.fix("vcas", VCAS_V)
-        c.fix("g", gate_wave(self.wave["wave_v"], c.time / self.period))
+        # the switch gate's wiring resistance and the gates that it feeds filter the chain's wave
+        tau = wiring["r_gate_ohm"] * (self.w_switch * gate_f_um + wiring["c_gate_f"] / 2)
+        c.fix("g", low_pass(gate_wave(self.wave["wave_v"], c.time / self.period), tau, self.period))
+
+        # Wiring: the drain's resistance joins the primary's series resistance and its capacitance
+        # sits at the cascode drains; node x's resistance lies between the cascode sources and the
+        # switch drains, with half of its capacitance at each end; the source's resistance lies
+        # between the switch sources and ground; the cascode gate's resistance lies between the
+        # self-bias and hold (node cgb) and the cascode gates, whose end takes its capacitance.
+        x_cascode = "xc" if wiring["r_x_ohm"] > 0 else "x"
+        source = "s" if wiring["r_source_ohm"] > 0 else "0"
+        bias = "cgb" if wiring["r_cg_ohm"] > 0 else "cg"
         if fixed_gate:
             c.fix("cg", self.gate_dc())
+            bias = "cg"
 
         # stack
         switch_out, cascode_source = devices.node_x
-        charges = [ChargeFunction.combine([(switch_out, self.w_switch), (cascode_source, self.w_cascode)]),
-                   ChargeFunction.combine([(devices.cascode_drain, self.w_cascode)], self.c_shunt),
+        charges = [ChargeFunction.combine([(switch_out, self.w_switch)], wiring["c_x_f"] / 2),
+                   ChargeFunction.combine([(cascode_source, self.w_cascode)], wiring["c_x_f"] / 2),
+                   ChargeFunction.combine([(devices.cascode_drain, self.w_cascode)], self.c_shunt + wiring["c_drain_f"]),
                    ChargeFunction.combine([(devices.gate_source, self.w_cascode)]),
                    ChargeFunction.combine([(devices.gate_drain, self.w_cascode)])]
-        c.add(CascodeStack("x", "d", "cg", "g", self.w_switch, self.w_cascode, devices.lv_id, devices.hv_id, charges))
+        c.add(CascodeStack(("x", x_cascode, "d", "cg", source), "g", self.w_switch, self.w_cascode, devices.lv_id,
+                           devices.hv_id, charges))
+        if x_cascode != "x":
+            c.add(pss.Resistor(x_cascode, "x", 1 / wiring["r_x_ohm"]))
+        if source != "0":
+            c.add(pss.Resistor(source, "0", 1 / wiring["r_source_ohm"]))
+        if bias != "cg":
+            c.add(pss.Resistor(bias, "cg", 1 / wiring["r_cg_ohm"]))
+        for a, b, key in (("cg", "0", "c_cg_f"), ("d", x_cascode, "c_drain_x_f"), ("d", "cg", "c_drain_cg_f"),
+                          (x_cascode, "cg", "c_x_cg_f"), ("x", "g", "c_x_gate_f")):
+            if wiring[key] > 0:
+                c.add(pss.Capacitor(a, b, wiring[key]))
 
         # self-bias and hold
-        c.add(pss.Resistor("d", "cg", 1 / self.resistors["rd"]))
-        c.add(pss.Resistor("vcas", "cg", 1 / self.resistors["rc"]))
-        c.add(pss.Resistor("cg", "0", 1 / self.resistors["rs"]))
-        c.add(pss.Capacitor("cg", "0", self.c_hold))
+        c.add(pss.Resistor("d", bias, 1 / self.resistors["rd"]))
+        c.add(pss.Resistor("vcas", bias, 1 / self.resistors["rc"]))
+        c.add(pss.Resistor(bias, "0", 1 / self.resistors["rs"]))
+        c.add(pss.Capacitor(bias, "0", self.c_hold))
 
         # primary half and transformer
         self.l_primary = load["l_primary_h"]
         self.r_series = omega * self.l_primary / load["q"]
-        self.port = c.add(pss.Primary("lp", "d", "vdd", self.l_primary, self.r_series, self.r_low / 2))
+        self.port = c.add(pss.Primary("lp", "d", "vdd", self.l_primary, self.r_series + wiring["r_drain_ohm"],
+                                      self.r_low / 2))
 
     def gate_dc(self):
         r = self.resistors
@@ -192,7 +259,8 @@ class Stage:
     def guess(self):
         c = self.circuit
         x = np.zeros((c.points, len(c.unknowns)))
-        for node, value in (("d", self.vdd), ("x", 0.5), ("cg", self.gate_dc())):
+        for node, value in (("d", self.vdd), ("x", 0.5), ("xc", 0.5), ("s", 0.0), ("cg", self.gate_dc()),
+                            ("cgb", self.gate_dc())):
             if node in c.unknowns:
                 x[:, c.unknowns[node]] = value
         x[:, c.unknowns["i(lp)"]] = -0.3 * self.vdd / self.r_low
@@ -204,20 +272,30 @@ class Stage:
         self._refuse_excursions(solution)
         return self.figures(solution)
 
+    def node(self, solution, name):
+        """A node's wave; the cascode's source is node x and the switch's source ground without wiring."""
+        c = self.circuit
+        if name == "s" and "s" not in c.unknowns:
+            return np.zeros_like(solution.v("x"))
+        fallback = {"xc": "x", "cgb": "cg"}
+        if name in fallback and name not in c.unknowns:
+            name = fallback[name]
+        return solution.v(name)
+
     def _refuse_excursions(self, solution):
-        d, x, cg, g = (solution.v(node) for node in ("d", "x", "cg", "g"))
-        checks = ((self.devices.lv_id, (np.maximum(g - np.minimum(x, 0), 0), np.abs(x))),
-                  (self.devices.hv_id, (cg - np.minimum(x, d), np.abs(d - x), np.minimum(x, d))))
+        d, x, xc, s, cg, g = (self.node(solution, n) for n in ("d", "x", "xc", "s", "cg", "g"))
+        checks = ((self.devices.lv_id, (np.maximum(g - np.minimum(x, s), 0), np.abs(x - s))),
+                  (self.devices.hv_id, (cg - np.minimum(xc, d), np.abs(d - xc), np.minimum(xc, d))))
         for grid, coordinates in checks:
             for axis, side, amount in grid.outside(coordinates, EXCURSION_V):
                 raise ArnicaError(f"{grid.source}: the solution leaves table {grid.name} {side} its axis "
                                   f"{TABLES[grid.name][0][axis]} by {amount:.3g} V")
 
     def figures(self, solution):
-        d, x, cg, g = (solution.v(node) for node in ("d", "x", "cg", "g"))
+        d, x, cg, g = (self.node(solution, node) for node in ("d", "x", "cg", "g"))
         pout_w, taps_w = delivered(self.port, solution, self.vdd, self.r_low, self.r_load)
         w = self.wave
-        drive_w = 2 * self.frequency * self.w_switch * (self.vdrv * w["qvdrv_w"] + VDDL_V * w["qvddl_w"])
+        drive_w = 2 * self.frequency * self.w_gate_load * (self.vdrv * w["qvdrv_w"] + VDDL_V * w["qvddl_w"])
         return {
             "vdd_v": self.vdd,
             "vdrv_v": self.vdrv,
@@ -228,7 +306,7 @@ class Stage:
             "drive_mw": 1e3 * drive_w,
             "drain_peak_v": float(d.max()),
             "peak_factor": float(d.max() / self.vdd),
-            "x_peak_v": float(x.max()),
+            "x_peak_v": float(max(x.max(), self.node(solution, "xc").max())),
             "cg_v": float(cg.mean()),
             "cg_ripple_v": float(cg.max() - cg.min()),
             "pairs_v": {name: peak(v) for name, v in stack_pairs(g, x, cg, d).items()},

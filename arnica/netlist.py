@@ -1,4 +1,5 @@
 import math
+import re
 from pathlib import Path
 
 from arnica.design import load_design, replace_file, shown_path
@@ -16,43 +17,86 @@ def _um(value):
     return f"{value:.6g}u"
 
 
-def cell_text(design, header):
+def cell_text(design, header, wiring=None):
+    """The core's netlist; wiring, the model's lumped wiring of one half, adds its resistors and
+    capacitors to each half (a bench's netlist, never the signed-off cell)."""
+    w = wiring or {}
+
+    def node(name, key):
+        return name if w.get(key, 0) > 0 else None
+
+    chain_out = node("gc", "r_gate_ohm") or "g"
+    drain = node("dc", "r_drain_ohm") or "pwr"
+    x_cascode = node("xc", "r_x_ohm") or "x"
+    source = node("s", "r_source_ohm") or "vss"
+    bias = node("cgb", "r_cg_ohm") or "cg"
+
     lines = header + ["", ".subckt pa_power_half in pwr vdrv vddl vcas vss"]
 
     # tapered chain, input side first
     stages = design["chain"]
     for k, stage in enumerate(stages, 1):
-        source = "in" if k == 1 else f"c{k - 1}"
-        out = "g" if k == len(stages) else f"c{k}"
+        source_in = "in" if k == 1 else f"c{k - 1}"
+        out = chain_out if k == len(stages) else f"c{k}"
         supply = stage["supply"]
-        lines.append(f"xmn{k} {out} {source} vss vss sg13_lv_nmos w={_um(stage['wn_um'])} l=0.13u ng={stage['ng_n']}")
-        lines.append(f"xmp{k} {out} {source} {supply} {supply} sg13_lv_pmos w={_um(stage['wp_um'])} l=0.13u ng={stage['ng_p']}")
+        lines.append(f"xmn{k} {out} {source_in} vss vss sg13_lv_nmos w={_um(stage['wn_um'])} l=0.13u ng={stage['ng_n']}")
+        lines.append(f"xmp{k} {out} {source_in} {supply} {supply} sg13_lv_pmos w={_um(stage['wp_um'])} l=0.13u ng={stage['ng_p']}")
 
     # switch and cascode
     switch, cascode = design["switch"], design["cascode"]
-    lines.append(f"xmsw x g vss vss sg13_lv_nmos w={_um(switch['w_um'])} l={_um(switch['l_um'])} ng={switch['ng']}")
+    lines.append(f"xmsw x g {source} vss sg13_lv_nmos w={_um(switch['w_um'])} l={_um(switch['l_um'])} ng={switch['ng']}")
     # The kit's sg13_hv_nmos card puts one 35 ohm gate resistance (rgo) on an instance whatever its ng,
     # which would isolate the cascode gate at 1.9 GHz. The layout contacts every finger, and its
     # extraction gives one device per finger, so the fingers are written as m single-finger devices,
     # each with its share of the diffusion that the kit gives the whole multi-finger device.
-    lines.append(f"xmcas pwr cg x vss sg13_hv_nmos {_fingers(cascode)}")
+    lines.append(f"xmcas {drain} cg {x_cascode} vss sg13_hv_nmos {_fingers(cascode)}")
 
     # self-bias and hold
-    for name, plus, minus in (("rd", "pwr", "cg"), ("rc", "vcas", "cg"), ("rs", "cg", "vss")):
+    for name, plus, minus in (("rd", drain, bias), ("rc", "vcas", bias), ("rs", bias, "vss")):
         leg = design["bias"][name]
         lines.append(f"x{name} {plus} {minus} vss rppd w={_um(leg['w_um'])} l={_um(leg['l_um'])} b={leg['b']}")
     hold, shunt = design["hold"], design["shunt"]
     # the hold is drawn as equal plates spread along the cascode gate bus
     for k in range(1, hold["plates"] + 1):
-        lines.append(f"xchold{k} cg vss cap_cmim w={_um(hold['w_um'])} l={_um(hold['l_um'])}")
+        lines.append(f"xchold{k} {bias} vss cap_cmim w={_um(hold['w_um'])} l={_um(hold['l_um'])}")
     if shunt["w_um"] > 0:
-        lines.append(f"xcsh pwr vss cap_cmim w={_um(shunt['w_um'])} l={_um(shunt['l_um'])}")
+        lines.append(f"xcsh {drain} vss cap_cmim w={_um(shunt['w_um'])} l={_um(shunt['l_um'])}")
+    if wiring:
+        lines += _wiring_lines(w, chain_out, drain, x_cascode, source, bias)
+        # The kit's MOS cards add an estimate of the layout's overlap capacitance unless
+        # pre_layout = 0, which Magic's extraction writes on every device. With the layout's own
+        # wiring the devices are taken as the extraction takes them.
+        lines = [line + " pre_layout=0" if re.match(r"xm\S* .* sg13_(lv|hv)_[np]mos ", line) else line
+                 for line in lines]
     lines += [".ends", "",
               ".subckt pa_core in_p in_n pwr_p pwr_n vdrv vddl vcas vss",
               "xp in_p pwr_p vdrv vddl vcas vss pa_power_half",
               "xn in_n pwr_n vdrv vddl vcas vss pa_power_half",
               ".ends"]
     return "\n".join(lines) + "\n"
+
+
+def _wiring_lines(w, chain_out, drain, x_cascode, source, bias):
+    """The model's lumped wiring as ideal resistors and capacitors, placed as the model places them."""
+    lines = ["* lumped wiring of the class-E model (arnica.wiring): ideal elements of a bench, not of the cell"]
+    for name, a, b, key in (("rwg", chain_out, "g", "r_gate_ohm"), ("rwd", "pwr", drain, "r_drain_ohm"),
+                            ("rwx", x_cascode, "x", "r_x_ohm"), ("rws", source, "vss", "r_source_ohm"),
+                            ("rwcg", bias, "cg", "r_cg_ohm")):
+        if w.get(key, 0) > 0:
+            lines.append(f"{name} {a} {b} {w[key]:.6g}")
+    half_gate = w.get("c_gate_f", 0) / 2
+    for name, a, b, value in (("cwd", drain, "vss", w.get("c_drain_f", 0)),
+                              ("cwxs", "x", "vss", w.get("c_x_f", 0) / 2),
+                              ("cwxc", x_cascode, "vss", w.get("c_x_f", 0) / 2),
+                              ("cwgc", chain_out, "vss", half_gate), ("cwg", "g", "vss", half_gate),
+                              ("cwcg", "cg", "vss", w.get("c_cg_f", 0)),
+                              ("cwdx", drain, x_cascode, w.get("c_drain_x_f", 0)),
+                              ("cwdcg", drain, "cg", w.get("c_drain_cg_f", 0)),
+                              ("cwxcg", x_cascode, "cg", w.get("c_x_cg_f", 0)),
+                              ("cwxg", "x", "g", w.get("c_x_gate_f", 0))):
+        if value > 0:
+            lines.append(f"{name} {a} {b} {value:.6g}")
+    return lines
 
 
 def _fingers(device):

@@ -15,19 +15,21 @@ import numpy as np
 from scipy.optimize import differential_evolution
 
 from arnica import design as sizing
-from arnica import model, verify
+from arnica import model, verify, wiring
 from arnica.compare import DRAIN_EFF_POINTS, DRAIN_PEAK_PCT, POUT_DB, read_tolerance
 from arnica.corners import POINTS, point_name
 from arnica.errors import ArnicaError
 from arnica.spec import load_spec
-from arnica.tables import load_point
+from arnica.tables import LAYOUT_FOLDER, load_point
 
 SEED = 1921
 GENERATIONS = 40
 POPULATION = 10          # candidates a generation for each variable (scipy's popsize)
 # supplies of the stress constraints, auto mode (vdrv = VDD), from the sweep's low end to full supply
 SWEEP_V = (0.25, 0.44, 0.63, 0.82, 1.01, 1.2)
-POUT_MARGIN_DB = 1.0     # over the specification's least pout
+# Over the specification's least pout: sign-off aims at 15 dBm on the extracted core, 1 dB over the
+# limit, and the model with the layout's wiring is held to 0.3 dB of the extracted core's pout.
+POUT_MARGIN_DB = 1.3
 # A candidate that breaks a constraint ranks by this plus its violations, above (worse than) the
 # energy of any candidate that breaks none, which is its least drain efficiency with the sign turned.
 INFEASIBLE = 1000.0
@@ -49,9 +51,15 @@ def cascode_gate_f_um(tables):
 
 
 class Problem:
-    """The constraints and the objective of the search, with the switch tables of the nine points."""
+    """The constraints and the objective of the search, with the switch tables of the nine points.
 
-    def __init__(self, spec, tables_dir="data/tables", tolerance=None, sweep=SWEEP_V):
+    With a wiring file, every candidate is solved with its lumped wiring on the tables of the
+    devices as the extraction writes them (layout_dir); the composition of a design (its hold, from
+    the cascode's gate capacitance) still reads the schematic's tables.
+    """
+
+    def __init__(self, spec, tables_dir="data/tables", tolerance=None, sweep=SWEEP_V, wiring_path=None,
+                 layout_dir=LAYOUT_FOLDER):
         self.spec = spec
         self.vdd = spec["supply"]["vdd_max_v"]
         if not math.isclose(max(sweep), self.vdd) or min(sweep) < spec["supply"]["vdd_min_v"] - 1e-9:
@@ -60,8 +68,15 @@ class Problem:
         self.sweep = tuple(sweep)
         self.tolerance = tolerance if tolerance is not None else read_tolerance()
         tables = {point: load_point(*point, tables_dir) for point in POINTS}
-        self.devices = {point: model.Devices(t) for point, t in tables.items()}
         self.gate_f_um = cascode_gate_f_um(tables[("tt", 27)])
+        self.wiring = wiring.load_wiring(wiring_path) if wiring_path else None
+        if self.wiring:
+            tables = {point: load_point(*point, layout_dir) for point in POINTS}
+            schematic = [t.path for t in tables.values() if not t.layout_devices]
+            if schematic:
+                raise ArnicaError(f"{schematic[0]}: the wiring's model needs the tables of the devices as the "
+                                  f"extraction writes them (python -m arnica tables SPEC --layout-devices)")
+        self.devices = {point: model.Devices(t) for point, t in tables.items()}
         self.pout_min = spec["target"]["pout_min_dbm"] + POUT_MARGIN_DB
         self.ratings = spec["ratings"]
         self.peak_factor = spec["target"]["peak_factor_max"]
@@ -70,8 +85,12 @@ class Problem:
     def design(self, x):
         return sizing.compose(self.spec, sizing.named(x), self.gate_f_um)
 
+    def lumped(self, design):
+        """The design's lumped wiring of one half, or None without a wiring file."""
+        return wiring.lumped(self.wiring, design) if self.wiring else None
+
     def solve(self, design, point, vdd):
-        return model.Stage(design, self.devices[point], vdd).solve()
+        return model.Stage(design, self.devices[point], vdd, wiring=self.lumped(design)).solve()
 
     def margins(self, result, where):
         """(name, where, margin) of every constraint on one solution; a negative margin breaks it."""
@@ -128,11 +147,11 @@ class Problem:
 _PROBLEM = None
 
 
-def _start_worker(spec, tables_dir, tolerance, sweep):
+def _start_worker(spec, tables_dir, tolerance, sweep, wiring_path=None):
     global _PROBLEM
     for name in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "NUMBA_NUM_THREADS"):
         os.environ[name] = "1"
-    _PROBLEM = Problem(spec, tables_dir, tolerance, sweep)
+    _PROBLEM = Problem(spec, tables_dir, tolerance, sweep, wiring_path)
 
 
 def _assess(x):
@@ -188,7 +207,7 @@ def progress_line(generation, generations, record, population, elapsed):
 
 
 def search(spec, workers, generations=GENERATIONS, population=POPULATION, seed=SEED, tables_dir="data/tables",
-           sweep=SWEEP_V, out=print):
+           sweep=SWEEP_V, out=print, wiring_path=None):
     """Run the search; returns the best candidate, its record and the counts of the run."""
     if isinstance(workers, bool) or not isinstance(workers, int) or workers < 1:
         raise ArnicaError(f"workers: {workers!r} must be a whole number of at least 1")
@@ -196,7 +215,7 @@ def search(spec, workers, generations=GENERATIONS, population=POPULATION, seed=S
         raise ArnicaError(f"generations ({generations}) must be at least 1 and population ({population}) at least 5")
     tolerance = read_tolerance()
     start = time.perf_counter()
-    arguments = (spec, tables_dir, tolerance, sweep)
+    arguments = (spec, tables_dir, tolerance, sweep, wiring_path)
     context = multiprocessing.get_context("spawn")
     pool = context.Pool(workers, initializer=_start_worker, initargs=arguments) if workers > 1 else None
     if pool is None:
@@ -204,7 +223,8 @@ def search(spec, workers, generations=GENERATIONS, population=POPULATION, seed=S
     evaluator = Evaluator(pool)
     members = population * len(sizing.VARIABLES)
     out(f"search: {len(sizing.VARIABLES)} variables, {members} candidates a generation, {generations} generations, "
-        f"seed {seed}, {workers} workers; each candidate solved at {len(POINTS)} points and {len(sweep)} supplies")
+        f"seed {seed}, {workers} workers; each candidate solved at {len(POINTS)} points and {len(sweep)} supplies"
+        + (f", with the wiring of {wiring_path}" if wiring_path else ", without wiring"))
     generation = [0]
 
     def report(intermediate_result):
@@ -249,29 +269,33 @@ def estimates(problem, design):
     }
 
 
-def method_text(spec, generations, members, seed, sweep):
+def method_text(spec, generations, members, seed, sweep, wiring_path=None):
+    wired = (f", with the layout's wiring of {wiring_path} as lumped elements on the tables of the devices as the "
+             f"extraction writes them" if wiring_path else "")
+    checked = " with the same lumped wiring" if wiring_path else ""
     return (f"Seeded differential evolution (scipy; seed {seed}; {generations} generations of {members} candidates) "
             f"over the seven variables of [search.variables] on the class-E model of the exact network with the "
-            f"switch tables of the nine points. It maximised the least drain efficiency at "
+            f"switch tables of the nine points{wired}. It maximised the least drain efficiency at "
             f"{spec['supply']['vdd_max_v']:g} V with pout of at least "
             f"{spec['target']['pout_min_dbm'] + POUT_MARGIN_DB:g} dBm and a gate drive of at most "
             f"{spec['target']['drive_max_pct']:g} % of the load power at every point, and held every terminal pair "
             f"of the stack within its rating less the model's tolerance and the drain peak within "
             f"{spec['target']['peak_factor_max']:g} times the supply at {len(sweep)} supplies from "
-            f"{min(sweep):g} V to {max(sweep):g} V. The full bench on the schematic checked it in ngspice at the nine "
+            f"{min(sweep):g} V to {max(sweep):g} V. The full bench on the schematic{checked} checked it in ngspice at the nine "
             f"points at {max(sweep):g} V and {min(sweep):g} V before this file was written. The estimates are "
             f"the model's at the nine points at {max(sweep):g} V, except cg_v, the network's DC level of the cascode "
             f"gates with the drain at the supply.")
 
 
 # verification on the schematic
-def verification_jobs(design, sweep, out):
+def verification_jobs(design, sweep, out, lumped=None):
+    """The full bench at the nine points at both ends of the sweep, with the design's lumped wiring if given."""
     jobs = []
     for vdd in (max(sweep), min(sweep)):
         for corner, temp in POINTS:
             label = f"{point_name(corner, temp)} {vdd:.2f} V"
             folder = Path(out) / "runs" / label.replace(" ", "_")
-            jobs.append((label, verify.run_full, (design, corner, temp, vdd, folder)))
+            jobs.append((label, verify.run_full, (design, corner, temp, vdd, folder, None, verify.FULL_BENCH, lumped)))
     return jobs
 
 
@@ -301,10 +325,10 @@ def judge(problem, label, vdd, solved, ngspice):
 
 
 def verify_design(problem, design, workers, out=OUT, progress=print):
-    jobs = verification_jobs(design, problem.sweep, out)
+    jobs = verification_jobs(design, problem.sweep, out, problem.lumped(design))
     results = verify.run_many(jobs, workers, progress)
     rows = []
-    for (label, _, (_, corner, temp, vdd, _)), ngspice in zip(jobs, results):
+    for (label, _, (_, corner, temp, vdd, *_)), ngspice in zip(jobs, results):
         solved = problem.solve(design, (corner, temp), vdd)
         rows.append({"label": label, "vdd": vdd, "model": solved, "ngspice": ngspice,
                      "misses": judge(problem, label, vdd, solved, ngspice)})
@@ -359,6 +383,10 @@ def add_arguments(parser):
                         help="candidates a generation for each variable (default: %(default)s)")
     parser.add_argument("--seed", type=int, default=SEED, metavar="N", help="seed of the search (default: %(default)s)")
     parser.add_argument("--tables", metavar="DIR", default="data/tables", help="switch tables (default: %(default)s)")
+    parser.add_argument("--wiring", metavar="FILE",
+                        help="lumped wiring of the layout (default: data/wiring/<spec stem>.toml)")
+    parser.add_argument("--no-wiring", action="store_true",
+                        help="search on the schematic's model without the layout's wiring")
     parser.add_argument("--accept-misses", action="store_true",
                         help="write the design file even when the check on the schematic misses")
 
@@ -369,19 +397,25 @@ def run(args):
     spec = load_spec(args.spec)
     workers = args.workers or os.cpu_count() or 1
     out_file = Path(args.out) if args.out else Path("designs") / f"{Path(args.spec).stem}.toml"
-    x, record, counts = search(spec, workers, args.generations, args.population, args.seed, args.tables)
+    wiring_path = None if args.no_wiring else sizing.shown_path(args.wiring or wiring.default_path(args.spec))
+    if wiring_path and not Path(wiring_path).is_file():
+        raise ArnicaError(f"{wiring_path}: no wiring file; write it with python -m arnica wiring, or search "
+                          f"without the wiring (--no-wiring)")
+    x, record, counts = search(spec, workers, args.generations, args.population, args.seed, args.tables,
+                               wiring_path=wiring_path)
     if record["energy"] >= INFEASIBLE:
         raise ArnicaError(f"no candidate met the constraints; the best broke them by {record['violation']:.3f} "
                           f"(worst {record['tightest'][0]} at {record['tightest'][1]}); nothing is written")
 
-    problem = Problem(spec, args.tables)
+    problem = Problem(spec, args.tables, wiring_path=wiring_path)
     design = problem.design(x)
     _, design["estimates"] = estimates(problem, design)
     # a design that the layout generator cannot draw is not written
     check_drawable(design, spec)
     spec_path = sizing.shown_path(args.spec)
     command = f"python -m arnica optimise {spec_path}"
-    design["method"] = method_text(spec, counts["generations"], counts["population"], args.seed, problem.sweep)
+    design["method"] = method_text(spec, counts["generations"], counts["population"], args.seed, problem.sweep,
+                                   wiring_path)
     design["search"] = {"seed": args.seed, "generations": counts["generations"], "population": counts["population"],
                         "solutions": counts["solves"],
                         "variables": {name: float(v) for name, v in sizing.named(x).items()}}
@@ -393,7 +427,8 @@ def run(args):
         print(f"  {name:<14}{value:>10.4g}")
     print(f"  {sizing.chain_finger_text(design, spec)}")
 
-    print(f"checking it on the schematic: {2 * len(POINTS)} transients of the full bench", flush=True)
+    print(f"checking it on the schematic{' with its lumped wiring' if wiring_path else ''}: {2 * len(POINTS)} "
+          f"transients of the full bench", flush=True)
     start = time.perf_counter()
     checked = verify_design(problem, design, workers)
     print(f"{len(checked)} transients in {time.perf_counter() - start:.0f} s wall time")

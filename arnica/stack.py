@@ -3,8 +3,11 @@ from numba import njit
 
 from arnica.interp import GridFunction
 
-# rows of the stack's nodes in the kernel's outputs
-X, D, CG = 0, 1, 2
+# rows of the stack's nodes in the kernel's outputs: the switch's drain, the cascode's source, the
+# drain, the cascode gate and the switch's source. With no wiring between them, the two sides of
+# node x share one row of the circuit and the switch's source is ground.
+XS, XC, D, CG, S = 0, 1, 2, 3, 4
+NODES = 5
 
 
 @njit(cache=True, error_model="numpy")
@@ -71,73 +74,90 @@ def _charge(start, pitch, last, c, slope, q, part, v):
 
 
 @njit(cache=True, error_model="numpy")
-def stack_kernel(x, d, cg, gate, lv, lv_start, lv_pitch, lv_last, hv, hv_start, hv_pitch, hv_last,
+def stack_kernel(xs, xc, d, cg, s, gate, lv, lv_start, lv_pitch, lv_last, hv, hv_start, hv_pitch, hv_last,
                  w_switch, w_cascode, charge_start, charge_pitch, charge_last, charge_c, charge_slope, charge_q,
                  rows, f_out, q_out, g_out, c_out):
     """Channel currents, charges and their slopes of a switch under a cascode at every time point.
 
-    Rows and columns are node x, the drain and the cascode gate. The charges are those of node x
-    to ground, the drain to ground, the gate to node x and the gate to the drain, in that order.
-    They are added to the circuit's arrays at rows; a row of -1 is a node held fixed.
+    Rows and columns are the switch's drain, the cascode's source, the drain, the cascode gate and
+    the switch's source. The charges are those of the switch's drain to ground, the cascode's
+    source to ground, the drain to ground, the gate to the cascode's source and the gate to the
+    drain, in that order. They are added to the circuit's arrays at rows; a row of -1 is a node
+    held fixed, and two kernel nodes may share a row.
     """
-    n = x.size
-    f = np.zeros((n, 3))
-    q = np.zeros((n, 3))
-    g = np.zeros((n, 3, 3))
-    c = np.zeros((n, 3, 3))
+    n = xs.size
+    f = np.zeros((n, NODES))
+    q = np.zeros((n, NODES))
+    g = np.zeros((n, NODES, NODES))
+    c = np.zeros((n, NODES, NODES))
     for k in range(n):
-        vx, vd, vg, vs = x[k], d[k], cg[k], gate[k]
+        vxs, vxc, vd, vg, vs, vsw = xs[k], xc[k], d[k], cg[k], s[k], gate[k]
 
-        # switch from node x to ground; a gate below 0 V is read as 0 V, where the switch is off
-        if vx >= 0:
-            i, by_gs, by_ds = _table2(lv, lv_start, lv_pitch, lv_last, max(vs, 0.0), vx)
-            f[k, X] += w_switch * i
-            g[k, X, X] += w_switch * by_ds
-        else:
-            drive = vs - vx
-            i, by_gs, by_ds = _table2(lv, lv_start, lv_pitch, lv_last, max(drive, 0.0), -vx)
+        # switch from its drain to its source, the lower of the two acting as its source; a gate
+        # below that is read as 0 V of drive, where the switch is off
+        if vxs >= vs:
+            drive = vsw - vs
+            i, by_gs, by_ds = _table2(lv, lv_start, lv_pitch, lv_last, max(drive, 0.0), vxs - vs)
             if drive < 0:
                 by_gs = 0.0
-            f[k, X] -= w_switch * i
-            g[k, X, X] += w_switch * (by_gs + by_ds)
+            f[k, XS] += w_switch * i
+            f[k, S] -= w_switch * i
+            g[k, XS, XS] += w_switch * by_ds
+            g[k, XS, S] -= w_switch * (by_gs + by_ds)
+            g[k, S, XS] -= w_switch * by_ds
+            g[k, S, S] += w_switch * (by_gs + by_ds)
+        else:
+            drive = vsw - vxs
+            i, by_gs, by_ds = _table2(lv, lv_start, lv_pitch, lv_last, max(drive, 0.0), vs - vxs)
+            if drive < 0:
+                by_gs = 0.0
+            f[k, XS] -= w_switch * i
+            f[k, S] += w_switch * i
+            g[k, XS, XS] += w_switch * (by_gs + by_ds)
+            g[k, XS, S] -= w_switch * by_ds
+            g[k, S, XS] -= w_switch * (by_gs + by_ds)
+            g[k, S, S] += w_switch * by_ds
 
-        # cascode from the drain to node x, the lower of the two acting as its source
-        if vd >= vx:
-            i, by_gs, by_ds, by_sb = _table3(hv, hv_start, hv_pitch, hv_last, vg - vx, vd - vx, vx)
+        # cascode from the drain to its source, the lower of the two acting as its source
+        if vd >= vxc:
+            i, by_gs, by_ds, by_sb = _table3(hv, hv_start, hv_pitch, hv_last, vg - vxc, vd - vxc, vxc)
             sign, by_drain, by_source = 1.0, by_ds, -by_gs - by_ds + by_sb
         else:
-            i, by_gs, by_ds, by_sb = _table3(hv, hv_start, hv_pitch, hv_last, vg - vd, vx - vd, vd)
+            i, by_gs, by_ds, by_sb = _table3(hv, hv_start, hv_pitch, hv_last, vg - vd, vxc - vd, vd)
             sign, by_drain, by_source = -1.0, -by_gs - by_ds + by_sb, by_ds
         current = sign * w_cascode * i
         f[k, D] += current
-        f[k, X] -= current
+        f[k, XC] -= current
         scale = sign * w_cascode
         g[k, D, D] += scale * by_drain
         g[k, D, CG] += scale * by_gs
-        g[k, D, X] += scale * by_source
-        g[k, X, D] -= scale * by_drain
-        g[k, X, CG] -= scale * by_gs
-        g[k, X, X] -= scale * by_source
+        g[k, D, XC] += scale * by_source
+        g[k, XC, D] -= scale * by_drain
+        g[k, XC, CG] -= scale * by_gs
+        g[k, XC, XC] -= scale * by_source
 
-        # charges of node x and the drain to ground, and of the gate to node x and to the drain
-        for part in range(4):
+        # charges of the switch's drain, the cascode's source and the drain to ground, and of the gate
+        # to the cascode's source and to the drain
+        for part in range(5):
             if part == 0:
-                plus, minus, v = X, -1, vx
+                plus, minus, v = XS, -1, vxs
             elif part == 1:
-                plus, minus, v = D, -1, vd
+                plus, minus, v = XC, -1, vxc
             elif part == 2:
-                plus, minus, v = CG, X, vg - vx
+                plus, minus, v = D, -1, vd
+            elif part == 3:
+                plus, minus, v = CG, XC, vg - vxc
             else:
                 plus, minus, v = CG, D, vg - vd
             charge, cap = _charge(charge_start, charge_pitch, charge_last, charge_c, charge_slope, charge_q, part, v)
             _pair(q, c, k, plus, minus, charge, cap)
 
-        for a in range(3):
+        for a in range(NODES):
             if rows[a] < 0:
                 continue
             f_out[k, rows[a]] += f[k, a]
             q_out[k, rows[a]] += q[k, a]
-            for b in range(3):
+            for b in range(NODES):
                 if rows[b] >= 0:
                     g_out[k, rows[a], rows[b]] += g[k, a, b]
                     c_out[k, rows[a], rows[b]] += c[k, a, b]
@@ -146,12 +166,16 @@ def stack_kernel(x, d, cg, gate, lv, lv_start, lv_pitch, lv_last, hv, hv_start, 
 class CascodeStack:
     """A switch under a cascode, with the stack's capacitances, stamped by one compiled kernel.
 
-    lv and hv are the GridFunctions of the two devices' currents per um; the charges are four
-    ChargeFunctions on one grid each: node x to ground, drain to ground, gate to x and gate to drain.
+    lv and hv are the GridFunctions of the two devices' currents per um; the charges are five
+    ChargeFunctions on one grid each: the switch's drain to ground, the cascode's source to ground,
+    the drain to ground, the gate to the cascode's source and the gate to the drain. The nodes are
+    named in the kernel's order (switch drain, cascode source, drain, cascode gate, switch source).
     """
 
-    def __init__(self, x, drain, cascode_gate, switch_gate, w_switch, w_cascode, lv, hv, charges):
-        self.nodes = (x, drain, cascode_gate)
+    def __init__(self, nodes, switch_gate, w_switch, w_cascode, lv, hv, charges):
+        if len(nodes) != NODES or len(charges) != NODES:
+            raise ValueError(f"the stack takes {NODES} nodes and {NODES} charges")
+        self.nodes = tuple(nodes)
         self.switch_gate = switch_gate
         self.w_switch, self.w_cascode = float(w_switch), float(w_cascode)
         self.tables = [self._grid(lv), self._grid(hv)]

@@ -140,8 +140,11 @@ def run_ideal(params, folder, kit=None, bench=IDEAL_BENCH):
     return {**read_ideal(folder), "elapsed_s": elapsed}
 
 
-def full_deck(design, corner, temp, vdd, folder, kit, bench=FULL_BENCH, correction=True):
-    """The full bench on the schematic of a design, with its files written into the run folder."""
+def full_deck(design, corner, temp, vdd, folder, kit, bench=FULL_BENCH, correction=True, wiring=None):
+    """The full bench on the schematic of a design, with its files written into the run folder.
+
+    wiring, the model's lumped wiring of one half, is added to each half of the bench's netlist.
+    """
     if corner not in CORNERS:
         raise ArnicaError(f"full bench: corner {corner!r} is none of {', '.join(CORNERS)}")
     if not vdd > 0:
@@ -151,7 +154,7 @@ def full_deck(design, corner, temp, vdd, folder, kit, bench=FULL_BENCH, correcti
         raise ArnicaError(f"design: load.frequency_hz: {frequency!r}; {bench} runs at {FULL_FREQUENCY_HZ:g} Hz")
     try:
         texts = {
-            "cells/pa_core.spice": cell_text(design, HEADER),
+            "cells/pa_core.spice": cell_text(design, HEADER, wiring),
             "include/load_network.spice": load_text(design, HEADER, fixed=False),
         }
     except KeyError as error:
@@ -234,9 +237,9 @@ def worse(halves):
     return {key: max(halves["p"][key], halves["n"][key]) for key in halves["p"]}
 
 
-def run_full(design, corner, temp, vdd, folder, kit=None, bench=FULL_BENCH):
+def run_full(design, corner, temp, vdd, folder, kit=None, bench=FULL_BENCH, wiring=None):
     kit = kit_folder(kit)
-    deck = full_deck(design, corner, temp, vdd, folder, kit, bench)
+    deck = full_deck(design, corner, temp, vdd, folder, kit, bench, wiring=wiring)
     elapsed = run_deck(deck, folder, kit, fresh=False)
     return {**read_full(folder), "elapsed_s": elapsed}
 

@@ -335,7 +335,7 @@ def test_other_chain_devices_keep_fingers_of_at_most_2_um():
     spec = load_spec(ROOT / SPEC)
     loaded = design.load_design(DESIGN)
     last = loaded["chain"][-1]
-    assert (last["wn_um"], last["ng_n"]) == (131.99, 67)
+    assert (last["wn_um"], last["ng_n"]) == (116.82, 59)
     wanted = loaded["switch"]["w_um"] / loaded["search"]["variables"]["fanout"]
     assert (last["wn_um"], last["ng_n"]) == design._narrow_fingers(wanted)
     devices = [(stage["wn_um"], stage["ng_n"]) for stage in loaded["chain"]]

@@ -24,6 +24,7 @@ X{k}2 x{h}_x__d1 x{h}_g__g1 vss__s{h}1 vss sg13_lv_nmos w=5u l=0.13u
 X{k}3 x{h}_x__d2 x{h}_g__g2 vss__s{h}2 vss sg13_lv_nmos w=5u l=0.13u
 X{k}4 x{h}_g__o x{h}_c3 vss vss sg13_lv_nmos w=5u l=0.13u
 X{k}5 x{h}_cg__b vss vss rppd w=1u l=10u
+X{k}6 x{h}_cg__b vss cap_cmim w=10u l=10u
 """
 
 
@@ -48,6 +49,10 @@ def test_resistances_agree_with_a_hand_calculation(tmp_path):
         assert figures(rows, half, "switch gate")["r_ohm"] == pytest.approx(2.0 / 2)
         assert figures(rows, half, "cascode gate")["r_ohm"] == pytest.approx(1.0 / 2)
         assert figures(rows, half, "source")["r_ohm"] == pytest.approx(0.2 / 2)
+        # every finger takes its share: the figures of parallel branches are those of the joined ends
+        assert figures(rows, half, "drain")["r_shared_ohm"] == pytest.approx(1.0 + 2.0 / 2)
+        assert figures(rows, half, "cascode gate")["r_shared_ohm"] == pytest.approx(1.0 / 2)
+        assert figures(rows, half, "source")["r_shared_ohm"] == pytest.approx(0.2 / 2)
     assert figures(rows, "p", "drain")["c_f"] == pytest.approx(1.2e-13)
 
 

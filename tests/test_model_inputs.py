@@ -30,8 +30,8 @@ def devices():
 
 def test_a_chain_outside_the_table_fanout_names_the_file_and_key(design, devices):
     changed = copy.deepcopy(design)
-    changed["chain"][-1]["wn_um"] = changed["switch"]["w_um"] / 20
-    with pytest.raises(ArnicaError, match=r"tt_27\.csv: chain_high_v: fanout = 20 lies outside"):
+    changed["chain"][-1]["wn_um"] = changed["switch"]["w_um"] / 22
+    with pytest.raises(ArnicaError, match=r"tt_27\.csv: chain_high_v: fanout = 22 lies outside"):
         model.Stage(changed, devices, 1.2)
 
 

@@ -33,7 +33,7 @@ def margin(problem, result, name):
 
 # each constraint just past its limit and just inside it
 @pytest.mark.parametrize("name, inside, outside", [
-    ("pout", {"pout": 15.001}, {"pout": 14.999}),
+    ("pout", {"pout": 15.301}, {"pout": 15.299}),
     ("drain_peak", {"drain": 3.6 * 1.2 - 0.001}, {"drain": 3.6 * 1.2 + 0.001}),
     ("drive", {"pout": 20.0, "drive_mw": 0.2499 * 100.0}, {"pout": 20.0, "drive_mw": 0.2501 * 100.0}),
 ])
@@ -193,3 +193,29 @@ def test_halved_report_picks_the_least_in_both_orders(effs, point):
 def test_halved_report_without_rows_fails():
     with pytest.raises(ArnicaError, match="no rows"):
         faults.least([], "drain_eff_pct", "ngspice")
+
+
+# the search with the layout's wiring
+WIRING = ROOT / "data" / "wiring" / "sg13g2_1g9.toml"
+
+
+def test_search_with_wiring_repeats_itself_and_says_so():
+    lines = []
+    runs = [optimise.search(SPEC, 1, generations=1, population=5, sweep=(1.2,), out=lines.append, wiring_path=WIRING)
+            for _ in range(2)]
+    assert np.array_equal(runs[0][0], runs[1][0])
+    assert "with the wiring of" in lines[0]
+
+
+def test_wiring_on_the_schematic_tables_is_refused():
+    with pytest.raises(ArnicaError, match="tables of the devices as the extraction writes them"):
+        optimise.Problem(SPEC, ROOT / "data" / "tables", TOLERANCE, wiring_path=WIRING,
+                         layout_dir=ROOT / "data" / "tables")
+
+
+def test_the_wired_problem_solves_with_the_designs_lumped_wiring(problem):
+    wired = optimise.Problem(SPEC, ROOT / "data" / "tables", TOLERANCE, wiring_path=WIRING)
+    design = sizing.load_design(ROOT / "designs" / "sg13g2_1g9.toml")
+    lumped = wired.lumped(design)
+    assert lumped["r_drain_ohm"] > 0 and lumped["c_x_f"] > 0 and problem.lumped(design) is None
+    assert wired.solve(design, ("tt", 27), 1.2)["drain_eff_pct"] != problem.solve(design, ("tt", 27), 1.2)["drain_eff_pct"]

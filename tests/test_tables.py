@@ -86,11 +86,11 @@ def test_shapes_and_scalars(committed):
     assert point.scalar("cmim_ca") == pytest.approx(1.5e-15, rel=1e-3)
     vgs, vds = point.axes("lv_id_w")
     assert (vgs[0], vgs[-1], len(vgs), vds[-1], len(vds)) == (0, 1.32, 23, 1.65, 23)
-    assert list(point.axes("chain_duty")[1]) == [3, 6, 9, 12, 15]
+    assert list(point.axes("chain_duty")[1]) == [3, 6, 9, 12, 15, 18, 21]
 
 
 @pytest.mark.xfail(strict=True, reason="the 64 samples of the chain's output wave at each vdrv and fanout "
-                                        "make each file about 355 kB")
+                                        "make each file about 450 kB")
 def test_file_size_limit():
     for path in COMMITTED.glob("*.csv"):
         assert path.stat().st_size < 150_000, path
@@ -206,7 +206,7 @@ def test_scalar_of_a_table_with_axes_fails(committed):
 
 # range checks
 @pytest.mark.parametrize("axis, value", [
-    ("vdrv", 0.25), ("vdrv", 1.2), ("vdrv", 0.7), ("fanout", 3.0), ("fanout", 15.0), (0, 0.25), (1, 15.0),
+    ("vdrv", 0.25), ("vdrv", 1.2), ("vdrv", 0.7), ("fanout", 3.0), ("fanout", 21.0), (0, 0.25), (1, 21.0),
 ])
 def test_in_range(committed, axis, value):
     committed["tt_27"].check_range("chain_rise_s", axis, value)
@@ -216,7 +216,7 @@ def test_in_range(committed, axis, value):
     ("vdrv", np.nextafter(0.25, 0), "vdrv"),
     ("vdrv", np.nextafter(1.2, 2), "vdrv"),
     ("fanout", 2.999, "fanout"),
-    ("fanout", 15.001, "fanout"),
+    ("fanout", 21.001, "fanout"),
     ("vdrv", math.nan, "vdrv"),
     (0, 1.25, "vdrv"),
     (1, 2.0, "fanout"),
@@ -544,3 +544,37 @@ def test_unknown_point_option_fails():
     tables.add_arguments(parser)
     with pytest.raises(SystemExit):
         parser.parse_args([str(SPEC), "--point", "tt_85"])
+
+
+# the tables of the devices as the extraction writes them
+def test_layout_devices_mark_every_mos_and_nothing_else():
+    template = (tables.DECKS / "chain.sp").read_text() + "xr r 0 0 rppd w=1u l=10u b=0\n"
+    text = tables.deck_text(template, "tt", 27, "/opt/pdk/ihp-sg13g2", {"fanout": 12}, layout_devices=True)
+    devices = [line for line in text.splitlines() if re.match(r"x\S*\s", line)]
+    mos = [line for line in devices if " sg13_lv_" in line or " sg13_hv_" in line]
+    assert len(mos) == 9 and all(line.endswith(" pre_layout=0") for line in mos)
+    assert "xr r 0 0 rppd w=1u l=10u b=0" in devices
+    plain = tables.deck_text(template, "tt", 27, "/opt/pdk/ihp-sg13g2", {"fanout": 12})
+    assert "pre_layout" not in plain
+
+
+def test_layout_devices_in_a_deck_without_mos_fail():
+    with pytest.raises(ArnicaError, match="no MOS instance"):
+        tables.deck_text("* deck\nxr r 0 0 rppd w=1u l=10u b=0\n", "tt", 27, "/opt/pdk/ihp-sg13g2", layout_devices=True)
+
+
+def test_layout_tables_say_so_and_the_schematic_tables_do_not():
+    layout = tables.load_point("ff", 125, ROOT / "data" / "tables_layout")
+    assert layout.layout_devices and not tables.load_point("ff", 125, COMMITTED).layout_devices
+
+
+def test_layout_tables_lose_the_overlap_estimate():
+    # pre_layout = 0 drops the kit's estimate of the overlap capacitance, so every gate capacitance falls
+    for corner, temp in POINTS:
+        layout = tables.load_point(corner, temp, ROOT / "data" / "tables_layout")
+        schematic = tables.load_point(corner, temp, COMMITTED)
+        for name in ("lv_cgg_w", "hv_cgd_w"):
+            assert np.all(layout.values(name) < schematic.values(name)), (corner, temp, name)
+        # the junctions and the cascode's channel do not depend on it
+        for name in ("hv_id_w", "hv_cdb_w", "hv_csb_w"):
+            assert np.array_equal(layout.values(name), schematic.values(name)), (corner, temp, name)
