@@ -235,7 +235,7 @@ def core_report(path):
             ("drain", pad, (cascode_drains, [pad], True), "pad and the cascode drains"),
             ("node x", x, (cascode_sources, switch_drains, False), "the cascode sources and the switch drains"),
             ("switch gate", g, (drivers, switch_gates, False), "the chain's output and the switch gates"),
-            ("cascode gate", cg, (bias, cascode_gates, False), "the self-bias and hold terminals and the cascode gates"),
+            ("cascode gate", cg, (bias, cascode_gates, False), "the self-bias and hold terminals (shared: the hold plates) and the cascode gates"),
             ("source", "vss", (switch_sources, ["vss"], True), "the vss pin and the switch sources"),
         )
         for name, net, (sources, sinks, joined), between in nets:
@@ -256,8 +256,9 @@ def add_arguments(parser):
 
 def run(args):
     rows = core_report(args.netlist)
-    print(f"{'half':<6}{'net':<14}{'R (ohm)':>10}{'C (fF)':>10}  between")
+    print(f"{'half':<6}{'net':<14}{'R joined':>10}{'R shared':>10}{'C (fF)':>10}  between")
     for row in rows:
         c = f"{row['c_f'] * 1e15:10.1f}" if row["c_f"] is not None else f"{'':>10}"
-        print(f"{row['half']:<6}{row['net']:<14}{row['r_ohm']:10.3f}{c}  {row['between']}")
+        print(f"{row['half']:<6}{row['net']:<14}{row['r_ohm']:10.4f}{row['r_shared_ohm']:10.4f}{c}  {row['between']}")
+    print("R joined: each set of terminals joined; R shared: every finger carries its share of 1 A (ohm)")
     return 0

@@ -207,11 +207,11 @@ class Stage:
         tau = wiring["r_gate_ohm"] * (self.w_switch * gate_f_um + wiring["c_gate_f"] / 2)
         c.fix("g", low_pass(gate_wave(self.wave["wave_v"], c.time / self.period), tau, self.period))
 
-        # Wiring: the drain's resistance joins the primary's series resistance and its capacitance
-        # sits at the cascode drains; node x's resistance lies between the cascode sources and the
-        # switch drains, with half of its capacitance at each end; the source's resistance lies
-        # between the switch sources and ground; the cascode gate's resistance lies between the
-        # self-bias and hold (node cgb) and the cascode gates, whose end takes its capacitance.
+        # The drain's wiring resistance joins the primary's series resistance, and its capacitance
+        # sits at the cascode drains. Node x's resistance lies between the cascode sources (xc) and
+        # the switch drains, with half of its capacitance at each end. The source's resistance lies
+        # between the switch sources (s) and ground. The cascode gate's resistance lies between the
+        # self-bias and hold (cgb) and the cascode gates, whose end takes its capacitance.
         x_cascode = "xc" if wiring["r_x_ohm"] > 0 else "x"
         source = "s" if wiring["r_source_ohm"] > 0 else "0"
         bias = "cgb" if wiring["r_cg_ohm"] > 0 else "cg"

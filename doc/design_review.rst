@@ -294,11 +294,13 @@ model's packages, is case B above. Its case 3 follows.
        TopMetal1 and TopMetal2 lanes to pads on the axis over the cascode row, and spreads the
        hold plates over the cascode groups. ``python -m arnica extracted`` reports each half's
        drain, node x, gate and source wiring from the extracted netlist.
-     - The full bench on the core extracted with resistance in a clean-clone ``signoff run``:
-       45.21 % to 56.26 % drain efficiency, with 0.064 ohm to 0.070 ohm from pad to cascode
-       drains and 0.071 ohm to 0.072 ohm from the vss pin to the switch sources. The margin at
-       ff and 125 C is 0.21 points. ``tests/test_extracted.py`` holds the resistance report against a hand
-       calculation.
+     - The full bench on the core extracted with resistance in the clean-clone ``signoff run``
+       at commit 6e0cd85: 49.90 % to 60.29 % drain efficiency, with 0.059 ohm to 0.066 ohm from
+       pad to cascode drains and 0.076 ohm to 0.078 ohm from the vss pin to the switch sources.
+       The margin at ff and 125 C, the least, is 4.90 points. The search sizes the core with the
+       layout's wiring in its model (``python -m arnica wiring``), and ``tests/test_wiring.py``
+       holds that model against the extracted core of two clean-clone runs.
+       ``tests/test_extracted.py`` holds the resistance report against a hand calculation.
 
 Cases of the review of the sign-off loop
 ----------------------------------------
@@ -325,8 +327,9 @@ sign-off loop. Cases 10 to 13 are taken up here.
        raised by that step, settles for three cycles and keeps one.
      - ``tests/test_verify.py`` checks that the full deck's first transient starts at its own
        netlist's operating point with no initial condition. ``python -m arnica settle`` holds the
-       bench against a natural-settling run on the schematic: at ff and 125 C it reads 19.417 dBm
-       and 48.30 % against 19.416 dBm and 48.32 % after 800 cycles, and ``tests/test_settle.py``
+       bench against a natural-settling run on the schematic: at ff and 125 C it reads 17.746 dBm
+       and 48.82 % on the committed design against 17.739 dBm and 48.81 % after 800 cycles, and
+       ``tests/test_settle.py``
        repeats the check against 400 cycles with the agreement of 0.05 dB and 0.3 points either
        way. The bench voids a run whose cascode gate drifts by more than 6 mV over the kept
        cycle, the drift that moves drain_eff by 0.1 point at the steepest of the nine points;
@@ -337,12 +340,12 @@ sign-off loop. Cases 10 to 13 are taken up here.
      - With the VCAS and VSS legs exchanged, the benches started the gates from the committed
        cg_v of 1.87 V, and from there the swapped core read 19.19 dBm at ff and 125 C: the
        start hid the fault.
-     - The start comes from the netlist (case 10). On the schematic the swapped core now sits at
-       0.591 V to 0.592 V at all nine points, against 0.592 V from the divider's formula, and
-       gives -22.8 dBm to -13.0 dBm. Its largest stack voltages are 1.246 V (switch gate to
-       source, 1.245 V gate to drain) and 1.323 V (cascode drain to source), far under the ratings,
-       so no stress row can catch the swap, and the design is not moved towards its ratings to
-       make one.
+     - The start comes from the netlist (case 10). On the schematic the swapped core of the
+       committed design sits at 0.587 V to 0.588 V at all nine points, against 0.588 V from the
+       divider's formula, and gives -23.6 dBm to -15.7 dBm. Its largest stack voltages are 1.253 V
+       (switch gate to source, 1.253 V gate to drain) and 1.344 V (cascode drain to source), far
+       under the ratings, so no stress row can catch the swap, and the design is not moved
+       towards its ratings to make one.
      - ``python -m arnica faults`` and ``tests/test_faults.py``, which holds the simulated
        swapped gate at tt and 27 C against the hand calculation. The fault entry keeps
        fails = spec:stress_hv and stays on the pending list with these figures.
@@ -372,5 +375,5 @@ sign-off loop. Cases 10 to 13 are taken up here.
        is back, so that the edge starts from the full bench's state, and to cover the recharge
        with the drive stopped, which has no switching, by short runs started at a few gate
        levels.
-     - README, section The extracted transient. The stress bench is not built (pending rows
-       stress_*).
+     - README, sections The extracted transient and Budget. The stress bench is not built
+       (pending rows stress_*).

@@ -99,8 +99,8 @@ def test_a_fixed_cascode_gate_gains_power_and_lowers_node_x(design):
     assert fixed["x_peak_v"] < biased["x_peak_v"] - 0.1
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: on the searched design the model's drive is 13.3 mW against the "
-                   "bench's 16.9 mW at 0.9 V (21 % under): the tabled chain drives a switch whose drain is held at "
+@pytest.mark.xfail(strict=True, reason="listed miss: on the searched design the model's drive is 10.8 mW against the "
+                   "bench's 14.2 mW at 0.9 V (24 % under): the tabled chain drives a switch whose drain is held at "
                    "0 V and tapers by 3, while the design's first three stages are wider")
 def test_gate_drive_power_agrees_with_the_mid_supply_bench(design, tmp_path):
     # a second simulation: the bench's vdrv and VDDL supplies feed only the two chains

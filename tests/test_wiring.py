@@ -307,3 +307,47 @@ def test_the_comparison_misses_just_past_each_limit(changes, says):
         assert row["misses"] == []
     else:
         assert any(re.search(says, miss) for miss in row["misses"]), row["misses"]
+
+
+# The model with wiring against the full bench on the RC-extracted core, on the values that two
+# clean-clone sign-off runs printed (tests/fixtures/wired): the previous release's design, which the
+# wiring file takes as its reference, and the committed design, which the search chose with it.
+FIXTURES = Path(__file__).parent / "fixtures" / "wired"
+COMPARED = {
+    "previous": (ROOT / "data" / "wiring" / "reference_design_018d618.toml", FIXTURES / "values_018d618.csv"),
+    "committed": (DESIGN, FIXTURES / "values_committed.csv"),
+}
+# listed misses: the comparisons that fail, with the figure that fails
+MISSES = {("previous", "ff_125"): "cost of the wiring 4.19 points against 3.07 measured (+37 %)",
+          ("committed", "tt_27"): "cost of the wiring -4.63 points against -2.77 measured (+67 %)",
+          ("committed", "ss_125"): "cost of the wiring -4.12 points against -2.43 measured (+69 %)"}
+
+
+@pytest.fixture(scope="module")
+def comparisons(tmp_path_factory):
+    data = wiring.load_wiring(ROOT / "data" / "wiring" / "sg13g2_1g9.toml")
+    found = {}
+    for name, (design_path, values) in COMPARED.items():
+        out = tmp_path_factory.mktemp(f"wired_{name}")
+        rows = wired.compare(load_design(design_path), values, data, 6, out=out, progress=lambda line: None)
+        found.update({(name, row["point"]): row for row in rows})
+    return found
+
+
+@pytest.mark.parametrize("case", [(name, point) for name in COMPARED for point in ("tt_27", "ss_125", "ff_125")],
+                         ids=lambda case: f"{case[0]}_{case[1]}")
+def test_the_model_with_wiring_predicts_the_extracted_core(comparisons, case):
+    row = comparisons[case]
+    if case in MISSES:
+        assert row["misses"] == [MISSES[case]], row["misses"]
+        pytest.xfail(f"listed miss: {MISSES[case]}")
+    assert row["misses"] == []
+
+
+def test_the_model_with_wiring_agrees_with_ngspice_on_the_same_lumped_network(comparisons):
+    # a second simulation of the same network, held to the agreement that the sizing needs
+    from arnica.compare import DRAIN_EFF_POINTS, POUT_DB
+
+    for case, row in comparisons.items():
+        assert abs(row["lumped_bench"]["pout_dbm"] - row["wired_model"]["pout_dbm"]) <= POUT_DB, case
+        assert abs(row["lumped_bench"]["drain_eff_pct"] - row["wired_model"]["drain_eff_pct"]) <= DRAIN_EFF_POINTS, case

@@ -7,8 +7,8 @@ vdrv, an sg13_lv_nmos switch under an sg13_hv_nmos cascode, a three-leg rppd sel
 for the cascode gate with a cap_cmim hold capacitor spread along the gate bus, and a cap_cmim
 shunt capacitor at the drain where one is needed (the layout does not draw one yet and refuses a
 design that has one). The tool searches the sizes of the power half
-on its own class-E model of the exact network, checks the result in ngspice and writes the design
-file. From that file it writes the core netlist and the load network for the benches and draws
+on its own class-E model of the exact network with the layout's wiring as lumped elements, checks
+the result in ngspice and writes the design file. From that file it writes the core netlist and the load network for the benches and draws
 the layout from the kit's PCells with its own router.
 
 ## Commands
@@ -48,7 +48,7 @@ that failed stands in signoff/pending.
 | `check-layout GDS` | checks that every device group has its guard ring and that every wire and via carries its current |
 | `build SPEC` | paper, the committed design file, netlist and layout in one run, which `make` calls |
 | `midsupply DESIGN` | runs the mid-supply bench (benches/midsupply.sp) on the schematic at 15 points and names every point where a half draws power that it does not convert |
-| `tables SPEC` | characterises the kit's devices as switches in ngspice at the nine points and writes data/tables/ |
+| `tables SPEC` | characterises the kit's devices as switches in ngspice at the nine points and writes data/tables/ (with `--layout-devices`, as the extraction writes them, into data/tables_layout/) |
 | `model DESIGN --corner C --temp T --vdd V` | solves the periodic steady state of the power half at one point (or `--all` nine) and writes its figures and waves as JSON under build/model/ |
 | `compare DESIGN` | runs the full bench on the schematic at the compared points, puts the model beside it, and with `--write-tolerance` writes the model's stress tolerances |
 | `benchmark DESIGN` | times model solutions against ngspice transients of the same point and prints the ratio |
@@ -56,6 +56,8 @@ that failed stands in signoff/pending.
 | `grid SPEC` | runs the full bench on the schematic at ss and 125 C over a coarse grid of the search variables and compares its best point with the design file |
 | `faults DESIGN` | reports the halved-switch design's drain efficiency at the nine points (model and schematic), and the swapped-divider core on the schematic at the nine points (pout, drain_eff, the cascode gates and the largest voltage of each terminal pair of the stack), before the faults are planted; with `--extracted`, the fall of the halved core's extracted drain_eff from the design's against the model's fall |
 | `extracted NETLIST` | reports the extracted resistance and capacitance of the drain, node x, switch gate, cascode gate and source of each half from an RC-extracted core |
+| `wiring SPEC --reference D N --switch D N --cascode D N` | writes the model's lumped wiring (data/wiring/NAME.toml) from the RC extractions of three designs |
+| `wired DESIGN --extracted VALUES` | holds the model with wiring against the full bench on the RC-extracted core of a sign-off run at three points |
 
 A bad specification file is refused with a message that names the key, before anything is written.
 
@@ -84,7 +86,7 @@ set takes about 70 s on 8 cores.
 | hv_cgs_w, hv_cgd_w | its gate-to-source and gate-to-drain capacitances against vgs and vds |
 | hv_x_off | node x of an off stack of equal widths against the cascode gate voltage |
 | rppd_rsq, rppd_rend, rppd_rbend, cmim_ca, cmim_cp | the passives per square, end, bend, area and edge |
-| chain_* | the power chain's output against vdrv (0.25 V to 1.2 V) and fanout (3 to 15): levels, edges, duty, delay, charge drawn from vdrv and VDDL, and 64 samples of the wave |
+| chain_* | the power chain's output against vdrv (0.25 V to 1.2 V) and fanout (3 to 21): levels, edges, duty, delay, charge drawn from vdrv and VDDL, and 64 samples of the wave |
 
 The reference devices are those of the design's fingers (5 um lv fingers, 10 um hv fingers with
 a shared drain), and the capacitances come from AC runs at 1 MHz as the imaginary part of a
@@ -92,9 +94,14 @@ terminal current. The chain deck is four inverters (wn of 10/27, 10/9, 10/3 and 
 wn), the last on vdrv, into a switch of fanout times 10 um. At low vdrv the last PMOS barely
 conducts, and below 0.5 V to 0.7 V (depending on corner and fanout) the output never reaches
 vdrv/2. The levels there are those that the output reaches, and its edges are measured on its
-own swing. Each file is about 355 kB because of the 64 wave samples at each vdrv and fanout, which
+own swing. Each file is about 450 kB because of the 64 wave samples at each vdrv and fanout, which
 is over the 150 kB that the table tests aim at, so that test stands as a listed miss.
-Regenerating tt_27 reproduces the committed file byte for byte on this machine.
+Regenerating tt_27 reproduces the committed file byte for byte on this machine. The fanout axis
+reaches 21 because the model loads the chain with the switch gate's wiring as more switch width
+(The layout's wiring, below), which took the previous release's design from a fanout of 11.4 to
+15.1. The rows up to 15 did not change when the axis grew. `--layout-devices` writes the same
+tables with pre_layout = 0 on every MOS instance of the decks into data/tables_layout/; both sets
+took about 445 s side by side on 3 workers each.
 
 ## The class-E model
 
@@ -116,10 +123,11 @@ step is a shooting sweep (arnica/cyclic.py). The state at the last two time poin
 first two depend, is carried as unknown parameters through a forward sweep of the time points,
 and a closing system of that size makes the wave periodic. With the half-period symmetry each
 time point holds both halves, so the sweep covers half a period. The stack's currents, charges and their slopes come
-from one kernel compiled with numba. The model leaves out the wiring, the gate
-resistance, the rppd legs' capacitance, the driver primary (open in the full bench), the coupling
-of node x back into the switch gate (the chain's wave is taken into a switch whose drain is held
-at 0 V) and any non-quasi-static effect. Against a grid of 1024 points, 128 points move pout by
+from one kernel compiled with numba. Given a wiring file, the model adds the layout's wiring as
+lumped elements (The layout's wiring, below). It leaves out the gate resistance, the rppd legs'
+capacitance, the driver primary (open in the full bench), the coupling of node x back into the
+switch gate through the switch (the chain's wave is taken into a switch whose drain is held at
+0 V) and any non-quasi-static effect. Against a grid of 1024 points, 128 points move pout by
 0.01 dB, drain efficiency by 0.1 points and the drain peak by 0.1 % at the compared points.
 
 ### Checks
@@ -141,75 +149,183 @@ conductance switched by the same trapezoidal gate wave), the model agrees at thr
 | 0.5 V, 8 ohm switch, slow uneven edges, 42 % duty | 6.87 / 6.86 | 45.8 / 45.7 | 1.283 / 1.287 |
 
 On the kit's devices the model stands beside the full bench (benches/full.sp) on the schematic of
-designs/sg13g2_1g9.toml, with VDD = vdrv at each supply. The figures are from
-`python -m arnica compare designs/sg13g2_1g9.toml` on this release, and the drain and node-x
-peaks are those of the worse half.
+designs/sg13g2_1g9.toml, both without wiring, with VDD = vdrv at each supply. The figures are from
+`python -m arnica compare designs/sg13g2_1g9.toml` on this release's design, and the drain and
+node-x peaks are those of the worse half.
 
 | point | pout model / ngspice (dBm) | drain_eff model / ngspice (%) | drain peak model / ngspice (V) | node x peak model / ngspice (V) |
 |---|---|---|---|---|
-| tt, 27 C, 1.2 V | 19.70 / 19.84 | 53.8 / 54.4 | 3.609 / 3.473 | 1.110 / 1.153 |
-| ss, 125 C, 1.2 V | 18.75 / 18.92 | 48.6 / 49.1 | 3.229 / 3.141 | 1.057 / 1.102 |
-| ff, -40 C, 1.2 V | 20.19 / 20.34 | 56.5 / 56.5 | 3.808 / 3.713 | 1.186 / 1.217 |
-| tt, 27 C, 1.2 V, switch at half width | 19.00 / 19.14 | 51.4 / 52.3 | 3.315 / 3.198 | 1.104 / 1.125 |
-| ss, -40 C, 0.5 V | none / -33.4 | 0.0 / -0.1 | 0.500 / 0.504 | 0.500 / 0.506 |
-| ss, -40 C, 0.7 V | -71.6 / -23.8 | 0.0 / -1.6 | 0.700 / 0.715 | 0.700 / 0.727 |
-| ss, -40 C, 0.9 V | 12.01 / 12.96 | 35.1 / 39.9 | 1.628 / 1.637 | 0.886 / 0.929 |
-| ff, 125 C, 0.5 V | -20.49 / -14.63 | 1.5 / 2.5 | 0.513 / 0.532 | 0.510 / 0.530 |
-| ff, 125 C, 0.7 V | 8.45 / 8.89 | 21.0 / 21.0 | 1.079 / 1.252 | 0.882 / 0.922 |
-| ff, 125 C, 0.9 V | 14.52 / 15.29 | 36.5 / 39.9 | 1.953 / 2.049 | 1.077 / 1.108 |
+| tt, 27 C, 1.2 V | 17.86 / 18.15 | 51.7 / 54.0 | 3.663 / 3.553 | 1.092 / 1.147 |
+| ss, 125 C, 1.2 V | 16.76 / 17.09 | 45.7 / 47.7 | 3.181 / 3.131 | 1.048 / 1.101 |
+| ff, -40 C, 1.2 V | 18.48 / 18.76 | 55.4 / 57.3 | 3.937 / 3.842 | 1.172 / 1.202 |
+| tt, 27 C, 1.2 V, switch at half width | 17.06 / 17.39 | 48.8 / 51.3 | 3.293 / 3.230 | 1.095 / 1.122 |
+| ss, -40 C, 0.5 V | -195.6 / -32.1 | 0.0 / -0.3 | 0.500 / 0.506 | 0.500 / 0.509 |
+| ss, -40 C, 0.7 V | -54.2 / -20.8 | 0.0 / 5.1 | 0.701 / 0.723 | 0.699 / 0.735 |
+| ss, -40 C, 0.9 V | 10.90 / 11.89 | 39.7 / 44.1 | 1.710 / 1.710 | 0.898 / 0.955 |
+| ff, 125 C, 0.5 V | -15.63 / -11.26 | 2.8 / 4.4 | 0.527 / 0.551 | 0.521 / 0.547 |
+| ff, 125 C, 0.7 V | 7.56 / 8.37 | 25.5 / 27.1 | 1.114 / 1.321 | 0.902 / 0.959 |
+| ff, 125 C, 0.9 V | 13.37 / 14.02 | 41.1 / 43.3 | 1.938 / 2.056 | 1.083 / 1.118 |
 
 The sizing needs 0.5 dB of pout, 3 points of drain efficiency and 5 % of the drain peak. Every
-point at 1.2 V agrees within 0.17 dB, 0.9 points and 3.9 %. The six points at mid supply miss and
-stand as listed misses of tests/test_model_kit.py. At ss, -40 C, 0.5 V and 0.7 V and at ff,
-125 C, 0.5 V the switch gate reaches only 0.02 V, 0.50 V and 0.43 V, the stage converts almost
-nothing, and what ngspice puts out there passes mostly through the switch's gate-to-drain
-capacitance, which the model leaves out. At 0.9 V the model's pout is 0.8 dB to 1.0 dB low and its
-efficiency 3.5 to 4.8 points low, and at ff, 125 C, 0.7 V its drain peak is 13.8 % low. The
-previous release's design agreed within the needed margins at 0.9 V at both corners. The searched
-design has a wider switch (1500 um against 1000 um) driven by a last chain stage of fanout 11
-against 9; the cause of the larger difference at mid supply has not been traced.
+point at 1.2 V agrees within 0.33 dB, 2.5 points and 3.1 %. The model reads 1.9 to 2.5 points low
+at 1.2 V on this design, against 0.9 points at most on the previous release's, and the cause has
+not been traced. The search chose this design on the tables without the kit's overlap estimate,
+so on the schematic's devices it is not the stage that the search saw. The six points at mid supply miss and stand as listed misses of
+tests/test_model_kit.py. At ss, -40 C, 0.5 V and 0.7 V and at ff, 125 C, 0.5 V the switch gate
+reaches only 0.02 V, 0.56 V and 0.46 V in the mid-supply bench, the stage converts almost nothing,
+and what ngspice puts out there passes mostly through the switch's gate-to-drain capacitance, which
+the model leaves out. At 0.9 V the model's pout is 0.65 dB to 1.0 dB low and its efficiency 2.2 to
+4.4 points low, and at ff, 125 C, 0.7 V its drain peak is 15.7 % low. The first power half's design
+agreed within the needed margins at 0.9 V at both corners; the cause of the larger difference at
+mid supply on the searched designs has not been traced.
 
 The largest difference of node x and of each terminal pair of the stack over these points is the
 model's stated tolerance, which arnica/data/model_tolerance.toml holds for the optimiser's stress
-constraints: 0.046 V for node x and the switch's drain-source pair, 0.097 V for its gate-source
-pair, 0.020 V for its gate-drain pair, and 0.023 V, 0.098 V and 0.181 V for the cascode's
+constraints: 0.057 V for node x and the switch's drain-source pair, 0.104 V for its gate-source
+pair, 0.032 V for its gate-drain pair, and 0.036 V, 0.105 V and 0.217 V for the cascode's
 gate-source, gate-drain and drain-source pairs. They were written again by `python -m arnica compare
-designs/sg13g2_1g9.toml --write-tolerance` in this release, after the full bench came to keep one
-cycle and the last chain stage's PMOS came to wider fingers (The optimiser, below), which moved
-them by up to 12 mV.
+designs/sg13g2_1g9.toml --write-tolerance` on this release's design, which moved them by up to 36 mV.
 
 The self-biased cascode gate costs the stage against a gate held at its DC level
-(`--fixed-gate`). With the searched design's hold of three times the cascode's gate capacitance,
-the model gives 19.70 dBm and 53.8 % at tt and 27 C against 19.96 dBm and 53.8 % with a fixed
-gate, and 18.75 dBm and 48.6 % at ss and 125 C against 19.04 dBm and 49.1 %. The gate ripples by
-0.34 V and 0.28 V, and node x peaks 0.13 V and 0.10 V higher than under a fixed gate. The first
-half, whose hold was 1.1 times the gate capacitance, lost 0.5 dB to 0.7 dB and 1 to 3 points.
+(`--fixed-gate`). With the committed design's hold of three times the cascode's gate capacitance,
+the model (without wiring) gives 17.86 dBm and 51.7 % at tt and 27 C against 18.28 dBm and 53.0 %
+with a fixed gate, and 16.76 dBm and 45.7 % at ss and 125 C against 17.19 dBm and 47.2 %. The gate
+ripples by 0.34 V and 0.27 V, and node x peaks 0.10 V and 0.08 V higher than under a fixed gate.
+The first half, whose hold was 1.1 times the gate capacitance, lost 0.5 dB to 0.7 dB and 1 to 3
+points.
+
+### The layout's wiring
+
+The kit's MOS cards add an estimate of the layout's overlap capacitance to every device unless
+pre_layout = 0, which Magic's extraction writes on every device it extracts. The schematic's
+devices therefore carry that estimate and the extracted core's devices do not, and the extracted
+core carries Magic's own wiring in its place. The gate capacitance per um of the switch falls by
+about 28 % and that of the cascode by 5 % to 40 % (against vgs and vds) without the estimate.
+`python -m arnica tables SPEC --layout-devices` writes the switch tables of the devices as the
+extraction writes them into data/tables_layout/, and the model with wiring reads those.
+
+`python -m arnica wiring SPEC` reads Magic's RC extraction of three designs and writes
+data/wiring/sg13g2_1g9.toml. For each half it takes the resistance of the wiring of the drain
+(pad to the cascode drains), node x (cascode sources to switch drains), the source (vss pin to the
+switch sources), the switch gate (chain output to the switch gates) and the cascode gate (hold
+plates to the cascode gates), each as the power that the net's wiring takes when every finger
+carries its share of 1 A (`python -m arnica extracted` prints this beside the resistance between
+the joined terminals). It takes each net's wiring capacitance to every net that does not swing
+with the half as a capacitance to ground, and keeps apart the couplings between the half's drain
+and node x, drain and cascode gate, node x and cascode gate, and node x and switch gate. The file
+holds the mean of the two halves of the reference extraction. The model places the elements as
+follows.
+
+| element | placed in the model |
+|---|---|
+| drain resistance | in series with the primary half, with the drain's capacitance at the cascode drains |
+| node x resistance | between the cascode sources and the switch drains, with half of node x's capacitance at each end |
+| source resistance | between the switch sources and ground, so that it also degenerates the switch |
+| cascode gate resistance | between the self-bias and hold and the cascode gates, with the gate's capacitance at the gates |
+| switch gate | its capacitance loads the chain as the same gate charge of switch width would, and its resistance with the switch's gate capacitance filters the chain's wave |
+
+The wiring follows the two widths of the stack. Each element is the reference's times a power of
+the switch width and a power of the cascode width, and the powers come from two more extractions
+of the layout, switch_widest (switch 2000 um) and cascode_widest (cascode 5000 um) of
+tests/cases/layout, each of which moves one width from the reference. The reference is the
+previous release's design (switch 1500 um, cascode 3640 um, data/wiring/reference_design_018d618.toml),
+extracted in the clean-clone run at commit 018d618, and the other two were extracted with
+`signoff run signoff/pa_core.toml --only pex` on copies of the project at that commit. The
+lanes of the drain and the ground trunk are sized for the current, which follows the load and
+the supply rather than the widths, and the powers do not see that. The fitted powers are negative
+for the resistances of node x (-0.77), the source (-0.58) and the switch gate (-1.01) against the
+switch width, which adds fingers in parallel, and positive against the cascode width, which
+lengthens the block. The four couplings grow in proportion to the cascode width.
+
+The model with wiring was held against the full bench on the RC-extracted core at three points,
+with `python -m arnica wired DESIGN --extracted VALUES` on the values of a sign-off run. Beside
+them stand the model on the schematic's tables, the full bench on the schematic, and the full
+bench on the schematic with the same lumped wiring on devices with pre_layout = 0. The cost of
+the wiring is the schematic's drain_eff less the extracted core's. The model with wiring must
+give drain_eff within 1 point and pout within 0.3 dB of the extracted core, and the cost within
+30 % of the measured cost.
+
+| design, point | pout: model, with wiring, schematic, lumped bench, extracted (dBm) | drain_eff: model, with wiring, schematic, lumped bench, extracted (%) | cost, predicted / measured (points) |
+|---|---|---|---|
+| previous, tt, 27 C | 19.70, 19.34, 19.84, 19.51, 19.40 | 53.83, 51.23, 54.36, 53.64, 52.23 | 2.60 / 2.14 |
+| previous, ss, 125 C | 18.75, 18.43, 18.92, 18.61, 18.43 | 48.58, 46.44, 49.07, 49.02, 47.17 | 2.13 / 1.90 |
+| previous, ff, 125 C | 19.31, 18.86, 19.42, 19.08, 19.00 | 48.68, 44.49, 48.30, 46.76, 45.22 | 4.20 / 3.07 (miss) |
+| committed, tt, 27 C | 17.86, 18.08, 18.15, 18.25, 18.13 | 51.70, 56.33, 53.99, 58.34, 56.76 | -4.63 / -2.77 (miss) |
+| committed, ss, 125 C | 16.75, 17.06, 17.09, 17.25, 17.07 | 45.75, 49.87, 47.67, 51.85, 50.10 | -4.12 / -2.43 (miss) |
+| committed, ff, 125 C | 17.58, 17.58, 17.75, 17.77, 17.68 | 48.59, 49.98, 48.82, 51.66, 49.90 | -1.38 / -1.08 |
+
+The previous release's design was extracted in the clean-clone run at commit 018d618, and the
+committed design in the clean-clone run at commit 6e0cd85 (Results, below). tests/test_wiring.py
+runs the same comparison on the values of both runs (tests/fixtures/wired) in every test run.
+
+On the committed design, which the search chose with this model, the model with wiring agrees
+with the extracted core within 0.43 points of drain_eff and 0.10 dB of pout at the three points.
+The measured cost is a gain there (2.77, 2.43 and 1.08 points), and the model puts it at 4.63,
+4.12 and 1.38 points. It misses the 30 % at tt and 27 C and at ss and 125 C, because the model on
+the schematic's tables reads 2.3 and 1.9 points under the schematic at those points (Checks,
+above). On the previous release's design the model with wiring agrees within 1.00 point of
+drain_eff and 0.13 dB of pout, and the cost at ff and 125 C (4.20 points against 3.07) misses by
+37 %. The three misses stand as listed misses of tests/test_wiring.py and in the arnica:sizing row
+of signoff/pending. On the previous release's design the two errors that the model with wiring
+holds partly cancel. On the same lumped network ngspice reads 2.3 to 2.6 points above the model,
+and the lumped network reads 1.4 to 1.9 points above the extracted core. On the committed design
+ngspice reads 1.7 to 2.0 points above the model on the lumped network, and the lumped network
+reads 1.6 to 1.8 points above the extracted core. Alone, each element moves the model and ngspice
+alike at tt and 27 C (table below), so the difference lies in how the elements add up on a stage
+whose drain takes more capacitance than its devices give it.
+
+| element alone (previous release's design, tt, 27 C) | ngspice, schematic with pre_layout = 0 (points) | model (points) |
+|---|---|---|
+| drain resistance, 0.069 ohm | -0.43 | -0.46 |
+| node x resistance, 0.056 ohm | -0.34 | -0.38 |
+| source resistance, 0.071 ohm | -0.47 | -0.57 |
+| cascode gate resistance, 0.113 ohm | +0.01 | -0.08 |
+| drain capacitance, 200 fF | +2.35 | +2.07 |
+| node x capacitance, 859 fF | -1.18 | -1.19 |
+| drain to node x, 704 fF | +8.62 | +7.38 |
+| drain to cascode gate, 264 fF | +2.70 | +2.36 |
+
+Without the kit's estimate the previous release's design was short of the shunt capacitance that
+class-E wants: every capacitance at its drain raised its efficiency. With the estimate, on the
+schematic's devices, the whole lumped wiring cost it 8.6 points at tt and 27 C in the model and 9.1
+in ngspice (a first trial, in which the cascode gate's resistance was taken from every self-bias
+terminal, 0.51 ohm), against 2.1 points measured, which is why the wiring cannot be added to the
+schematic's devices. The cost of the wiring (schematic
+less extracted) is therefore the difference between the kit's estimate and the layout's own
+wiring, and on a design searched with the wiring it may come out as a gain.
 
 ### Speed
 
 `python -m arnica benchmark designs/sg13g2_1g9.toml` takes 15 rounds at tt, 27 C and 1.2 V, each
 of five model solutions from the model's own start and one ngspice run of the full bench's four
 measured cycles from the operating point, without the start correction, on the schematic (one
-thread, process start included). With the machine to itself, the run of this
-release gave a median solution of 8.6 ms, a median transient of 0.70 s and a median ratio of the
-rounds of 81. The previous release's two runs, whose transient held six cycles and a separate op,
-gave ratios of 77 and 118, and the model's time moves by a factor of 1.7 from run to run, so the
-ratio lies on either side of the 100 that the optimiser needs.
+thread, process start included), both without wiring. With the machine to itself, the run of this
+release on the committed design gave a median solution of 5.3 ms, a median transient of 0.57 s and
+a median ratio of the rounds of 107. The previous release's run on its design gave a ratio of 81,
+and the model's time moves by a factor of 1.7 from run to run, so the ratio lies on either side of
+the 100 that the optimiser needs. The model with wiring solves for seven unknowns a time point in
+place of four and took a median of 9.3 ms over 75 solutions of the same point on the layout's
+tables.
 The first solution in a process loads the compiled kernels from arnica/__pycache__ (about 0.4 s),
 and the first one after a change to the kernels compiles them (about 15 s).
 
 ## The optimiser
 
-`python -m arnica optimise specs/sg13g2_1g9.toml` sizes the power half on the class-E model. It
-runs scipy's differential evolution with a fixed seed (1921), a fixed count of 40 generations of
-70 candidates (10 for each variable), no early stop and no final polish, on a count of worker
-processes (one a core by default). Each candidate is solved at the nine points and at six
-supplies from 0.25 V to 1.2 V in auto mode (vdrv = VDD), 54 solutions in all. The search
-maximises the least drain efficiency of the nine points at 1.2 V. A candidate that breaks a
-constraint, or whose model fails at any of its solutions, ranks below every candidate that breaks
-none. The constraints are these.
+`python -m arnica optimise specs/sg13g2_1g9.toml` sizes the power half on the class-E model with
+the layout's wiring of data/wiring/sg13g2_1g9.toml (The layout's wiring, above), on the tables of
+the devices as the extraction writes them. It runs scipy's differential evolution with a fixed
+seed (1921), a fixed count of 40 generations of 70 candidates (10 for each variable), no early
+stop and no final polish, on a count of worker processes (one a core by default). Each candidate
+is composed from its variables, given its own lumped wiring from the widths of its stack, and
+solved at the nine points and at six supplies from 0.25 V to 1.2 V in auto mode (vdrv = VDD), 54
+solutions in all. The search maximises the least drain efficiency of the nine points at 1.2 V. A
+candidate that breaks a constraint, or whose model fails at any of its solutions, ranks below
+every candidate that breaks none. `--no-wiring` searches on the schematic's model, as the
+previous releases did. The constraints are these.
 
-- pout at least 15 dBm at every point at 1.2 V, 1 dB over the specification's 14 dBm.
+- pout at least 15.3 dBm at every point at 1.2 V: sign-off aims at 15 dBm on the extracted core,
+  1 dB over the specification's 14 dBm, and the model with wiring is held to 0.3 dB of the
+  extracted core's pout.
 - Every terminal pair of the stack within its rating (1.65 V for the switch, 3.3 V for the
   cascode) less the model's stated tolerance for that pair, at every point and supply.
 - The drain peak at most 3.6 times the supply, and every MIM plate under 15 V, at every point and
@@ -219,29 +335,41 @@ none. The constraints are these.
   run without this bound chose a last chain stage with a fanout of 3.3 that drew 50 mW of drive
   for 0.16 points of drain efficiency over a fanout of 7. The model takes the drive from the
   tabled chain, which tapers by 3 into a switch whose drain is held at 0 V. On the committed
-  design, whose first three stages are wider, the mid-supply bench at tt, 27 C and 1.2 V draws
-  24.2 mW from vdrv and VDDL against the model's 19.7 mW, so the bound holds the model's figure
-  and not the bench's; tests/test_model_inputs.py lists that difference (21 % at 0.9 V) as a miss.
+  design, whose first three stages are wider, the mid-supply bench at tt, 27 C and 0.9 V draws
+  14.2 mW from vdrv and VDDL against the model's 10.8 mW (24 % under), so the bound holds the
+  model's figure and not the bench's, and tests/test_model_inputs.py lists that difference as a
+  miss.
 
 | variable | range | chosen |
 |---|---|---|
-| switch width | 300 um to 2000 um | 1500 um (300 fingers of 5 um) |
-| cascode width | 600 um to 5000 um | 3640 um (364 fingers of 10 um) |
-| shunt capacitance | 0 pF to 3 pF | none (0.017 pF, under the smallest plate) |
-| load of each half at the low-impedance primary | 5 ohm to 25 ohm | 16.99 ohm (turns ratio 0.412) |
-| primary inductance | 0.3 nH to 3 nH | 0.687 nH |
+| switch width | 300 um to 2000 um | 1080 um (216 fingers of 5 um) |
+| cascode width | 600 um to 5000 um | 2160 um (216 fingers of 10 um) |
+| shunt capacitance | 0 pF to 3 pF | none (0.021 pF, under the smallest plate) |
+| load of each half at the low-impedance primary | 5 ohm to 25 ohm | 23.50 ohm (turns ratio 0.485) |
+| primary inductance | 0.3 nH to 3 nH | 0.941 nH |
 | cascode gate at 1.2 V, set by the three-leg rppd network | 1.4 V to 2.2 V | 1.87 V |
-| switch width over the last chain stage's NMOS width | 3 to 15 | 11.3 |
+| switch width over the last chain stage's NMOS width | 3 to 15 | 9.24 |
 
 Every generation prints the best candidate's least drain efficiency and where it lies, its least
 pout and its tightest constraint with the margin left, and the count of candidates that meet the
-constraints. The search that chose the committed design (6 workers, sharing the cores with other
-runs) took 242 s for 2870 candidates and 154980 model solutions, of which 10 failed to converge
-and ranked their candidates last. The tightest constraint of the chosen design is the drive bound
-at ss and 125 C. A second run with the same seed on 4 workers wrote the same design file byte for
-byte. The run of this release (6 workers, alone on the machine) took 143 s for the search and
-wrote the same sizes and method line again, with the last chain PMOS's new fingers (below). Before it writes the design file, the optimiser
-refuses a design that the layout generator cannot draw (Designs at the edges of the search, below).
+constraints. The search that chose the committed design (8 workers, alone on the machine) took
+113 s for 2870 candidates and 154980 model solutions, of which 13 failed to converge and ranked
+their candidates last. Its least drain efficiency in the model is 49.87 % at ss and 125 C, and its
+tightest constraint is the drive bound at ss and 125 C. An earlier run of the same search, whose
+wiring file differed only in the names of its source files, wrote the same design file. Before it
+writes the design file, the optimiser refuses a design that the layout generator cannot draw
+(Designs at the edges of the search, below).
+
+Against the previous release's design (switch 1500 um, cascode 3640 um, 16.99 ohm, 0.687 nH),
+the search with wiring chose a narrower stack into a higher load, whose drain takes the wiring's
+capacitance as part of its class-E shunt and whose wiring carries less current, for about 1.3 dB
+less pout. Two runs on the way,
+which are not the committed design, show how the search moves with its inputs. With the
+reference's wiring at every size (no powers), it chose a switch of 1980 um and a 14.1 ohm load
+(least drain_eff 49.44 % in the model). With the powers and a pout bound of 15 dBm, it chose a
+switch of 745 um, a cascode of 1871 um and a 20.6 ohm load, whose least pout in the model was
+15.13 dBm, too close to the 15 dBm that sign-off aims at on the extracted core, and the pout bound
+was raised to 15.3 dBm.
 
 The sizes that the variables do not set follow from rules of the tool. The hold capacitor is three
 times the cascode's gate capacitance (at ss and 125 C the model gave 43.6 % with the first half's
@@ -282,41 +410,42 @@ chain's fingers. On the extracted core the last PMOS on the rule's fingers raise
 to 0.18 points and the imbalance of the mismatch samples by 0.02 dB on average (Results and
 Imbalance, below).
 
-The chain has 700 fingers in both halves (864 with 2 um fingers throughout) and the extracted core
-2070 devices (2234). The search with this composition (6 workers, build/optimise of this release,
-143 s) wrote the design file with the same sizes and method line as before, and only the last
-PMOS's lines changed.
+The chain of the committed design has 650 fingers in both halves (794 with 2 um fingers
+throughout), and its last PMOS takes 45 fingers of 5.19 um.
 
-Before the design file is written, the full bench on the schematic runs at the nine points at 1.2 V
-and at 0.25 V (18 transients, 2 s on 6 workers in the run of this release). The check fails, and the
-design file is not written, where ngspice puts pout under 14 dBm or drain efficiency under 45 % at
-1.2 V, where a terminal pair of the stack passes its rating or the drain peak passes 3.6 times the
-supply, or where the model leaves the agreement that the sizing needs (0.5 dB, 3 points, 5 % of the
-drain peak) at 1.2 V. Nothing missed for the chosen design.
+Before the design file is written, the full bench on the schematic with the design's lumped
+wiring (on devices with pre_layout = 0, as the model has them) runs at the nine points at 1.2 V
+and at 0.25 V (18 transients, 2 s on 8 workers in the run that chose the committed design). The
+check fails, and the design file is not written, where ngspice puts pout under 14 dBm or drain
+efficiency under 45 % at 1.2 V, where a terminal pair of the stack passes its rating or the drain
+peak passes 3.6 times the supply, or where the model leaves the agreement that the sizing needs
+(0.5 dB, 3 points, 5 % of the drain peak) at 1.2 V. Nothing missed for the chosen design.
 
 | point | pout model / ngspice (dBm) | drain_eff model / ngspice (%) | drain peak model / ngspice (V) | node x peak model / ngspice (V) |
 |---|---|---|---|---|
-| tt, -40 C | 20.00 / 20.17 | 56.5 / 57.3 | 3.693 / 3.573 | 1.100 / 1.143 |
-| tt, 27 C | 19.70 / 19.84 | 53.8 / 54.4 | 3.609 / 3.473 | 1.110 / 1.153 |
-| tt, 125 C | 19.11 / 19.21 | 48.9 / 48.9 | 3.430 / 3.306 | 1.131 / 1.170 |
-| ss, -40 C | 19.68 / 19.93 | 56.4 / 57.7 | 3.465 / 3.404 | 1.018 / 1.075 |
-| ss, 27 C | 19.37 / 19.58 | 53.6 / 54.6 | 3.395 / 3.304 | 1.031 / 1.081 |
-| ss, 125 C | 18.75 / 18.92 | 48.6 / 49.1 | 3.229 / 3.141 | 1.057 / 1.102 |
-| ff, -40 C | 20.19 / 20.34 | 56.5 / 56.5 | 3.808 / 3.713 | 1.186 / 1.217 |
-| ff, 27 C | 19.89 / 20.02 | 53.8 / 53.6 | 3.719 / 3.614 | 1.193 / 1.230 |
-| ff, 125 C | 19.31 / 19.42 | 48.7 / 48.3 | 3.541 / 3.430 | 1.211 / 1.246 |
+| tt, -40 C | 18.42 / 18.61 | 59.4 / 61.8 | 3.509 / 3.517 | 1.166 / 1.194 |
+| tt, 27 C | 18.08 / 18.25 | 56.3 / 58.3 | 3.427 / 3.419 | 1.165 / 1.189 |
+| tt, 125 C | 17.39 / 17.56 | 50.3 / 52.0 | 3.258 / 3.240 | 1.169 / 1.185 |
+| ss, -40 C | 18.16 / 18.38 | 59.3 / 61.9 | 3.353 / 3.370 | 1.085 / 1.116 |
+| ss, 27 C | 17.80 / 17.99 | 56.0 / 58.3 | 3.268 / 3.267 | 1.087 / 1.112 |
+| ss, 125 C | 17.06 / 17.25 | 49.9 / 51.8 | 3.104 / 3.090 | 1.093 / 1.110 |
+| ff, -40 C | 18.59 / 18.78 | 59.3 / 61.1 | 3.619 / 3.636 | 1.247 / 1.276 |
+| ff, 27 C | 18.25 / 18.43 | 56.1 / 57.8 | 3.525 / 3.538 | 1.247 / 1.270 |
+| ff, 125 C | 17.58 / 17.77 | 50.0 / 51.7 | 3.345 / 3.355 | 1.251 / 1.266 |
 
-Over the 18 transients of the run of this release the largest stack voltages in ngspice are
-1.241 V (switch gate-source), 1.249 V (switch gate-drain) and 1.246 V (node x) against 1.65 V, and
-1.702 V (cascode gate-source), 1.626 V (gate-drain) and 2.536 V (drain-source) against 3.3 V, all
-at 1.2 V. At 0.25 V the switch stays off at every point and every pair is under 0.37 V, except the
-cascode's gate to its source and drain, which the self-bias holds at up to 1.27 V.
+Over the 18 transients of that check the largest stack voltages in ngspice are 1.235 V (switch
+gate-source), 1.274 V (switch gate-drain) and 1.276 V (node x) against 1.65 V, and 1.720 V
+(cascode gate-source), 1.630 V (gate-drain) and 2.361 V (drain-source) against 3.3 V, all at
+1.2 V. At 0.25 V the switch stays off at every point and every pair is under 0.35 V, except the
+cascode's gate to its source and drain, which the self-bias holds at up to 1.28 V.
 
-The stated stress tolerances (arnica/data/model_tolerance.toml) were written again by
-`python -m arnica compare designs/sg13g2_1g9.toml --write-tolerance` on this design, after the
-search that chose it had run with those of the first power half. The largest change is the
-cascode's drain-source pair, from 0.071 V to 0.194 V, and the chosen design keeps more than
-0.5 V of every pair's margin under either set.
+The stated stress tolerances (arnica/data/model_tolerance.toml) are the largest differences
+between the model and the full bench on the schematic, both without wiring, over the ten compared
+points (Checks, above). They were written again by `python -m arnica compare
+designs/sg13g2_1g9.toml --write-tolerance` on the committed design, after the search that chose it
+had run with those of the previous release's design. The largest change is the cascode's
+drain-source pair, from 0.181 V to 0.217 V, and the chosen design keeps more than 0.3 V of every
+pair's margin under either set.
 
 ### Against a grid
 
@@ -333,9 +462,11 @@ the drive bound, which only favours the grid. 72 of the 192 points meet those co
 | grid | 193 | 81 s on 8 workers | 46.45 % at 16.95 dBm (switch 1150 um, cascode 1700 um, 0.75 pF, 20 ohm, 0.975 nH, 2.0 V, fanout 6) |
 | optimiser | 18 (and 154980 model solutions) | 242 s on 6 workers | 49.04 % at 18.94 dBm |
 
-The figures are from the grid run of this release (build/grid/grid.csv) and the optimiser's run
-above; both shared the cores with a sign-off run. The optimiser's design is 2.6 points
-above the grid's best.
+The figures are from the previous release's grid run and that release's search, both on the
+schematic without wiring, and both shared the cores with a sign-off run. That search's design
+(switch 1500 um) was 2.6 points above the grid's best. The grid has no wiring yet, so it has not
+been run against this release's design, which was searched with the wiring and which reads 47.7 %
+at ss and 125 C on the schematic without it (Checks, above).
 
 ## Layout
 
@@ -372,8 +503,13 @@ swapped_divider patches plant. tests/test_layout_designs.py draws each of them a
 guard rings, its current record, its hold plates, the labels of its inner nets and the space
 between each mirror gap's ground strap and the groups beside it. Outside CI, each design was built
 on its own copy of the project with `make from-design` and run through `signoff run
-signoff/pa_core.toml --only drc,lvs` at commit f5f85f7. The later commits of this release leave the
-generator and these designs as they are there.
+signoff/pa_core.toml --only drc,lvs` at commit f5f85f7. The edge designs were written from the
+previous release's design file (switch 1500 um, cascode 3640 um), and this release keeps them as
+they are, so that the set stays fixed; edges.py would now compose them around the new design. The
+table's committed, halved_switch and swapped_divider rows are the previous release's designs. This
+release's design (switch 1080 um, cascode 2160 um) passes DRC and LVS in CI (Results, below), and
+the halved and swapped designs that the patches now plant on it were drawn by the tests but not
+run through DRC and LVS outside CI. The generator is as it was at f5f85f7.
 
 | design | switch | cascode | other sizes | DRC | LVS |
 |---|---|---|---|---|---|
@@ -417,94 +553,115 @@ two-cycle transient from the operating point of the simulated netlist measures t
 first switching puts on each cascode gate, and the measured transient starts each gate raised by
 that step, settles for three cycles and keeps one (The extracted transient, below). A fault that
 changes the netlist therefore starts from its own state. The figures below are from the `signoff
-run signoff/pa_core.toml` of a `bash .ci/run` run on a clean clone at commit 910258e of this
+run signoff/pa_core.toml` of a `bash .ci/run` run on a clean clone at commit 6e0cd85 of this
 release (Tests and run time, below), on Magic's extraction of the layout that `make` draws from
 designs/sg13g2_1g9.toml, with wire resistance and capacitance (spec/values.csv of that run).
 
 | corner | temp (C) | pout (dBm) | drain_eff (%) |
 |---|---|---|---|
-| tt | -40 | 19.71 | 55.22 |
-| tt | 27 | 19.40 | 52.21 |
-| tt | 125 | 18.78 | 46.48 |
-| ss | -40 | 19.42 | 56.25 |
-| ss | 27 | 19.08 | 53.09 |
-| ss | 125 | 18.43 | 47.16 |
-| ff | -40 | 19.91 | 53.61 |
-| ff | 27 | 19.60 | 50.71 |
-| ff | 125 | 19.00 | 45.21 |
+| tt | -40 | 18.49 | 60.25 |
+| tt | 27 | 18.13 | 56.76 |
+| tt | 125 | 17.43 | 50.33 |
+| ss | -40 | 18.19 | 60.29 |
+| ss | 27 | 17.80 | 56.67 |
+| ss | 125 | 17.06 | 50.10 |
+| ff | -40 | 18.69 | 59.53 |
+| ff | 27 | 18.34 | 56.13 |
+| ff | 125 | 17.68 | 49.90 |
 
-pout meets its limit (at least 14 dBm) at every point by 4.4 dB or more, and drain_eff meets its
-limit (at least 45 %) at every point, by 0.21 points at ff and 125 C, 1.5 points at tt and 125 C
-and 2.2 points at ss and 125 C. Against the previous release's run, drain_eff rose by 0.09 to
-0.18 points at every point and pout fell by 0.02 dB to 0.04 dB. The last chain stage's PMOS in
-51 fingers of 5.19 um (The optimiser, above) made nearly all of that change: on one netlist the
-shortened bench moved drain_eff by at most 0.01 points (The extracted transient, below). The wiring costs 1.9 to 3.1 points against
-the schematic at 125 C (48.3 % at ff, 48.9 % at tt and 49.1 % at ss in the optimiser's check), and
-the margin at ff and 125 C is still too small to absorb a change in the layout or the extraction.
-The first power half reached 43.7 % to 44.3 % at 125 C on an extraction of capacitance alone.
+pout meets its limit (at least 14 dBm) at every point by 3.06 dB or more, and at least 15 dBm,
+which sign-off aims at, by 2.06 dB. drain_eff meets its limit (at least 45 %) at every point by
+4.90 points or more, against the 1.5 points that sign-off aims at: by 4.90 points at ff and 125 C,
+5.10 at ss and 125 C and 5.33 at tt and 125 C. Against the previous release's design, drain_eff
+rose by 2.9 to 5.9 points at every point and pout fell by 1.22 dB to 1.37 dB. The model with
+wiring gave 49.87 % at ss and 125 C as the least of the nine points, and the extracted core's
+least is 49.90 % at ff and 125 C (The layout's wiring, above).
 
-The layout went through three forms on the way to these figures, each measured with resistance
-extracted at ss and 125 C. The first power half's layout gave 35.9 %, with 0.86 ohm and 1.53 ohm
-from pad to cascode drains. A first layout of the design of an earlier run of the search (switch
-1600 um, cascode 3480 um), with the pads beside the cascode row and the hold spread along the
-gate bus, gave 42.5 %, with 0.26 ohm of drain and 0.22 ohm to 0.32 ohm of source wiring. Its
-halves differed by 1 dB without mismatch; its supply pins sat at one side, and the n chain lagged
-the p chain by 1 ps, 4 ps and 9 ps after its first three stages and by 18.5 ps at the switch gate.
-The layout of this release puts every pin on the axis and mirrors the halves, and gives 47.0 %.
-Schematic runs with one added resistor at tt and 27 C put the cost of 0.25 ohm in the drain at
-2.3 points, of 0.3 ohm in the source at 2.1 points and of 0.5 ohm in the cascode gate path at 0.8
-points, and of 2 ohm in the switch gate at 0.06 points.
+The layout went through three forms on the way to the previous release's figures, each measured
+with resistance extracted at ss and 125 C. The first power half's layout gave 35.9 %, with 0.86 ohm
+and 1.53 ohm from pad to cascode drains. A first layout of the design of an earlier run of the
+search (switch 1600 um, cascode 3480 um), with the pads beside the cascode row and the hold spread
+along the gate bus, gave 42.5 %, with 0.26 ohm of drain and 0.22 ohm to 0.32 ohm of source wiring.
+Its halves differed by 1 dB without mismatch; its supply pins sat at one side, and the n chain
+lagged the p chain by 1 ps, 4 ps and 9 ps after its first three stages and by 18.5 ps at the switch
+gate. The layout that puts every pin on the axis and mirrors the halves gave 47.0 % on the design
+of the release before the previous one, 47.16 % on the previous release's design, and gives
+50.10 % on this release's.
 
 `python -m arnica extracted` reads the extracted netlist of the same run (tt, 27 C) and gives
-the resistance of each net's wiring between two sets of terminals, each set joined, and the
-net's wiring capacitance to every other net. The netlist holds 41481 wiring resistors, 329
-wiring capacitors and 2070 devices. The block is 780.1 um by 315.0 um (0.246 mm^2).
+the resistance of each net's wiring between two sets of terminals, each set joined, and with each
+finger carrying its share of the current, and the net's wiring capacitance to every other net. The
+netlist holds 29246 wiring resistors, 320 wiring capacitors and 1544 devices (41481, 329 and 2070
+on the previous release's design). The block is 479.3 um by 287.8 um (0.138 mm^2, against 0.246
+mm^2).
 
-| half | net | R (ohm) | C (fF) | between |
-|---|---|---|---|---|
-| p | drain | 0.070 | 1209 | pad and the cascode drains |
-| p | node x | 0.044 | 1815 | the cascode sources and the switch drains |
-| p | switch gate | 2.033 | 567 | the chain's output and the switch gates |
-| p | cascode gate | 0.108 | 1495 | the self-bias and hold terminals and the cascode gates |
-| p | source | 0.071 | | the vss pin and the switch sources |
-| n | drain | 0.064 | 1127 | pad and the cascode drains |
-| n | node x | 0.044 | 1704 | the cascode sources and the switch drains |
-| n | switch gate | 2.005 | 568 | the chain's output and the switch gates |
-| n | cascode gate | 0.108 | 1553 | the self-bias and hold terminals and the cascode gates |
-| n | source | 0.072 | | the vss pin and the switch sources |
+| half | net | R, joined (ohm) | R, shared (ohm) | C (fF) | between |
+|---|---|---|---|---|---|
+| p | drain | 0.066 | 0.066 | 730 | pad and the cascode drains |
+| p | node x | 0.062 | 0.069 | 1146 | the cascode sources and the switch drains |
+| p | switch gate | 2.002 | 2.024 | 396 | the chain's output and the switch gates |
+| p | cascode gate | 0.201 | 0.203 | 800 | the self-bias and hold terminals (shared: the hold plates) and the cascode gates |
+| p | source | 0.078 | 0.078 | | the vss pin and the switch sources |
+| n | drain | 0.059 | 0.059 | 665 | pad and the cascode drains |
+| n | node x | 0.062 | 0.069 | 1080 | the cascode sources and the switch drains |
+| n | switch gate | 1.971 | 1.993 | 397 | the chain's output and the switch gates |
+| n | cascode gate | 0.201 | 0.203 | 821 | the self-bias and hold terminals (shared: the hold plates) and the cascode gates |
+| n | source | 0.076 | 0.076 | | the vss pin and the switch sources |
+
+The wiring file's powers predicted the committed design's lumped wiring before its layout was
+drawn. That extraction was not used to fit them, and the powers were not changed after it. Its
+resistances come out 7 % to 21 % over the prediction, its capacitances within 5 % but for the
+switch gate's (15 % over) and the cascode gate's (18 % under). The model with the design's own
+extracted wiring in place of the scaled one reads 0.3 points lower at tt and 27 C, ss and 125 C
+and ff and 125 C.
+
+| element | predicted | extracted (mean of the halves) |
+|---|---|---|
+| drain resistance | 0.0557 ohm | 0.0628 ohm |
+| node x resistance | 0.0630 ohm | 0.0692 ohm |
+| source resistance | 0.0676 ohm | 0.0772 ohm |
+| switch gate resistance | 1.87 ohm | 2.01 ohm |
+| cascode gate resistance | 0.168 ohm | 0.203 ohm |
+| drain capacitance | 129 fF | 135 fF |
+| node x capacitance | 555 fF | 580 fF |
+| switch gate capacitance | 323 fF | 371 fF |
+| cascode gate capacitance | 695 fF | 567 fF |
+| drain to node x | 417 fF | 413 fF |
+| drain to cascode gate | 153 fF | 150 fF |
+| node x to cascode gate | 94 fF | 94 fF |
+| node x to switch gate | 26 fF | 26 fF |
 
 In the same run, DRC, LVS, extraction with resistance and the LEF check pass, and LVS catches the
-drain_short and open_strap faults. The drain_eff row no longer catches the halved_switch fault,
-and its pending row says so. signoff builds the halved design (switch 750 um in 300 fingers of
+drain_short and open_strap faults. The drain_eff row does not catch the halved_switch fault, and
+its pending row says so. signoff builds the halved design (switch 540 um in 216 fingers of
 2.5 um) on a copy of the project, extracts it with resistance and runs the drain_eff row at the
 nine points without LVS, and the benches find the inner nets by the labels in the top cell. The
-halved core's least drain_eff is 45.08 % at ff and 125 C, 0.08 points over the limit. Its fall
+halved core's least drain_eff is 47.57 % at ss and 125 C, 2.57 points over the limit. Its fall
 from the design agrees with the model's at every point within the 3 points of drain efficiency
 that the sizing needs, as `python -m arnica faults designs/sg13g2_1g9.toml --extracted` gave it
 on the two runs' figures (the design's spec/values.csv and the fault's spec/full).
 
 | point | design, extracted (%) | halved, extracted (%) | fall (points) | model's fall (points) |
 |---|---|---|---|---|
-| tt, -40 C | 55.22 | 54.18 | 1.03 | 2.38 |
-| tt, 27 C | 52.21 | 51.36 | 0.85 | 2.40 |
-| tt, 125 C | 46.48 | 45.81 | 0.67 | 2.46 |
-| ss, -40 C | 56.25 | 54.38 | 1.87 | 3.05 |
-| ss, 27 C | 53.09 | 51.38 | 1.71 | 3.19 |
-| ss, 125 C | 47.16 | 45.57 | 1.59 | 3.40 |
-| ff, -40 C | 53.61 | 53.20 | 0.41 | 1.84 |
-| ff, 27 C | 50.71 | 50.41 | 0.30 | 1.91 |
-| ff, 125 C | 45.21 | 45.08 | 0.13 | 2.06 |
+| tt, -40 C | 60.25 | 58.24 | 2.01 | 2.88 |
+| tt, 27 C | 56.76 | 54.96 | 1.80 | 2.85 |
+| tt, 125 C | 50.33 | 48.80 | 1.53 | 2.74 |
+| ss, -40 C | 60.29 | 57.23 | 3.06 | 3.11 |
+| ss, 27 C | 56.67 | 53.84 | 2.83 | 3.16 |
+| ss, 125 C | 50.10 | 47.57 | 2.53 | 3.08 |
+| ff, -40 C | 59.53 | 58.26 | 1.28 | 2.55 |
+| ff, 27 C | 56.13 | 55.00 | 1.13 | 2.61 |
+| ff, 125 C | 49.90 | 48.94 | 0.96 | 2.51 |
 
-The extracted fall is 1.2 to 1.9 points smaller than the model's at every point. In the previous
-release the catch rested on the design's own margin of 0.03 points at ff and 125 C. With 0.21
-points of margin the halved core stays over the limit, and the design is not moved back to catch
-it.
+The model's fall is that of the model on the schematic's tables without wiring, and the extracted
+fall is 0.05 to 1.55 points smaller at every point. With 4.90 points of margin the halved core
+stays over the limit by 2.57 points, and the design is not moved back to catch it.
 
 The swapped_divider fault stays open until the stress bench exists. `python -m arnica faults`
 runs the swapped core on the schematic at the nine points, each run started from its own
-netlist's operating point: its cascode gates sit at 0.591 V to 0.592 V (the divider's formula
-gives 0.592 V), it puts out -22.8 dBm to -13.0 dBm, and its largest stack voltages are 1.246 V
-(switch gate-source) against 1.65 V and 1.323 V (cascode drain-source) against 3.3 V, both at ss
+netlist's operating point: its cascode gates sit at 0.587 V to 0.588 V (the divider's formula
+gives 0.588 V), it puts out -23.6 dBm to -15.7 dBm, and its largest stack voltages are 1.253 V
+(switch gate-source) against 1.65 V and 1.344 V (cascode drain-source) against 3.3 V, both at ss
 and -40 C. The stress rows are therefore not expected to catch the swap, and its pending row says
 so.
 
@@ -528,19 +685,19 @@ the largest sample further, because the last stage then dominates, and the drive
 search sets the last stage's size.
 
 The design therefore never makes its first stage narrower than 28 um. On the committed design
-the spread is 0.055 dB, 0.054 dB and 0.065 dB at seeds 1, 2 and 3, and one sample of 30 lies
-over 0.2 dB at each seed (0.266 dB, 0.251 dB and 0.232 dB). The row is a stretch row, which gates
-nothing, and its miss stands in this section and in the closing note of the release.
+the spread is 0.031 dB, 0.041 dB and 0.037 dB at seeds 1, 2 and 3 on the schematic, and the largest
+of 30 samples is 0.154 dB, 0.145 dB and 0.174 dB, within the stretch row's 0.2 dB at each seed. On
+the previous release's design (switch 1500 um, last chain stage 132 um) the spread was 0.055 dB,
+0.054 dB and 0.065 dB, and one sample of 30 lay over 0.2 dB at each seed (0.266 dB, 0.251 dB and
+0.232 dB). The row is a stretch row, which gates nothing.
 
-On the extracted core, the 30 samples of the clean-clone run's sign-off at the configured seed lie
-between 0.074 dB and 0.180 dB (mean 0.108 dB, spread 0.024 dB), within the stretch row. Without
-mismatch the extracted halves differ by 0.085 dB to 0.108 dB at the nine points, so there the
-layout's remaining asymmetry sets most of the imbalance. The previous release's samples lay
-between 0.039 dB and 0.145 dB (mean 0.086 dB) and its halves differed by 0.078 dB to 0.103 dB.
-The rise comes with the last chain stage's PMOS in 51 fingers of 5.19 um. On one sample's netlist
-the shortened bench and the previous form agree within 0.002 dB, while the same sample (tt,
-sample 1) reads 0.109 dB on the previous release's netlist and 0.181 dB on the netlist of commit
-c430709.
+On the extracted core, the 30 samples of the clean-clone run's sign-off at commit 6e0cd85, at the
+configured seed, lie between 0.093 dB and 0.148 dB (mean 0.127 dB, spread 0.014 dB), within the
+stretch row. Without mismatch the extracted halves differ by 0.114 dB to 0.127 dB at the nine
+points, so there the layout's remaining asymmetry sets most of the imbalance, and the samples
+scatter about it by less than on the previous release's design. That design's samples lay between
+0.074 dB and 0.180 dB (mean 0.108 dB, spread 0.024 dB), and its halves differed by 0.085 dB to
+0.108 dB without mismatch. The asymmetry of the halves has not been traced to a part of the layout.
 
 ### Mid supply
 
@@ -558,8 +715,8 @@ it, one ngspice thread a run, and writes build/midsupply/midsupply.csv. A half d
 its own tap and half of the power that vdrv delivers to both halves. A point misses where the worse
 half draws more than 1 mW at under 10 % drain efficiency (load power over the DC power of both
 taps). Each cascode gate starts at the operating point of its own netlist with the two-cycle
-correction that the full bench had before this release, and drifts by at most 0.9 mV over the kept
-cycles. pytest runs the same 15 points, fails on any miss that signoff/pending does not list, and
+correction that the full bench had before the previous release, and drifts by at most 0.5 mV over
+the kept cycles. pytest runs the same 15 points, fails on any miss that signoff/pending does not list, and
 fails on a drift of 5 mV or more. The figures below are from that command on this release. The last
 column is the same bench on a copy of the project with tests/faults/two_stages_on_vdrv.patch
 applied, which puts the third chain stage back on vdrv as the first power half had it. A test
@@ -567,31 +724,34 @@ applies that patch and expects a miss at tt and 27 C, 0.6 V.
 
 | corner | temp (C) | VDD (V) | switch gate (V) | tap, each half (mW) | vdrv (mW) | worse half (mW) | pout (dBm) | drain_eff (%) | worse half, two stages on vdrv (mW) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 27 | 0.5 | -0.11 to 0.12 | -0.17 | 0.49 | 0.07 | -35.1 | -0.1 | 5.56 |
-| tt | 27 | 0.6 | -0.10 to 0.43 | -0.08 | 1.68 | 0.76 | -23.7 | -2.6 | 20.79 |
-| tt | 27 | 0.7 | -0.09 to 0.65 | 5.85 | 3.54 | 7.62 | -0.6 | 7.5 | 30.63 |
-| tt | 27 | 0.8 | -0.08 to 0.77 | 19.94 | 5.88 | 22.88 | 11.0 | 31.6 | 40.28 |
-| tt | 27 | 0.9 | -0.07 to 0.93 | 34.88 | 8.31 | 39.04 | 14.9 | 44.1 | 54.36 |
-| ss | -40 | 0.5 | -0.11 to 0.02 | -0.16 | 0.06 | -0.13 | -33.3 | -0.1 | 0.85 |
-| ss | -40 | 0.6 | -0.11 to 0.14 | -0.18 | 0.60 | 0.13 | -35.0 | -0.1 | 8.08 |
-| ss | -40 | 0.7 | -0.10 to 0.49 | -0.13 | 2.15 | 0.94 | -23.8 | -1.5 | 29.34 |
-| ss | -40 | 0.8 | -0.09 to 0.74 | 7.07 | 4.50 | 9.33 | 3.3 | 15.3 | 36.57 |
-| ss | -40 | 0.9 | -0.08 to 0.88 | 24.85 | 7.28 | 28.49 | 13.0 | 39.9 | 46.93 |
-| ff | 125 | 0.5 | -0.09 to 0.42 | 0.68 | 1.54 | 1.45 | -14.6 | 2.5 | 14.93 |
-| ff | 125 | 0.6 | -0.08 to 0.57 | 7.07 | 2.96 | 8.55 | 1.0 | 8.9 | 24.79 |
-| ff | 125 | 0.7 | -0.07 to 0.69 | 18.50 | 4.88 | 20.94 | 8.9 | 21.0 | 35.34 |
-| ff | 125 | 0.8 | -0.06 to 0.83 | 29.34 | 7.00 | 32.84 | 12.9 | 32.9 | 47.10 |
-| ff | 125 | 0.9 | -0.05 to 0.94 | 42.40 | 8.99 | 46.90 | 15.3 | 39.9 | 59.28 |
+| tt | 27 | 0.5 | -0.12 to 0.15 | -0.10 | 0.43 | 0.12 | -33.9 | -0.2 | 4.05 |
+| tt | 27 | 0.6 | -0.11 to 0.48 | 0.11 | 1.45 | 0.83 | -20.3 | 4.3 | 14.82 |
+| tt | 27 | 0.7 | -0.10 to 0.67 | 5.39 | 2.92 | 6.85 | 1.8 | 13.9 | 21.42 |
+| tt | 27 | 0.8 | -0.09 to 0.81 | 14.28 | 4.74 | 16.65 | 10.4 | 38.4 | 28.58 |
+| tt | 27 | 0.9 | -0.08 to 0.95 | 24.66 | 6.28 | 27.80 | 13.6 | 46.9 | 38.06 |
+| ss | -40 | 0.5 | -0.13 to 0.02 | -0.09 | 0.05 | -0.07 | -32.1 | -0.3 | 0.65 |
+| ss | -40 | 0.6 | -0.13 to 0.17 | -0.10 | 0.53 | 0.16 | -33.8 | -0.2 | 5.86 |
+| ss | -40 | 0.7 | -0.12 to 0.56 | 0.08 | 1.85 | 1.01 | -20.8 | 5.2 | 20.83 |
+| ss | -40 | 0.8 | -0.10 to 0.76 | 6.58 | 3.72 | 8.44 | 5.2 | 24.9 | 25.65 |
+| ss | -40 | 0.9 | -0.09 to 0.93 | 17.50 | 5.79 | 20.40 | 11.9 | 44.1 | 34.14 |
+| ff | 125 | 0.5 | -0.11 to 0.46 | 0.86 | 1.30 | 1.51 | -11.2 | 4.4 | 10.61 |
+| ff | 125 | 0.6 | -0.10 to 0.59 | 5.86 | 2.42 | 7.07 | 2.1 | 13.8 | 17.23 |
+| ff | 125 | 0.7 | -0.08 to 0.73 | 12.67 | 3.90 | 14.62 | 8.4 | 27.1 | 24.12 |
+| ff | 125 | 0.8 | -0.07 to 0.85 | 20.07 | 5.30 | 22.72 | 11.8 | 37.9 | 31.78 |
+| ff | 125 | 0.9 | -0.06 to 0.94 | 29.13 | 6.71 | 32.49 | 14.0 | 43.3 | 40.11 |
 
-With the third stage back on vdrv, 6 of the 15 points miss. With the present chain, three points
-miss, all of them where the switch gate reaches about 0.45 V to 0.65 V and the stage conducts
-without converting: at tt and 27 C, 0.7 V (7.62 mW at 7.5 %) and at ff and 125 C, 0.5 V and
-0.6 V (1.45 mW at 2.5 % and 8.55 mW at 8.9 %). The first power half, whose switch was 1000 um
-wide, missed only at ff and 125 C, 0.5 V (1.25 mW). The searched switch is 1500 um wide, and a wider
-switch that is partly on draws more for the same gate voltage. The misses
-stand in signoff/pending under the back-off row, whose operating point lies in this window.
-Where the switch stays off, the tap power is slightly negative, because the rppd leg from each
-drain to its cascode gate returns current from VCAS into the stage supply.
+With the third stage back on vdrv, 5 of the 15 points miss. With the present chain, two points
+miss, both where the switch gate reaches about 0.45 V to 0.55 V and the stage conducts without
+converting: at ss and -40 C, 0.7 V (1.01 mW at 5.2 %) and at ff and 125 C, 0.5 V (1.51 mW at
+4.4 %). The previous release's design (switch 1500 um) missed at three points (up to 8.55 mW at
+ff and 125 C, 0.6 V), and the first power half (switch 1000 um) only at ff and 125 C, 0.5 V
+(1.25 mW). The committed switch is 1080 um wide into a higher load, and at tt and 27 C, 0.7 V and
+ff and 125 C, 0.6 V it now converts 13.9 % and 13.8 % of what it draws. The misses stand in
+signoff/pending under the back-off row, whose operating point lies in this window. Where the
+switch stays off, the tap power is slightly negative, because the rppd leg from each drain to its
+cascode gate returns current from VCAS into the stage supply. The figures are from `python -m
+arnica midsupply designs/sg13g2_1g9.toml` on this release's design, and the last column from the
+same command on a copy of the project with the patch applied.
 
 ## Tests and run time
 
@@ -641,17 +801,18 @@ bench saves only the eleven vectors that it reads. A run whose cascode gate drif
 figure. That drift moves drain_eff by 0.1 point at ff and -40 C, the steepest of the nine points
 on the schematic (0.0166 points a millivolt, against 0.0057 at ss and 125 C).
 
-Each step was timed with `/usr/bin/time` on the tt, 27 C deck of a clean-clone sign-off, one
-ngspice thread a run, alone on the machine and one run after another, twice over. The previous
-release's deck (2234 devices) came from the run at commit 50f7d50, and this release's (2070
-devices, 41481 wiring resistors, 329 wiring capacitors) from the run at commit c430709.
+The bench took this form in the previous release, and each step was timed then with
+`/usr/bin/time` on the tt, 27 C deck of a clean-clone sign-off, one ngspice thread a run, alone on
+the machine and one run after another, twice over. The older deck (2234 devices) came from the run
+at commit 50f7d50, and the newer one (2070 devices, 41481 wiring resistors, 329 wiring
+capacitors) from the run at commit c430709.
 
 | step | deck | bench | CPU, two runs (s) | pout (dBm) | drain_eff (%) |
 |---|---|---|---|---|---|
-| the previous form | previous release | op, two-cycle correction, six cycles with three kept | 151.8, 148.8 | 19.4200 | 52.053 |
-| start and vectors | previous release | this release's form | 104.2, 129.6 | 19.4206 | 52.061 |
-| devices, previous form | this release | the previous form | 128.5, 179.6 | 19.3973 | 52.206 |
-| devices and start | this release | this release's form | 106.8, 126.2 | 19.3980 | 52.215 |
+| the previous form | 2234 devices | op, two-cycle correction, six cycles with three kept | 151.8, 148.8 | 19.4200 | 52.053 |
+| start and vectors | 2234 devices | the shortened form | 104.2, 129.6 | 19.4206 | 52.061 |
+| devices, previous form | 2070 devices | the previous form | 128.5, 179.6 | 19.3973 | 52.206 |
+| devices and start | 2070 devices | the shortened form | 106.8, 126.2 | 19.3980 | 52.215 |
 
 The vectors alone, saved with `.save`, cut the resident memory from 288 MB to 245 MB and left the
 CPU time within the spread of repeated runs (171 s against 179 s side by side under load). The
@@ -661,19 +822,21 @@ two runs): the measured transient takes 991 Newton iterations at 275 accepted ti
 of the netlist are gone. The devices step, the last chain PMOS in 51 fingers in place of 133,
 removes 164 of the 2234 devices, and its effect lies within the spread of repeated runs, which ran
 one deck in 128.5 s and 179.6 s. No wiring was redrawn for speed, and no solver option was taken.
-The whole run on this release's deck takes 116 s on the mean of the two runs, 22 % under the
+The whole run on the 2070-device deck took 116 s on the mean of the two runs, 22 % under the
 previous form on the previous deck and nearly four times the 30 s that the sweep and stress rows
-need.
+need. The deck of this release's design (1544 devices) takes 55 s (Budget, below), still nearly
+twice that.
 
 The shortened bench agrees with the previous form and with natural settling within 0.05 dB and 0.3
 points either way:
 
 | reference | netlist | pout, reference / bench (dBm) | drain_eff, reference / bench (%) |
 |---|---|---|---|
-| 800 cycles of natural settling, ff and 125 C (`python -m arnica settle`) | schematic | 19.416 / 19.417 | 48.32 / 48.30 |
-| the previous form, tt and 27 C | this release's extraction | 19.3973 / 19.3980 | 52.206 / 52.215 |
-| the previous form, ff and 125 C | this release's extraction | 19.0026 / 19.0029 | 45.212 / 45.214 |
-| the previous form, tt and 27 C | the previous release's extraction | 19.4200 / 19.4206 | 52.053 / 52.061 |
+| 800 cycles of natural settling, ff and 125 C (`python -m arnica settle`) | schematic, this release's design | 17.739 / 17.746 | 48.81 / 48.82 |
+| 800 cycles of natural settling, ff and 125 C | schematic, the previous release's design | 19.416 / 19.417 | 48.32 / 48.30 |
+| the previous form, tt and 27 C | the 2070-device extraction | 19.3973 / 19.3980 | 52.206 / 52.215 |
+| the previous form, ff and 125 C | the 2070-device extraction | 19.0026 / 19.0029 | 45.212 / 45.214 |
+| the previous form, tt and 27 C | the 2234-device extraction | 19.4200 / 19.4206 | 52.053 / 52.061 |
 
 Fewer cycles did not hold. After the two-cycle correction the third cycle alone read drain_eff 0.14
 points low and moved the imbalance by up to 0.035 dB on the previous release's extracted core, and a
@@ -681,8 +844,8 @@ one-cycle correction set the halves' gates apart and put 0.2 dB of imbalance on 
 fourth cycle agreed with the sixth within 0.01 points of drain_eff, 0.001 dB of pout and 0.003 dB of
 imbalance at tt and 27 C and at ff and 125 C.
 
-What limits the rest is the size of the extracted network. In the measured transient of this
-release's deck, evaluating the devices takes 26.3 s and factoring the matrix 30.7 s of 60.7 s, and
+What limits the rest is the size of the extracted network. In the measured transient of the
+2070-device deck, evaluating the devices took 26.3 s and factoring the matrix 30.7 s of 60.7 s, and
 the first transient with its operating point and the second parse of the netlist after the start
 correction take most of the remainder. Merging all of vss into one node, an experiment on a copy of
 the previous release's netlist, cut the factor time of a two-cycle run from 20.6 s to 3.4 s, and
@@ -691,9 +854,11 @@ nodes of the substrate under each row (2173 and 1675 resistors on the two larges
 1e14 ohm), so that network grows with the device count, and 1328 of the 2070 devices are the power
 stack's fingers. The switch cannot take wider fingers: its drain current needs at least 260 fingers
 a half for the strips that the finger pitch allows. The cascode in 20 um fingers draws, but the
-block then becomes 427 um by 512 um and its drain lanes move, and the margin of drain_eff at ff and
-125 C (0.21 points) cannot carry a change of the power path that the sizing does not see. Those
-steps wait for the search that sees the wiring. A 20 ps ceiling on the time step cut the accepted
+block then becomes 427 um by 512 um and its drain lanes move, and at the time the margin of
+drain_eff at ff and 125 C (0.21 points) could not carry a change of the power path that the sizing
+did not see. The search now sees the wiring and the committed design holds 4.90 points of margin,
+and its deck of 1544 devices takes 55 s (Budget, below); wider cascode fingers have not been tried
+on it. A 20 ps ceiling on the time step cut the accepted
 points by a quarter but moved drain_eff by 0.67 points on the extracted core, and on the schematic
 even the 10 ps ceiling reads 0.13 to 0.16 points under a 1 ps ceiling. A tighter local error bound
 (trtol of 1 or 0.3) came closer to the 1 ps ceiling but took two to three times the time points, and
@@ -703,30 +868,30 @@ Gear integration read lower than the trapezoidal rule at every ceiling from 2.5 
 
 Every extracted transient of the full bench simulates six cycles after its operating point. The
 table counts the transients that each row and fault needs today and once the driver stage and the
-sweep and stress benches exist, at 116 s of CPU a transient, as measured above on today's
-deck, and gives the wall time on 8 cores with the transients spread evenly; an extraction with
-resistance takes 4.9 minutes. The driver stage adds its own devices, which are not sized yet,
-and each transient grows with the device count.
+sweep and stress benches exist, at 55 s of CPU a transient, and gives the wall time on 8 cores
+with the transients spread evenly. The tt, 27 C deck of the clean-clone run at commit 6e0cd85
+(1544 devices) took 56.4 s and 53.6 s of CPU in two runs with `/usr/bin/time`, one ngspice thread,
+alone on the machine, against 116 s on the mean of two runs of the previous release's deck (2070
+devices). Its extraction with resistance took 74 s in that run. The driver stage adds its own
+devices, which are not sized yet, and each transient grows with the device count.
 
 | item | transients | simulated cycles | core-minutes | wall minutes on 8 cores |
 |---|---|---|---|---|
-| full bench, nine points and 30 mismatch samples (today) | 39 | 234 | 75.6 | 9.5 |
-| halved_switch fault, nine points (today), and its extraction | 9 | 54 | 17.4 | 2.2 and 4.9 |
-| sweep, at most six a point at nine points | 54 | 324 | 104.4 | 13.1 |
-| stress, at most five a point at nine points | 45 | 270 | 87.0 | 10.9 |
-| swapped_divider fault on the whole stress bench, and its extraction | 45 | 270 | 87.0 | 10.9 and 4.9 |
-| all of them | 192 | 1152 | 371.2 | 46.4 and 9.8 |
+| full bench, nine points and 30 mismatch samples (today) | 39 | 234 | 35.8 | 4.5 |
+| halved_switch fault, nine points (today), and its extraction | 9 | 54 | 8.3 | 1.0 and 1.2 |
+| sweep, at most six a point at nine points | 54 | 324 | 49.5 | 6.2 |
+| stress, at most five a point at nine points | 45 | 270 | 41.3 | 5.2 |
+| swapped_divider fault on the whole stress bench, and its extraction | 45 | 270 | 41.3 | 5.2 and 1.2 |
+| all of them | 192 | 1152 | 176.2 | 22.0 and 2.5 |
 
-At today's cost the rows and faults to come need about 46.4 wall minutes of transients and two
-more extractions, which with the tests, DRC, LVS and the design's own extraction leaves no room in
-the 60 minutes that CI allows. At 30 s a transient the same work would take 12.0 minutes.
-signoff runs the four faults side by side with two jobs each, so the halved switch's nine
-transients take five rounds, and in the clean-clone run at commit 910258e they took 460 s after
-its extraction. A return edge of lp or pd recharges the hold through the self-bias in about 300
-cycles. The stress bench is to hold the drive after a mode release until the gate is back, so
-that the return edge starts from the full bench's state within its five transients a point, and
-to cover the recharge with the drive stopped, which has no switching, by short runs started at a
-few gate levels.
+At today's cost the rows and faults to come add about 16.6 wall minutes of transients and one more
+extraction to the 17 minutes of the clean-clone run at commit 6e0cd85, which leaves room in the 60
+minutes that CI allows before the driver stage adds its devices. signoff runs the four faults side
+by side with two jobs each, so the halved switch's nine transients take five rounds. A return edge
+of lp or pd recharges the hold through the self-bias in about 300 cycles. The stress bench is to
+hold the drive after a mode release until the gate is back, so that the return edge starts from
+the full bench's state within its five transients a point, and to cover the recharge with the
+drive stopped, which has no switching, by short runs started at a few gate levels.
 
 ## Open items
 
