@@ -87,52 +87,15 @@ class Extracted:
     def resistance(self, net, from_nodes, to_nodes):
         """Resistance of the wiring of one net between two sets of its nodes, each set joined."""
         a, b = set(from_nodes), set(to_nodes)
-        if not a or not b:
-            raise ArnicaError(f"{self.path}: net {net}: no {'start' if not a else 'end'} nodes")
-        if a & b:
+        if a and b and a & b:
             return 0.0
-        index = {}
+        return self.shared_resistance(net, a, b, joined_sources=True, joined_sinks=True)
 
-        def node(name):
-            if name in a:
-                return 0
-            if name in b:
-                return 1
-            return index.setdefault(name, len(index) + 2)
-
-        rows, columns, values = [], [], []
-        for left, right, ohm in self.resistors:
-            if net_of(left) != net or net_of(right) != net:
-                continue
-            i, j = node(left), node(right)
-            if i == j:
-                continue
-            g = 1 / ohm
-            rows += [i, j, i, j]
-            columns += [i, j, j, i]
-            values += [g, g, -g, -g]
-        size = len(index) + 2
-        matrix = coo_matrix((values, (rows, columns)), shape=(size, size)).tocsr()
-        # the end set is the reference, 1 A enters the start set
-        keep = [k for k in range(size) if k != 1]
-        reduced = matrix[keep][:, keep]
-        current = np.zeros(len(keep))
-        current[0] = 1.0
-        # a node that no resistor reaches leaves the matrix singular
-        touched = np.asarray(abs(reduced).sum(axis=1)).ravel() > 0
-        if not touched[0]:
-            raise ArnicaError(f"{self.path}: net {net}: no wiring joins the start nodes to the end nodes")
-        solved = spsolve(reduced[touched][:, touched], current[touched])
-        value = float(solved[0])
-        if not np.isfinite(value):
-            raise ArnicaError(f"{self.path}: net {net}: the start nodes are not joined to the end nodes")
-        return value
-
-    def shared_resistance(self, net, sources, sinks, joined_sinks=False):
+    def shared_resistance(self, net, sources, sinks, joined_sources=False, joined_sinks=False):
         """The resistance that the wiring of one net shows to a current shared evenly among terminals.
 
         1 A enters spread evenly over the source terminals and leaves spread evenly over the sink
-        terminals, or through the sinks joined into one node. The figure is the power that the
+        terminals; either set may instead be joined into one node. The figure is the power that the
         wiring then takes, over 1 A squared: the resistance that a lumped model puts in series
         when every finger carries its share.
         """
@@ -141,15 +104,17 @@ class Extracted:
             raise ArnicaError(f"{self.path}: net {net}: no {'source' if not sources else 'sink'} terminals")
         index = {}
         count = [0]
-        if joined_sinks:
-            index.update(dict.fromkeys(sinks, 0))
-            count[0] = 1
 
         def node(name):
             if name not in index:
                 index[name] = count[0]
                 count[0] += 1
             return index[name]
+
+        for joined, names in ((joined_sinks, sinks), (joined_sources, sources)):
+            if joined:
+                index.update(dict.fromkeys(names, count[0]))
+                count[0] += 1
 
         rows, columns, values = [], [], []
         for left, right, ohm in self.resistors:
@@ -163,9 +128,9 @@ class Extracted:
             columns += [i, j, j, i]
             values += [g, g, -g, -g]
         injected = {}
-        for name in sources:
+        for name in ([sources[0]] if joined_sources else sources):
             k = node(name)
-            injected[k] = injected.get(k, 0.0) + 1 / len(sources)
+            injected[k] = injected.get(k, 0.0) + 1 / (1 if joined_sources else len(sources))
         reference = node(sinks[0])
         if not joined_sinks:
             for name in sinks:
