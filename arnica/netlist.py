@@ -8,6 +8,16 @@ CELL = Path("cells/pa_core.spice")
 LOAD = Path("benches/include/load_network.spice")
 FIXED = Path("benches/include/load_network_fixed.spice")
 
+# A MOS instance line of the kit's devices. The kit's MOS cards add an estimate of the layout's
+# overlap capacitance unless pre_layout = 0, which Magic's extraction writes on every device.
+MOS_LINE = re.compile(r"^(x\S*\s.*\bsg13_(?:lv|hv)_[np]mos\b.*?)\s*$")
+
+
+def as_extracted(lines):
+    """Lines with pre_layout = 0 on every MOS instance of the kit, as the extraction writes them."""
+    return [MOS_LINE.sub(r"\1 pre_layout=0", line) for line in lines]
+
+
 # diffusion lengths of the kit's MOS cards (z1 at an outer source, z2 shared between two fingers)
 KIT_Z1_UM = 0.34
 KIT_Z2_UM = 0.38
@@ -63,11 +73,8 @@ def cell_text(design, header, wiring=None):
         lines.append(f"xcsh {drain} vss cap_cmim w={_um(shunt['w_um'])} l={_um(shunt['l_um'])}")
     if wiring:
         lines += _wiring_lines(w, chain_out, drain, x_cascode, source, bias)
-        # The kit's MOS cards add an estimate of the layout's overlap capacitance unless
-        # pre_layout = 0, which Magic's extraction writes on every device. With the layout's own
-        # wiring the devices are taken as the extraction takes them.
-        lines = [line + " pre_layout=0" if re.match(r"xm\S* .* sg13_(lv|hv)_[np]mos ", line) else line
-                 for line in lines]
+        # with the layout's own wiring the devices are taken as the extraction takes them
+        lines = as_extracted(lines)
     lines += [".ends", "",
               ".subckt pa_core in_p in_n pwr_p pwr_n vdrv vddl vcas vss",
               "xp in_p pwr_p vdrv vddl vcas vss pa_power_half",

@@ -1,15 +1,15 @@
 """The layout's wiring of one half as lumped elements of the class-E model.
 
-`python -m arnica wiring` reads Magic's RC extraction of pa_core (signoff's cells.spice) for the
-committed design and for two more designs, each of which moves one width of the stack, and writes
+`python -m arnica wiring` reads Magic's RC extraction of pa_core (signoff's cells.spice) for a
+reference design and for two more designs, each of which moves one width of the stack, and writes
 the lumped wiring and its scaling into a data file. The model reads that file for any design of the
-search: each element is the committed design's, scaled by a power of the switch width and a power
-of the cascode width, the two powers fitted on the two other extractions.
+search. Each element is the reference's, scaled by a power of the switch width and a power of the
+cascode width, the two powers fitted on the two other extractions.
 
 Each resistance is the one that the net's wiring shows when every finger carries its share of the
 current (arnica.extracted, shared resistance), the mean of the two halves. Each capacitance is the
 net's wiring capacitance to every net that does not swing with the half, which the model takes as
-ground; the couplings between the half's drain, node x, cascode gate and switch gate are kept apart.
+ground. The couplings between the half's drain, node x, cascode gate and switch gate are kept apart.
 """
 import math
 from pathlib import Path
