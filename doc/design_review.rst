@@ -95,12 +95,12 @@ Findings of the design review
        duty, which gives about 13.8 dBm at ss and 125 C.
      - serious
      - The power chain drives the switch with a square wave of close to 50 % duty. R_low is
-       16.99 ohm per half, chosen with the other sizes by the optimiser on the class-E model of
-       the exact network, which the full bench on the schematic checks at the nine points
-       before the design file is written.
+       23.50 ohm per half, chosen with the other sizes by the optimiser on the class-E model of
+       the exact network with the layout's wiring, which the full bench on the schematic with
+       the same lumped wiring checks at the nine points before the design file is written.
      - The full bench, rows pout and drain_eff, at every corner on the extracted core with wire
-       resistance. pout meets its limit at all nine points (18.47 dBm to 19.93 dBm) and
-       drain_eff meets it at all nine points (45.03 % at ff and 125 C to 56.17 % at ss and
+       resistance. pout meets its limit at all nine points (17.06 dBm to 18.69 dBm) and
+       drain_eff meets it at all nine points (49.90 % at ff and 125 C to 60.29 % at ss and
        -40 C), as the README's results give them.
    * - R9
      - At VDD = 1.2 V, ff and 125 C or ss and -40 C, no cascode gate keeps both devices of the
@@ -181,7 +181,8 @@ Findings of the design review
      - minor
      - The budget is 20 % network loss and 20 % switch loss for a 60 % target. The specification
        file targets 60 %. The optimiser maximises the least drain efficiency of the nine points
-       instead, and the model gives 53.8 % at tt and 27 C and 48.6 % at its worst point.
+       instead, and the model with the layout's wiring gives 56.3 % at tt and 27 C and 49.9 % at
+       its worst point for the committed design.
      - The full bench, row drain_eff (limit 45 %). The row is open on the pending list.
 
 Cases of the second review
@@ -262,9 +263,10 @@ of the landed netlist (review of the changed plan, case 5; review of the first l
        design file with any other stage on vdrv, and the layout draws the n-well rings of the
        chain from the stages' supplies.
      - ``tests/test_midsupply.py`` runs the mid-supply bench at 0.5 V to 0.9 V at three
-       corners and fails where a half draws more than 1 mW at under 10 % drain efficiency. One
-       point misses (ff, 125 C, 0.5 V: 1.25 mW at 5.9 %) and stands in the pending row of the
-       back-off figure. ``test_bench_catches_two_stages_on_vdrv`` applies
+       corners and fails where a half draws more than 1 mW at under 10 % drain efficiency. On
+       the committed design two points miss (ss, -40 C, 0.7 V: 1.01 mW at 5.2 %, and ff, 125 C,
+       0.5 V: 1.51 mW at 4.4 %), where the switch gate reaches only about 0.5 V, and stand in
+       the pending row of the back-off figure. ``test_bench_catches_two_stages_on_vdrv`` applies
        ``tests/faults/two_stages_on_vdrv.patch`` to a copy and expects a miss.
        ``tests/test_design.py::test_limits_are_refused`` covers the refusal.
 

@@ -235,7 +235,9 @@ lanes of the drain and the ground trunk are sized for the current, which follows
 the supply rather than the widths, and the powers do not see that. The fitted powers are negative
 for the resistances of node x (-0.77), the source (-0.58) and the switch gate (-1.01) against the
 switch width, which adds fingers in parallel, and positive against the cascode width, which
-lengthens the block. The four couplings grow in proportion to the cascode width.
+lengthens the block. The couplings of the drain to node x and to the cascode gate and of node x to
+the cascode gate grow in proportion to the cascode width, and that of node x to the switch gate
+with the switch width.
 
 The model with wiring was held against the full bench on the RC-extracted core at three points,
 with `python -m arnica wired DESIGN --extracted VALUES` on the values of a sign-off run. Beside
@@ -506,16 +508,16 @@ on its own copy of the project with `make from-design` and run through `signoff 
 signoff/pa_core.toml --only drc,lvs` at commit f5f85f7. The edge designs were written from the
 previous release's design file (switch 1500 um, cascode 3640 um), and this release keeps them as
 they are, so that the set stays fixed; edges.py would now compose them around the new design. The
-table's committed, halved_switch and swapped_divider rows are the previous release's designs. This
+table's first three rows are the previous release's design and its two planted faults. This
 release's design (switch 1080 um, cascode 2160 um) passes DRC and LVS in CI (Results, below), and
 the halved and swapped designs that the patches now plant on it were drawn by the tests but not
 run through DRC and LVS outside CI. The generator is as it was at f5f85f7.
 
 | design | switch | cascode | other sizes | DRC | LVS |
 |---|---|---|---|---|---|
-| committed | 1500 um in 300 fingers of 5 um | 3640 um in 364 fingers of 10 um | 14 hold plates | pass | pass |
-| halved_switch | 750 um in 300 of 2.5 um | as committed | | pass | pass |
-| swapped_divider | as committed | as committed | rc and rs exchanged | pass | pass |
+| previous release's design | 1500 um in 300 fingers of 5 um | 3640 um in 364 fingers of 10 um | 14 hold plates | pass | pass |
+| halved_switch of it | 750 um in 300 of 2.5 um | as that design | | pass | pass |
+| swapped_divider of it | as that design | as that design | rc and rs exchanged | pass | pass |
 | small | 600 um in 120 of 5 um | 1200 um in 120 of 10 um | first chain stage 4 um | pass | pass |
 | switch_widest | 2000 um in 400 of 5 um | 3640 um | | pass | pass |
 | cascode_narrowest | 1500 um | 600 um in 60 of 10 um | 3 hold plates | pass | pass |
@@ -530,13 +532,13 @@ The last chain stage's PMOS in fingers of about 5.2 um makes the chain's PMOS ro
 it the ground trunk of TopMetal2 over the chains. On the set this found two more faults of the
 generator. The trunk's rows of slit holes could cross a ground neck, which needs no slits, and a
 hole across it left the widest switch's neck 0.34 mA short of its 80.34 mA. The necks now take no
-holes, and the committed design's GDS is the same as before. The second fault stays open: on
+holes, and the GDS of the previous release's design was the same as before. The second fault stays open: on
 chain_widest, whose chains are the tallest of the set, a row of holes falls on the chains' ground
 buses and on the vss pin between them, neither of which takes holes, so the row is dropped and
 31 um of solid TopMetal2 is left at the pin, over the 30 um that Slt.c.TM2 allows. Splitting those
 holes by the buses' and the pin's metal moved the violation to the buses' ends; the rows have to
-be placed clear of the buses. The committed design and the other eight
-designs pass. The eight faults that the set found in the previous release stay mended.
+be placed clear of the buses. The previous release's design and the other eight designs pass.
+The eight faults that the set found in the release before stay mended.
 
 Two designs of the search ranges are refused before anything is drawn, and stand as listed misses of
 tests/test_layout_designs.py; the first also stands in signoff/pending. The narrowest switch (300
@@ -755,39 +757,49 @@ same command on a copy of the project with the patch applied.
 
 ## Tests and run time
 
-`make test` runs pytest (705 tests and 18 listed misses, 197 s in the clean-clone run below)
-and then `signoff run` on both blocks. pytest includes the mid-supply bench at its 15 points, the
-model against the full bench on the schematic at its ten points and against the ideal-switch deck
-at three networks, the full bench against 400 cycles of natural settling at ff and 125 C (about
-20 s), the full bench's drift check on a stand-in core, a short seeded search that must repeat
-itself, a regeneration of the tt_27 switch tables (about 10 s), the first compilation of the
-model's kernels in a fresh clone (about 15 s), the layout generator on the designs at the edges of
-the search (one process a design), the swapped core against the divider's formula at tt and 27 C,
-and a test that starts four PCell loaders sharing one TMPDIR at the same moment, five times over.
-The listed misses are the three mid-supply points, the six model points at mid supply, the model's
-drive power against the mid-supply bench, the size that the table tests aim at, the two designs of
-the search that the generator refuses, and five points where lv_ron_w lies more than 5 % under
-vds/id at the nearest usable point of lv_id_w. That point is at 75 mV against the table's 25 mV,
-and a line through the points at 75 mV and 150 mV meets lv_ron_w within 1.5 % at all nine points.
-tests/cases/regenerate.py writes the broken design files of tests/cases/design and the patches of
-tests/faults that follow the design file, after a new search, and tests/cases/layout/edges.py
-writes the designs at the edges of the search.
+`make test` runs pytest (760 tests and 20 listed misses, 170 s in the last clean-clone run below)
+and then `signoff run` on both blocks. pytest includes
+the mid-supply bench at its 15 points, the model against the full bench on the schematic at its
+ten points and against the ideal-switch deck at three networks, the model with wiring against the
+values of two extracted cores (tests/fixtures/wired) and against the same lumped wiring on the
+schematic, the full bench against 400 cycles of natural settling at ff and 125 C (about 20 s), the
+full bench's drift check on a stand-in core, short seeded searches with and without wiring that
+must repeat themselves, a regeneration of the tt_27 switch tables (about 10 s), the first
+compilation of the model's kernels in a fresh clone (about 15 s), the layout generator on the
+designs at the edges of the search (one process a design), the swapped core against the divider's
+formula at tt and 27 C, and a test that starts four PCell loaders sharing one TMPDIR at the same
+moment, five times over. The listed misses are the two mid-supply points, the six model points at
+mid supply, the model's drive power against the mid-supply bench, the size that the table tests
+aim at, the two designs of the search that the generator refuses, five points where lv_ron_w lies
+more than 5 % under vds/id at the nearest usable point of lv_id_w, and the three comparisons of the
+wiring's cost (The layout's wiring, above). The lv_ron_w point is at 75 mV against the table's
+25 mV, and a line through the points at 75 mV and 150 mV meets lv_ron_w within 1.5 % at all nine
+points. tests/cases/regenerate.py writes the broken design files of tests/cases/design and the
+patches of tests/faults that follow the design file, after a new search, and
+tests/cases/layout/edges.py writes the designs at the edges of the search.
 
 On this machine (8 cores, as `nproc` reports), a fresh clone with an empty HOME ran `bash .ci/run`
-at commit 910258e of this release alone on the machine and passed in 1987 s of wall time (33
-minutes, within the 60 that CI allows and over the 25 minutes that this release aimed at).
-pa_core ended in SIGNOFF OPEN with the lock, DRC, LVS, extraction with resistance, the LEF check,
-pout and drain_eff passing, the drain_short and open_strap faults caught, and the halved_switch
-and swapped_divider faults open on the pending list. Its sign-off spent 954 s on the spec rows,
-754 s on the faults, 295 s on extraction and 76 s on DRC, and pytest took 201 s. An earlier run
-at commit c430709, with the DRC and LVS runs of the designs at the edges of the search beside it,
-ended in SIGNOFF FAIL after 2441 s: the halved_switch fault was no longer caught, and its pending
-row came after that run. The commits after 910258e change only the README and the figures of
-the halved_switch row in signoff/pending. Two more clean clones with empty HOMEs then ran `bash
-.ci/run` at commit 018d618, side by side with each other and with other work on the machine, and
-both passed (exit 0, pa_core in SIGNOFF OPEN with the same items open) in 2475 s and 2509 s. With
-the run at 910258e, that makes three clean-clone runs in a row that passed, and no clean-clone run
-has failed since the halved_switch row went onto the pending list.
+at commit 6e0cd85 alone on the machine and passed in 1024 s of wall time (17 minutes, within the
+60 that CI allows and under the 25 minutes that the previous release aimed at). pa_core ended in
+SIGNOFF OPEN with the lock, DRC, LVS, extraction with resistance, the LEF check, pout and drain_eff
+passing, the drain_short and open_strap faults caught, and the halved_switch and swapped_divider
+faults open on the pending list. Its sign-off spent 419 s on the spec rows, 365 s on the faults,
+74 s on extraction and 41 s on DRC, and pytest took 183 s. The smaller core of the committed design
+(1544 devices against 2070) made most of the difference from the previous release's run at commit
+910258e (1987 s, with 954 s on the spec rows and 754 s on the faults). A second fresh clone ran
+`bash .ci/run` at commit dd38a1f, which changes the code's structure and the tests but not the
+design or its layout, alone on the machine, and passed in 917 s (364 s on the spec rows, 324 s on
+the faults, 55 s on extraction, 29 s on DRC and 170 s of pytest) with the same items open. Its
+extracted figures differ from those of the run at 6e0cd85 by at most 0.015 points of drain_eff
+and 0.001 dB of pout, and its imbalance samples lie between 0.093 dB and 0.148 dB. Magic's two
+extractions of the same design are not identical files, and the difference has not been traced.
+
+The previous release's runs: a fresh clone at commit 910258e passed alone on the machine in
+1987 s, and two more at commit 018d618, side by side with each other and with other work on the
+machine, passed in 2475 s and 2509 s, which made three clean-clone runs in a row that passed. With
+the two runs of this release, five clean-clone runs in a row have passed. An
+earlier run at commit c430709 ended in SIGNOFF FAIL after 2441 s, because the halved_switch fault
+was no longer caught and its pending row came after that run.
 
 ### The extracted transient
 
