@@ -15,11 +15,6 @@ ROOT = Path(__file__).parents[1]
 DESIGN = ROOT / "designs" / "sg13g2_1g9.toml"
 
 
-@pytest.fixture(scope="module")
-def design():
-    return load_design(DESIGN)
-
-
 def row(point, **pairs):
     worse = {pair: 1.0 for pair in model.PAIRS}
     worse.update(pairs)
@@ -200,6 +195,8 @@ def runs_folder(path, values, garble=None):
 def test_read_values_from_a_folder_of_runs(tmp_path):
     values = {name: 44.0 + k / 10 for k, name in enumerate(POINT_NAMES)}
     assert faults.read_values(runs_folder(tmp_path / "full", values)) == pytest.approx(values)
+    # the pout row reads the bench's pout_dbm, not a drain_eff figure
+    assert faults.read_values(tmp_path / "full", "pout") == pytest.approx({name: 19.0 for name in POINT_NAMES})
 
 
 def test_read_values_from_runs_refuses_a_missing_run_or_a_garbled_log(tmp_path):

@@ -8,7 +8,6 @@ import numpy as np
 import pytest
 
 from arnica import midsupply, model
-from arnica.design import load_design
 from arnica.errors import ArnicaError
 from arnica.layout.kit import pdk_root
 from arnica.tables import load_point
@@ -16,16 +15,6 @@ from arnica.tables import load_point
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "designs" / "sg13g2_1g9.toml"
 TABLES = ROOT / "data" / "tables"
-
-
-@pytest.fixture(scope="module")
-def design():
-    return load_design(DESIGN)
-
-
-@pytest.fixture(scope="module")
-def devices():
-    return model.Devices(load_point("tt", 27, TABLES))
 
 
 def test_a_chain_outside_the_table_fanout_names_the_file_and_key(design, devices):

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
-import scipy.sparse as sparse
+from jacobian import linear_and_moved
 from scipy.interpolate import RegularGridInterpolator
 
 from arnica import model, pss
@@ -114,15 +114,10 @@ def test_jacobian_of_the_stack_agrees_with_finite_differences(case):
         x[::2, columns["x"]] = -0.05
     if case == "drain below node x":
         x[::2, columns["d"]] = x[::2, columns["x"]] - 0.1
-    s, f = pss.residual(circuit, x)
-    values, pattern = pss._jacobian(circuit, s)
-    solver = pss.LinearSolver(circuit)
-    solver._layout(pattern)
-    matrix = sparse.csc_matrix((values, (solver.rows, solver.cols)), shape=(x.size, x.size))
     step = np.zeros(x.shape)
     step[:, :3] = 1e-7 * rng.standard_normal((64, 3))
-    _, moved = pss.residual(circuit, x + step)
-    assert np.allclose(matrix @ step.ravel(), (moved - f).ravel(), atol=1e-12, rtol=1e-3)
+    linear, moved = linear_and_moved(circuit, x, step)
+    assert np.allclose(linear, moved, atol=1e-12, rtol=1e-3)
 
 
 def test_compiled_tables_match_the_interpolation_of_the_grid_functions():

@@ -4,6 +4,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from jacobian import linear_and_moved
 
 from arnica import extracted, model, netlist, wired, wiring
 from arnica.design import load_design
@@ -12,19 +13,8 @@ from arnica.tables import load_point
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "designs" / "sg13g2_1g9.toml"
-TABLES = ROOT / "data" / "tables"
 LAYOUT_TABLES = ROOT / "data" / "tables_layout"
 WIRING = {key: 0.0 for key in model.WIRING_KEYS}
-
-
-@pytest.fixture(scope="module")
-def design():
-    return load_design(DESIGN)
-
-
-@pytest.fixture(scope="module")
-def devices():
-    return model.Devices(load_point("tt", 27, TABLES))
 
 
 # shared resistance: a pad feeds a line with two taps, pad -1 ohm- a -2 ohm- b, each tap a finger's drain
@@ -219,10 +209,6 @@ def test_low_pass_of_a_sine_against_its_formula():
 
 @pytest.mark.parametrize("case", ["switching", "node x below its source"])
 def test_jacobian_of_the_wired_stack_agrees_with_finite_differences(design, case):
-    from scipy import sparse
-
-    from arnica import pss
-
     lumped = {**WIRING, "r_x_ohm": 0.05, "r_source_ohm": 0.07, "r_cg_ohm": 0.1, "c_x_f": 0.5e-12,
               "c_drain_x_f": 0.3e-12, "c_x_cg_f": 0.1e-12, "c_x_gate_f": 0.05e-12, "c_drain_cg_f": 0.2e-12}
     layout = model.Devices(load_point("tt", 27, LAYOUT_TABLES))
@@ -236,15 +222,10 @@ def test_jacobian_of_the_wired_stack_agrees_with_finite_differences(design, case
         x[:, columns[node]] = rng.uniform(low, high, 64)
     if case == "node x below its source":
         x[::2, columns["x"]] = x[::2, columns["s"]] - 0.05
-    s, f = pss.residual(circuit, x)
-    values, pattern = pss._jacobian(circuit, s)
-    solver = pss.LinearSolver(circuit)
-    solver._layout(pattern)
-    matrix = sparse.csc_matrix((values, (solver.rows, solver.cols)), shape=(x.size, x.size))
     step = 1e-7 * rng.standard_normal(x.shape)
     step[:, columns["i(lp)"]] = 0
-    _, moved = pss.residual(circuit, x + step)
-    assert np.allclose(matrix @ step.ravel(), (moved - f).ravel(), atol=1e-12, rtol=1e-3)
+    linear, moved = linear_and_moved(circuit, x, step)
+    assert np.allclose(linear, moved, atol=1e-12, rtol=1e-3)
 
 
 def test_a_wired_stage_on_the_layout_tables_solves(design):
