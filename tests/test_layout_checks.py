@@ -381,7 +381,7 @@ def test_real_core_guard_rings(core):
     gds, _ = core
     report = checks.ring_report(gds)
     assert report["findings"] == []
-    assert report["groups"] == {"NMOS": 20, "PMOS": 8}
+    assert report["groups"] == {"NMOS": 40, "PMOS": 16}
 
 
 def test_real_core_currents(core):

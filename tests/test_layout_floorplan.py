@@ -7,7 +7,9 @@ import pytest
 from arnica.design import load_design
 from arnica.errors import ArnicaError
 from arnica.layout import checks, kit
+from arnica.layout.build import SPINE_CLEAR
 from arnica.layout.currents import hold_plan, leg_loads
+from arnica.layout.lef import PORTS
 from arnica.layout.rings import PSD_OVER
 from arnica.layout.router import stack_width
 from arnica.spec import load_spec
@@ -47,7 +49,7 @@ def test_guard_rings(drawn):
     _, _, _, gds, _ = drawn
     report = checks.ring_report(gds)
     assert report["findings"] == []
-    assert report["groups"] == {"NMOS": 20, "PMOS": 8}
+    assert report["groups"] == {"NMOS": 40, "PMOS": 16}
 
 
 def test_currents(drawn):
@@ -58,11 +60,15 @@ def test_currents(drawn):
 # the floor plan
 def test_every_plate_and_shunt_drawn(drawn):
     _, design, core, gds, _ = drawn
-    plates = design["hold"]["plates"]
+    plates, driver_plates = design["hold"]["plates"], design["driver_hold"]["plates"]
     shunts = 2 if design["shunt"]["w_um"] > 0 else 0
-    assert region(gds, "MIM").count() == 2 * plates + shunts
+    driver_shunts = 2 if design["driver_shunt"]["w_um"] > 0 else 0
+    assert region(gds, "MIM").count() == 2 * plates + shunts + 2 * driver_plates + driver_shunts
     nets = [net for net, _, _ in core.band.plates]
     assert nets.count("cg_p") == plates and nets.count("cg_n") == plates
+    nets = [net for net, _, _ in core.driver.band.plates]
+    assert nets.count("dcg_p") == driver_plates and nets.count("dcg_n") == driver_plates
+    assert [half for half, _ in core.driver.band.shunts] == (["p", "n"] if driver_shunts else [])
 
 
 def test_plates_lie_over_the_cascode_row_and_mirror(drawn):
@@ -78,12 +84,14 @@ def test_plates_lie_over_the_cascode_row_and_mirror(drawn):
             assert power.x0 <= x and x + w <= power.x1 and y > power.y_collector[1]
 
 
-def test_pads_on_the_axis_in_their_lanes(drawn):
+@pytest.mark.parametrize("stage", ["power", "driver"])
+def test_pads_on_the_axis_in_their_lanes(drawn, stage):
     _, _, core, _, _ = drawn
-    band, power = core.band, core.power
+    stage = core if stage == "power" else core.driver
+    band, power = stage.band, stage.power
     p, n = band.pads["p"], band.pads["n"]
     for pad in (p, n):
-        assert pad[0] + pad[2] == pytest.approx(2 * core.xc, abs=0.011)
+        assert pad[0] + pad[2] == pytest.approx(2 * stage.xc, abs=0.011)
     # the n lane lies next to the cascode row, the p lane above it
     assert n[3] < p[1]
     assert band.y_lanes["n"][0] - power.y1 < 6.0
@@ -92,8 +100,10 @@ def test_pads_on_the_axis_in_their_lanes(drawn):
         assert y1 < pad[1] and pad[3] < y2
 
 
-def test_lanes_reach_both_mirror_gaps_alike(drawn):
+@pytest.mark.parametrize("stage", ["power", "driver"])
+def test_lanes_reach_both_mirror_gaps_alike(drawn, stage):
     _, _, core, _, _ = drawn
+    core = core if stage == "power" else core.driver
     band = core.band
     gl, gr = core.gaps
     assert gl + gr == pytest.approx(2 * core.xc, abs=0.011)
@@ -112,15 +122,18 @@ def test_lanes_reach_both_mirror_gaps_alike(drawn):
     # the n neck on the inner side of a gap is the p descent's mirror image about the gap
     n_neck, p_descent = band.lanes["n"][1], band.lanes["p"][1]
     assert n_neck[0] - gl == pytest.approx(gl - p_descent[2], abs=0.011)
-    assert n_neck[2] - n_neck[0] == pytest.approx(p_descent[2] - p_descent[0], abs=0.011)
+    # unless the n necks of the two gaps meet at the axis
+    if n_neck[2] < core.xc - 1e-6:
+        assert n_neck[2] - n_neck[0] == pytest.approx(p_descent[2] - p_descent[0], abs=0.011)
 
 
 def test_pins_on_the_axis(drawn):
     _, _, core, _, _ = drawn
-    box = core.canvas.top.dbbox()
-    middle = (box.left + box.right) / 2
+    # the axis of the finished cell, which the vcas spine on the left puts off the middle of its box
+    middle = core.axis
     pins = {name: (x1 + x2) / 2 for name, _, (x1, _, x2, _) in core.canvas.pins}
-    for name in ("vss", "vdrv", "vddl", "pwr_p", "pwr_n"):
+    assert sorted(pins) == sorted(PORTS)
+    for name in ("vss", "vdrv", "vddl", "vddl_drv", "drv_hold", "pwr_p", "pwr_n", "drv_p", "drv_n"):
         assert pins[name] == pytest.approx(middle, abs=0.02), name
     # vcas ends on the axis, and the inputs mirror about it
     vcas = next(box for name, _, box in core.canvas.pins if name == "vcas")
@@ -128,8 +141,10 @@ def test_pins_on_the_axis(drawn):
     assert pins["in_p"] + pins["in_n"] == pytest.approx(2 * middle, abs=0.02)
 
 
-def test_gate_routes_of_the_halves_alike(drawn):
+@pytest.mark.parametrize("stage", ["power", "driver"])
+def test_gate_routes_of_the_halves_alike(drawn, stage):
     _, _, core, _, _ = drawn
+    core = core if stage == "power" else core.driver
     power = core.power
     # each half's switch gates leave one from each mirror gap, p on the outer side
     for half in ("p", "n"):
@@ -146,8 +161,10 @@ def test_gate_routes_of_the_halves_alike(drawn):
     assert chain_p.out_x + chain_n.out_x == pytest.approx(2 * core.xc, abs=0.011)
 
 
-def test_ground_sheets_mirror_about_their_gaps(drawn):
+@pytest.mark.parametrize("stage", ["power", "driver"])
+def test_ground_sheets_mirror_about_their_gaps(drawn, stage):
     _, _, core, _, _ = drawn
+    core = core if stage == "power" else core.driver
     for g, sheet in zip(core.gaps, core.vss_sheets):
         assert sheet[0] + sheet[2] == pytest.approx(2 * g, abs=0.011)
         # under 30 um tall, so that it needs no slits
@@ -164,22 +181,69 @@ def test_no_metal_too_wide_without_slits(drawn, metal):
     assert found.sized(-15000).sized(15000).is_empty()
 
 
-def test_nothing_outside_the_power_block_width(drawn):
+def test_nothing_outside_the_widest_part_but_the_vcas_spine(drawn):
     _, _, core, _, _ = drawn
     box = core.canvas.top.dbbox()
-    chains = max(chain.x1 for chain in core.chains.values()) - min(chain.x0 for chain in core.chains.values())
-    # the ring's pSD reaches a little beyond the block's edges
-    assert box.width() <= max(core.power.x1 - core.power.x0, chains) + 2 * PSD_OVER + 1e-6
+    # each stage's parts in its own frame; the driver is drawn about its own axis
+    spans = []
+    for stage in (core, core.driver):
+        shift = core.origin[0] + (stage.dx if stage is core.driver else 0.0)
+        spans += [(stage.power.x0 + shift, stage.power.x1 + shift)]
+        spans += [(chain.x0 + shift, chain.x1 + shift) for chain in stage.chains.values()]
+    left = min(a for a, _ in spans) - PSD_OVER
+    right = max(b for _, b in spans) + PSD_OVER
+    driver = core.driver.band
+    left = min(left, driver.sheet_x[0] + core.driver.dx + core.origin[0])
+    right = max(right, driver.sheet_x[1] + core.driver.dx + core.origin[0])
+    # the spine and its clearance lie left of everything else
+    spine = SPINE_CLEAR + stack_width(2 * core.driver.legs_ma["rc"], ["Metal4"]) / 2 + 0.01
+    assert box.left >= left - spine - 1e-6
+    assert box.right <= right + 1e-6
 
 
-def test_hold_current_returns_in_the_mirror_gaps(drawn):
+@pytest.mark.parametrize("stage", ["power", "driver"])
+def test_hold_current_returns_in_the_mirror_gaps(drawn, stage):
     _, _, core, _, _ = drawn
-    counts, per_plate = core.hold
-    need = stack_width(sum(counts) * per_plate / 2, ["Metal2", "Metal3", "Metal4", "Metal5"])
+    core = core if stage == "power" else core.driver
+    need = stack_width(core.plates_ma / 2, ["Metal2", "Metal3", "Metal4", "Metal5"])
     assert len(core.band.gap_straps) == 2
     for g, (x1, _, x2, _) in zip(core.gaps, core.band.gap_straps):
         assert x2 - x1 >= need - 1e-6
         assert x1 + x2 == pytest.approx(2 * g, abs=0.011)
+
+
+def test_driver_plates_mirror_over_its_lanes(drawn):
+    _, design, core, _, _ = drawn
+    band = core.driver.band
+    w = design["driver_hold"]["w_um"]
+    # A plate whose width is an odd count of grid steps cannot stand exactly about an axis on the
+    # grid: one on the axis is half a step off it, and its image a step from it.
+    step = kit.GRID + 1e-6
+    for net in ("dcg_p", "dcg_n"):
+        placed = {(round(x, 3), round(y, 3)) for n, x, y in band.plates if n == net}
+        unmatched = [(x, y) for x, y in placed
+                     if not any(abs(2 * band.xc - x - w - u) <= step and v == y for u, v in placed)]
+        # the n plates stand about the axis; an odd p plate has no image
+        assert len(unmatched) == (design["driver_hold"]["plates"] % 2 if net == "dcg_p" else 0)
+        for _, y in placed:
+            assert y > band.y_lanes["p"][1]
+    # n in the middle, p outside it, with the dividers between
+    xs = {net: [x for n, x, _ in band.plates if n == net] for net in ("dcg_p", "dcg_n")}
+    inner = max(abs(x + w / 2 - band.xc) for x in xs["dcg_n"]) + w / 2
+    outer = min(abs(x + w / 2 - band.xc) for x in xs["dcg_p"]) - w / 2
+    assert outer - inner > 2 * max(band.legs.widths.values())
+
+
+def test_driver_chain_takes_c1_from_the_power_chain(drawn):
+    _, _, core, _, _ = drawn
+    # each power chain's second column takes c1 from the buffer and passes it on below the chain
+    for half, chain in core.chains.items():
+        assert [column.gate for column in chain.columns if column.leaves] == ["in", "c1"]
+        assert ("c1", half) in core.ends and ("c1", half) in core.driver.ends
+    # the driver chain: the NOR's two columns, c1's outermost, then two inverters
+    for chain in core.driver.chains.values():
+        assert [(column.gate, column.output) for column in chain.columns] == [
+            ("c1", "dc1"), ("drv_hold", "dc1"), ("dc1", "dc2"), ("dc2", "dg")]
 
 
 # plan of the plates and the legs' currents
@@ -220,12 +284,15 @@ def test_leg_current_from_the_largest_voltage(vcas, peak):
 
 def test_odd_bends_and_a_single_plate(tmp_path):
     design = load_design(DESIGNS["small"])
-    design["hold"]["plates"] = 1
-    design["bias"]["rs"]["b"] = 3
+    for stage in ("hold", "driver_hold"):
+        design[stage]["plates"] = 1
+    for bias in ("bias", "driver_bias"):
+        design[bias]["rs"]["b"] = 3
     core, gds, record = draw(design, tmp_path)
     assert checks.check_currents(gds, record) == []
     assert checks.ring_report(gds)["findings"] == []
-    assert region(gds, "MIM").count() == 2
+    shunts = 2 if design["driver_shunt"]["w_um"] > 0 else 0
+    assert region(gds, "MIM").count() == 4 + shunts
 
 
 @pytest.mark.parametrize("margin, fits", [(-0.1, True), (0.1, False)])

@@ -22,16 +22,18 @@ class Legs:
     plates from the pin on the axis, and rs into the ground sheet.
     """
 
-    def __init__(self, band):
+    table = "bias"
+    names = ("rs", "rd", "rc")
+
+    def __init__(self, band, g=None, start=None):
         self.band = band
         self.canvas, self.router, self.record = band.canvas, band.router, band.record
         self.design = band.core.design
         self.legs_ma = band.legs_ma
-        self.g = band.gaps[0]
-        self.names = ("rs", "rd", "rc")
+        self.g = band.gaps[0] if g is None else g
         self.riser = stack_width(sum(self.legs_ma.values()), LOW)
         # the legs keep clear of the ground strap in the gap
-        self.start = snap(band.core.strap_width / 2 + LEG_START)
+        self.start = snap(band.core.strap_width / 2 + LEG_START) if start is None else start
         self.widths = {}
         for name in self.names:
             probe = self.canvas.layout.create_cell("rppd", "SG13_dev", self._params(name))
@@ -43,7 +45,7 @@ class Legs:
         self.holes = []
 
     def _params(self, name):
-        leg = self.design["bias"][name]
+        leg = self.design[self.table][name]
         return {"w": f"{leg['w_um']:.3f}u", "l": f"{leg['l_um']:.3f}u", "b": leg["b"]}
 
     def _x(self, offset, side):
@@ -134,6 +136,7 @@ class Legs:
         for x, y in ends:
             router.segment("vcas", ["Metal4"], (x, y), (x, y_rail), self.legs_ma["rc"])
         router.segment("vcas", ["Metal4"], (min(x for x, _ in ends), y_rail), (band.xc, y_rail), rail_ma)
+        self.rail = (min(x for x, _ in ends), y_rail)
         w = stack_width(rail_ma, ["Metal4"])
         canvas.label("Metal4", "vcas", snap(band.xc - 1.0), snap(y_rail - w / 2), snap(band.xc), snap(y_rail + w / 2))
 

@@ -105,6 +105,42 @@ def loads(design, spec):
     }
 
 
+def driver_loads(design, spec):
+    """RMS currents of the driver stage, mA, in the form of loads().
+
+    The drain current is the model's driver_taps_mw where the design file gives it. Otherwise the
+    driver is taken to draw its share by load conductance, r_low / (r_low + r_high), of taps_mw,
+    as two class-E stages of one form on loads of two resistances do; a driver too narrow for its
+    load draws less.
+    """
+    frequency = spec["frequency_hz"]
+    vdd = spec["supply"]["vdd_max_v"]
+    estimates, load = design["estimates"], design["load"]
+    if "driver_taps_mw" in estimates:
+        drain_dc_ma = estimates["driver_taps_mw"] / vdd / 2
+    else:
+        share = load["r_low_ohm"] / (load["r_low_ohm"] + load["r_high_ohm"])
+        drain_dc_ma = estimates["taps_mw"] / vdd / 2 * share
+    switch_cap = design["driver"]["w_um"] * GATE_CAP["sg13_lv_nmos"]
+    cascode_cap = design["driver_cascode"]["w_um"] * GATE_CAP["sg13_hv_nmos"]
+    return {
+        "drain_dc_ma": drain_dc_ma,
+        "drain_rms_ma": DRAIN_RMS * drain_dc_ma,
+        # the driver chain swings the gate over VDDL
+        "switch_gate_rms_ma": EDGE_RMS * switch_cap * spec["supply"]["vddl_v"] * frequency * 1000,
+        "cascode_gate_rms_ma": 2 * math.pi * frequency * cascode_cap * spec["ratings"]["lv_v"] / (2 * 2 ** 0.5) * 1000,
+        "shunt_rms_ma": 2 * math.pi * frequency * design["driver_shunt"]["c_f"] * estimates["peak_factor"] * vdd
+        / 2 ** 0.5 * 1000,
+    }
+
+
+def driver_leg_loads(design, spec):
+    """RMS current bound of each leg of the driver cascode's divider, mA, as leg_loads() bounds the power stage's."""
+    vdd = spec["supply"]["vdd_max_v"]
+    largest = max(design["estimates"]["peak_factor"] * vdd, spec["supply"]["vcas_v"])
+    return {name: largest / design["driver_bias"][name]["r_ohm"] * 1000 for name in ("rc", "rs")}
+
+
 def leg_loads(design, spec):
     """RMS current bound of each self-bias leg, mA: the largest voltage in the stage across its resistance."""
     vdd = spec["supply"]["vdd_max_v"]

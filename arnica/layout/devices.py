@@ -1,7 +1,10 @@
+import math
+
 import klayout.db as db
 
 from arnica.layout import kit
 from arnica.layout.draw import snap
+from arnica.layout.router import INNER_AREA
 
 # strip metal over each source or drain, um: Metal1 widened so that Via1 fits (V1.c),
 # the upper metals just wider than their vias
@@ -84,7 +87,13 @@ class Group:
             for middle in columns:
                 for metal in metals:
                     half = self.widths[metal] / 2
-                    canvas.box(metal, snap(middle - half), self.bottom, snap(middle - half) + self.widths[metal], self.top)
+                    # Fingers too short for the least area of Metal2 to Metal5 (Mn.d) get strips
+                    # lengthened on the side away from the gate bus, which is clear of it.
+                    y1, y2 = self.bottom, self.top
+                    short = INNER_AREA / self.widths[metal] - self.finger_w
+                    if metal != "Metal1" and short > 0:
+                        y1, y2 = sorted((self.outside("gate", 0), snap(self.outside("other", _up(short)))))
+                    canvas.box(metal, snap(middle - half), y1, snap(middle - half) + self.widths[metal], y2)
                 if len(metals) > 1:
                     strip_cuts(canvas, middle, self.bottom, self.top, metals)
 
@@ -99,6 +108,11 @@ class Group:
                 half = self.widths[metal] / 2
                 canvas.box(metal, snap(middle - half), edge, snap(middle - half) + self.widths[metal], reach)
         return edge
+
+
+def _up(length):
+    """length rounded up to the 5 nm grid."""
+    return math.ceil(length / 0.005 - 1e-6) * 0.005
 
 
 def strip_centres(ng, length, x):

@@ -23,6 +23,24 @@ class Canvas:
         self.layers = {key: self.layout.layer(*value) for key, value in kit.LAYERS.items()}
         self.pins = []
 
+    def part(self, name):
+        """A canvas on a cell of its own in the same layout, to be drawn and then placed by merge()."""
+        part = Canvas.__new__(Canvas)
+        part.layout, part.library, part.layers = self.layout, self.library, self.layers
+        part.top = self.layout.create_cell(name)
+        part.pins = []
+        return part
+
+    def merge(self, part, transform):
+        """Move everything drawn on a part into this canvas's cell, transformed (db.DTrans, um)."""
+        part.top.transform(transform)
+        self.top.move_instances(part.top)
+        self.top.move_shapes(part.top)
+        self.layout.delete_cell(part.top.cell_index())
+        for name, layer, box in part.pins:
+            moved = transform * db.DBox(*box)
+            self.pins.append((name, layer, (moved.left, moved.bottom, moved.right, moved.top)))
+
     def layer(self, name, purpose=0):
         if purpose == 0:
             return self.layers[name]
@@ -134,22 +152,28 @@ def fill_cuts(canvas, cut, region, chunked=True):
     """Cuts on one global grid wherever a whole cut fits in a region (dbu); overlapping fills agree.
 
     chunked leaves lanes free of cuts on a global grid, so that the fill falls into
-    separate arrays at most CHUNK on a side."""
+    separate arrays at most CHUNK on a side. A lane crosses only the parts of the region
+    wider than CHUNK across it."""
     rules = kit.CUT_RULES[cut]
     if chunked:
         pitch = nm(CHUNK[cut] + chunk_gap(cut))
         box = region.bbox()
-        lanes = db.Region()
+        columns, rows = db.Region(), db.Region()
         gap = nm(chunk_gap(cut))
         x = (box.left // pitch) * pitch - gap
         while x < box.right:
-            lanes.insert(db.Box(x, box.bottom, x + gap, box.top))
+            columns.insert(db.Box(x, box.bottom, x + gap, box.top))
             x += pitch
         y = (box.bottom // pitch) * pitch - gap
         while y < box.top:
-            lanes.insert(db.Box(box.left, y, box.right, y + gap))
+            rows.insert(db.Box(box.left, y, box.right, y + gap))
             y += pitch
-        region = region - lanes
+        # A lane along a strip narrower than a chunk can leave it no cuts at all, so it stays
+        # off such strips, which make arrays no wider than a chunk without it.
+        reach = nm(CHUNK[cut]) // 2
+        wide_x = region.sized(-reach, 0, 2).sized(reach, 0, 2)
+        wide_y = region.sized(0, -reach, 2).sized(0, reach, 2)
+        region = region - (columns & wide_x) - (rows & wide_y)
     size, pitch = nm(rules["size"]), nm(rules["size"] + rules["space"])
     name = f"fill_{cut}"
     cell = canvas.layout.cell(name)

@@ -8,7 +8,7 @@ from arnica.layout.bias import Legs
 from arnica.layout.draw import fill_cuts, nm, snap
 from arnica.layout.power import TM1_SPACE, TM2_SPACE, WIDE_SPACE
 from arnica.layout.router import stack_width, via_size
-from arnica.layout.sheets import HOLE_MARGIN, draw_sheet, mbox, region_of, wide_part
+from arnica.layout.sheets import HOLE_MARGIN, HOLE_PITCH, HOLE_WIDTH, WIDEST, draw_sheet, mbox, region_of, wide_part
 
 LOW = ["Metal2", "Metal3"]
 STRAP = ["Metal2", "Metal3", "Metal4"]
@@ -24,6 +24,28 @@ NECK = 28.0             # widest TopMetal2 that needs no slit, for the drain's n
 PAD_MIN = 12.0          # side of an inductor pad
 PAD_MAX = 28.0          # TopMetal2 wider than 30 um needs slits (Slt.c.TM2)
 LANE = 60.0             # height of the p drain lane
+PAD_HOLE = 0.75         # from a pad to the holes beside it, past the lanes' 0.5 um keep-out round it
+
+
+def lane_rows(height, low, high, net):
+    """Rows of holes across a lane of this height whose pad spans low to high from its lower edge:
+    a row on each side of the pad, and from each out to the lane's edge rows a pitch or less apart."""
+    half = HOLE_WIDTH["TopMetal2"] / 2
+    below = snap(low - PAD_HOLE - half)
+    above = snap(high + PAD_HOLE + half)
+    rows = []
+    for row, span, step in ((below, below, -1), (above, height - above, 1)):
+        # a row too near the edge would lose its holes to the margin
+        if span < HOLE_MARGIN + half:
+            continue
+        count = math.ceil(span / HOLE_PITCH)
+        rows += [snap(row + step * k * span / count) for k in range(count)]
+    rows.sort()
+    ends = [-half] + rows + [height + half]
+    if height > WIDEST and max(b - a - 2 * half for a, b in zip(ends, ends[1:])) >= WIDEST:
+        raise ArnicaError(f"{net}: a lane {height:g} um tall has no room for rows of holes beside its pad "
+                          f"that leave no band of {WIDEST:g} um without them (Slt.c.TM2)")
+    return rows
 
 
 class Band:
@@ -41,6 +63,10 @@ class Band:
     the switches' ground bus.
     """
 
+    drain = "pwr"               # the drain's net, its pads and inductor markers
+    lane_floor = 2 * PAD_MIN    # least height of a lane
+    lane_height = LANE
+
     def __init__(self, core):
         self.core = core
         self.canvas, self.router, self.record = core.canvas, core.router, core.record
@@ -50,6 +76,8 @@ class Band:
         self.legs_ma = core.legs_ma
         self.drain_ma = core.loads["drain_rms_ma"]
         self.cgate = core.loads["cascode_gate_rms_ma"] / 2
+        self.sheet_x = (power.x0, power.x1)
+        self.kept = {}
         self.legs = Legs(self)
         self._lanes()
         self._plates()
@@ -65,7 +93,7 @@ class Band:
         self.y_local = snap(power.y1 + 0.5)
         for box in power.collectors.values():
             canvas.box("TopMetal2", box[0], box[3] - 0.5, box[2], self.y_local)
-        self.height = snap(max(2 * PAD_MIN, currents.width_for(half_ma / 2, "TopMetal2"), LANE))
+        self.height = snap(max(self.lane_floor, currents.width_for(half_ma / 2, "TopMetal2"), self.lane_height))
         # The p lane drops to its groups past the n lane's end, which the n lane does not;
         # the n lane is lower by as much as makes the two routes' resistance equal:
         # L / h_n = L / h_p + (h_n + 2 s) / NECK, solved for h_n by a few steps.
@@ -73,7 +101,15 @@ class Band:
         low = self.height
         for _ in range(20):
             low = length / (length / self.height + (low + 2 * TM2_SPACE) / NECK)
-        self.heights = {"p": self.height, "n": snap(max(2 * PAD_MIN, low))}
+        if low < self.lane_floor:
+            # the n lane at its floor; the p lane as much higher as the same equation asks
+            low = self.lane_floor
+            rest = 1 / low - (low + 2 * TM2_SPACE) / (NECK * length)
+            if rest <= 0:
+                raise ArnicaError(f"{self.drain}: the mirror gaps lie too close to the axis for the two drain "
+                                  f"lanes to reach them over equal resistances")
+            self.height = snap(max(self.height, 1 / rest))
+        self.heights = {"p": self.height, "n": snap(max(self.lane_floor, low))}
         self.pad = snap(min(PAD_MAX, max(PAD_MIN, currents.width_for(half_ma, "TopMetal2"))))
         gl, gr = self.gaps
         edge = snap(TM2_SPACE / 2)
@@ -86,10 +122,14 @@ class Band:
         inner = power.columns[2]
         sheet = power.collectors[inner.half, inner.center][0]
         off = snap(max(edge, sheet - gl - self.neck / 2))
+        # n necks that would come closer than the space between them at the axis become one
+        inner = self.neck
+        if gr - gl - 2 * (off + self.neck) < TM2_SPACE:
+            inner = (gr - gl) / 2 - off
         lanes = {
             "n": [(gl + edge, y_n[0], gr - edge, y_n[1])]
-            + [(gl + off, self.y_local - 1.0, gl + off + self.neck, y_n[0] + 1.0),
-               (gr - off - self.neck, self.y_local - 1.0, gr - off, y_n[0] + 1.0)],
+            + [(gl + off, self.y_local - 1.0, gl + off + inner, y_n[0] + 1.0),
+               (gr - off - inner, self.y_local - 1.0, gr - off, y_n[0] + 1.0)],
             "p": [(gl - off - self.neck, y_p[0], gr + off + self.neck, y_p[1])]
             + [(gl - off - self.neck, self.y_local - 1.0, gl - off, y_p[0] + 1.0),
                (gr + off, self.y_local - 1.0, gr + off + self.neck, y_p[0] + 1.0)],
@@ -101,7 +141,7 @@ class Band:
             ym = snap((y1 + y2) / 2)
             self.pads[half] = (snap(self.xc - self.pad / 2), snap(ym - self.pad / 2),
                                snap(self.xc + self.pad / 2), snap(ym + self.pad / 2))
-            net = f"pwr_{half}"
+            net = f"{self.drain}_{half}"
             lane, first, second = self.lanes[half]
             record.wire(net, ["TopMetal2"], (lane[0], y1, self.xc, y2), "x", half_ma / 2)
             record.wire(net, ["TopMetal2"], (self.xc, y1, lane[2], y2), "x", half_ma / 2)
@@ -113,16 +153,16 @@ class Band:
         canvas = self.canvas
         for half in ("n", "p"):
             region = region_of(self.lanes[half])
-            keep = region_of([self.pads[half]] + self.legs.stacks.get(half, [])).sized(nm(0.5))
-            # the rows of holes pass above and below the pad in the middle of the lane
-            height = self.heights[half]
-            rows = [height / 5, height * 4 / 5] if height < 50.0 else [height / 6, height / 2 + 10.0, height * 5 / 6]
-            draw_sheet(canvas, "TopMetal2", region, "x", keep, rows)
+            kept = [self.pads[half]] + self.legs.stacks.get(half, []) + self.kept.get(half, [])
+            keep = region_of(kept).sized(nm(0.5))
             pad = self.pads[half]
-            canvas.label("TopMetal2", f"pwr_{half}", *pad)
+            y1 = self.y_lanes[half][0]
+            rows = lane_rows(self.heights[half], pad[1] - y1, pad[3] - y1, f"{self.drain}_{half}")
+            draw_sheet(canvas, "TopMetal2", region, "x", keep, rows)
+            canvas.label("TopMetal2", f"{self.drain}_{half}", *pad)
             xm, ym = (pad[0] + pad[2]) / 2, (pad[1] + pad[3]) / 2
             canvas.box("TEXT", xm - 2.0, ym - 2.0, xm + 2.0, ym + 2.0)
-            canvas.text("TEXT", f"inductor_pwr_{half}", xm, ym)
+            canvas.text("TEXT", f"inductor_{self.drain}_{half}", xm, ym)
 
     def _plates(self):
         canvas, power = self.canvas, self.power
@@ -220,9 +260,13 @@ class Band:
             left, right = min(a for a, _ in pair), max(b for _, b in pair)
             canvas.box("TopMetal2", left, y1, right, y2)
             record.wire(f"cg_{half}", ["TopMetal2"], (left, y1, right, y2), "x", self.link_ma)
-        # the mirror gaps' ground straps on up to the ground sheet: Metal4-Metal5 from the
-        # ring, Metal2-Metal3 from above the switches
-        power = self.power
+        self._ground_straps()
+        self.draw_lanes()
+
+    def _ground_straps(self):
+        """The mirror gaps' ground straps on up to the ground sheet: Metal4-Metal5 from the
+        ring, Metal2-Metal3 from above the switches."""
+        canvas, power = self.canvas, self.power
         y_top = snap(self.y_lanes["p"][1] + 1.5)
         self.gap_straps = []
         for box in self.core.gap_straps:
@@ -236,7 +280,6 @@ class Band:
             self.record.wire("vss", ["Metal2", "Metal3", "Metal4", "Metal5"], (x1, power.y1, x2, y_top), "y",
                              self.core.plates_ma / 2)
             self.gap_straps.append((x1, low, x2, y_top))
-        self.draw_lanes()
 
     def _sheet(self):
         """The Metal5 ground sheet under the plates, with its straps down both ends of the block."""
@@ -244,7 +287,7 @@ class Band:
         legs_top = self.legs.top
         self.top = snap(max(self.top_plates, legs_top + 0.6))
         y0 = snap(self.y_lanes["p"][1] + 1.0)
-        x_left, x_right = power.x0, power.x1
+        x_left, x_right = self.sheet_x
         sheet = db.Region(mbox((x_left, y0, x_right, self.top)))
         for hole in self.stacks + self.legs.holes:
             sheet -= db.Region(mbox(hole)).sized(nm(WIDE_SPACE))

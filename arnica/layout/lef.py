@@ -6,10 +6,14 @@ from arnica.layout import kit
 PORTS = {
     "in_p": ("INPUT", "SIGNAL"),
     "in_n": ("INPUT", "SIGNAL"),
+    "drv_p": ("INOUT", "SIGNAL"),
+    "drv_n": ("INOUT", "SIGNAL"),
     "pwr_p": ("INOUT", "SIGNAL"),
     "pwr_n": ("INOUT", "SIGNAL"),
+    "drv_hold": ("INPUT", "SIGNAL"),
     "vdrv": ("INOUT", "POWER"),
     "vddl": ("INOUT", "POWER"),
+    "vddl_drv": ("INOUT", "POWER"),
     "vcas": ("INOUT", "POWER"),
     "vss": ("INOUT", "GROUND"),
 }

@@ -18,6 +18,7 @@ COLLECTOR_CUTS = 3.0   # least height of the drain's TopVia1 and TopVia2 over a 
 GROUP_EDGE = 0.2       # strips and buses reach at most this far beyond a group's active area
 LINK_INSET = 0.3       # from a node bus to the cuts of the link between the n groups
 X_IMBALANCE = 0.1      # share of a group's current that may cross between the groups of a half
+AXIS_CLEAR = 2.5       # from the axis to each mirror gap's ground bus
 TM1_SPACE = 1.64       # TopMetal1 of different nets (TM1.b)
 TM1_WIDTH = 1.64       # least TopMetal1 width (TM1.a)
 TM2_SPACE = 5.0        # TopMetal2 of different nets along long runs (TM2.bR)
@@ -27,6 +28,9 @@ GATE_METALS = ["Metal1", "Metal2", "Metal3"]
 CASCODE_GATE = ["Metal1", "Metal2", "Metal3", "Metal4"]
 LOW = ["Metal1", "Metal2", "Metal3"]
 HIGH = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+# the design tables of a stage's switch and cascode, and the names of its nets in the record and labels
+POWER_DEVICES = ("switch", "cascode")
+POWER_NETS = {"gate": "g", "x": "x", "drain": "pwr", "cg": "cg"}
 
 
 @dataclass
@@ -55,17 +59,17 @@ def lateral_current(sources, sinks):
     return worst
 
 
-def strip_widths(design, loads):
+def strip_widths(design, loads, devices=POWER_DEVICES):
     """Width of the switch's and the cascode's drain strips, each as wide as its share of a group's
     current needs; a design whose strips do not fit within the finger pitch is refused."""
     drain_ma = loads["drain_rms_ma"] / 2
     widths = {}
-    for row in ("switch", "cascode"):
-        device = design[row]
+    for row, name in zip(("switch", "cascode"), devices):
+        device = design[name]
         per_strip = drain_ma / (device["ng"] // 4)
         need = stack_width(per_strip, ["Metal2", "Metal3"])
         if need > widest_strip(device["l_um"]):
-            raise ArnicaError(f"{row}: {per_strip:.2f} mA in each strip needs {need:.2f} um of strip, wider than "
+            raise ArnicaError(f"{name}: {per_strip:.2f} mA in each strip needs {need:.2f} um of strip, wider than "
                               f"the {widest_strip(device['l_um']):.2f} um that the finger pitch allows; use more fingers")
         widths[row] = need
     return widths
@@ -95,9 +99,11 @@ class PowerBlock:
     the switch gates of a p and an n group leave through that gap side by side.
     """
 
-    def __init__(self, canvas, record, router, design, loads, x0, y0, vss_height=2.0, bus_ma=0.0, gap_strap=0.0):
+    def __init__(self, canvas, record, router, design, loads, x0, y0, vss_height=2.0, bus_ma=0.0, gap_strap=0.0,
+                 devices=POWER_DEVICES, nets=None):
         self.canvas, self.record, self.router = canvas, record, router
-        switch, cascode = design["switch"], design["cascode"]
+        self.nets = nets or POWER_NETS
+        switch, cascode = (design[name] for name in devices)
         self.ng_switch, self.ng_cascode = switch["ng"] // 2, cascode["ng"] // 2
         self.wf_switch = snap(switch["w_um"] / switch["ng"])
         self.wf_cascode = snap(cascode["w_um"] / cascode["ng"])
@@ -117,8 +123,12 @@ class PowerBlock:
         # clear of the strips and buses at the groups' edges. A narrow switch has narrow escapes,
         # and a gap sized by them alone would put the strap over node x and the cascode gates.
         mirror = max(gap, snap(gap_strap + 2 * (WIDE_SPACE + GROUP_EDGE)))
-        self.gaps = [gap, mirror, gap, mirror, gap]
         width = max(active_width(self.ng_switch, self.l_switch), active_width(self.ng_cascode, self.l_cascode))
+        # the ground buses of the two mirror gaps reach a micron past the switch groups beside the
+        # axis, and must stay AXIS_CLEAR from it; a switch as wide as its column widens the middle gap
+        beside = width - active_width(self.ng_switch, self.l_switch)
+        middle = max(gap, snap(2 * (AXIS_CLEAR + 1.0 + GROUP_EDGE) - beside))
+        self.gaps = [gap, mirror, middle, mirror, gap]
         dummy = max(active_width(2, self.l_switch), active_width(2, self.l_cascode))
 
         self.columns = []
@@ -130,7 +140,7 @@ class PowerBlock:
         self.x0, self.x1 = x0, snap(x + RING_MARGIN + RING_WIDTH)
         self.xc = snap((self.x0 + self.x1) / 2)
 
-        self.strip = strip_widths(design, loads)
+        self.strip = strip_widths(design, loads, devices)
 
         # the node between switch and cascode carries sideways what the two rows' strips do not share
         ws, wc = active_width(self.ng_switch, self.l_switch), active_width(self.ng_cascode, self.l_cascode)
@@ -227,7 +237,7 @@ class PowerBlock:
             for column, x in ((outer, snap(g + side * offset)), (inner, snap(g - side * offset))):
                 left, right = snap(x - width / 2), snap(x - width / 2) + width
                 bus = column.switch.gate_bus
-                net = f"g_{column.half}"
+                net = f"{self.nets['gate']}_{column.half}"
                 for metal in GATE_METALS[1:]:
                     canvas.box(metal, min(bus[0], left), bus[1], max(bus[2], right), bus[3])
                     canvas.box(metal, left, self.y0 - 1.5, right, bus[3])
@@ -260,7 +270,7 @@ class PowerBlock:
         self.reach = snap(self.reach + 1.0)
         self.vss_spans = [(snap(self.mirror_gap(side) - self.reach), snap(self.mirror_gap(side) + self.reach))
                           for side in (-1, 1)]
-        if self.vss_spans[0][1] > self.xc - 2.5:
+        if self.vss_spans[0][1] > self.xc - AXIS_CLEAR:
             raise ArnicaError("the ground buses of the two mirror gaps meet at the axis")
         for a, b in self.vss_spans:
             for metal in ("Metal4", "Metal5"):
@@ -305,7 +315,7 @@ class PowerBlock:
                 canvas.box(metal, left, y1, right, y2)
             canvas.box("Metal5", left, y1, right, y2)
             canvas.via("Metal3", "Metal5", left, y1, right, y2, chunked=True)
-            net = f"x_{column.half}"
+            net = f"{self.nets['x']}_{column.half}"
             per_drain = self.drain_ma / len(s.drains)
             per_source = self.drain_ma / len(c.sources)
             for x in s.drains:
@@ -327,14 +337,14 @@ class PowerBlock:
             canvas.box(metal, a[2] - 0.1, y1, b[0] + 0.1, y2)
         # the link's cuts keep clear of the buses' own, whose grid they would cross
         canvas.via("Metal3", "Metal5", a[2] + LINK_INSET, y1, b[0] - LINK_INSET, y2, chunked=True)
-        record.wire("x_n", metals, (a[2], y1, b[0], y2), "x", imbalance)
+        record.wire(f"{self.nets['x']}_n", metals, (a[2], y1, b[0], y2), "x", imbalance)
         a, b = c[1].x_bus, c[4].x_bus
         ym = snap((y1 + y2) / 2)
         height = self.y_link[1] - self.y_link[0]
         for x in ((a[0] + a[2]) / 2, (b[0] + b[2]) / 2):
-            self.router.via("x_p", "Metal5", "TopMetal1", snap(x), ym, imbalance, height=height)
-        self.router.segment("x_p", ["TopMetal1"], (snap((a[0] + a[2]) / 2), ym), (snap((b[0] + b[2]) / 2), ym),
-                            imbalance, width=height)
+            self.router.via(f"{self.nets['x']}_p", "Metal5", "TopMetal1", snap(x), ym, imbalance, height=height)
+        self.router.segment(f"{self.nets['x']}_p", ["TopMetal1"], (snap((a[0] + a[2]) / 2), ym),
+                            (snap((b[0] + b[2]) / 2), ym), imbalance, width=height)
 
     def _net_labels(self):
         """Each half's node x, switch gate and cascode gate named in the top cell as the schematic's
@@ -343,9 +353,9 @@ class PowerBlock:
         for column in self.columns:
             if column.half == "dummy":
                 continue
-            for layer, net, (x1, y1, x2, y2) in (("Metal5", "x", column.x_bus),
-                                                 ("Metal3", "g", column.switch.gate_bus),
-                                                 ("Metal4", "cg", column.cascode.gate_bus)):
+            for layer, net, (x1, y1, x2, y2) in (("Metal5", self.nets["x"], column.x_bus),
+                                                 ("Metal3", self.nets["gate"], column.switch.gate_bus),
+                                                 ("Metal4", self.nets["cg"], column.cascode.gate_bus)):
                 self.canvas.net_label(layer, f"x{column.half}_{net}", snap((x1 + x2) / 2), snap((y1 + y2) / 2))
 
     def _collectors(self):
@@ -364,7 +374,7 @@ class PowerBlock:
             # then goes on up over the gate bus, which stays on Metal1 to Metal4.
             top = snap(max(c.top, self.drain_bottom + COLLECTOR_CUTS))
             canvas.box("Metal5", left, self.y_cascode, right, top)
-            net = f"pwr_{column.half}"
+            net = f"{self.nets['drain']}_{column.half}"
             cuts = (snap(left), self.drain_bottom, snap(right), top)
             top_stack(canvas, *cuts)
             record.cuts(net, "TopVia1", cuts, self.drain_ma)

@@ -16,7 +16,8 @@ def widest_strip(length):
 
 
 def stage_supply_v(spec, supply):
-    return {"vddl": spec["supply"]["vddl_v"], "vdrv": spec["supply"]["vdd_max_v"]}[supply]
+    return {"vddl": spec["supply"]["vddl_v"], "vddl_drv": spec["supply"]["vddl_v"],
+            "vdrv": spec["supply"]["vdd_max_v"]}[supply]
 
 
 def stage_gate_f(stage):
@@ -40,6 +41,16 @@ def stage_loads(design, spec):
     result = []
     for k, stage in enumerate(stages):
         load_f = stage_gate_f(stages[k + 1]) if k + 1 < len(stages) else switch_gate_f(design["switch"])
+        result.append(stage_load(load_f, stage_supply_v(spec, stage["supply"]), spec["frequency_hz"]))
+    return result
+
+
+def driver_stage_loads(design, spec):
+    """RMS current of each stage of the driver chain, mA: the NOR first, the last driving the driver switch."""
+    stages = design["driver_chain"]
+    result = []
+    for k, stage in enumerate(stages):
+        load_f = stage_gate_f(stages[k + 1]) if k + 1 < len(stages) else switch_gate_f(design["driver"])
         result.append(stage_load(load_f, stage_supply_v(spec, stage["supply"]), spec["frequency_hz"]))
     return result
 
