@@ -12,7 +12,7 @@ from arnica.errors import ArnicaError
 COMMANDS = {
     "paper": ("arnica.paper", "recompute the reference paper's figures"),
     "check": ("arnica.spec", "read a specification file and report what is wrong with it"),
-    "optimise": ("arnica.optimise", "search the power half's sizes on the model, check them in ngspice and write the design file"),
+    "optimise": ("arnica.optimise", "search the sizes of both stages on the model, check them in ngspice and write the design file"),
     "netlist": ("arnica.netlist", "write the core netlist and the load networks from a design file"),
     "layout": ("arnica.layout.build", "draw the core layout from a design file"),
     "check-layout": ("arnica.layout.checks", "check a layout's guard rings and the current in its wires"),
@@ -21,6 +21,7 @@ COMMANDS = {
     "compare": ("arnica.compare", "hold the model against the full bench on the schematic at the compared points"),
     "benchmark": ("arnica.benchmark", "time a model solution against an ngspice transient of the same point"),
     "settle": ("arnica.settle", "hold the full bench's start against a natural-settling run on the schematic"),
+    "sweep": ("arnica.sweep", "run the sweep bench on the schematic, or check its back-off interpolation against a dense sweep"),
     "midsupply": ("arnica.midsupply", "run the mid-supply bench over VDD = vdrv at three corners and judge the power drawn"),
     "grid": ("arnica.grid", "run a coarse ngspice grid over the search variables at ss and 125 C and compare its best point"),
     "extracted": ("arnica.extracted", "report the extracted R and C of the drain, node x and gates of each half"),

@@ -2,7 +2,7 @@ import statistics
 import time
 from pathlib import Path
 
-from arnica import model, verify
+from arnica import convert, model, verify
 from arnica.design import load_design
 from arnica.errors import ArnicaError
 from arnica.tables import load_point
@@ -28,7 +28,7 @@ def measure(design_path, corner, temp, vdd, repeats, out=OUT, tables="data/table
     # solution loads the compiled kernels
     devices = model.Devices(load_point(corner, temp, tables))
     start = time.perf_counter()
-    model.Stage(design, devices, vdd).solve()
+    convert.Converter(design, devices, vdd).solve()
     progress(f"model: a first solution with the kernels loaded took {1e3 * (time.perf_counter() - start):.0f} ms")
 
     rounds = []
@@ -36,7 +36,7 @@ def measure(design_path, corner, temp, vdd, repeats, out=OUT, tables="data/table
         model_s = []
         for _ in range(SOLUTIONS_A_ROUND):
             start = time.perf_counter()
-            result = model.Stage(design, devices, vdd).solve()
+            result = convert.Converter(design, devices, vdd).solve()
             model_s.append(time.perf_counter() - start)
         ngspice_s, figures = verify.time_transient(design, corner, temp, vdd, Path(out) / f"run{k}")
         rounds.append({"model_s": statistics.median(model_s), "ngspice_s": ngspice_s,

@@ -11,20 +11,37 @@ from arnica.spec import load_spec
 
 KIT = "ihp-sg13g2"
 
-# The variables of the search, with their bounds. The load ratio R_high / R_low and the driver
-# primary belong to the stage conversion of the next part of the tool; until then the driver
-# primary keeps the load ratio below and the same reactance over resistance as the power primary.
+# The variables of the search, with their bounds. The driver primary keeps the power primary's
+# reactance over resistance: its inductance is the load ratio times the power primary's.
 VARIABLES = (
     # name, low, high, what it is
     ("switch_um", 300.0, 2000.0, "switch width (um)"),
     ("cascode_um", 600.0, 5000.0, "cascode width (um)"),
-    ("shunt_pf", 0.0, 3.0, "shunt capacitance at each drain (pF)"),
+    # The layout draws no power-stage shunt yet, so the bound keeps it under the smallest plate,
+    # which composes to none.
+    ("shunt_pf", 0.0, 0.03, "shunt capacitance at each drain (pF)"),
     ("r_low_ohm", 5.0, 25.0, "load of each half at the low-impedance primary, which sets the turns ratio (ohm)"),
     ("l_primary_nh", 0.3, 3.0, "primary inductance of each half (nH)"),
     ("cg_v", 1.4, 2.2, "cascode gate at full supply, set by the three-leg network (V)"),
     ("fanout", 3.0, 15.0, "switch width over the last chain stage's NMOS width"),
+    ("load_ratio", 1.0, 8.0, "load of the driver's primary over the power stage's, R_high / R_low"),
+    ("driver_um", 40.0, 600.0, "driver switch width (um)"),
+    # the layout's two driver drain lanes reach their mirror gaps over equal resistances only from 16
+    # cascode fingers of 10 um up
+    ("driver_cascode_um", 160.0, 1200.0, "driver cascode width (um)"),
+    ("driver_shunt_pf", 0.0, 1.5, "shunt capacitance at each driver drain (pF)"),
+    ("driver_cg_v", 1.4, 2.2, "driver cascode gate, set by its divider on VCAS (V)"),
+    ("driver_fanout", 3.0, 21.0, "driver switch width over the driver chain's last NMOS width; with the "
+     "power chain's fanout it sets the delay between the two stages' gates"),
 )
-LOAD_RATIO = 4.0           # R_high / R_low
+# The driver's gate is driven from the shared buffer (the power chain's first stage) by three stages
+# on vddl_drv: a NOR of the buffer's output and drv_hold, then two inverters, each CHAIN_TAPER times the
+# one before as in the chain tables. The NOR's two PMOS are in series, each twice an inverter's PMOS.
+DRIVER_CHAIN_STAGES = 3
+DRIVER_SUPPLY = "vddl_drv"
+# The driver cascode's divider settles in this many cycles with its hold, which is HOLD_OVER_GATE
+# times the driver cascode's gate capacitance.
+DRIVER_SETTLING_CYCLES = 100
 
 # self-bias: rs = 10 rc, so that the swapped divider drops the gate far below its operating point;
 # the network settles in about 100 cycles
@@ -114,14 +131,15 @@ def compose(spec, values, cascode_gate_f_um):
     shunt = _mim(values["shunt_pf"] * 1e-12, allow_none=True)
 
     r_low = round(values["r_low_ohm"], 3)
-    r_high = round(LOAD_RATIO * r_low, 3)
+    ratio = values["load_ratio"]
+    r_high = round(ratio * r_low, 3)
     l_primary = _sig(values["l_primary_nh"] * 1e-9)
     r_load = spec["load"]["resistance_ohm"]
     load = {
         "r_low_ohm": r_low,
         "l_primary_h": l_primary,
         "r_high_ohm": r_high,
-        "l_high_h": _sig(LOAD_RATIO * l_primary),
+        "l_high_h": _sig(ratio * l_primary),
         "n_low": _sig(math.sqrt(r_low / (2 * r_load))),
         "n_high": _sig(math.sqrt(r_high / (2 * r_load))),
         "r_load_ohm": r_load,
@@ -144,8 +162,51 @@ def compose(spec, values, cascode_gate_f_um):
 
     chain = _chain(switch["w_um"] / values["fanout"], switch, spec)
     del omega
-    return {"switch": switch, "cascode": cascode, "chain": chain, "bias": bias, "hold": hold, "shunt": shunt,
-            "load": load}
+    design = {"switch": switch, "cascode": cascode, "chain": chain, "bias": bias, "hold": hold, "shunt": shunt,
+              "load": load}
+    design.update(_driver(spec, values, cascode_gate_f_um))
+    return design
+
+
+def _driver(spec, values, cascode_gate_f_um):
+    """The driver stage of each half: its switch, cascode, divider, hold, shunt and chain."""
+    devices = spec["devices"]
+    vcas = spec["supply"]["vcas_v"]
+    switch = _fingered(values["driver_um"], SWITCH_FINGER_UM, devices["switch"]["l_um"])
+    cascode = _fingered(values["driver_cascode_um"], CASCODE_FINGER_UM, devices["cascode"]["l_um"])
+    shunt = _mim(values["driver_shunt_pf"] * 1e-12, allow_none=True)
+    c_gate = cascode_gate_f_um * cascode["w_um"]
+    hold = _plates(HOLD_OVER_GATE * c_gate)
+    gate = values["driver_cg_v"]
+    if not 0 < gate < vcas:
+        raise ArnicaError(f"variable driver_cg_v: {gate:g} V is not between 0 V and VCAS ({vcas:g} V)")
+    # the divider's Thevenin resistance with the hold and the gate settles in DRIVER_SETTLING_CYCLES
+    r_thevenin = DRIVER_SETTLING_CYCLES / spec["frequency_hz"] / (hold["c_f"] + c_gate)
+    bias = {"rc": _rppd(r_thevenin * vcas / gate), "rs": _rppd(r_thevenin * vcas / (vcas - gate))}
+    chain = _driver_chain(switch["w_um"] / values["driver_fanout"], switch, spec)
+    return {"driver": switch, "driver_cascode": cascode, "driver_chain": chain, "driver_bias": bias,
+            "driver_hold": hold, "driver_shunt": shunt}
+
+
+def _driver_chain(wn_last, switch, spec):
+    """The driver's three stages after the shared buffer, each CHAIN_TAPER times the one before."""
+    models, lengths = _chain_devices(spec)
+    chain = []
+    load_f = switch_gate_f(switch)
+    for k in reversed(range(DRIVER_CHAIN_STAGES)):
+        wn = max(CHAIN_FINGER_MIN_UM, wn_last / CHAIN_TAPER ** (DRIVER_CHAIN_STAGES - 1 - k))
+        # the NOR's series PMOS are each twice as wide as an inverter's, for the same pull-up
+        wp = CHAIN_P_OVER_N * wn * (2 if k == 0 else 1)
+        load = stage_load(load_f, stage_supply_v(spec, DRIVER_SUPPLY), spec["frequency_hz"])
+        n_w, n_ng = _narrow_fingers(wn)
+        if k == DRIVER_CHAIN_STAGES - 1:
+            p_w, p_ng = _chain_device(wp, load, models[1], lengths[1], f"driver_chain[{k + 1}].wp_um")
+        else:
+            p_w, p_ng = _narrow_fingers(wp)
+        stage = {"wn_um": n_w, "ng_n": n_ng, "wp_um": p_w, "ng_p": p_ng, "supply": DRIVER_SUPPLY}
+        chain.insert(0, stage)
+        load_f = stage_gate_f(stage)
+    return chain
 
 
 def gate_voltage(resistors, vdd, vcas, swapped=False):
@@ -328,9 +389,23 @@ FIELDS = {
                   "cg_swapped_v", "taps_mw"),
     "search": ("seed", "generations", "population", "solutions"),
 }
+# the tables and estimates of the driver stage, which the design files of the power half alone lack
+FIELDS_DRIVER = {
+    "driver": ("w_um", "l_um", "ng"),
+    "driver_cascode": ("w_um", "l_um", "ng"),
+    "driver_hold": ("w_um", "l_um", "plates", "c_f"),
+    "driver_shunt": ("w_um", "l_um", "c_f"),
+    "sweep": tuple(f"{corner}_{'m' if temp < 0 else ''}{abs(temp)}_{mode}_{side}_v"
+                   for corner in ("tt", "ss", "ff") for temp in (-40, 27, 125)
+                   for mode in ("auto", "reference") for side in ("low", "high")),
+}
+DRIVER_TABLES = ("driver", "driver_cascode", "driver_hold", "driver_shunt", "sweep")
+DRIVER_ESTIMATES = ("driver_taps_mw", "least_range_db", "least_backoff_gain", "driver_lead_ps")
+DRIVER_VARIABLES = ("load_ratio", "driver_um", "driver_cascode_um", "driver_shunt_pf", "driver_cg_v", "driver_fanout")
 LEG_FIELDS = ("w_um", "l_um", "b", "r_ohm")
 STAGE_FIELDS = ("wn_um", "ng_n", "wp_um", "ng_p", "supply")
 LEGS = ("rd", "rc", "rs")
+DRIVER_LEGS = ("rc", "rs")
 INTEGERS = {"ng", "b", "ng_n", "ng_p", "plates", "seed", "generations", "population", "solutions"}
 
 def design_text(design, spec_path, command):
@@ -342,7 +417,13 @@ def design_text(design, spec_path, command):
         lines += ["", "[[chain]]"] + [f"{key} = {_toml(stage[key])}" for key in STAGE_FIELDS]
     for leg in LEGS:
         lines += _table(f"bias.{leg}", design["bias"][leg])
-    for table in ("hold", "shunt", "load", "estimates"):
+    for table in ("hold", "shunt", "driver", "driver_cascode"):
+        lines += _table(table, design[table])
+    for stage in design["driver_chain"]:
+        lines += ["", "[[driver_chain]]"] + [f"{key} = {_toml(stage[key])}" for key in STAGE_FIELDS]
+    for leg in DRIVER_LEGS:
+        lines += _table(f"driver_bias.{leg}", design["driver_bias"][leg])
+    for table in ("driver_hold", "driver_shunt", "load", "sweep", "estimates"):
         lines += _table(table, design[table])
     lines += _table("search", {key: value for key, value in design["search"].items() if key != "variables"})
     lines += _table("search.variables", design["search"]["variables"])
@@ -368,25 +449,74 @@ def _toml(value):
     return repr(value)
 
 
-def load_design(path):
-    """The design file, checked against the schema; a fault names its key and nothing is returned."""
+def load_design(path, power_only=False):
+    """The design file, checked against the schema; a fault names its key and nothing is returned.
+
+    power_only reads a design file of the power half alone, as the previous releases wrote them (the
+    references of the wiring file); it must then hold no driver stage.
+    """
     path = Path(path)
     design = read_toml(path, "design")
+    if power_only and "driver" in design:
+        raise ArnicaError(f"{path}: driver: a design file of the power half alone holds no driver stage")
 
+    fields_of = dict(FIELDS)
+    if not power_only:
+        fields_of.update({table: FIELDS_DRIVER[table] for table in DRIVER_TABLES})
+        fields_of["estimates"] = FIELDS["estimates"] + DRIVER_ESTIMATES
     for key in ("spec", "method"):
         _need(path, design, key, str)
-    for table, fields in FIELDS.items():
+    for table, fields in fields_of.items():
         _need(path, design, table, dict)
         for field in fields:
             _need(path, design[table], field, int if field in INTEGERS else float, f"{table}.")
     _need(path, design["search"], "variables", dict, "search.")
     for name, _, _, _ in VARIABLES:
+        if power_only and name in DRIVER_VARIABLES:
+            continue
         _need(path, design["search"]["variables"], name, float, "search.variables.")
-    _need(path, design, "bias", dict)
-    for leg in LEGS:
-        _need(path, design["bias"], leg, dict, "bias.")
-        for field in LEG_FIELDS:
-            _need(path, design["bias"][leg], field, int if field in INTEGERS else float, f"bias.{leg}.")
+    _check_power_sizes(path, design)
+    if power_only:
+        return design
+    for bias, legs in (("driver_bias", DRIVER_LEGS),):
+        _need(path, design, bias, dict)
+        for leg in legs:
+            _need(path, design[bias], leg, dict, f"{bias}.")
+            for field in LEG_FIELDS:
+                _need(path, design[bias][leg], field, int if field in INTEGERS else float, f"{bias}.{leg}.")
+    _need(path, design, "driver_chain", list)
+    if len(design["driver_chain"]) != DRIVER_CHAIN_STAGES:
+        raise ArnicaError(f"{path}: driver_chain: {len(design['driver_chain'])} stages; the driver chain has "
+                          f"{DRIVER_CHAIN_STAGES} after the shared buffer, so that the driver's gate is in phase "
+                          "with the input")
+    for k, stage in enumerate(design["driver_chain"], 1):
+        if not isinstance(stage, dict):
+            raise ArnicaError(f"{path}: driver_chain: stage {k} is not a table")
+        for field in STAGE_FIELDS:
+            _need(path, stage, field, str if field == "supply" else int if field in INTEGERS else float,
+                  f"driver_chain[{k}].")
+        if stage["supply"] != DRIVER_SUPPLY:
+            raise ArnicaError(f"{path}: driver_chain[{k}].supply: {stage['supply']!r}; the driver chain runs on "
+                              f"{DRIVER_SUPPLY}, its own pin")
+
+    _check_sizes(path, design, ("driver", "driver_cascode"), ("driver_chain",), (("driver_bias", DRIVER_LEGS),),
+                 ("driver_hold", "driver_shunt"))
+    return design
+
+
+def load_either_design(path):
+    """A design file of both stages, or of the power half alone as the previous releases wrote them."""
+    return load_design(path, power_only="driver" not in read_toml(Path(path), "design"))
+
+
+def _check_power_sizes(path, design):
+    """The power half's bias, chain and sizes."""
+    for bias, legs in (("bias", LEGS),):
+        _need(path, design, bias, dict)
+        for leg in legs:
+            _need(path, design[bias], leg, dict, f"{bias}.")
+            for field in LEG_FIELDS:
+                _need(path, design[bias][leg], field, int if field in INTEGERS else float, f"{bias}.{leg}.")
     _need(path, design, "chain", list)
     if not design["chain"] or len(design["chain"]) % 2:
         raise ArnicaError(f"{path}: chain: {len(design['chain'])} stages; the chain needs an even number, "
@@ -405,8 +535,7 @@ def load_design(path):
             raise ArnicaError(f"{path}: chain[{k}].supply: {stage['supply']!r}; only the last stage runs on vdrv, "
                               "every other one on vddl")
 
-    _check_sizes(path, design)
-    return design
+    _check_sizes(path, design, ("switch", "cascode"), ("chain",), (("bias", LEGS),), ("hold", "shunt"))
 
 
 def _need(path, table, key, kind, prefix=""):
@@ -422,7 +551,8 @@ def _need(path, table, key, kind, prefix=""):
         raise ArnicaError(f"{path}: {prefix}{key}: expected {names[kind]}, found {value!r}")
 
 
-def _check_sizes(path, design):
+def _check_sizes(path, design, devices, chains, biases, plates):
+    """Grid, fingers and ranges of one stage's devices, chain stages, rppd legs and cap_cmim plates."""
     def fail(key, text):
         raise ArnicaError(f"{path}: {key}: {text}")
 
@@ -439,34 +569,38 @@ def _check_sizes(path, design):
         if finger < least - 1e-9 or abs(finger / 0.01 - round(finger / 0.01)) > 1e-6:
             fail(key, f"finger width {finger:g} um is not a multiple of 0.01 um of at least {least:g} um")
 
-    _refuse_short_cascode(design["cascode"]["l_um"], f"{path}: cascode.l_um")
-    for name in ("switch", "cascode"):
+    _refuse_short_cascode(design[devices[1]]["l_um"], f"{path}: {devices[1]}.l_um")
+    for name in devices:
         device = design[name]
         on_grid(f"{name}.w_um", device["w_um"])
         on_grid(f"{name}.l_um", device["l_um"])
         fingers(f"{name}.w_um", device["w_um"], device["ng"], 1.0)
         if device["ng"] % 4:
             fail(f"{name}.ng", f"{device['ng']} is not divisible by 4")
-    for k, stage in enumerate(design["chain"], 1):
-        for w, ng in (("wn_um", "ng_n"), ("wp_um", "ng_p")):
-            on_grid(f"chain[{k}].{w}", stage[w])
-            fingers(f"chain[{k}].{w}", stage[w], stage[ng], CHAIN_FINGER_MIN_UM)
-    for leg in LEGS:
-        values = design["bias"][leg]
-        on_grid(f"bias.{leg}.w_um", values["w_um"])
-        on_grid(f"bias.{leg}.l_um", values["l_um"])
-        low, high = RPPD_WIDTH_RANGE_UM
-        if not low <= values["w_um"] <= high:
-            fail(f"bias.{leg}.w_um", f"{values['w_um']:g} um is outside {low:g} um to {high:g} um")
-        if values["l_um"] > RPPD_SEGMENT_MAX_UM:
-            fail(f"bias.{leg}.l_um", f"{values['l_um']:g} um is longer than the {RPPD_SEGMENT_MAX_UM:g} um of one segment")
-        if values["b"] < 0:
-            fail(f"bias.{leg}.b", f"must not be negative, found {values['b']}")
-    if design["hold"]["plates"] < 1:
-        fail("hold.plates", f"needs at least one plate, found {design['hold']['plates']}")
-    for name in ("hold", "shunt"):
+    for chain in chains:
+        for k, stage in enumerate(design[chain], 1):
+            for w, ng in (("wn_um", "ng_n"), ("wp_um", "ng_p")):
+                on_grid(f"{chain}[{k}].{w}", stage[w])
+                fingers(f"{chain}[{k}].{w}", stage[w], stage[ng], CHAIN_FINGER_MIN_UM)
+    for bias, legs in biases:
+        for leg in legs:
+            values = design[bias][leg]
+            key = f"{bias}.{leg}"
+            on_grid(f"{key}.w_um", values["w_um"])
+            on_grid(f"{key}.l_um", values["l_um"])
+            low, high = RPPD_WIDTH_RANGE_UM
+            if not low <= values["w_um"] <= high:
+                fail(f"{key}.w_um", f"{values['w_um']:g} um is outside {low:g} um to {high:g} um")
+            if values["l_um"] > RPPD_SEGMENT_MAX_UM:
+                fail(f"{key}.l_um", f"{values['l_um']:g} um is longer than the {RPPD_SEGMENT_MAX_UM:g} um of one segment")
+            if values["b"] < 0:
+                fail(f"{key}.b", f"must not be negative, found {values['b']}")
+    hold, shunt = plates
+    if design[hold]["plates"] < 1:
+        fail(f"{hold}.plates", f"needs at least one plate, found {design[hold]['plates']}")
+    for name in plates:
         w, l = design[name]["w_um"], design[name]["l_um"]
-        if name == "shunt" and w == 0:
+        if name == shunt and w == 0:
             continue
         low, high = CMIM_SIDE_RANGE_UM
         for key, side in (("w_um", w), ("l_um", l)):

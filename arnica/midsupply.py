@@ -62,7 +62,7 @@ def read_figures(text, names=FIGURES):
 
 
 def half_drawn_mw(figures, half):
-    """DC power that one half draws from VDD: its own tap and half of the shared vdrv pin."""
+    """DC power that one half draws from VDD: its own taps (power and driver primaries) and half of the shared vdrv pin."""
     return figures[f"tap_{half}_mw"] + figures["vdrv_mw"] / 2
 
 

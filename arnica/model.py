@@ -391,7 +391,13 @@ def solve_nominal(circuit, vdd, r_load):
 
 
 def solve_point(design, tables, vdd, vdrv=None, points=POINTS_PER_PERIOD, fixed_gate=False):
-    return Stage(design, Devices(tables), vdd, vdrv, points, fixed_gate).solve()
+    """Both stages of a half on the shared transformer; the power stage alone with fixed_gate or for a
+    design of the power half alone."""
+    if fixed_gate or "driver" not in design:
+        return Stage(design, Devices(tables), vdd, vdrv, points, fixed_gate).solve()
+    from arnica.convert import Converter
+
+    return Converter(design, Devices(tables), vdd, vdrv, points).solve()
 
 
 def stack_pairs(gate, x, cascode_gate, drain):

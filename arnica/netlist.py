@@ -2,11 +2,17 @@ import math
 import re
 from pathlib import Path
 
+from arnica.corners import CORNERS, POINTS, point_name
 from arnica.design import load_design, replace_file, shown_path
+from arnica.errors import ArnicaError
+from arnica.layout.kit import pdk_root
 
 CELL = Path("cells/pa_core.spice")
+HALF_PORTS = "in pwr drv vdrv vddl vddl_drv drv_hold vcas vss"
+CORE_PORTS = "in_p in_n pwr_p pwr_n drv_p drv_n vdrv vddl vddl_drv drv_hold vcas vss"
 LOAD = Path("benches/include/load_network.spice")
 FIXED = Path("benches/include/load_network_fixed.spice")
+SWEEP = Path("benches/include/sweep_points.spice")
 
 # A MOS instance line of the kit's devices. The kit's MOS cards add an estimate of the layout's
 # overlap capacitance unless pre_layout = 0, which Magic's extraction writes on every device.
@@ -41,9 +47,9 @@ def cell_text(design, header, wiring=None):
     source = node("s", "r_source_ohm") or "vss"
     bias = node("cgb", "r_cg_ohm") or "cg"
 
-    lines = header + ["", ".subckt pa_power_half in pwr vdrv vddl vcas vss"]
+    lines = header + ["", f".subckt pa_half {HALF_PORTS}"]
 
-    # tapered chain, input side first
+    # tapered chain, input side first; its first stage is the shared phase buffer of both chains
     stages = design["chain"]
     for k, stage in enumerate(stages, 1):
         source_in = "in" if k == 1 else f"c{k - 1}"
@@ -71,16 +77,49 @@ def cell_text(design, header, wiring=None):
         lines.append(f"xchold{k} {bias} vss cap_cmim w={_um(hold['w_um'])} l={_um(hold['l_um'])}")
     if shunt["w_um"] > 0:
         lines.append(f"xcsh {drain} vss cap_cmim w={_um(shunt['w_um'])} l={_um(shunt['l_um'])}")
+    if "driver" in design:
+        lines += _driver_lines(design)
     if wiring:
         lines += _wiring_lines(w, chain_out, drain, x_cascode, source, bias)
         # with the layout's own wiring the devices are taken as the extraction takes them
         lines = as_extracted(lines)
     lines += [".ends", "",
-              ".subckt pa_core in_p in_n pwr_p pwr_n vdrv vddl vcas vss",
-              "xp in_p pwr_p vdrv vddl vcas vss pa_power_half",
-              "xn in_n pwr_n vdrv vddl vcas vss pa_power_half",
+              f".subckt pa_core {CORE_PORTS}",
+              "xp in_p pwr_p drv_p vdrv vddl vddl_drv drv_hold vcas vss pa_half",
+              "xn in_n pwr_n drv_n vdrv vddl vddl_drv drv_hold vcas vss pa_half",
               ".ends"]
     return "\n".join(lines) + "\n"
+
+
+def _driver_lines(design):
+    """The driver stage: its chain from the shared buffer (c1) on vddl_drv, its switch and cascode, the
+    cascode's divider on VCAS with its hold, and its shunt capacitor at the drain (drv)."""
+    lines = ["* driver chain on vddl_drv: a NOR of the buffer's output and drv_hold, then two inverters"]
+    stages = design["driver_chain"]
+    for k, stage in enumerate(stages, 1):
+        out = "dg" if k == len(stages) else f"dc{k}"
+        n = f"sg13_lv_nmos w={_um(stage['wn_um'])} l=0.13u ng={stage['ng_n']}"
+        p = f"sg13_lv_pmos w={_um(stage['wp_um'])} l=0.13u ng={stage['ng_p']}"
+        if k == 1:
+            # drv_hold high pulls the NOR low, which holds the driver's gate low; its PMOS sits next to
+            # vddl_drv, so that the held chain draws only leakage there
+            lines += [f"xmdn{k}a {out} c1 vss vss {n}", f"xmdn{k}b {out} drv_hold vss vss {n}",
+                      f"xmdp{k}a dn{k} drv_hold vddl_drv vddl_drv {p}", f"xmdp{k}b {out} c1 dn{k} vddl_drv {p}"]
+        else:
+            source_in = f"dc{k - 1}"
+            lines += [f"xmdn{k} {out} {source_in} vss vss {n}", f"xmdp{k} {out} {source_in} vddl_drv vddl_drv {p}"]
+    switch, cascode = design["driver"], design["driver_cascode"]
+    lines.append(f"xmdsw dx dg vss vss sg13_lv_nmos w={_um(switch['w_um'])} l={_um(switch['l_um'])} ng={switch['ng']}")
+    lines.append(f"xmdcas drv dcg dx vss sg13_hv_nmos {_fingers(cascode)}")
+    for name, plus, minus in (("rdc", "vcas", "dcg"), ("rds", "dcg", "vss")):
+        leg = design["driver_bias"]["rc" if name == "rdc" else "rs"]
+        lines.append(f"x{name} {plus} {minus} vss rppd w={_um(leg['w_um'])} l={_um(leg['l_um'])} b={leg['b']}")
+    hold, shunt = design["driver_hold"], design["driver_shunt"]
+    for k in range(1, hold["plates"] + 1):
+        lines.append(f"xcdhold{k} dcg vss cap_cmim w={_um(hold['w_um'])} l={_um(hold['l_um'])}")
+    if shunt["w_um"] > 0:
+        lines.append(f"xcdsh drv vss cap_cmim w={_um(shunt['w_um'])} l={_um(shunt['l_um'])}")
+    return lines
 
 
 def _wiring_lines(w, chain_out, drain, x_cascode, source, bias):
@@ -154,6 +193,43 @@ def load_text(design, header, fixed):
     return "\n".join(lines) + "\n"
 
 
+def corner_codes(kit):
+    """The kit's sg13g2_lv_nmos_ctl in the MOS section of each corner, by which the sweep bench knows its corner."""
+    path = Path(kit) / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
+    try:
+        text = path.read_text(errors="replace")
+    except OSError as error:
+        raise ArnicaError(f"{path}: cannot read the kit's MOS corners ({error.strerror})") from None
+    codes = {}
+    for corner, sections in CORNERS.items():
+        section = sections["cornerMOSlv.lib"]
+        match = re.search(rf"(?ims)^\.lib\s+{section}\s*$(.*?)^\.endl", text)
+        value = match and re.search(r"(?im)^\s*\.param\s+sg13g2_lv_nmos_ctl\s*=\s*(\S+)", match.group(1))
+        if not value:
+            raise ArnicaError(f"{path}: section {section} sets no sg13g2_lv_nmos_ctl")
+        codes[corner] = float(value.group(1))
+    if len(set(codes.values())) < len(codes):
+        raise ArnicaError(f"{path}: two corners share sg13g2_lv_nmos_ctl, so the sweep bench cannot tell them apart")
+    return codes
+
+
+def sweep_text(design, header, kit=None):
+    """The supplies that bracket the back-off point of each mode at each point, with the kit's code of each
+    corner and its temperature, from the design file's [sweep] table."""
+    codes = corner_codes(kit or pdk_root())
+    sweep = design["sweep"]
+    lines = header + [
+        "* supplies that bracket the point 10 dB below full power at each of the nine points: the model's supply for",
+        "* it at that point, widened either side (the design file's [sweep] table); the bench finds its point by",
+        "* the kit's sg13g2_lv_nmos_ctl of the corner and by the temperature"]
+    for k, (corner, temp) in enumerate(POINTS, 1):
+        name = point_name(corner, temp)
+        values = " ".join(f"{mode}_{side}{k}={sweep[f'{name}_{mode}_{side}_v']:.4g}"
+                          for mode in ("auto", "reference") for side in ("low", "high"))
+        lines.append(f".csparam code{k}={codes[corner]:g} temp{k}={temp:g} {values}")
+    return "\n".join(lines) + "\n"
+
+
 def write_all(design_path, root="."):
     design = load_design(design_path)
     shown = shown_path(design_path, root)
@@ -162,6 +238,7 @@ def write_all(design_path, root="."):
         CELL: cell_text(design, header),
         LOAD: load_text(design, header, fixed=False),
         FIXED: load_text(design, header, fixed=True),
+        SWEEP: sweep_text(design, header),
     }
     written = []
     for relative, text in texts.items():

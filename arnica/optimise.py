@@ -1,24 +1,28 @@
-"""The seeded global search over the power half's sizes on the class-E model, and its check in ngspice.
+"""The seeded global search over the sizes of both stages on the class-E model, and its check in ngspice.
 
-The search maximises the least drain efficiency of the nine points at full supply. Every candidate is
-solved at the nine points and at each supply of SWEEP_V; a candidate that breaks a constraint, or whose
-model fails at any of those solutions, ranks below every candidate that breaks none.
+Every candidate is solved with both stages on the shared transformer at the nine points and at each
+supply of SWEEP_V, and its range and back-off gain are found at the nine points. A candidate that
+breaks a constraint, or whose model fails at any of those solutions, ranks below every candidate that
+breaks none. Among the others, those that reach the range and back-off targets at every point rank by
+their least drain efficiency at full supply; the rest rank below them by how far they fall short.
 """
 import csv
 import math
 import multiprocessing
 import os
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 from scipy.optimize import differential_evolution
 
 from arnica import design as sizing
-from arnica import model, verify, wiring
+from arnica import convert, model, verify, wiring
 from arnica.compare import DRAIN_EFF_POINTS, DRAIN_PEAK_PCT, POUT_DB, read_tolerance
 from arnica.corners import POINTS, point_name
 from arnica.errors import ArnicaError
+from arnica.layout.build import check_drawable, check_shapes
 from arnica.spec import load_spec
 from arnica.tables import LAYOUT_FOLDER, load_point
 
@@ -33,6 +37,22 @@ POUT_MARGIN_DB = 1.3
 # A candidate that breaks a constraint ranks by this plus its violations, above (worse than) the
 # energy of any candidate that breaks none, which is its least drain efficiency with the sign turned.
 INFEASIBLE = 1000.0
+# the violation that a candidate counts when the layout generator cannot draw it
+DRAWN = 1.0
+# The targets of the stage conversion at every point. A candidate that meets the constraints but falls
+# short of them ranks by SHORT plus its shortfall, between the feasible ones that meet them and the
+# infeasible ones.
+RANGE_TARGET_DB = 20.0
+GAIN_TARGET = 2.0
+SHORT = 100.0
+# Least drain efficiency at full supply that a candidate must keep at every point, over the
+# specification's limit: the model with wiring was held within 1 point of the extracted core.
+DRAIN_EFF_MARGIN = 1.5
+# The sweep bench brackets each back-off point by the model's supply for it at the same point, this
+# share either side. On the schematic at the nine points the model's supply lay 0.4 % to 1.4 % over
+# the bench's in auto mode, where the power falls steeply with the supply and a wide bracket misreads
+# the efficiency, and 4.6 % to 10.9 % over it in the reference, whose efficiency is smooth in the power.
+BRACKET = {"auto": 0.04, "reference": 0.15}
 FAILED = 10.0            # the violation that one failed model solution counts
 OUT = Path("build/optimise")
 
@@ -59,8 +79,14 @@ class Problem:
     """
 
     def __init__(self, spec, tables_dir="data/tables", tolerance=None, sweep=SWEEP_V, wiring_path=None,
-                 layout_dir=LAYOUT_FOLDER):
+                 layout_dir=LAYOUT_FOLDER, fixed=None):
         self.spec = spec
+        # variables held at given values; the search runs over the others
+        self.fixed = dict(fixed or {})
+        unknown = sorted(set(self.fixed) - {name for name, _, _, _ in sizing.VARIABLES})
+        if unknown:
+            raise ArnicaError(f"fixed variables: {', '.join(unknown)}: not variables of the search")
+        self.free = [name for name, _, _, _ in sizing.VARIABLES if name not in self.fixed]
         self.vdd = spec["supply"]["vdd_max_v"]
         if not math.isclose(max(sweep), self.vdd) or min(sweep) < spec["supply"]["vdd_min_v"] - 1e-9:
             raise ArnicaError(f"the sweep {sweep} must end at supply.vdd_max_v ({self.vdd:g} V) and stay above "
@@ -81,16 +107,40 @@ class Problem:
         self.ratings = spec["ratings"]
         self.peak_factor = spec["target"]["peak_factor_max"]
         self.drive_max_pct = spec["target"]["drive_max_pct"]
+        self.drain_eff_min = spec["target"]["drain_eff_min_pct"] + DRAIN_EFF_MARGIN
+
+    def bounds(self):
+        return [(low, high) for name, low, high, _ in sizing.VARIABLES if name not in self.fixed]
+
+    def values(self, x):
+        """Every variable, the free ones from x in the order of VARIABLES and the fixed ones as held."""
+        x = [float(v) for v in x]
+        if len(x) != len(self.free):
+            raise ArnicaError(f"{len(x)} values for the {len(self.free)} free variables of the search")
+        return {**self.fixed, **dict(zip(self.free, x))}
 
     def design(self, x):
-        return sizing.compose(self.spec, sizing.named(x), self.gate_f_um)
+        return sizing.compose(self.spec, self.values(x), self.gate_f_um)
 
     def lumped(self, design):
         """The design's lumped wiring of one half, or None without a wiring file."""
         return wiring.lumped(self.wiring, design) if self.wiring else None
 
     def solve(self, design, point, vdd):
-        return model.Stage(design, self.devices[point], vdd, wiring=self.lumped(design)).solve()
+        return convert.Converter(design, self.devices[point], vdd, wiring=self.lumped(design)).solve()
+
+    def sweep_point(self, design, point):
+        return convert.sweep_point(design, self.devices[point], self.vdd, min(self.sweep), wiring=self.lumped(design))
+
+    def drawable(self, design, rows):
+        """The layout's refusal of a candidate whose wires cannot carry its currents, as a broken constraint;
+        the currents come from the solutions at full supply, as the design file's estimates give them."""
+        drawn = dict(design, estimates=current_estimates(rows))
+        try:
+            check_drawable(drawn, self.spec)
+        except ArnicaError as error:
+            return [("drawable", str(error), -DRAWN)]
+        return []
 
     def margins(self, result, where):
         """(name, where, margin) of every constraint on one solution; a negative margin breaks it."""
@@ -99,24 +149,33 @@ class Problem:
         if math.isclose(vdd, self.vdd):
             found.append(("pout", where, result["pout_dbm"] - self.pout_min))
             # the drive's share of the load power, as a fraction
-            found.append(("drive", where, (self.drive_max_pct - 100 * result["drive_mw"] / result["pout_mw"]) / 100))
+            drive = result["drive_mw"] + result.get("driver_drive_mw", 0.0)
+            found.append(("drive", where, (self.drive_max_pct - 100 * drive / result["pout_mw"]) / 100))
+            found.append(("drain_eff", where, (result["drain_eff_pct"] - self.drain_eff_min) / 100))
         for pair, peak in result["pairs_v"].items():
             found.append((pair, where, self.ratings[RATED[pair]] - self.tolerance[pair] - peak))
+        for pair, peak in result.get("driver_pairs_v", {}).items():
+            found.append(("driver_" + pair, where, self.ratings[RATED[pair]] - self.tolerance[pair] - peak))
         found.append(("drain_peak", where, self.peak_factor * vdd - result["drain_peak_v"]))
-        mim = max(result["drain_peak_v"], float(np.max(result["waves"]["cg_v"])))
+        if "driver_peak_v" in result:
+            found.append(("driver_peak", where, self.peak_factor * vdd - result["driver_peak_v"]))
+        mim = max(result["drain_peak_v"], result.get("driver_peak_v", 0.0), float(np.max(result["waves"]["cg_v"])))
         found.append(("mim", where, self.ratings["mim_v"] - mim))
         return found
 
     def assess(self, x):
         """The search's record of one candidate: its energy, least efficiency and tightest constraint."""
         record = {"energy": INFEASIBLE, "worst_eff": -math.inf, "worst_point": "", "least_pout": -math.inf,
-                  "tightest": ("", "", -math.inf), "violation": 0.0, "failures": 0, "solves": 0, "refused": ""}
+                  "tightest": ("", "", -math.inf), "violation": 0.0, "failures": 0, "solves": 0, "refused": "",
+                  "least_range": -math.inf, "least_gain": -math.inf, "shortfall": math.inf}
         try:
             design = self.design(x)
+            # a design with a part that the layout generator does not draw is no candidate
+            check_shapes(design)
         except ArnicaError as error:
             record.update(refused=str(error), violation=FAILED, energy=INFEASIBLE + FAILED)
             return record
-        margins, full = [], []
+        margins, full, rows_at_full = [], [], []
         for point in POINTS:
             for vdd in self.sweep:
                 where = f"{point_name(*point)} {vdd:.2f} V"
@@ -130,14 +189,32 @@ class Problem:
                 margins += self.margins(result, where)
                 if math.isclose(vdd, self.vdd):
                     full.append((result["drain_eff_pct"], result["pout_dbm"], point_name(*point)))
+                    rows_at_full.append(result)
+        if len(full) == len(POINTS):
+            margins += self.drawable(design, rows_at_full)
+        conversion = []
+        for point in POINTS:
+            record["solves"] += 1
+            try:
+                conversion.append(self.sweep_point(design, point))
+            except ArnicaError:
+                record["failures"] += 1
+                margins.append(("model", f"{point_name(*point)} sweep", -FAILED))
         tightest = min(margins, key=lambda m: m[2])
         violation = sum(-m[2] for m in margins if m[2] < 0)
         record.update(tightest=tightest, violation=violation)
         if full:
             eff, _, name = min(full)
             record.update(worst_eff=eff, worst_point=name, least_pout=min(f[1] for f in full))
-        if violation > 0 or len(full) < len(POINTS):
+        if conversion:
+            record.update(least_range=min(c["range_db"] for c in conversion),
+                          least_gain=min(c["backoff_gain"] for c in conversion))
+            record["shortfall"] = (max(0.0, GAIN_TARGET - record["least_gain"]) / GAIN_TARGET
+                                   + max(0.0, RANGE_TARGET_DB - record["least_range"]) / RANGE_TARGET_DB)
+        if violation > 0 or len(full) < len(POINTS) or len(conversion) < len(POINTS):
             record["energy"] = INFEASIBLE + violation
+        elif record["shortfall"] > 0:
+            record["energy"] = SHORT + 100 * record["shortfall"] - record["worst_eff"] / 100
         else:
             record["energy"] = -record["worst_eff"]
         return record
@@ -147,11 +224,11 @@ class Problem:
 _PROBLEM = None
 
 
-def _start_worker(spec, tables_dir, tolerance, sweep, wiring_path=None):
+def _start_worker(spec, tables_dir, tolerance, sweep, wiring_path=None, fixed=None):
     global _PROBLEM
     for name in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "NUMBA_NUM_THREADS"):
         os.environ[name] = "1"
-    _PROBLEM = Problem(spec, tables_dir, tolerance, sweep, wiring_path)
+    _PROBLEM = Problem(spec, tables_dir, tolerance, sweep, wiring_path, fixed=fixed)
 
 
 def _assess(x):
@@ -196,7 +273,8 @@ def progress_line(generation, generations, record, population, elapsed):
     name, where, margin = record["tightest"]
     if record["energy"] < INFEASIBLE:
         state = (f"least drain_eff {record['worst_eff']:.2f} % at {record['worst_point']}, "
-                 f"least pout {record['least_pout']:.2f} dBm, tightest {name} at {where} ({margin:+.3f})")
+                 f"least pout {record['least_pout']:.2f} dBm, least range {record['least_range']:.2f} dB, "
+                 f"least back-off gain {record['least_gain']:.3f}, tightest {name} at {where} ({margin:+.3f})")
     elif record["refused"]:
         state = f"no candidate meets the constraints; best refused: {record['refused']}"
     else:
@@ -207,7 +285,7 @@ def progress_line(generation, generations, record, population, elapsed):
 
 
 def search(spec, workers, generations=GENERATIONS, population=POPULATION, seed=SEED, tables_dir="data/tables",
-           sweep=SWEEP_V, out=print, wiring_path=None):
+           sweep=SWEEP_V, out=print, wiring_path=None, fixed=None):
     """Run the search; returns the best candidate, its record and the counts of the run."""
     if isinstance(workers, bool) or not isinstance(workers, int) or workers < 1:
         raise ArnicaError(f"workers: {workers!r} must be a whole number of at least 1")
@@ -215,14 +293,15 @@ def search(spec, workers, generations=GENERATIONS, population=POPULATION, seed=S
         raise ArnicaError(f"generations ({generations}) must be at least 1 and population ({population}) at least 5")
     tolerance = read_tolerance()
     start = time.perf_counter()
-    arguments = (spec, tables_dir, tolerance, sweep, wiring_path)
+    arguments = (spec, tables_dir, tolerance, sweep, wiring_path, fixed)
     context = multiprocessing.get_context("spawn")
     pool = context.Pool(workers, initializer=_start_worker, initargs=arguments) if workers > 1 else None
     if pool is None:
         _start_worker(*arguments)
     evaluator = Evaluator(pool)
-    members = population * len(sizing.VARIABLES)
-    out(f"search: {len(sizing.VARIABLES)} variables, {members} candidates a generation, {generations} generations, "
+    free = [name for name, _, _, _ in sizing.VARIABLES if name not in (fixed or {})]
+    members = population * len(free)
+    out(f"search: {len(free)} variables{f' ({len(fixed)} held)' if fixed else ''}, {members} candidates a generation, {generations} generations, "
         f"seed {seed}, {workers} workers; each candidate solved at {len(POINTS)} points and {len(sweep)} supplies"
         + (f", with the wiring of {wiring_path}" if wiring_path else ", without wiring"))
     generation = [0]
@@ -234,7 +313,8 @@ def search(spec, workers, generations=GENERATIONS, population=POPULATION, seed=S
                           time.perf_counter() - start))
 
     try:
-        result = differential_evolution(_energy, sizing.bounds(), seed=seed, maxiter=generations, popsize=population,
+        bounds = [(low, high) for name, low, high, _ in sizing.VARIABLES if name in free]
+        result = differential_evolution(_energy, bounds, seed=seed, maxiter=generations, popsize=population,
                                         tol=0, atol=0, polish=False, init="latinhypercube", updating="deferred",
                                         workers=evaluator, callback=report)
     finally:
@@ -248,6 +328,13 @@ def search(spec, workers, generations=GENERATIONS, population=POPULATION, seed=S
     out(f"search done: {counts['generations']} generations, {counts['candidates']} candidates, "
         f"{counts['solves']} model solutions ({counts['failures']} failed), {elapsed:.0f} s wall time")
     return result.x, record, counts
+
+
+def current_estimates(rows):
+    """The model's figures that the layout sizes its wires by: the greatest over the given solutions."""
+    return {"taps_mw": round(max(r["taps_mw"] for r in rows), 2),
+            "peak_factor": round(max(r["peak_factor"] for r in rows), 3),
+            "driver_taps_mw": round(max(r.get("driver_taps_mw", 0.0) for r in rows), 2)}
 
 
 def estimates(problem, design):
@@ -265,26 +352,67 @@ def estimates(problem, design):
         # the network's DC level with the drain at the supply, nominal and with rc and rs swapped
         "cg_v": round(sizing.gate_voltage(resistors, problem.vdd, vcas), 3),
         "cg_swapped_v": round(sizing.gate_voltage(resistors, problem.vdd, vcas, swapped=True), 3),
-        "taps_mw": round(max(r["taps_mw"] for r in rows.values()), 2),
+        **current_estimates(list(rows.values())),
     }
 
 
-def method_text(spec, generations, members, seed, sweep, wiring_path=None):
-    wired = (f", with the layout's wiring of {wiring_path} as lumped elements on the tables of the devices as the "
-             f"extraction writes them" if wiring_path else "")
+def conversion_estimates(problem, design):
+    """The model's range and back-off gain at the nine points, and the supplies that bracket each back-off point."""
+    rows = {point_name(*point): problem.sweep_point(design, point) for point in POINTS}
+    found = {"least_range_db": round(min(r["range_db"] for r in rows.values()), 2),
+             "least_backoff_gain": round(min(r["backoff_gain"] for r in rows.values()), 3)}
+    # the driver's gate against the power switch's at tt and 27 C and full supply, from the chain tables
+    typical = rows["tt_27"]["full"]
+    found["driver_lead_ps"] = round(1e12 * (typical["gate_delay_s"] - typical["driver_gate_delay_s"]), 2)
+    sweep = {}
+    for name, row in rows.items():
+        for mode, share in BRACKET.items():
+            sweep[f"{name}_{mode}_low_v"] = round(row[f"{mode}_v"] * (1 - share), 4)
+            sweep[f"{name}_{mode}_high_v"] = round(min(row[f"{mode}_v"] * (1 + share), problem.vdd), 4)
+    return rows, found, sweep
+
+
+def print_conversion(rows, out=print):
+    out(f"{'point':<10}{'range dB':>10}{'gain':>8}{'auto V':>9}{'eff %':>8}{'ref V':>9}{'eff %':>8}")
+    for name, r in rows.items():
+        out(f"{name:<10}{r['range_db']:10.2f}{r['backoff_gain']:8.3f}{r['auto_v']:9.3f}{r['auto']['eff_pct']:8.2f}"
+            f"{r['reference_v']:9.3f}{r['reference']['eff_pct']:8.2f}")
+
+
+def held_power(path):
+    """The power stage's variables of a design file, to hold while the driver's are searched."""
+    variables = sizing.load_either_design(path)["search"]["variables"]
+    return {name: float(variables[name]) for name, _, _, _ in sizing.VARIABLES if name not in sizing.DRIVER_VARIABLES}
+
+
+def method_text(spec, generations, members, seed, sweep, wiring_path=None, held=None):
+    wired = (f", with the layout's wiring of {wiring_path} as lumped elements of the power stage on the tables of "
+             f"the devices as the extraction writes them" if wiring_path else "")
     checked = " with the same lumped wiring" if wiring_path else ""
+    floor = spec["target"]["drain_eff_min_pct"] + DRAIN_EFF_MARGIN
+    searched = (f"the {len(sizing.DRIVER_VARIABLES)} variables of the driver stage in [search.variables], the power "
+                f"stage's held at those of {held}" if held else
+                f"the {len(sizing.VARIABLES)} variables of [search.variables]")
     return (f"Seeded differential evolution (scipy; seed {seed}; {generations} generations of {members} candidates) "
-            f"over the seven variables of [search.variables] on the class-E model of the exact network with the "
-            f"switch tables of the nine points{wired}. It maximised the least drain efficiency at "
-            f"{spec['supply']['vdd_max_v']:g} V with pout of at least "
-            f"{spec['target']['pout_min_dbm'] + POUT_MARGIN_DB:g} dBm and a gate drive of at most "
-            f"{spec['target']['drive_max_pct']:g} % of the load power at every point, and held every terminal pair "
-            f"of the stack within its rating less the model's tolerance and the drain peak within "
-            f"{spec['target']['peak_factor_max']:g} times the supply at {len(sweep)} supplies from "
-            f"{min(sweep):g} V to {max(sweep):g} V. The full bench on the schematic{checked} checked it in ngspice at the nine "
-            f"points at {max(sweep):g} V and {min(sweep):g} V before this file was written. The estimates are "
-            f"the model's at the nine points at {max(sweep):g} V, except cg_v, the network's DC level of the cascode "
-            f"gates with the drain at the supply.")
+            f"over {searched} on the class-E model of the exact "
+            f"network, both stages of a half on the shared transformer, with the switch tables of the nine "
+            f"points{wired}. Every candidate held, at every point, pout of at least "
+            f"{spec['target']['pout_min_dbm'] + POUT_MARGIN_DB:g} dBm, drain efficiency of at least {floor:g} % and "
+            f"a gate drive of at most {spec['target']['drive_max_pct']:g} % of the load power at "
+            f"{spec['supply']['vdd_max_v']:g} V, and every terminal pair of both stacks within its rating less the "
+            f"model's tolerance, both drain peaks within {spec['target']['peak_factor_max']:g} times the supply and "
+            f"the drains in the tables at {len(sweep)} supplies from {min(sweep):g} V to {max(sweep):g} V, and the "
+            f"layout generator had to draw it with the currents of its solutions at full supply. Among "
+            f"those, it ranked first the candidates with {RANGE_TARGET_DB:g} dB of range and a back-off gain of "
+            f"{GAIN_TARGET:g} at every point, by their least drain efficiency at {max(sweep):g} V, and the others by "
+            f"how far their least range and least back-off gain fell short of those targets. The full bench on the "
+            f"schematic{checked} checked it in ngspice at the nine points at {max(sweep):g} V and {min(sweep):g} V, "
+            f"and the sweep bench on the schematic at the nine points. The estimates are the model's at the nine "
+            f"points at {max(sweep):g} V, except cg_v, the network's DC level of the cascode gates with the drain at "
+            f"the supply, and driver_lead_ps, the delay of the power chain less the driver chain's at tt and 27 C; "
+            f"[sweep] holds the supplies that bracket each back-off point at each point, the model's supply for it "
+            f"{100 * BRACKET['auto']:g} % either side in auto mode and {100 * BRACKET['reference']:g} % in the "
+            f"reference.")
 
 
 # verification on the schematic
@@ -333,6 +461,38 @@ def verify_design(problem, design, workers, out=OUT, progress=print):
         rows.append({"label": label, "vdd": vdd, "model": solved, "ngspice": ngspice,
                      "misses": judge(problem, label, vdd, solved, ngspice)})
     return rows
+
+
+def verify_conversion(design, conversion, workers, out=OUT, progress=print):
+    """The sweep bench on the schematic at the nine points against the model's range and back-off gain."""
+    from arnica import sweep
+
+    jobs = {point_name(*point): point for point in POINTS}
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {name: pool.submit(sweep.run_sweep, design, corner, temp, Path(out) / "sweep" / name)
+                   for name, (corner, temp) in jobs.items()}
+        rows = []
+        for name, future in futures.items():
+            bench = future.result()
+            model_row = conversion[name]
+            figures = bench["figures"] or {}
+            rows.append({"point": name, "model_range_db": model_row["range_db"],
+                         "bench_range_db": figures.get("range_db", math.nan),
+                         "model_gain": model_row["backoff_gain"], "bench_gain": figures.get("backoff_gain", math.nan),
+                         "model_auto_v": model_row["auto_v"], "bench_auto_v": figures.get("auto_v", math.nan),
+                         "model_reference_v": model_row["reference_v"],
+                         "bench_reference_v": figures.get("reference_v", math.nan), "error": bench["error"] or ""})
+            progress(f"sweep {name}: {bench['elapsed_s']:.0f} s" + (f" ({bench['error']})" if bench["error"] else ""))
+    return rows
+
+
+def print_conversion_check(rows, out=print):
+    out(f"{'point':<10}{'range dB':>16}{'back-off gain':>16}{'auto V':>16}{'reference V':>16}")
+    out(f"{'':<10}{'model bench':>16}{'model bench':>16}{'model bench':>16}{'model bench':>16}")
+    for r in rows:
+        out(f"{r['point']:<10}{r['model_range_db']:8.2f}{r['bench_range_db']:8.2f}{r['model_gain']:8.3f}"
+            f"{r['bench_gain']:8.3f}{r['model_auto_v']:8.3f}{r['bench_auto_v']:8.3f}{r['model_reference_v']:8.3f}"
+            f"{r['bench_reference_v']:8.3f}" + (f"  {r['error']}" if r["error"] else ""))
 
 
 def print_verification(rows, out=print):
@@ -389,11 +549,11 @@ def add_arguments(parser):
                         help="search on the schematic's model without the layout's wiring")
     parser.add_argument("--accept-misses", action="store_true",
                         help="write the design file even when the check on the schematic misses")
+    parser.add_argument("--hold-power", metavar="DESIGN",
+                        help="hold the power stage's variables at those of a design file and search the driver's")
 
 
 def run(args):
-    from arnica.layout.build import check_drawable
-
     spec = load_spec(args.spec)
     workers = args.workers or os.cpu_count() or 1
     out_file = Path(args.out) if args.out else Path("designs") / f"{Path(args.spec).stem}.toml"
@@ -401,28 +561,36 @@ def run(args):
     if wiring_path and not Path(wiring_path).is_file():
         raise ArnicaError(f"{wiring_path}: no wiring file; write it with python -m arnica wiring, or search "
                           f"without the wiring (--no-wiring)")
+    fixed = held_power(args.hold_power) if args.hold_power else None
     x, record, counts = search(spec, workers, args.generations, args.population, args.seed, args.tables,
-                               wiring_path=wiring_path)
+                               wiring_path=wiring_path, fixed=fixed)
     if record["energy"] >= INFEASIBLE:
         raise ArnicaError(f"no candidate met the constraints; the best broke them by {record['violation']:.3f} "
                           f"(worst {record['tightest'][0]} at {record['tightest'][1]}); nothing is written")
 
-    problem = Problem(spec, args.tables, wiring_path=wiring_path)
+    problem = Problem(spec, args.tables, wiring_path=wiring_path, fixed=fixed)
     design = problem.design(x)
     _, design["estimates"] = estimates(problem, design)
-    # a design that the layout generator cannot draw is not written
-    check_drawable(design, spec)
+    conversion, found, design["sweep"] = conversion_estimates(problem, design)
+    design["estimates"].update(found)
+    print_conversion(conversion)
     spec_path = sizing.shown_path(args.spec)
     command = f"python -m arnica optimise {spec_path}"
+    if args.hold_power:
+        command += f" --hold-power {sizing.shown_path(args.hold_power)}"
+    if args.accept_misses:
+        command += " --accept-misses"
     design["method"] = method_text(spec, counts["generations"], counts["population"], args.seed, problem.sweep,
-                                   wiring_path)
+                                   wiring_path, args.hold_power and sizing.shown_path(args.hold_power))
     design["search"] = {"seed": args.seed, "generations": counts["generations"], "population": counts["population"],
                         "solutions": counts["solves"],
-                        "variables": {name: float(v) for name, v in sizing.named(x).items()}}
+                        "variables": {name: float(v) for name, v in problem.values(x).items()}}
     text = sizing.design_text(design, spec_path, command)
     candidate = OUT / "candidate.toml"
     sizing.replace_file(candidate, text)
     print(f"best candidate: {candidate}")
+    # a design that the layout generator cannot draw is not written
+    check_drawable(design, spec)
     for name, value in design["search"]["variables"].items():
         print(f"  {name:<14}{value:>10.4g}")
     print(f"  {sizing.chain_finger_text(design, spec)}")
@@ -436,6 +604,14 @@ def run(args):
     report = OUT / "verification.csv"
     write_verification(checked, report)
     print(report)
+    print(f"checking the stage conversion on the schematic: the sweep bench at {len(POINTS)} points", flush=True)
+    converted = verify_conversion(design, conversion, workers)
+    print_conversion_check(converted)
+    with open(OUT / "conversion.csv", "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=list(converted[0]))
+        writer.writeheader()
+        writer.writerows(converted)
+    print(OUT / "conversion.csv")
     missed = [row for row in checked if row["misses"]]
     if missed and not args.accept_misses:
         print(f"{len(missed)} of {len(checked)} points miss; {out_file} is not written "

@@ -229,6 +229,28 @@ class Primary(Inductor):
         return i - i[self.circuit.later_half]
 
 
+class Coupling:
+    """Two primaries on one ideal transformer: each branch gets r_mutual times the other's current
+    less its value half a period later, as a Primary gets its own."""
+
+    def __init__(self, first, second, r_mutual):
+        self.first, self.second, self.r_mutual = first, second, r_mutual
+
+    def attach(self, circuit):
+        self.rows = (circuit.unknowns["i(" + self.first.name + ")"], circuit.unknowns["i(" + self.second.name + ")"])
+        self.circuit = circuit
+
+    def stamp(self, x, s):
+        n, m = self.circuit.points, len(self.circuit.unknowns)
+        k = np.arange(n)
+        later = (k + n // 2) % n
+        for row, other in (self.rows, self.rows[::-1]):
+            i = x[:, other]
+            s.f[:, row] -= self.r_mutual * (i - i[later])
+            s.g[:, row, other] -= self.r_mutual
+            s.extra.append((k * m + row, later * m + other, np.full(n, self.r_mutual)))
+
+
 def _two_terminal(f, jac, ia, ib, value, slope):
     for row, sign in ((ia, 1.0), (ib, -1.0)):
         if row is None:

@@ -12,9 +12,9 @@ import csv
 import os
 from pathlib import Path
 
-from arnica import model, verify, wiring
+from arnica import convert, model, verify, wiring
 from arnica.corners import point_name
-from arnica.design import load_design
+from arnica.design import load_either_design
 from arnica.errors import ArnicaError
 from arnica.faults import read_values
 from arnica.tables import FOLDER, LAYOUT_FOLDER, load_point
@@ -68,8 +68,10 @@ def compare(design, values, wiring_data, workers, tables_dir=FOLDER, layout_dir=
         layout = load_point(corner, temp, layout_dir)
         if not layout.layout_devices:
             raise ArnicaError(f"{layout.path}: not a table of the devices as the extraction writes them")
-        bare = model.Stage(design, model.Devices(load_point(corner, temp, tables_dir)), VDD_V).solve()
-        wired = model.Stage(design, model.Devices(layout), VDD_V, wiring=lumped).solve()
+        # a design of the power half alone is solved without the driver stage
+        stage = convert.Converter if "driver" in design else model.Stage
+        bare = stage(design, model.Devices(load_point(corner, temp, tables_dir)), VDD_V).solve()
+        wired = stage(design, model.Devices(layout), VDD_V, wiring=lumped).solve()
         rows.append(judge({
             "point": name, "model": bare, "wired_model": wired, "schematic": results[2 * k],
             "lumped_bench": results[2 * k + 1],
@@ -115,7 +117,7 @@ def add_arguments(parser):
 
 
 def run(args):
-    design = load_design(args.design)
+    design = load_either_design(args.design)
     data = wiring.load_wiring(args.wiring)
     rows = compare(design, args.extracted, data, args.workers or os.cpu_count() or 1, out=args.out)
     print_rows(rows)

@@ -15,7 +15,7 @@ import math
 from pathlib import Path
 
 from arnica import extracted
-from arnica.design import load_design, replace_file, shown_path
+from arnica.design import load_either_design, replace_file, shown_path
 from arnica.errors import ArnicaError, read_toml
 from arnica.model import WIRING_KEYS
 
@@ -178,7 +178,7 @@ def run(args):
     extractions, sources = {}, {}
     for role in ROLES:
         design_path, netlist = getattr(args, role)
-        widths = design_widths(load_design(design_path))
+        widths = design_widths(load_either_design(design_path))
         mean, halves = lumped_of_netlist(netlist)
         extractions[role] = (widths, mean)
         sources[role] = {"design": shown_path(design_path), "netlist": shown_path(netlist), "widths": widths,

@@ -7,13 +7,17 @@
 vstage ct 0 {vdd}
 vdrive vdrv 0 {vdd}
 vlogic vddl 0 1.2
+* the driver chain's own pin, tied to VDDL in operation and fed here by its own source
+vlogicd vddl_drv 0 1.2
+* drv_hold low: the driver runs, as in operation
+vhold drv_hold 0 0
 vgate vcas 0 {vcas}
 
 * phase inputs in antiphase, both low at the operating point
 vinp in_p 0 pulse(0 1.2 0 {edge} {edge} {period/2-edge} {period})
 vinn in_n 0 pulse(0 1.2 {period/2} {edge} {edge} {period/2-edge} {period})
 
-xdut in_p in_n pwr_p pwr_n vdrv vddl vcas 0 pa_core
+xdut in_p in_n pwr_p pwr_n drv_p drv_n vdrv vddl vddl_drv drv_hold vcas 0 pa_core
 xload pwr_p pwr_n drv_p drv_n ct out load_network
 
 * The cascode gates settle over about 100 cycles, so they start near their periodic level. The

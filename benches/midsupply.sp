@@ -9,13 +9,15 @@
 vstage ct 0 {vdd}
 vdrive vdrv 0 {vdd}
 vlogic vddl 0 1.2
+vlogicd vddl_drv 0 1.2
+vhold drv_hold 0 0
 vgate vcas 0 {vcas}
 
 * phase inputs in antiphase, both low at the operating point
 vinp in_p 0 pulse(0 1.2 0 {edge} {edge} {period/2-edge} {period})
 vinn in_n 0 pulse(0 1.2 {period/2} {edge} {edge} {period/2-edge} {period})
 
-xdut in_p in_n pwr_p pwr_n vdrv vddl vcas 0 pa_core
+xdut in_p in_n pwr_p pwr_n drv_p drv_n vdrv vddl vddl_drv drv_hold vcas 0 pa_core
 xload pwr_p pwr_n drv_p drv_n ct out load_network
 
 * placeholders that the op of the same run replaces, as in the full bench
@@ -49,10 +51,10 @@ run
 * waveforms for a second computation of the figures outside ngspice
 set wr_singlescale
 set wr_vecnames
-wrdata midsupply_waves.txt v(out) v(ct) i(vstage) i(v.xload.vpla) i(v.xload.vplb) v(vdrv) i(vdrive)
+wrdata midsupply_waves.txt v(out) v(ct) i(vstage) i(v.xload.vpla) i(v.xload.vplb) i(v.xload.vpha) i(v.xload.vphb) v(vdrv) i(vdrive)
 
 * the five kept cycles on an even grid, 1280 points
-linearize v(out) v(ct) i(vstage) i(v.xload.vpla) i(v.xload.vplb) v(vdrv) i(vdrive) i(vlogic) v(xdut.xp.g) v(xdut.xn.g) v(xdut.xp.cg) v(xdut.xn.cg)
+linearize v(out) v(ct) i(vstage) i(v.xload.vpla) i(v.xload.vplb) i(v.xload.vpha) i(v.xload.vphb) v(vdrv) i(vdrive) i(vlogic) v(xdut.xp.g) v(xdut.xn.g) v(xdut.xp.cg) v(xdut.xn.cg)
 let last = 1279
 let phase = 2*pi*1.9e9*time[0,last]
 let out_amp = 2*sqrt(mean(v(out)[0,last]*cos(phase))^2 + mean(v(out)[0,last]*sin(phase))^2)
@@ -60,8 +62,8 @@ let pout_w = out_amp^2/(2*50)
 
 * DC power of each half's tap (its current flows from the tap to the drain, against the
 * sense of the primary's zero-volt source), and of vdrv, which both halves share
-let tap_p_w = mean(-v(ct)[0,last]*i(v.xload.vpla)[0,last])
-let tap_n_w = mean(-v(ct)[0,last]*i(v.xload.vplb)[0,last])
+let tap_p_w = mean(-v(ct)[0,last]*(i(v.xload.vpla)[0,last] + i(v.xload.vpha)[0,last]))
+let tap_n_w = mean(-v(ct)[0,last]*(i(v.xload.vplb)[0,last] + i(v.xload.vphb)[0,last]))
 let taps_w = mean(-v(ct)[0,last]*i(vstage)[0,last])
 let vdrv_w = mean(-v(vdrv)[0,last]*i(vdrive)[0,last])
 let vddl_w = mean(-1.2*i(vlogic)[0,last])

@@ -205,10 +205,16 @@ Nothing was simulated for them.
        driver chain keeps running and its drive power counts against the reference. At 5 mW
        output the correct reference draws 17.5 mW, which gives a gain of 1.39 and a fail. With
        the driver chain running it draws 20.8 mW, and the gain of 1.65 is a false pass.
-     - The core gets an input that holds only the driver chain low. It is tied inactive in
-       operation and asserted in the fixed-load bench.
-     - Not built yet, because the driver stage and its chain are a later part. The case stands in
-       the pending row of the back-off figure (``pa_core:spec:backoff*``).
+     - The core gets an input, drv_hold, that holds only the driver chain low, and the driver
+       chain gets its own supply pin, vddl_drv (case 9 of the review of the changed plan). The
+       first stage of the driver chain is a NOR of the shared buffer's output and drv_hold, whose
+       drv_hold PMOS sits next to vddl_drv. drv_hold is tied low in operation and in the full bench,
+       and the sweep bench (benches/sweep.sp) asserts it in both runs of the reference.
+     - tests/test_sweep.py runs the sweep bench on the schematic at tt and 27 C. The reference's
+       mean current on vddl_drv must stay under 1 uA and under a thousandth of the running
+       chain's, and a copy of the bench with drv_hold left low in the reference (a planted patch)
+       must show more than 100 uA there. A copy with the driver primary removed in auto mode as
+       well must give a back-off gain under 1.5 (design review R11).
    * - 2
      - Under the acceptance rule of the architecture plan (section Extraction and sign-off),
        which asks for at least half of Magic's capacitance, a klayout-pex

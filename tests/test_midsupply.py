@@ -146,12 +146,12 @@ def test_figures_agree_with_the_waves(sweep):
 
     amplitude = abs(fundamental(waves["time"], waves["v(out)"], FREQUENCY_HZ, start, stop))
     pout_mw = 1000 * amplitude ** 2 / (2 * R_LOAD_OHM)
-    tap_p_mw = 1000 * mean(-waves["v(ct)"] * waves["i(v.xload.vpla)"])
-    tap_n_mw = 1000 * mean(-waves["v(ct)"] * waves["i(v.xload.vplb)"])
+    tap_p_mw = 1000 * mean(-waves["v(ct)"] * (waves["i(v.xload.vpla)"] + waves["i(v.xload.vpha)"]))
+    tap_n_mw = 1000 * mean(-waves["v(ct)"] * (waves["i(v.xload.vplb)"] + waves["i(v.xload.vphb)"]))
     taps_mw = 1000 * mean(-waves["v(ct)"] * waves["i(vstage)"])
     vdrv_mw = 1000 * mean(-waves["v(vdrv)"] * waves["i(vdrive)"])
 
-    # the two taps carry all the stage's DC, and each one a positive half of it
+    # each half's two taps (power and driver primaries) carry all the stage's DC, each half a positive share
     assert tap_p_mw > 0 and tap_n_mw > 0
     assert tap_p_mw + tap_n_mw == pytest.approx(taps_mw, rel=0.01)
     assert row["pout_mw"] == pytest.approx(pout_mw, rel=0.02)

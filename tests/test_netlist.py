@@ -75,7 +75,7 @@ def test_only_kit_devices_and_no_ideal_element():
         for words in part["elements"]:
             assert words[0][0] == "x", words
             model = [word for word in words if "=" not in word][-1]
-            assert model in KIT_DEVICES | {"pa_power_half"}, words
+            assert model in KIT_DEVICES | {"pa_half"}, words
 
 
 def test_no_models_or_includes():
@@ -86,16 +86,16 @@ def test_no_models_or_includes():
 
 def test_ports_and_instances():
     parts = subcircuits()
-    assert list(parts) == ["pa_power_half", "pa_core"]
-    assert parts["pa_core"]["ports"] == "in_p in_n pwr_p pwr_n vdrv vddl vcas vss".split()
-    assert parts["pa_power_half"]["ports"] == "in pwr vdrv vddl vcas vss".split()
+    assert list(parts) == ["pa_half", "pa_core"]
+    assert parts["pa_core"]["ports"] == "in_p in_n pwr_p pwr_n drv_p drv_n vdrv vddl vddl_drv drv_hold vcas vss".split()
+    assert parts["pa_half"]["ports"] == "in pwr drv vdrv vddl vddl_drv drv_hold vcas vss".split()
     assert parts["pa_core"]["elements"] == [
-        "xp in_p pwr_p vdrv vddl vcas vss pa_power_half".split(),
-        "xn in_n pwr_n vdrv vddl vcas vss pa_power_half".split()]
+        "xp in_p pwr_p drv_p vdrv vddl vddl_drv drv_hold vcas vss pa_half".split(),
+        "xn in_n pwr_n drv_n vdrv vddl vddl_drv drv_hold vcas vss pa_half".split()]
 
 
 def test_power_half_devices():
-    devices = {words[0]: words for words in subcircuits()["pa_power_half"]["elements"]}
+    devices = {words[0]: words for words in subcircuits()["pa_half"]["elements"]}
     assert devices["xmsw"][1:6] == ["x", "g", "vss", "vss", "sg13_lv_nmos"]
     assert devices["xmcas"][1:6] == ["pwr", "cg", "x", "vss", "sg13_hv_nmos"]
     assert devices["xrd"][1:5] == ["pwr", "cg", "vss", "rppd"]
@@ -112,14 +112,46 @@ def test_power_half_devices():
     assert um(parameters(devices["xmsw"])["l"]) == 0.13
 
 
+def test_driver_devices():
+    devices = {words[0]: words for words in subcircuits()["pa_half"]["elements"]}
+    design = tomllib.loads((ROOT / DESIGN).read_text())
+    assert devices["xmdsw"][1:6] == ["dx", "dg", "vss", "vss", "sg13_lv_nmos"]
+    assert devices["xmdcas"][1:6] == ["drv", "dcg", "dx", "vss", "sg13_hv_nmos"]
+    assert devices["xrdc"][1:5] == ["vcas", "dcg", "vss", "rppd"]
+    assert devices["xrds"][1:5] == ["dcg", "vss", "vss", "rppd"]
+    plates = design["driver_hold"]["plates"]
+    for k in range(1, plates + 1):
+        assert devices[f"xcdhold{k}"][1:4] == ["dcg", "vss", "cap_cmim"]
+    assert f"xcdhold{plates + 1}" not in devices
+    assert ("xcdsh" in devices) == (design["driver_shunt"]["w_um"] > 0)
+    assert um(parameters(devices["xmdcas"])["l"]) >= 0.6
+    values = parameters(devices["xmdcas"])
+    assert um(values["w"]) * int(values["m"]) == pytest.approx(design["driver_cascode"]["w_um"])
+
+
+def test_driver_chain_runs_from_the_buffer_to_the_driver_gate_on_its_own_supply():
+    devices = {words[0]: words for words in subcircuits()["pa_half"]["elements"]}
+    # the NOR: drv_hold high pulls dc1 low through its own NMOS and cuts the pull-up next to vddl_drv
+    assert devices["xmdn1a"][1:4] == ["dc1", "c1", "vss"]
+    assert devices["xmdn1b"][1:4] == ["dc1", "drv_hold", "vss"]
+    assert devices["xmdp1a"][1:5] == ["dn1", "drv_hold", "vddl_drv", "vddl_drv"]
+    assert devices["xmdp1b"][1:5] == ["dc1", "c1", "dn1", "vddl_drv"]
+    assert devices["xmdn2"][1:3] == ["dc2", "dc1"] and devices["xmdp2"][3] == "vddl_drv"
+    assert devices["xmdn3"][1:3] == ["dg", "dc2"] and devices["xmdp3"][3] == "vddl_drv"
+    # nothing else of the half runs on vddl_drv or reads drv_hold
+    for name, words in devices.items():
+        if not name.startswith(("xmdp", "xmdn")):
+            assert "vddl_drv" not in words and "drv_hold" not in words, words
+
+
 def test_cascode_length_in_netlist():
-    devices = {words[0]: words for words in subcircuits()["pa_power_half"]["elements"]}
+    devices = {words[0]: words for words in subcircuits()["pa_half"]["elements"]}
     assert um(parameters(devices["xmcas"])["l"]) >= 0.6
 
 
 def test_cascode_fingers_add_up():
     cascode = tomllib.loads((ROOT / DESIGN).read_text())["cascode"]
-    devices = {words[0]: words for words in subcircuits()["pa_power_half"]["elements"]}
+    devices = {words[0]: words for words in subcircuits()["pa_half"]["elements"]}
     values = parameters(devices["xmcas"])
     assert values["ng"] == "1"
     assert int(values["m"]) == cascode["ng"]
@@ -134,7 +166,7 @@ def test_finger_diffusion_shares():
 
 def test_chain_runs_from_in_to_g():
     chain = tomllib.loads((ROOT / DESIGN).read_text())["chain"]
-    devices = {words[0]: words for words in subcircuits()["pa_power_half"]["elements"]}
+    devices = {words[0]: words for words in subcircuits()["pa_half"]["elements"]}
     for k, stage in enumerate(chain, 1):
         source = "in" if k == 1 else f"c{k - 1}"
         out = "g" if k == len(chain) else f"c{k}"

@@ -291,17 +291,18 @@ def test_the_comparison_misses_just_past_each_limit(changes, says):
 
 
 # The model with wiring against the full bench on the RC-extracted core, on the values that two
-# clean-clone sign-off runs printed (tests/fixtures/wired): the previous release's design, which the
-# wiring file takes as its reference, and the committed design, which the search chose with it.
+# clean-clone sign-off runs printed (tests/fixtures/wired): the design of release 018d618, which the
+# wiring file takes as its reference, and the design that the search chose with it at 6e0cd85. Both
+# are designs of the power half alone, solved without the driver stage.
 FIXTURES = Path(__file__).parent / "fixtures" / "wired"
 COMPARED = {
     "previous": (ROOT / "data" / "wiring" / "reference_design_018d618.toml", FIXTURES / "values_018d618.csv"),
-    "committed": (DESIGN, FIXTURES / "values_committed.csv"),
+    "6e0cd85": (ROOT / "designs" / "power_half_6e0cd85.toml", FIXTURES / "values_committed.csv"),
 }
 # listed misses: the comparisons that fail, with the figure that fails
 MISSES = {("previous", "ff_125"): "cost of the wiring 4.19 points against 3.07 measured (+37 %)",
-          ("committed", "tt_27"): "cost of the wiring -4.63 points against -2.77 measured (+67 %)",
-          ("committed", "ss_125"): "cost of the wiring -4.12 points against -2.43 measured (+69 %)"}
+          ("6e0cd85", "tt_27"): "cost of the wiring -4.63 points against -2.77 measured (+67 %)",
+          ("6e0cd85", "ss_125"): "cost of the wiring -4.12 points against -2.43 measured (+69 %)"}
 
 
 @pytest.fixture(scope="module")
@@ -310,7 +311,8 @@ def comparisons(tmp_path_factory):
     found = {}
     for name, (design_path, values) in COMPARED.items():
         out = tmp_path_factory.mktemp(f"wired_{name}")
-        rows = wired.compare(load_design(design_path), values, data, 6, out=out, progress=lambda line: None)
+        rows = wired.compare(load_design(design_path, power_only=True), values, data, 6, out=out,
+                             progress=lambda line: None)
         found.update({(name, row["point"]): row for row in rows})
     return found
 

@@ -40,6 +40,10 @@ cascode = r"(\[cascode\]\nw_um = [0-9.]+\n)l_um = 0\.6\n"
     + substitute(cascode, r"\1l_um = 0.45\n", body))
 (CASES / "missing_cascode_length.toml").write_text("# cascode table without its length\n\n"
                                                    + substitute(cascode, r"\1", body))
+driver_cascode = r"(\[driver_cascode\]\nw_um = [0-9.]+\n)l_um = 0\.6\n"
+(CASES / "driver_cascode_0u45.toml").write_text(
+    "# driver cascode at 0.45 um, the drawn minimum of sg13_hv_nmos and under its 0.6 um rating\n\n"
+    + substitute(driver_cascode, r"\1l_um = 0.45\n", body))
 (CASES / "garbled.toml").write_text("# switch table header left open\n\n" + substitute(r"\[switch\]\n", "[switch\n", body))
 
 # the switch at half its width

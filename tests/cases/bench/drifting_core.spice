@@ -1,6 +1,6 @@
 * A stand-in for pa_core whose cascode gates ramp by slope_p and slope_n volts a cycle, for the
 * full bench's drift check; the drains carry a fixed tone so that the bench's figures exist.
-.subckt pa_power_half in pwr vdrv vddl vcas vss slope=0
+.subckt pa_half in pwr drv vdrv vddl vddl_drv drv_hold vcas vss slope=0
 rdrain pwr vss 20
 idrain pwr vss sin(0 0.05 1.9g)
 vgate g vss sin(0.6 0.6 1.9g)
@@ -9,7 +9,7 @@ vcas_gate held vss pwl(0 1.86 10n {1.86 + 19*slope})
 rcas_gate held cg 1m
 .ends
 
-.subckt pa_core in_p in_n pwr_p pwr_n vdrv vddl vcas vss
-xp in_p pwr_p vdrv vddl vcas vss pa_power_half slope={slope_p}
-xn in_n pwr_n vdrv vddl vcas vss pa_power_half slope={slope_n}
+.subckt pa_core in_p in_n pwr_p pwr_n drv_p drv_n vdrv vddl vddl_drv drv_hold vcas vss
+xp in_p pwr_p drv_p vdrv vddl vddl_drv drv_hold vcas vss pa_half slope={slope_p}
+xn in_n pwr_n drv_n vdrv vddl vddl_drv drv_hold vcas vss pa_half slope={slope_n}
 .ends

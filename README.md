@@ -1,15 +1,20 @@
 # arnica-drive
 
 arnica sizes switching RF power stages and proves itself on one block: a differential
-stage-convertible class-E core for 1.9 GHz on IHP SG13G2 (pa_core). This release holds the
-power half of the core. Each half has a tapered inverter chain whose last stage alone runs on
-vdrv, an sg13_lv_nmos switch under an sg13_hv_nmos cascode, a three-leg rppd self-bias network
-for the cascode gate with a cap_cmim hold capacitor spread along the gate bus, and a cap_cmim
-shunt capacitor at the drain where one is needed (the layout does not draw one yet and refuses a
-design that has one). The tool searches the sizes of the power half
-on its own class-E model of the exact network with the layout's wiring as lumped elements, checks
-the result in ngspice and writes the design file. From that file it writes the core netlist and the load network for the benches and draws
-the layout from the kit's PCells with its own router.
+stage-convertible class-E core for 1.9 GHz on IHP SG13G2 (pa_core). Each half of the core holds a
+power stage and a driver stage, both driven from one phase input through a shared buffer. The
+power stage has a tapered inverter chain whose last stage alone runs on vdrv, an sg13_lv_nmos
+switch under an sg13_hv_nmos cascode, a three-leg rppd self-bias network for the cascode gate with
+a cap_cmim hold capacitor spread along the gate bus, and a cap_cmim shunt capacitor at the drain
+where one is needed. The driver stage has its own chain on vddl_drv, which drv_hold holds low, a
+smaller switch under a cascode whose gate an rppd divider on VCAS holds with a cap_cmim, and a
+cap_cmim shunt at its drain. The power drains reach the low-impedance primary of the load network
+(pwr_p, pwr_n) and the driver drains the high-impedance primary (drv_p, drv_n). The tool searches
+the sizes of both stages on its own class-E model of the exact network, with both stages on the
+shared transformer and the layout's wiring of the power stage as lumped elements, checks the
+result in ngspice and writes the design file. From that file it writes the core netlist, the load
+network and its fixed-load variant, and the sweep bench's supplies, and draws the layout from the
+kit's PCells with its own router.
 
 ## Commands
 
@@ -42,14 +47,15 @@ that failed stands in signoff/pending.
 |---|---|
 | `paper` | recomputes with sympy, from equations (1) and (4) of the reference paper (section II-B), the three figures that the design relies on, and fails when one disagrees beyond its tolerance |
 | `check SPEC` | reads a specification file and names the key of any fault |
-| `optimise SPEC` | searches the power half's sizes on the class-E model, checks the best candidate with the full bench on the schematic and writes the design file (designs/NAME.toml) |
-| `netlist DESIGN` | writes cells/pa_core.spice and the load networks in benches/include/ |
+| `optimise SPEC` | searches the sizes of both stages on the class-E model, checks the best candidate with the full bench and the sweep bench on the schematic and writes the design file (designs/NAME.toml) |
+| `netlist DESIGN` | writes cells/pa_core.spice, the load networks and the sweep bench's supplies in benches/include/ |
+| `sweep DESIGN` | runs the sweep bench (benches/sweep.sp) on the schematic at one point; with `--dense`, checks its back-off interpolation against a dense sweep of both modes at tt and 27 C |
 | `layout DESIGN` | draws build/gds/pa_core.gds, its current record and lef/pa_core.lef |
 | `check-layout GDS` | checks that every device group has its guard ring and that every wire and via carries its current |
 | `build SPEC` | paper, the committed design file, netlist and layout in one run, which `make` calls |
 | `midsupply DESIGN` | runs the mid-supply bench (benches/midsupply.sp) on the schematic at 15 points and names every point where a half draws power that it does not convert |
 | `tables SPEC` | characterises the kit's devices as switches in ngspice at the nine points and writes data/tables/ (with `--layout-devices`, as the extraction writes them, into data/tables_layout/) |
-| `model DESIGN --corner C --temp T --vdd V` | solves the periodic steady state of the power half at one point (or `--all` nine) and writes its figures and waves as JSON under build/model/ |
+| `model DESIGN --corner C --temp T --vdd V` | solves the periodic steady state of one half (both stages on the shared transformer) at one point (or `--all` nine) and writes its figures and waves as JSON under build/model/ |
 | `compare DESIGN` | runs the full bench on the schematic at the compared points, puts the model beside it, and with `--write-tolerance` writes the model's stress tolerances |
 | `benchmark DESIGN` | times model solutions against ngspice transients of the same point and prints the ratio |
 | `settle DESIGN` | runs the full bench and a natural-settling run of the same netlist (800 cycles from the operating point, the last one kept; ff and 125 C unless named) on the schematic and fails where they differ by more than 0.05 dB of pout or 0.3 points of drain_eff |
@@ -125,10 +131,35 @@ and a closing system of that size makes the wave periodic. With the half-period 
 time point holds both halves, so the sweep covers half a period. The stack's currents, charges and their slopes come
 from one kernel compiled with numba. Given a wiring file, the model adds the layout's wiring as
 lumped elements (The layout's wiring, below). It leaves out the gate resistance, the rppd legs'
-capacitance, the driver primary (open in the full bench), the coupling of node x back into the
+capacitance, the coupling of node x back into the
 switch gate through the switch (the chain's wave is taken into a switch whose drain is held at
 0 V) and any non-quasi-static effect. Against a grid of 1024 points, 128 points move pout by
 0.01 dB, drain efficiency by 0.1 points and the drain peak by 0.1 % at the compared points.
+
+### Stage conversion
+
+The driver stage of each half is a second stack in the same solution (arnica/convert.py). Its
+switch follows the chain's tabled wave at 1.2 V and the driver's own fanout, its cascode gate is
+a node with the divider's two rppd legs and the hold, and its drain carries the driver shunt and
+the cascode's junction capacitance. The driver's drain reaches the high-impedance primary, whose
+inductance is the load ratio R_high / R_low times the power primary's, with the same Q. The two
+primaries share the transformer: each branch sees its own current through half of its own load
+and the other branch's current through the product of the two turns ratios, as the ideal
+transformer of benches/include/load_network.spice gives them. The delay between the two stages'
+gates is that of the two chains in the tables (the power chain at vdrv and its fanout, the driver
+chain at 1.2 V and its fanout), so the driver's fanout sets both its edge and its alignment at the
+transformer.
+
+At one point the model finds the range as pout at 1.2 V over pout at 0.25 V in auto mode (vdrv
+equal to VDD), and the back-off gain from two supply searches: the auto-mode supply and the
+reference's supply at which the load power is 10 dB under the auto mode's at 1.2 V. Each search
+takes secant steps on dB of power against dB of supply and stops within 0.02 dB. The reference is
+the power stage alone on its primary with vdrv at 1.2 V. The efficiency of both counts every
+supply: the drains, the power chain (vdrv and VDDL, from the chain tables), the driver chain
+(VDDL) and VCAS (the mean current of each network's VCAS leg, and in the reference the driver's
+divider). The driver's drain may dip below ground while the power stage pulls the transformer; the
+model reads the cascode's current past the tables' source-bulk axis for a dip of up to 0.3 V, where
+the drain junction is far under its forward knee, and refuses a deeper one.
 
 ### Checks
 
@@ -313,34 +344,75 @@ and the first one after a change to the kernels compiles them (about 15 s).
 
 ## The optimiser
 
-`python -m arnica optimise specs/sg13g2_1g9.toml` sizes the power half on the class-E model with
-the layout's wiring of data/wiring/sg13g2_1g9.toml (The layout's wiring, above), on the tables of
+`python -m arnica optimise specs/sg13g2_1g9.toml` sizes both stages on the class-E model, with
+both stages of a half on the shared transformer (Stage conversion, above) and the layout's wiring
+of data/wiring/sg13g2_1g9.toml on the power stage (The layout's wiring, below), on the tables of
 the devices as the extraction writes them. It runs scipy's differential evolution with a fixed
-seed (1921), a fixed count of 40 generations of 70 candidates (10 for each variable), no early
-stop and no final polish, on a count of worker processes (one a core by default). Each candidate
-is composed from its variables, given its own lumped wiring from the widths of its stack, and
-solved at the nine points and at six supplies from 0.25 V to 1.2 V in auto mode (vdrv = VDD), 54
-solutions in all. The search maximises the least drain efficiency of the nine points at 1.2 V. A
-candidate that breaks a constraint, or whose model fails at any of its solutions, ranks below
-every candidate that breaks none. `--no-wiring` searches on the schematic's model, as the
-previous releases did. The constraints are these.
+seed (1921), a fixed count of generations of 10 candidates for each variable, no early stop and no
+final polish, on a count of worker processes (one a core by default). Each candidate is composed
+from its variables, given its own lumped wiring from the widths of its stack, solved at the nine
+points and at six supplies from 0.25 V to 1.2 V in auto mode (vdrv = VDD), and its range and
+back-off gain are found at the nine points. A candidate that breaks a constraint, or whose model
+fails at any of its solutions, ranks below every candidate that breaks none. Among the others, the
+candidates with 20 dB of range and a back-off gain of 2 at every point rank first, by their least
+drain efficiency at 1.2 V, and the rest rank by how far their least range and least back-off gain
+fall short of those targets. With `--hold-power DESIGN` the power stage's seven variables are held
+at those of a design file and the driver's six are searched. `--no-wiring` searches on the
+schematic's model. The constraints are these.
 
-- pout at least 15.3 dBm at every point at 1.2 V: sign-off aims at 15 dBm on the extracted core,
-  1 dB over the specification's 14 dBm, and the model with wiring is held to 0.3 dB of the
-  extracted core's pout.
-- Every terminal pair of the stack within its rating (1.65 V for the switch, 3.3 V for the
-  cascode) less the model's stated tolerance for that pair, at every point and supply.
-- The drain peak at most 3.6 times the supply, and every MIM plate under 15 V, at every point and
+- pout at least 15.3 dBm and drain efficiency at least 46.5 % at every point at 1.2 V: sign-off
+  aims at 15 dBm and 1.5 points over the specification's 45 % on the extracted core, and the model
+  with wiring is held to 0.3 dB and 1 point of the extracted core.
+- Every terminal pair of both stacks within its rating (1.65 V for the switches, 3.3 V for the
+  cascodes) less the model's stated tolerance for that pair, at every point and supply.
+- Both drain peaks at most 3.6 times the supply, and every MIM plate under 15 V, at every point and
   supply.
-- The model's gate drive (vdrv and VDDL) at most 25 % of the load power at every point at 1.2 V
-  (target.drive_max_pct of the specification file). Drain efficiency counts VDD alone, and a first
+- A design that the layout generator can draw: the power stage's shunt stays under the smallest
+  plate (the layout draws none yet), and every strip carries its current with the currents of the
+  candidate's own solutions at 1.2 V.
+- The model's gate drive (vdrv and VDDL, both chains) at most 25 % of the load power at every point
+  at 1.2 V (target.drive_max_pct of the specification file). Drain efficiency counts VDD alone, and a first
   run without this bound chose a last chain stage with a fanout of 3.3 that drew 50 mW of drive
   for 0.16 points of drain efficiency over a fanout of 7. The model takes the drive from the
-  tabled chain, which tapers by 3 into a switch whose drain is held at 0 V. On the committed
-  design, whose first three stages are wider, the mid-supply bench at tt, 27 C and 0.9 V draws
-  14.2 mW from vdrv and VDDL against the model's 10.8 mW (24 % under), so the bound holds the
+  tabled chain, which tapers by 3 into a switch whose drain is held at 0 V. On the power stage of
+  release 6e0cd85, whose first three stages are wider, the mid-supply bench at tt, 27 C and 0.9 V
+  drew 14.2 mW from vdrv and VDDL against the model's 10.8 mW (24 % under), so the bound holds the
   model's figure and not the bench's, and tests/test_model_inputs.py lists that difference as a
   miss.
+
+The committed design keeps the power stage that the search of release 6e0cd85 chose
+(designs/power_half_6e0cd85.toml, that release's design file unchanged) and takes the driver
+from `python -m arnica optimise specs/sg13g2_1g9.toml --hold-power
+designs/power_half_6e0cd85.toml --accept-misses` (30 generations of 60 candidates, 8 workers, 558 s). Two
+searches over all 13 variables came first. With a drain efficiency floor of 48 % no candidate met
+the constraints in 30 generations. With the floor at 46.5 % a search of 30 generations reached a
+least back-off gain of 1.14 in the model (least range 20.0 dB, least drain efficiency 46.55 %) on a
+core with a 6.5 ohm load and a 4920 um cascode, whose switch strips the layout refuses (1.36 mA a
+strip against the 0.30 um that the finger pitch allows), and an earlier one of 40 generations
+reached 1.10 on a core that asked for a power-stage shunt, which the layout does not draw. The
+strip bound then joined the search's constraints. The search of the committed design ended at a
+least back-off gain of 0.987 in the model, a least range of 43.4 dB and a least drain efficiency of
+48.2 % at 1.2 V. Its check on the schematic (below) named three misses, all of one kind: at the
+three points at -40 C the model's drain efficiency at 1.2 V lies 3.1 to 3.3 points under ngspice's,
+past the 3 points of agreement that the check asks for, and the design file was written with them
+(`--accept-misses`). The [sweep] table was written again after the search, when the bracket of
+each back-off point became the model's supply at that point (Output range and back-off, below).
+
+| driver variable | range | chosen |
+|---|---|---|
+| load ratio R_high / R_low | 1 to 8 | 1.18 (R_high 27.7 ohm, 1.11 nH) |
+| driver switch width | 40 um to 600 um | 40 um (8 fingers of 5 um) |
+| driver cascode width | 160 um to 1200 um | 200 um (20 fingers of 10 um) |
+| driver shunt capacitance | 0 pF to 1.5 pF | none (0.012 pF, under the smallest plate) |
+| driver cascode gate, set by its rppd divider on VCAS | 1.4 V to 2.2 V | 1.41 V |
+| driver switch width over the driver chain's last NMOS width | 3 to 21 | 20.1 |
+
+The search took the smallest driver that its bounds allow. The driver's cascode bound starts at
+160 um because the layout's two driver drain lanes reach their mirror gaps over equal resistances
+only from 16 fingers up. The driver chain's gate reaches the driver switch 9.8 ps after the power
+chain's reaches the power switch at tt and 27 C (driver_lead_ps in the design file's estimates).
+
+The power stage's search of release 6e0cd85 had these variables and chose these values.
 
 | variable | range | chosen |
 |---|---|---|
@@ -754,6 +826,94 @@ switch stays off, the tap power is slightly negative, because the rppd leg from 
 cascode gate returns current from VCAS into the stage supply. The figures are from `python -m
 arnica midsupply designs/sg13g2_1g9.toml` on this release's design, and the last column from the
 same command on a copy of the project with the patch applied.
+
+### Output range and back-off
+
+The sweep bench (benches/sweep.sp) runs six points of the core through the load network, each
+as the full bench does (the two-cycle start correction from the operating point of the simulated
+netlist, then three cycles to settle and one kept): auto mode at VDD = vdrv = 1.2 V and at 0.25 V,
+auto mode at two supplies that bracket the point 10 dB under the first, and the fixed-load
+reference at two supplies that bracket the same load power. The reference is the power stage
+alone on benches/include/load_network_fixed.spice, with the driver primary removed (drv_p and
+drv_n float), drv_hold high and vdrv at 1.2 V. The bench prints range_db, the load power at 1.2 V
+over the load power at 0.25 V, and backoff_gain, the efficiency of auto mode at the back-off point
+over the reference's at the same load power. Efficiency counts the fundamental load power over the
+DC power of the stage supply at the centre taps, vdrv, VDDL, vddl_drv and VCAS. Within each
+bracket the efficiency is interpolated linearly, and the supply's logarithm too, against dB of
+load power. The bracketing supplies are the model's least and greatest supply for each back-off
+point over the nine points, each widened by 6 %, and `python -m arnica netlist` writes them from
+the design file's [sweep] table into benches/include/sweep_points.spice. A back-off point outside
+its bracket voids the run with an ngspice error, as does a cascode gate that still drifts by more
+than 6 mV over a kept cycle. The bench also prints the load power and efficiency of every point
+and the reference's mean current on vddl_drv.
+
+On the schematic at the nine points (`python -m arnica optimise`'s check, run again on the
+committed design with its final brackets) the bench and the model read:
+
+| point | range, model / bench (dB) | back-off gain, model / bench | auto-mode supply, model / bench (V) | reference supply, model / bench (V) |
+|---|---|---|---|---|
+| tt, -40 C | 43.59 / 45.13 | 1.004 / 1.170 | 0.782 / 0.774 | 0.467 / 0.431 |
+| tt, 27 C | 43.81 / 45.51 | 1.031 / 1.180 | 0.765 / 0.755 | 0.475 / 0.440 |
+| tt, 125 C | 44.14 / 46.22 | 1.068 / 1.181 | 0.735 / 0.725 | 0.484 / 0.453 |
+| ss, -40 C | 43.71 / 46.93 | 0.987 / 1.186 | 0.829 / 0.826 | 0.467 / 0.422 |
+| ss, 27 C | 43.92 / 47.41 | 1.006 / 1.202 | 0.814 / 0.809 | 0.476 / 0.431 |
+| ss, 125 C | 44.18 / 47.97 | 1.035 / 1.203 | 0.786 / 0.776 | 0.486 / 0.445 |
+| ff, -40 C | 43.40 / 43.81 | 1.022 / 1.154 | 0.737 / 0.728 | 0.464 / 0.438 |
+| ff, 27 C | 43.68 / 44.23 | 1.051 / 1.163 | 0.718 / 0.710 | 0.471 / 0.446 |
+| ff, 125 C | 44.09 / 45.51 | 1.098 / 1.170 | 0.689 / 0.682 | 0.480 / 0.457 |
+
+The model finds the auto-mode back-off supply within 1.4 % of the bench, but puts the reference's
+4.6 % to 10.9 % high and the back-off gain 0.07 to 0.20 under the bench. That disagreement is
+listed in signoff/pending (arnica:sizing); the bracket of each point is wide enough for it.
+
+The range is large because the power stage turns off. In auto mode at tt and 27 C the load power
+falls from 8.2 dBm at 0.75 V to 2.9 dBm at 0.70 V and -18.1 dBm at 0.60 V, and under 0.6 V the
+driver alone puts out -27.3 dBm to -25.5 dBm, so the 40 um driver carries almost nothing. The
+back-off point lies on that fade, at 0.68 V to 0.83 V, where the power switch is driven by a gate
+pulse of about the supply and converts 18 % of the DC power of every supply at tt and 27 C. The
+reference, the same power stage at full drive, reaches the same load power at 0.44 V and
+converts 15.4 %. In the model at tt and 27 C the reference draws 24.4 mW at its drains, 12.2 mW of
+drive and 1.4 mW from VCAS for 6.4 mW, and auto mode 28.6 mW at its drains (4.7 mW of them through
+the driver), 7.2 mW of drive (both chains) and 1.2 mW from VCAS for the same power. The stage
+conversion therefore gains only what the supply-scaled drive saves, less what the half-driven
+switch and the driver lose at their drains, and the gain of 1.15 to 1.20 stays under the 1.5 of
+the back-off row (pending). Three searches recorded above found no core that does
+better in the model. The mid-supply bench shows the driver's cost at low supply: where the power
+switch is off, each half draws 1.1 mW to 2.9 mW through the driver at under 2 % drain efficiency
+(Mid supply, below).
+
+`python -m arnica sweep designs/sg13g2_1g9.toml --dense` checks the interpolation once, outside
+CI, at tt and 27 C on the schematic. It runs the bench with the design's brackets, then the bench
+over supplies from 0.25 V to 1.2 V in steps of 0.05 V in both modes, and then with brackets of 1 %
+either side of the back-off points that the dense sweep gives (build/sweep/dense.json).
+
+| run | back-off gain | auto mode (%) | reference (%) | auto-mode supply (V) | reference supply (V) |
+|---|---|---|---|---|---|
+| the bench, the design's brackets | 1.180 | 18.57 | 15.74 | 0.755 | 0.440 |
+| brackets of 1 % either side | 1.183 | 18.20 | 15.38 | 0.751 | 0.440 |
+| the dense sweep, steps of 0.05 V | 1.179 | 18.18 | 15.42 | 0.751 | 0.440 |
+
+The bench's interpolation reads each efficiency 0.37 points (2 %) high, and the two errors cancel
+in the gain to 0.003. A first form of the bench, with one bracket for all nine points (the model's
+least and greatest supply widened by 12 %, 0.61 V to 0.93 V in auto mode), read a gain of 1.93
+against the same 1.18, because the auto mode's efficiency is far from linear in the power across
+the fade, and each point now has its own bracket. The bench finds its point by the kit's
+sg13g2_lv_nmos_ctl of the loaded MOS corner and by the temperature that a behavioural source reads
+(`temper`), and a run whose corner and temperature match none of the nine voids itself.
+
+The load power does not rise at every step of the supply. Above 0.55 V it rises at every step
+of the dense sweep; under it the driver's small output wanders between -27.3 dBm and -25.5 dBm
+(-25.62 dBm at 0.40 V, -26.27 dBm at 0.50 V), so a polar transmitter cannot use the bottom of the
+range as it stands.
+
+tests/test_sweep.py runs the bench on the schematic at tt and 27 C three times. On the committed
+bench the reference's mean current on vddl_drv is the held chain's leakage (the test asks for
+under 1 uA and under a thousandth of the running chain's current). A planted copy with drv_hold
+left low in the reference (tests/cases/bench/reference_not_held.patch) must show more than
+100 uA there. A copy with the driver primary removed in auto mode as well
+(tests/cases/bench/no_driver_primary.patch) must give a back-off gain under 1.5, which shows that
+the reference is not weak (design review R11). The committed core's own gain is also under 1.5,
+so that test holds without telling much about this design.
 
 ## Tests and run time
 
