@@ -11,7 +11,8 @@ from arnica.design import load_design
 from arnica.errors import ArnicaError
 from arnica.midsupply import deck_text
 from arnica.netlist import cell_text, load_text, sweep_text
-from arnica.ngspice import fresh_folder, kit_folder, run_deck
+from arnica.ngspice import kit_folder, run_deck
+from arnica.verify import bench_lines, design_texts, write_texts
 
 ROOT = Path(__file__).resolve().parents[1]
 SWEEP_BENCH = ROOT / "benches" / "sweep.sp"
@@ -50,26 +51,14 @@ def sweep_deck(design, corner, temp, folder, kit, bench=SWEEP_BENCH, brackets=No
             if not low < high:
                 raise ArnicaError(f"sweep bench: {name}_{mode}_low_v ({low:g} V) must lie under "
                                   f"{name}_{mode}_high_v ({high:g} V)")
-    try:
-        texts = {
-            "cells/pa_core.spice": cell_text(design, HEADER),
-            "include/load_network.spice": load_text(design, HEADER, fixed=False),
-            "include/load_network_fixed.spice": load_text(design, HEADER, fixed=True),
-            "include/sweep_points.spice": sweep_text({"sweep": chosen}, HEADER, kit),
-        }
-    except KeyError as error:
-        raise ArnicaError(f"design: {error.args[0]}: missing") from None
-    try:
-        lines = Path(bench).read_text().splitlines()
-    except OSError as error:
-        raise ArnicaError(f"{bench}: cannot read the bench deck ({error.strerror})") from None
-    if not lines or ".control" not in lines:
-        raise ArnicaError(f"{bench}: no .control section")
-    lines.insert(1, ".include cells/pa_core.spice")
-    folder = fresh_folder(folder)
-    for relative, text in texts.items():
-        (folder / relative).parent.mkdir(parents=True, exist_ok=True)
-        (folder / relative).write_text(text)
+    texts = design_texts(design, lambda: {
+        "cells/pa_core.spice": cell_text(design, HEADER),
+        "include/load_network.spice": load_text(design, HEADER, fixed=False),
+        "include/load_network_fixed.spice": load_text(design, HEADER, fixed=True),
+        "include/sweep_points.spice": sweep_text({"sweep": chosen}, HEADER, kit),
+    })
+    lines = bench_lines(bench)
+    folder = write_texts(folder, texts)
     return deck_text("\n".join(lines) + "\n", folder, corner, temp, vdd, kit)
 
 

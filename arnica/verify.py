@@ -152,33 +152,48 @@ def full_deck(design, corner, temp, vdd, folder, kit, bench=FULL_BENCH, correcti
     frequency = design.get("load", {}).get("frequency_hz")
     if frequency != FULL_FREQUENCY_HZ:
         raise ArnicaError(f"design: load.frequency_hz: {frequency!r}; {bench} runs at {FULL_FREQUENCY_HZ:g} Hz")
+    texts = design_texts(design, lambda: {
+        "cells/pa_core.spice": cell_text(design, HEADER, wiring),
+        "include/load_network.spice": load_text(design, HEADER, fixed=False),
+    })
+    lines = bench_lines(bench)
+    # ngspice gets one thread from the deck
+    lines.insert(lines.index(".control") + 1, "set num_threads=1")
+    if not correction:
+        lines = _without_correction(lines, bench)
+    write_texts(folder, texts)
+    return deck_text("\n".join(lines) + "\n", folder, corner, temp, vdd, kit)
+
+
+def design_texts(design, write):
+    """The files that write() makes from a design, with a missing key of the design named."""
     try:
-        texts = {
-            "cells/pa_core.spice": cell_text(design, HEADER, wiring),
-            "include/load_network.spice": load_text(design, HEADER, fixed=False),
-        }
+        return write()
     except KeyError as error:
         raise ArnicaError(f"design: {error.args[0]}: missing") from None
+
+
+def bench_lines(bench):
+    """A bench deck's lines with the core netlist included, which the bench leaves to its caller."""
     try:
         lines = Path(bench).read_text().splitlines()
     except OSError as error:
         raise ArnicaError(f"{bench}: cannot read the bench deck ({error.strerror})") from None
     if not lines:
         raise ArnicaError(f"{bench}: empty bench deck")
-
-    # full.sp leaves the core netlist to its caller, and ngspice gets one thread from the deck
-    lines.insert(1, ".include cells/pa_core.spice")
     if ".control" not in lines:
         raise ArnicaError(f"{bench}: no .control section")
-    lines.insert(lines.index(".control") + 1, "set num_threads=1")
-    if not correction:
-        lines = _without_correction(lines, bench)
+    lines.insert(1, ".include cells/pa_core.spice")
+    return lines
 
+
+def write_texts(folder, texts):
+    """A fresh run folder with the files of a run."""
     folder = fresh_folder(folder)
     for relative, text in texts.items():
         (folder / relative).parent.mkdir(parents=True, exist_ok=True)
         (folder / relative).write_text(text)
-    return deck_text("\n".join(lines) + "\n", folder, corner, temp, vdd, kit)
+    return folder
 
 
 def _without_correction(lines, bench):

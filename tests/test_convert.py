@@ -27,8 +27,8 @@ def two_primaries(v_low, v_high, r_low, r_high, l_low, l_high, points=256):
 
 
 def phasors(v_low, v_high, r_low, r_high, l_low, l_high):
-    """The branch currents by hand: each half-winding carries n v_out, with v_out = R (sum of n i) for
-    the differential currents (i(t) - i(t + T/2) = 2 i at the fundamental)."""
+    """The branch currents from the phasor equations: each half-winding carries n v_out, with
+    v_out = R (sum of n i) for the differential currents (i(t) - i(t + T/2) = 2 i at the fundamental)."""
     w = 2 * math.pi * FREQUENCY
     n_low, n_high = math.sqrt(r_low / (2 * R_LOAD)), math.sqrt(r_high / (2 * R_LOAD))
     # v_low = j w L_low i_low + n_low v_out, v_out = R 2 (n_low i_low + n_high i_high)

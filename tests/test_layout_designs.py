@@ -127,7 +127,7 @@ def test_guard_rings(drawn, name):
 
 # the current checks that a drawn design still fails, each with its reason
 CURRENT_MISSES = {
-    "driver_cascode_narrowest": "new miss: under an 80 um driver cascode three vss TopVia2 arrays of 2.24 um "
+    "driver_cascode_narrowest": "new miss: under a 160 um driver cascode three vss TopVia2 arrays of 2.24 um "
                                 "over the driver's switch ground plates (Stage._ground) get no cut",
 }
 

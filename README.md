@@ -16,6 +16,21 @@ result in ngspice and writes the design file. From that file it writes the core 
 network and its fixed-load variant, and the sweep bench's supplies, and draws the layout from the
 kit's PCells with its own router.
 
+| port | kind | function |
+|---|---|---|
+| in_p, in_n | input, VDDL | differential phase input, 1.9 GHz, 0 V to 1.2 V |
+| pwr_p, pwr_n | inout, VDD | power-stage drains, to the low-impedance primary |
+| drv_p, drv_n | inout, VDD | driver drains, to the high-impedance primary |
+| vdrv | supply, VDD | last stage of the power chain, tied to the stage supply |
+| vddl_drv | supply, 1.2 V | the driver chain, tied to VDDL in operation |
+| drv_hold | input, VDDL | holds the driver chain low when high; tied low in operation, high in the fixed-load reference |
+| vddl | supply, 1.2 V | the shared buffers and the power chain's first three stages |
+| vcas | supply, 2.5 V | the cascode-gate networks |
+| vss | ground | substrate and sources |
+
+The inputs lp and pd of the architecture's forced low-power and power-down modes are not built
+yet (signoff/pending).
+
 ## Commands
 
 | command | what it does |
@@ -181,7 +196,7 @@ conductance switched by the same trapezoidal gate wave), the model agrees at thr
 
 On the kit's devices the model stands beside the full bench (benches/full.sp) on the schematic of
 designs/sg13g2_1g9.toml, both without wiring, with VDD = vdrv at each supply. The figures are from
-`python -m arnica compare designs/sg13g2_1g9.toml` on this release's design, and the drain and
+`python -m arnica compare designs/sg13g2_1g9.toml` on the power half of release 6e0cd85, and the drain and
 node-x peaks are those of the worse half.
 
 | point | pout model / ngspice (dBm) | drain_eff model / ngspice (%) | drain peak model / ngspice (V) | node x peak model / ngspice (V) |
@@ -215,7 +230,10 @@ model's stated tolerance, which arnica/data/model_tolerance.toml holds for the o
 constraints: 0.057 V for node x and the switch's drain-source pair, 0.104 V for its gate-source
 pair, 0.032 V for its gate-drain pair, and 0.036 V, 0.105 V and 0.217 V for the cascode's
 gate-source, gate-drain and drain-source pairs. They were written again by `python -m arnica compare
-designs/sg13g2_1g9.toml --write-tolerance` on this release's design, which moved them by up to 36 mV.
+designs/sg13g2_1g9.toml --write-tolerance` on the power half of release 6e0cd85, which moved them by up to 36 mV.
+With the driver stage on the shared transformer the model now leaves these tolerances at four of
+the compared points (tests/test_model_kit.py lists them) and its drain peak 6.2 % over ngspice's
+at tt and 27 C.
 
 The self-biased cascode gate costs the stage against a gate held at its DC level
 (`--fixed-gate`). With the committed design's hold of three times the cascode's gate capacitance,
@@ -539,7 +557,7 @@ the drive bound, which only favours the grid. 72 of the 192 points meet those co
 The figures are from the previous release's grid run and that release's search, both on the
 schematic without wiring, and both shared the cores with a sign-off run. That search's design
 (switch 1500 um) was 2.6 points above the grid's best. The grid has no wiring yet, so it has not
-been run against this release's design, which was searched with the wiring and which reads 47.7 %
+been run against the design of release 6e0cd85, which was searched with the wiring and which reads 47.7 %
 at ss and 125 C on the schematic without it (Checks, above).
 
 ## Layout
@@ -558,6 +576,19 @@ mirror gap. Each half's node x, switch gate and cascode gate carry a label in th
 xp_g, xp_cg and the n half's), so that a bench finds them by the names that it uses on the schematic
 in an extraction that LVS has not named, as under a fault that rebuilds the layout.
 
+The driver stage of each half is drawn by the same code in a cell of its own, turned upside down
+and placed under the power stage, so that the two stages' chains face each other across a 6 um
+channel. Its switch and cascode rows hold the two halves in p n n p order with dummies at both
+ends and p+ rings, and its chain stands in an n-well ring on vddl_drv. The driver chain takes c1,
+the output of the power chain's first stage (the shared buffer), across the channel. The NOR of
+c1 and drv_hold is two columns, and drv_hold runs along the channel to a pin on the axis. The
+two ground trunks join on TopMetal2 at the axis, and a Metal4 VCAS spine joins the two stages'
+VCAS rails. Under the driver row the drv_p and drv_n lanes lead to TopMetal2 pads with inductor
+markers on the axis, with the hold plates of the driver cascodes in rows beside them and the rdc
+and rds legs in corridors mirrored about the axis. The top cell labels xp_dx, xp_dg and xp_dcg
+and the n half's. The block of the committed design is 482.4 um by 538.8 um (0.260 mm^2),
+against 479.3 um by 287.8 um for the power half alone.
+
 Every wire and via is sized for its RMS current from the current limits of the SG13G2 Process
 Specification (section 2.15), which are applied to the RMS current. The currents come from the
 design file's estimates, which are the model's: the drain current is taken as twice the largest
@@ -575,50 +606,26 @@ through the optimiser's own composition and the model's estimates at the nine po
 layout case tests/cases/layout/small.toml, and the designs that the halved_switch and
 swapped_divider patches plant. tests/test_layout_designs.py draws each of them and checks its
 guard rings, its current record, its hold plates, the labels of its inner nets and the space
-between each mirror gap's ground strap and the groups beside it. Outside CI, each design was built
-on its own copy of the project with `make from-design` and run through `signoff run
-signoff/pa_core.toml --only drc,lvs` at commit f5f85f7. The edge designs were written from the
-previous release's design file (switch 1500 um, cascode 3640 um), and this release keeps them as
-they are, so that the set stays fixed; edges.py would now compose them around the new design. The
-table's first three rows are the previous release's design and its two planted faults. This
-release's design (switch 1080 um, cascode 2160 um) passes DRC and LVS in CI (Results, below), and
-the halved and swapped designs that the patches now plant on it were drawn by the tests but not
-run through DRC and LVS outside CI. The generator is as it was at f5f85f7.
+between each mirror gap's ground strap and the groups beside it. The edge designs are composed
+around the committed design by tests/cases/layout/edges.py, with the driver's edges added
+(driver_narrowest, driver_widest, driver_cascode_narrowest, driver_cascode_widest,
+driver_chain_widest, driver_shunt_largest, driver_shunt_none and load_ratio_lowest); where the
+model cannot solve a case, the case keeps the committed design's estimates and its method text
+says so. During the driver's layout work, eleven of them (small, the driver's widest, cascode,
+chain and shunt edges, switch_widest, cascode_widest, chain_widest, fingers_even and fingers_1u)
+and the halved_switch and swapped_divider designs were built on copies of the project and passed
+`signoff run signoff/pa_core.toml --only drc,lvs`; the generator changed after those runs (the
+lanes' hole rows, the strips' least area and the cut lanes of narrow fills), and only the
+committed design has been through DRC and LVS since.
 
-| design | switch | cascode | other sizes | DRC | LVS |
-|---|---|---|---|---|---|
-| previous release's design | 1500 um in 300 fingers of 5 um | 3640 um in 364 fingers of 10 um | 14 hold plates | pass | pass |
-| halved_switch of it | 750 um in 300 of 2.5 um | as that design | | pass | pass |
-| swapped_divider of it | as that design | as that design | rc and rs exchanged | pass | pass |
-| small | 600 um in 120 of 5 um | 1200 um in 120 of 10 um | first chain stage 4 um | pass | pass |
-| switch_widest | 2000 um in 400 of 5 um | 3640 um | | pass | pass |
-| cascode_narrowest | 1500 um | 600 um in 60 of 10 um | 3 hold plates | pass | pass |
-| cascode_widest | 1500 um | 5000 um in 500 of 10 um | 19 hold plates | pass | pass |
-| chain_widest | 2000 um | 3640 um | fanout 3.05, last chain NMOS 656 um | fail (Slt.c.TM2) | pass |
-| fingers_even | 1520 um in 304 of 5 um | 3680 um in 368 of 10 um | even finger pairs in each group | pass | pass |
-| fingers_1u | 600 um in 600 of 1 um | 1200 um in 1200 of 1 um | 2.4 mm wide | pass | pass |
-| switch_narrowest | 300 um in 60 of 5 um | 3640 um | | refused | refused |
-| shunt_largest | 1500 um | 3640 um | 3 pF shunt at each drain | refused | refused |
-
-The last chain stage's PMOS in fingers of about 5.2 um makes the chain's PMOS row taller, and with
-it the ground trunk of TopMetal2 over the chains. On the set this found two more faults of the
-generator. The trunk's rows of slit holes could cross a ground neck, which needs no slits, and a
-hole across it left the widest switch's neck 0.34 mA short of its 80.34 mA. The necks now take no
-holes, and the GDS of the previous release's design was the same as before. The second fault stays open: on
-chain_widest, whose chains are the tallest of the set, a row of holes falls on the chains' ground
-buses and on the vss pin between them, neither of which takes holes, so the row is dropped and
-31 um of solid TopMetal2 is left at the pin, over the 30 um that Slt.c.TM2 allows. Splitting those
-holes by the buses' and the pin's metal moved the violation to the buses' ends; the rows have to
-be placed clear of the buses. The previous release's design and the other eight designs pass.
-The eight faults that the set found in the release before stay mended.
-
-Two designs of the search ranges are refused before anything is drawn, and stand as listed misses of
-tests/test_layout_designs.py; the first also stands in signoff/pending. The narrowest switch (300
-um) draws about 100 mA of drain current per half, and its 5 um fingers, which the tool chooses for
-every switch, would need 3.4 mA in each drain strip, 0.85 um of strip where the finger pitch leaves
-0.30 um. The layout draws no shunt capacitor, so any design with one is refused rather than drawn
-without it. The optimiser runs the same check before it writes a design file, so it writes neither
-of them.
+Four designs are refused before anything is drawn, and stand as strict listed misses of
+tests/test_layout_designs.py: the narrowest switch (300 um), whose 5 um fingers would need 0.85 um
+of drain strip where the finger pitch leaves 0.30 um; cascode_widest, whose switch strips need
+0.39 um; fingers_1u, whose driver strips need 0.35 um; and cascode_narrowest, whose 40 um driver's
+strips do not fit. The search holds the same strip bound as a constraint, so it writes none of
+them. On driver_cascode_narrowest three TopVia2 arrays over the driver switch's ground plates get
+no cuts, a fault of the generator that stands as a listed miss of the current check. The layout
+draws no power-stage shunt yet, and the search keeps that shunt under the smallest plate.
 
 ## Results
 
@@ -660,7 +667,7 @@ Its halves differed by 1 dB without mismatch; its supply pins sat at one side, a
 lagged the p chain by 1 ps, 4 ps and 9 ps after its first three stages and by 18.5 ps at the switch
 gate. The layout that puts every pin on the axis and mirrors the halves gave 47.0 % on the design
 of the release before the previous one, 47.16 % on the previous release's design, and gives
-50.10 % on this release's.
+50.10 % on the power half of release 6e0cd85.
 
 `python -m arnica extracted` reads the extracted netlist of the same run (tt, 27 C) and gives
 the resistance of each net's wiring between two sets of terminals, each set joined, and with each
@@ -786,46 +793,41 @@ The mid-supply bench (benches/midsupply.sp) ties VDD and vdrv together and runs 
 each supply from 0.5 V to 0.9 V in 0.1 V steps, at tt and 27 C, ss and -40 C, and ff and 125 C, on
 the schematic through the load network. `python -m arnica midsupply designs/sg13g2_1g9.toml` runs
 it, one ngspice thread a run, and writes build/midsupply/midsupply.csv. A half draws the DC power of
-its own tap and half of the power that vdrv delivers to both halves. A point misses where the worse
+its own taps (both primaries) and half of the power that vdrv delivers to both halves. A point misses where the worse
 half draws more than 1 mW at under 10 % drain efficiency (load power over the DC power of both
 taps). Each cascode gate starts at the operating point of its own netlist with the two-cycle
 correction that the full bench had before the previous release, and drifts by at most 0.5 mV over
 the kept cycles. pytest runs the same 15 points, fails on any miss that signoff/pending does not list, and
-fails on a drift of 5 mV or more. The figures below are from that command on this release. The last
-column is the same bench on a copy of the project with tests/faults/two_stages_on_vdrv.patch
-applied, which puts the third chain stage back on vdrv as the first power half had it. A test
-applies that patch and expects a miss at tt and 27 C, 0.6 V.
+fails on a drift of 5 mV or more. The figures below are from that command on the committed design.
 
-| corner | temp (C) | VDD (V) | switch gate (V) | tap, each half (mW) | vdrv (mW) | worse half (mW) | pout (dBm) | drain_eff (%) | worse half, two stages on vdrv (mW) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 27 | 0.5 | -0.12 to 0.15 | -0.10 | 0.43 | 0.12 | -33.9 | -0.2 | 4.05 |
-| tt | 27 | 0.6 | -0.11 to 0.48 | 0.11 | 1.45 | 0.83 | -20.3 | 4.3 | 14.82 |
-| tt | 27 | 0.7 | -0.10 to 0.67 | 5.39 | 2.92 | 6.85 | 1.8 | 13.9 | 21.42 |
-| tt | 27 | 0.8 | -0.09 to 0.81 | 14.28 | 4.74 | 16.65 | 10.4 | 38.4 | 28.58 |
-| tt | 27 | 0.9 | -0.08 to 0.95 | 24.66 | 6.28 | 27.80 | 13.6 | 46.9 | 38.06 |
-| ss | -40 | 0.5 | -0.13 to 0.02 | -0.09 | 0.05 | -0.07 | -32.1 | -0.3 | 0.65 |
-| ss | -40 | 0.6 | -0.13 to 0.17 | -0.10 | 0.53 | 0.16 | -33.8 | -0.2 | 5.86 |
-| ss | -40 | 0.7 | -0.12 to 0.56 | 0.08 | 1.85 | 1.01 | -20.8 | 5.2 | 20.83 |
-| ss | -40 | 0.8 | -0.10 to 0.76 | 6.58 | 3.72 | 8.44 | 5.2 | 24.9 | 25.65 |
-| ss | -40 | 0.9 | -0.09 to 0.93 | 17.50 | 5.79 | 20.40 | 11.9 | 44.1 | 34.14 |
-| ff | 125 | 0.5 | -0.11 to 0.46 | 0.86 | 1.30 | 1.51 | -11.2 | 4.4 | 10.61 |
-| ff | 125 | 0.6 | -0.10 to 0.59 | 5.86 | 2.42 | 7.07 | 2.1 | 13.8 | 17.23 |
-| ff | 125 | 0.7 | -0.08 to 0.73 | 12.67 | 3.90 | 14.62 | 8.4 | 27.1 | 24.12 |
-| ff | 125 | 0.8 | -0.07 to 0.85 | 20.07 | 5.30 | 22.72 | 11.8 | 37.9 | 31.78 |
-| ff | 125 | 0.9 | -0.06 to 0.94 | 29.13 | 6.71 | 32.49 | 14.0 | 43.3 | 40.11 |
+| corner | temp (C) | VDD (V) | switch gate (V) | taps, each half (mW) | vdrv (mW) | worse half (mW) | pout (dBm) | drain_eff (%) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 27 | 0.5 | -0.12 to 0.16 | 1.22 | 0.43 | 1.43 | -26.2 | 0.1 |
+| tt | 27 | 0.6 | -0.11 to 0.48 | 1.73 | 1.44 | 2.45 | -18.1 | 0.4 |
+| tt | 27 | 0.7 | -0.10 to 0.67 | 7.22 | 2.91 | 8.67 | 2.9 | 13.5 |
+| tt | 27 | 0.8 | -0.09 to 0.82 | 16.16 | 4.73 | 18.52 | 10.9 | 37.9 |
+| tt | 27 | 0.9 | -0.08 to 0.95 | 26.55 | 6.28 | 29.69 | 14.0 | 47.1 |
+| ss | -40 | 0.5 | -0.12 to 0.02 | 1.06 | 0.05 | 1.09 | -25.5 | 0.1 |
+| ss | -40 | 0.6 | -0.12 to 0.18 | 1.29 | 0.53 | 1.56 | -23.6 | 0.2 |
+| ss | -40 | 0.7 | -0.11 to 0.57 | 1.76 | 1.83 | 2.68 | -16.1 | 0.7 |
+| ss | -40 | 0.8 | -0.10 to 0.77 | 8.46 | 3.71 | 10.32 | 6.4 | 25.5 |
+| ss | -40 | 0.9 | -0.09 to 0.93 | 19.71 | 5.78 | 22.61 | 12.6 | 45.9 |
+| ff | 125 | 0.5 | -0.10 to 0.45 | 2.24 | 1.30 | 2.88 | -10.5 | 2.0 |
+| ff | 125 | 0.6 | -0.09 to 0.58 | 7.52 | 2.41 | 8.73 | 2.5 | 11.9 |
+| ff | 125 | 0.7 | -0.08 to 0.73 | 14.34 | 3.89 | 16.29 | 8.8 | 26.2 |
+| ff | 125 | 0.8 | -0.07 to 0.84 | 21.81 | 5.29 | 24.46 | 12.1 | 37.1 |
+| ff | 125 | 0.9 | -0.06 to 0.94 | 30.96 | 6.72 | 34.32 | 14.2 | 42.6 |
 
-With the third stage back on vdrv, 5 of the 15 points miss. With the present chain, two points
-miss, both where the switch gate reaches about 0.45 V to 0.55 V and the stage conducts without
-converting: at ss and -40 C, 0.7 V (1.01 mW at 5.2 %) and at ff and 125 C, 0.5 V (1.51 mW at
-4.4 %). The previous release's design (switch 1500 um) missed at three points (up to 8.55 mW at
-ff and 125 C, 0.6 V), and the first power half (switch 1000 um) only at ff and 125 C, 0.5 V
-(1.25 mW). The committed switch is 1080 um wide into a higher load, and at tt and 27 C, 0.7 V and
-ff and 125 C, 0.6 V it now converts 13.9 % and 13.8 % of what it draws. The misses stand in
-signoff/pending under the back-off row, whose operating point lies in this window. Where the
-switch stays off, the tap power is slightly negative, because the rppd leg from each drain to its
-cascode gate returns current from VCAS into the stage supply. The figures are from `python -m
-arnica midsupply designs/sg13g2_1g9.toml` on this release's design, and the last column from the
-same command on a copy of the project with the patch applied.
+Six points miss, all where the power switch is off or nearly so and the driver, fully driven from
+vddl_drv, draws from the stage supply through its primary without converting: at tt and 27 C
+0.5 V and 0.6 V, at ss and -40 C 0.5 V to 0.7 V, and at ff and 125 C 0.5 V (2.88 mW at 2.0 %). A
+half's taps now hold both its primaries. The misses stand in signoff/pending under the back-off
+row, whose operating point lies just above this window (0.68 V to 0.83 V). The figures are from
+`python -m arnica midsupply designs/sg13g2_1g9.toml` on the committed design. On the power half of
+release 6e0cd85 alone two points missed (ss and -40 C 0.7 V at 1.01 mW, ff and 125 C 0.5 V at
+1.51 mW), and a copy with the third chain stage back on vdrv (tests/faults/two_stages_on_vdrv.patch)
+missed at 5 of the 15 points, up to 38.06 mW at ff and 125 C 0.9 V; a test applies that patch and
+expects a miss at tt and 27 C 0.6 V.
 
 ### Output range and back-off
 
@@ -996,7 +998,7 @@ removes 164 of the 2234 devices, and its effect lies within the spread of repeat
 one deck in 128.5 s and 179.6 s. No wiring was redrawn for speed, and no solver option was taken.
 The whole run on the 2070-device deck took 116 s on the mean of the two runs, 22 % under the
 previous form on the previous deck and nearly four times the 30 s that the sweep and stress rows
-need. The deck of this release's design (1544 devices) takes 55 s (Budget, below), still nearly
+need. The deck of the power half of release 6e0cd85 (1544 devices) took 55 s (Budget, below), still nearly
 twice that.
 
 The shortened bench agrees with the previous form and with natural settling within 0.05 dB and 0.3
@@ -1004,7 +1006,7 @@ points either way:
 
 | reference | netlist | pout, reference / bench (dBm) | drain_eff, reference / bench (%) |
 |---|---|---|---|
-| 800 cycles of natural settling, ff and 125 C (`python -m arnica settle`) | schematic, this release's design | 17.739 / 17.746 | 48.81 / 48.82 |
+| 800 cycles of natural settling, ff and 125 C (`python -m arnica settle`) | schematic, the power half of release 6e0cd85 | 17.739 / 17.746 | 48.81 / 48.82 |
 | 800 cycles of natural settling, ff and 125 C | schematic, the previous release's design | 19.416 / 19.417 | 48.32 / 48.30 |
 | the previous form, tt and 27 C | the 2070-device extraction | 19.3973 / 19.3980 | 52.206 / 52.215 |
 | the previous form, ff and 125 C | the 2070-device extraction | 19.0026 / 19.0029 | 45.212 / 45.214 |
