@@ -73,11 +73,12 @@ if found = 0
 end
 
 * the six points: full supply and the sweep's low end in auto mode, then two supplies that bracket
-* the back-off point in auto mode and two in the reference (vdrv at 1.2 V, drv_hold high)
-let stage = vector(6)*0
-let drive = vector(6)*0
-let held = vector(6)*0
-let ref = vector(6)*0
+* the back-off point in auto mode and two in the reference (vdrv at 1.2 V, drv_hold high); a seventh
+* and an eighth extend a bracket that the point falls outside of, by the bracket's own ratio
+let stage = vector(8)*0
+let drive = vector(8)*0
+let held = vector(8)*0
+let ref = vector(8)*0
 let stage[0] = 1.2
 let stage[1] = 0.25
 let stage[2] = auto_low
@@ -94,12 +95,26 @@ let held[4] = 1.2
 let held[5] = 1.2
 let ref[4] = 1
 let ref[5] = 1
+let pouts = vector(8)*0
+let effs = vector(8)*0
+let drifts = vector(8)*0
+let currents = vector(8)*0
 
-foreach point 0 1 2 3 4 5
-  let stage_k = const.stage[$point]
-  let drive_k = const.drive[$point]
-  let held_k = const.held[$point]
-  let ref_k = const.ref[$point]
+* the two points of each bracket that the interpolation takes
+let auto_pair = vector(2)
+let auto_pair[0] = 2
+let auto_pair[1] = 3
+let reference_pair = vector(2)
+let reference_pair[0] = 4
+let reference_pair[1] = 5
+let count = 6
+let k = 0
+while k < count
+  set point = "$&k"
+  let stage_k = stage[k]
+  let drive_k = drive[k]
+  let held_k = held[k]
+  let ref_k = ref[k]
   alterparam stage_v = $&stage_k
   alterparam drive_v = $&drive_k
   alterparam hold_v = $&held_k
@@ -137,42 +152,83 @@ foreach point 0 1 2 3 4 5
   let drift_n = abs(v(xdut.xn.cg)[last+1] - v(xdut.xn.cg)[0])
   let drift_mv = 1000*(drift_p + drift_n + abs(drift_p - drift_n))/2
   echo "point $point: stage $&stage_k V, pout $&pout_dbm dBm, eff $&eff_pct %, vddl_drv $&vddl_drv_ua uA, drift $&drift_mv mV"
-  set pout_dbm_$point = "$&pout_dbm"
-  set eff_pct_$point = "$&eff_pct"
-  set vddl_drv_ua_$point = "$&vddl_drv_ua"
-  set drift_mv_$point = "$&drift_mv"
+  set pout_text = "$&pout_dbm"
+  set eff_text = "$&eff_pct"
+  set current_text = "$&vddl_drv_ua"
+  set drift_text = "$&drift_mv"
+  setplot const
+  let pouts[k] = $pout_text
+  let effs[k] = $eff_text
+  let currents[k] = $current_text
+  let drifts[k] = $drift_text
+
+  * after the six, a bracket whose two points leave the back-off point outside gets a third point
+  if k = 5
+    let target = pouts[0] - 10
+    let auto_at = (target - pouts[2])/(pouts[3] - pouts[2])
+    let reference_at = (target - pouts[4])/(pouts[5] - pouts[4])
+    if auto_at > 1 | auto_at < 0
+      let step = auto_high/auto_low
+      let stage[count] = auto_low/step
+      let auto_pair[0] = count
+      let auto_pair[1] = 2
+      if auto_at > 1
+        let stage[count] = auto_high*step
+        let auto_pair[0] = 3
+        let auto_pair[1] = count
+      end
+      let drive[count] = stage[count]
+      let count = count + 1
+    end
+    if reference_at > 1 | reference_at < 0
+      let step = reference_high/reference_low
+      let stage[count] = reference_low/step
+      let reference_pair[0] = count
+      let reference_pair[1] = 4
+      if reference_at > 1
+        let stage[count] = reference_high*step
+        let reference_pair[0] = 5
+        let reference_pair[1] = count
+      end
+      let drive[count] = 1.2
+      let held[count] = 1.2
+      let ref[count] = 1
+      let count = count + 1
+    end
+  end
+  let k = k + 1
 end
 
 * figures of the points
-let pout_full_dbm = $pout_dbm_0
-let pout_min_dbm = $pout_dbm_1
-let pout_auto_low_dbm = $pout_dbm_2
-let pout_auto_high_dbm = $pout_dbm_3
-let pout_reference_low_dbm = $pout_dbm_4
-let pout_reference_high_dbm = $pout_dbm_5
+let pout_full_dbm = pouts[0]
+let pout_min_dbm = pouts[1]
+let pout_auto_low_dbm = pouts[2]
+let pout_auto_high_dbm = pouts[3]
+let pout_reference_low_dbm = pouts[4]
+let pout_reference_high_dbm = pouts[5]
 let range_db = pout_full_dbm - pout_min_dbm
 let target_dbm = pout_full_dbm - 10
 
-* each back-off point by linear interpolation of efficiency, and of the supply's log, against dB of power
-let auto_at = (target_dbm - pout_auto_low_dbm)/(pout_auto_high_dbm - pout_auto_low_dbm)
-let reference_at = (target_dbm - pout_reference_low_dbm)/(pout_reference_high_dbm - pout_reference_low_dbm)
-let eff_auto_pct = $eff_pct_2 + auto_at*($eff_pct_3 - $eff_pct_2)
-let eff_reference_pct = $eff_pct_4 + reference_at*($eff_pct_5 - $eff_pct_4)
-let auto_v = exp(ln(const.auto_low) + auto_at*(ln(const.auto_high) - ln(const.auto_low)))
-let reference_v = exp(ln(const.reference_low) + reference_at*(ln(const.reference_high) - ln(const.reference_low)))
+* each back-off point by linear interpolation of efficiency, and of the supply's log, against dB of
+* power, between the two points of its bracket
+let a0 = auto_pair[0]
+let a1 = auto_pair[1]
+let r0 = reference_pair[0]
+let r1 = reference_pair[1]
+let auto_at = (target_dbm - pouts[a0])/(pouts[a1] - pouts[a0])
+let reference_at = (target_dbm - pouts[r0])/(pouts[r1] - pouts[r0])
+let eff_auto_pct = effs[a0] + auto_at*(effs[a1] - effs[a0])
+let eff_reference_pct = effs[r0] + reference_at*(effs[r1] - effs[r0])
+let auto_v = exp(ln(stage[a0]) + auto_at*(ln(stage[a1]) - ln(stage[a0])))
+let reference_v = exp(ln(stage[r0]) + reference_at*(ln(stage[r1]) - ln(stage[r0])))
 let backoff_gain = eff_auto_pct/eff_reference_pct
-let reference_vddl_drv_ua = ($vddl_drv_ua_4 + $vddl_drv_ua_5)/2
-let drifts = vector(6)*0
-let drifts[0] = $drift_mv_0
-let drifts[1] = $drift_mv_1
-let drifts[2] = $drift_mv_2
-let drifts[3] = $drift_mv_3
-let drifts[4] = $drift_mv_4
-let drifts[5] = $drift_mv_5
+let reference_vddl_drv_ua = (currents[r0] + currents[r1])/2
 let cg_drift_mv = vecmax(drifts)
+let transients = count
 
-* A back-off point outside its bracket would be an extrapolation, and a gate still drifting by more
-* than 6 mV over a kept cycle has not settled (as in the full bench): either voids the run.
+* A back-off point outside even the extended bracket would be an extrapolation, and a gate still
+* drifting by more than 6 mV over a kept cycle has not settled (as in the full bench): either voids
+* the run.
 if auto_at < 0 | auto_at > 1 | reference_at < 0 | reference_at > 1
   echo "Error: a back-off point lies outside its bracket: auto at $&auto_at, reference at $&reference_at of its two supplies"
   let void = backoff_point_outside_its_bracket
@@ -183,7 +239,7 @@ else
   else
     print range_db backoff_gain
     print pout_full_dbm pout_min_dbm pout_auto_low_dbm pout_auto_high_dbm pout_reference_low_dbm pout_reference_high_dbm
-    print eff_auto_pct eff_reference_pct auto_v reference_v reference_vddl_drv_ua cg_drift_mv
+    print eff_auto_pct eff_reference_pct auto_v reference_v reference_vddl_drv_ua cg_drift_mv transients
   end
 end
 .endc

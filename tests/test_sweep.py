@@ -44,7 +44,7 @@ def test_a_voided_run_keeps_its_points_and_names_its_error():
 @pytest.mark.parametrize("text, words", [
     ("\n".join(line for line in log().splitlines() if not line.startswith("point 3:")),
      "no line for the points auto_high"),
-    (log().replace("point 3:", "point 9:"), "point 9: the bench runs 6 points"),
+    (log().replace("point 3:", "point 9:"), "point 9: the bench runs at most 8 points"),
     (log().replace("pout 9.0 dBm", "pout 9.0.1 dBm"), "point 3: unreadable"),
     ("", "no line for the points full"),
 ])
