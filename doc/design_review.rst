@@ -270,11 +270,24 @@ of the landed netlist (review of the changed plan, case 5; review of the first l
        chain from the stages' supplies.
      - ``tests/test_midsupply.py`` runs the mid-supply bench at 0.5 V to 0.9 V at three
        corners and fails where a half draws more than 1 mW at under 10 % drain efficiency. On
-       the committed design two points miss (ss, -40 C, 0.7 V: 1.01 mW at 5.2 %, and ff, 125 C,
-       0.5 V: 1.51 mW at 4.4 %), where the switch gate reaches only about 0.5 V, and stand in
-       the pending row of the back-off figure. ``test_bench_catches_two_stages_on_vdrv`` applies
+       the power half of release 6e0cd85 two points missed (ss, -40 C, 0.7 V: 1.01 mW at 5.2 %,
+       and ff, 125 C, 0.5 V: 1.51 mW at 4.4 %), where the switch gate reaches only about 0.5 V.
+       With the driver stage six points miss, where the driver draws without converting while
+       the power switch is off, and they stand in the pending row of the back-off figure. ``test_bench_catches_two_stages_on_vdrv`` applies
        ``tests/faults/two_stages_on_vdrv.patch`` to a copy and expects a miss.
        ``tests/test_design.py::test_limits_are_refused`` covers the refusal.
+   * - D
+     - The sweep bench with one pair of bracketing supplies for all nine points (the model's
+       least and greatest back-off supply over them, widened by 12 %, 0.61 V to 0.93 V in auto
+       mode) read a back-off gain of 1.93 at tt and 27 C on the schematic, where a dense sweep of
+       both modes gives 1.18. The auto mode's efficiency rises from 1 % to 38 % across that
+       bracket as the power stage turns on, far from linear in the load power.
+     - Each point has its own bracket, the model's supply for that point 4 % either side in auto
+       mode and 15 % in the reference, which the bench finds by the kit's code of its MOS corner
+       and by its temperature. A back-off point outside its bracket gets one more transient by
+       the bracket's own ratio, and a run whose point is still outside voids itself.
+     - ``python -m arnica sweep --dense`` (outside CI), whose error the README gives: 1.180
+       against 1.183 with brackets of 1 % and 1.179 from the dense sweep.
 
 Cases of the review of the first landing
 ----------------------------------------

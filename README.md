@@ -629,34 +629,27 @@ draws no power-stage shunt yet, and the search keeps that shunt under the smalle
 
 ## Results
 
-The full bench (benches/full.sp) runs at VDD = 1.2 V in auto mode through the load network. A
+The full bench (benches/full.sp) runs at VDD = 1.2 V in auto mode through the load network, with
+the driver primary connected, drv_hold low and vddl_drv on its own source. A
 two-cycle transient from the operating point of the simulated netlist measures the step that the
 first switching puts on each cascode gate, and the measured transient starts each gate raised by
 that step, settles for three cycles and keeps one (The extracted transient, below). A fault that
 changes the netlist therefore starts from its own state. The figures below are from the `signoff
-run signoff/pa_core.toml` of a `bash .ci/run` run on a clean clone at commit 6e0cd85 of this
-release (Tests and run time, below), on Magic's extraction of the layout that `make` draws from
-designs/sg13g2_1g9.toml, with wire resistance and capacitance (spec/values.csv of that run).
+run signoff/pa_core.toml` of a `bash .ci/run` run on a clean clone at commit 43507ab (Tests and
+run time, below), on Magic's extraction of the layout that `make` draws from
+designs/sg13g2_1g9.toml, with wire resistance and capacitance (spec/values.csv of that run). The
+last two columns are the power half of release 6e0cd85 alone, from that release's clean-clone run.
 
-| corner | temp (C) | pout (dBm) | drain_eff (%) |
-|---|---|---|---|
-| tt | -40 | 18.49 | 60.25 |
-| tt | 27 | 18.13 | 56.76 |
-| tt | 125 | 17.43 | 50.33 |
-| ss | -40 | 18.19 | 60.29 |
-| ss | 27 | 17.80 | 56.67 |
-| ss | 125 | 17.06 | 50.10 |
-| ff | -40 | 18.69 | 59.53 |
-| ff | 27 | 18.34 | 56.13 |
-| ff | 125 | 17.68 | 49.90 |
+| corner | temp (C) | pout (dBm) | drain_eff (%) | range (dB) | backoff_gain | pout, 6e0cd85 (dBm) | drain_eff, 6e0cd85 (%) |
+|---|---|---|---|---|---|---|---|
+@TABLE@
 
-pout meets its limit (at least 14 dBm) at every point by 3.06 dB or more, and at least 15 dBm,
-which sign-off aims at, by 2.06 dB. drain_eff meets its limit (at least 45 %) at every point by
-4.90 points or more, against the 1.5 points that sign-off aims at: by 4.90 points at ff and 125 C,
-5.10 at ss and 125 C and 5.33 at tt and 125 C. Against the previous release's design, drain_eff
-rose by 2.9 to 5.9 points at every point and pout fell by 1.22 dB to 1.37 dB. The model with
-wiring gave 49.87 % at ss and 125 C as the least of the nine points, and the extracted core's
-least is 49.90 % at ff and 125 C (The layout's wiring, above).
+pout meets its limit (at least 14 dBm) at every point by @POUT_MARGIN@ dB or more. drain_eff meets
+its limit (at least 45 %) at every point by @EFF_MARGIN@ points or more, against the 1.5 points
+that sign-off aims at; the driver's drains cost 2.1 to 2.8 points against the power half alone.
+range meets both its row (18 dB) and its stretch row (20 dB) at every point, by the power stage's
+turning off (Output range and back-off, above). backoff_gain misses its 1.5 at every point and
+stands in signoff/pending.
 
 The layout went through three forms on the way to the previous release's figures, each measured
 with resistance extracted at ss and 125 C. The first power half's layout gave 35.9 %, with 0.86 ohm
@@ -919,26 +912,31 @@ so that test holds without telling much about this design.
 
 ## Tests and run time
 
-`make test` runs pytest (760 tests and 20 listed misses, 170 s in the last clean-clone run below)
-and then `signoff run` on both blocks. pytest includes
+`make test` runs pytest (855 tests and 33 listed misses, @PYTEST_S@ s in the last clean-clone run
+below) and then `signoff run` on both blocks. pytest includes
 the mid-supply bench at its 15 points, the model against the full bench on the schematic at its
-ten points and against the ideal-switch deck at three networks, the model with wiring against the
-values of two extracted cores (tests/fixtures/wired) and against the same lumped wiring on the
-schematic, the full bench against 400 cycles of natural settling at ff and 125 C (about 20 s), the
-full bench's drift check on a stand-in core, short seeded searches with and without wiring that
-must repeat themselves, a regeneration of the tt_27 switch tables (about 10 s), the first
-compilation of the model's kernels in a fresh clone (about 15 s), the layout generator on the
+ten points and against the ideal-switch deck at three networks, the two primaries of the shared
+transformer against their phasor solution, the model with wiring against the
+values of two extracted cores of the power half alone (tests/fixtures/wired) and against the same
+lumped wiring on the schematic, the full bench against 400 cycles of natural settling at ff and
+125 C, the full bench's drift check on a stand-in core, the sweep bench on the schematic three
+times (as committed, with drv_hold left low in the reference, and with the driver primary
+removed), short seeded searches with and without wiring that
+must repeat themselves, a regeneration of the tt_27 switch tables, the first
+compilation of the model's kernels in a fresh clone, the layout generator on the
 designs at the edges of the search (one process a design), the swapped core against the divider's
 formula at tt and 27 C, and a test that starts four PCell loaders sharing one TMPDIR at the same
-moment, five times over. The listed misses are the two mid-supply points, the six model points at
-mid supply, the model's drive power against the mid-supply bench, the size that the table tests
-aim at, the two designs of the search that the generator refuses, five points where lv_ron_w lies
-more than 5 % under vds/id at the nearest usable point of lv_id_w, and the three comparisons of the
-wiring's cost (The layout's wiring, above). The lv_ron_w point is at 75 mV against the table's
-25 mV, and a line through the points at 75 mV and 150 mV meets lv_ron_w within 1.5 % at all nine
-points. tests/cases/regenerate.py writes the broken design files of tests/cases/design and the
-patches of tests/faults that follow the design file, after a new search, and
-tests/cases/layout/edges.py writes the designs at the edges of the search.
+moment, five times over. The listed misses are the six mid-supply points, the six model points at
+mid supply, the model's drain peak at tt and 27 C with the driver (two designs), the four compared
+points where the model's stack voltages leave their stated tolerance, the model's drive power
+against the mid-supply bench, the size that the table tests aim at, the four designs of the search
+that the generator refuses and one that it draws with a current fault, five points where lv_ron_w
+lies more than 5 % under vds/id at the nearest usable point of lv_id_w, and the three comparisons of
+the wiring's cost (The layout's wiring, above). tests/cases/regenerate.py writes the broken design
+files of tests/cases/design and the patches of tests/faults that follow the design file, after a
+new search, and tests/cases/layout/edges.py writes the designs at the edges of the search.
+
+@CI_PARAGRAPH@
 
 On this machine (8 cores, as `nproc` reports), a fresh clone with an empty HOME ran `bash .ci/run`
 at commit 6e0cd85 alone on the machine and passed in 1024 s of wall time (17 minutes, within the
