@@ -37,11 +37,8 @@ xload pwr_p pwr_n drv_p drv_n ct out load_network
 
 * KLU factors the RC-extracted core about five times faster than Sparse 1.3 with the same figures
 * (tt, 27 C: pout and drain_eff the same to five digits), and needs a 1e12 ohm shunt at every node,
-* because some nodes float at the operating point. On one extraction of the committed design the
-* operating point failed both gmin stepping methods before source stepping found it (80 s); without
-* gmin stepping it takes 18 s, and on the schematic at tt and 27 C the bench read 18.251 dBm and
-* 52.849 % against 18.252 dBm and 52.829 % with it
-.options klu rshunt=1e12 gminsteps=0
+* because some nodes float at the operating point
+.options klu rshunt=1e12
 
 * only the vectors that the control section reads
 .save v(out) i(vstage) v(ct) v(pwr_p) v(pwr_n) v(xdut.xp.x) v(xdut.xn.x) v(xdut.xp.cg) v(xdut.xn.cg) v(xdut.xp.g) v(xdut.xn.g)

@@ -45,8 +45,8 @@ xload pwr_p pwr_n drv_p drv_n ct out load_network
 
 * three cycles to settle and one kept, as in the full bench
 .tran 2.0559211p 2.1052632n 1.5789474n 10p
-* KLU, a shunt at every node and no gmin stepping, as in the full bench
-.options klu rshunt=1e12 gminsteps=0
+* KLU and a shunt at every node, as in the full bench
+.options klu rshunt=1e12
 .save v(out) v(ct) i(vstage) i(vdrive) i(vlogic) i(vlogicd) i(vgate) v(xdut.xp.cg) v(xdut.xn.cg) v(temp_sense)
 
 .control

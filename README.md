@@ -634,22 +634,34 @@ the driver primary connected, drv_hold low and vddl_drv on its own source. A
 two-cycle transient from the operating point of the simulated netlist measures the step that the
 first switching puts on each cascode gate, and the measured transient starts each gate raised by
 that step, settles for three cycles and keeps one (The extracted transient, below). A fault that
-changes the netlist therefore starts from its own state. The figures below are from the `signoff
-run signoff/pa_core.toml` of a `bash .ci/run` run on a clean clone at commit 43507ab (Tests and
-run time, below), on Magic's extraction of the layout that `make` draws from
-designs/sg13g2_1g9.toml, with wire resistance and capacitance (spec/values.csv of that run). The
-last two columns are the power half of release 6e0cd85 alone, from that release's clean-clone run.
+changes the netlist therefore starts from its own state. The figures below are those that the
+benches printed in the `signoff run signoff/pa_core.toml` of a `bash .ci/run` run on a clean clone
+at commit 7526549, on Magic's extraction of the layout that `make` draws from
+designs/sg13g2_1g9.toml, with wire resistance and capacitance. signoff voided 7 of the 9 full-bench
+runs and all 9 sweep runs of that sign-off, because each of those runs also logged an ngspice error
+(Tests and run time, below), so none of them is signed off; they are given here as the benches'
+own figures from those logs. The last two columns are the power half of release 6e0cd85 alone,
+from that release's clean-clone run.
 
 | corner | temp (C) | pout (dBm) | drain_eff (%) | range (dB) | backoff_gain | pout, 6e0cd85 (dBm) | drain_eff, 6e0cd85 (%) |
 |---|---|---|---|---|---|---|---|
-@TABLE@
+| tt | -40 | 18.51 | 57.70 | 46.40 | 1.165 | 18.49 | 60.25 |
+| tt | 27 | 18.16 | 54.25 | 47.03 | 1.162 | 18.13 | 56.74 |
+| tt | 125 | 17.48 | 48.03 | 48.07 | 1.148 | 17.43 | 50.33 |
+| ss | -40 | 18.20 | 57.07 | 48.96 | 1.119 | 18.19 | 60.28 |
+| ss | 27 | 17.82 | 53.68 | 49.81 | 1.140 | 17.80 | 56.67 |
+| ss | 125 | 17.09 | 47.39 | 50.77 | 1.151 | 17.06 | 50.10 |
+| ff | -40 | 18.74 | 57.83 | 44.42 | 1.162 | 18.69 | 59.53 |
+| ff | 27 | 18.40 | 54.35 | 45.05 | 1.160 | 18.34 | 56.13 |
+| ff | 125 | 17.74 | 48.11 | 46.51 | 1.154 | 17.68 | 49.89 |
 
-pout meets its limit (at least 14 dBm) at every point by @POUT_MARGIN@ dB or more. drain_eff meets
-its limit (at least 45 %) at every point by @EFF_MARGIN@ points or more, against the 1.5 points
-that sign-off aims at; the driver's drains cost 2.1 to 2.8 points against the power half alone.
-range meets both its row (18 dB) and its stretch row (20 dB) at every point, by the power stage's
-turning off (Output range and back-off, above). backoff_gain misses its 1.5 at every point and
-stands in signoff/pending.
+pout meets its limit (at least 14 dBm) at every point by 3.09 dB or more. drain_eff meets
+its limit (at least 45 %) at every point by 2.39 points or more, against the 1.5 points
+that sign-off aims at; the driver stage costs 1.7 to 3.2 points against the power half alone.
+range reads 44.4 dB to 50.8 dB, over its row (18 dB) and its stretch row (20 dB) at every point, by
+the power stage's turning off (Output range and back-off, above), and backoff_gain reads 1.12 to
+1.17 against its 1.5 at every point. The sweep bench took a seventh transient at the three ss
+points, where the extracted core's auto-mode back-off point lay just over the model's bracket.
 
 The layout went through three forms on the way to the previous release's figures, each measured
 with resistance extracted at ss and 125 C. The first power half's layout gave 35.9 %, with 0.86 ohm
@@ -912,8 +924,7 @@ so that test holds without telling much about this design.
 
 ## Tests and run time
 
-`make test` runs pytest (855 tests and 33 listed misses, @PYTEST_S@ s in the last clean-clone run
-below) and then `signoff run` on both blocks. pytest includes
+`make test` runs pytest (855 tests and 33 listed misses, in the clean-clone runs below) and then `signoff run` on both blocks. pytest includes
 the mid-supply bench at its 15 points, the model against the full bench on the schematic at its
 ten points and against the ideal-switch deck at three networks, the two primaries of the shared
 transformer against their phasor solution, the model with wiring against the
@@ -936,7 +947,17 @@ the wiring's cost (The layout's wiring, above). tests/cases/regenerate.py writes
 files of tests/cases/design and the patches of tests/faults that follow the design file, after a
 new search, and tests/cases/layout/edges.py writes the designs at the edges of the search.
 
-@CI_PARAGRAPH@
+The last clean-clone runs of this work. A fresh clone at commit 7526549 with an empty HOME ran
+`bash .ci/run` on 8 cores; pytest passed, DRC, LVS, extraction and the LEF passed, and the spec
+rows ended in ERROR: 7 of the 9 full-bench runs, 19 of the 30 mismatch samples and all 9 sweep
+runs logged "Timestep too small" at the last step of the two-cycle start correction (t = 1.05263
+ns, at a node x of the p half), and signoff voids a run with any ngspice error. That commit had
+taken gmin stepping out of the operating point (`gminsteps=0`) after a run at commit 43507ab
+(stopped after 20 minutes) had spent 80 s on each operating point of its extraction; a run at
+commit 63f826d (stopped in its spec rows, to take in the sweep bench's bracket extension) had
+run the same full bench without that option and without any such error on its extraction.
+The option is taken out again in the commit after 7526549, and no clean-clone run has been made
+of it, so this work ends without a green CI run.
 
 On this machine (8 cores, as `nproc` reports), a fresh clone with an empty HOME ran `bash .ci/run`
 at commit 6e0cd85 alone on the machine and passed in 1024 s of wall time (17 minutes, within the
@@ -1038,32 +1059,23 @@ Gear integration read lower than the trapezoidal rule at every ceiling from 2.5 
 
 ### Budget
 
-Every extracted transient of the full bench simulates six cycles after its operating point. The
-table counts the transients that each row and fault needs today and once the driver stage and the
-sweep and stress benches exist, at 55 s of CPU a transient, and gives the wall time on 8 cores
-with the transients spread evenly. The tt, 27 C deck of the clean-clone run at commit 6e0cd85
-(1544 devices) took 56.4 s and 53.6 s of CPU in two runs with `/usr/bin/time`, one ngspice thread,
-alone on the machine, against 116 s on the mean of two runs of the previous release's deck (2070
-devices). Its extraction with resistance took 74 s in that run. The driver stage adds its own
-devices, which are not sized yet, and each transient grows with the device count.
+The sweep bench runs six points at each of the nine points, each point a two-cycle start
+correction and a four-cycle transient, and a seventh or eighth where a back-off point falls
+outside its bracket (at the three ss points in the clean-clone run at commit 7526549, where the
+extracted core's auto-mode back-off point lay just over the model's bracket). In that run each
+sweep took about 14 to 17 minutes of wall time side by side with the others on 8 cores, and a run
+of the full bench about 2 to 3 minutes.
 
-| item | transients | simulated cycles | core-minutes | wall minutes on 8 cores |
-|---|---|---|---|---|
-| full bench, nine points and 30 mismatch samples (today) | 39 | 234 | 35.8 | 4.5 |
-| halved_switch fault, nine points (today), and its extraction | 9 | 54 | 8.3 | 1.0 and 1.2 |
-| sweep, at most six a point at nine points | 54 | 324 | 49.5 | 6.2 |
-| stress, at most five a point at nine points | 45 | 270 | 41.3 | 5.2 |
-| swapped_divider fault on the whole stress bench, and its extraction | 45 | 270 | 41.3 | 5.2 and 1.2 |
-| all of them | 192 | 1152 | 176.2 | 22.0 and 2.5 |
-
-At today's cost the rows and faults to come add about 16.6 wall minutes of transients and one more
-extraction to the 17 minutes of the clean-clone run at commit 6e0cd85, which leaves room in the 60
-minutes that CI allows before the driver stage adds its devices. signoff runs the four faults side
-by side with two jobs each, so the halved switch's nine transients take five rounds. A return edge
-of lp or pd recharges the hold through the self-bias in about 300 cycles. The stress bench is to
-hold the drive after a mode release until the gate is back, so that the return edge starts from
-the full bench's state within its five transients a point, and to cover the recharge with the
-drive stopped, which has no switching, by short runs started at a few gate levels.
+The operating point of one extraction of the committed design (the clean-clone run at commit
+43507ab, stopped) failed both gmin stepping methods before source stepping found it, 80 s for each
+operating point where an extraction of the same layout in the run before had converged at once;
+Magic's extractions of one layout are not identical files. Leaving gmin stepping out
+(`gminsteps=0`) took that operating point in 18 s, but in the clean-clone run at commit 7526549
+most start corrections then ended in "Timestep too small", and the option is out again (Tests and
+run time, above). The stress bench, the swapped_divider
+fault on it and the mode edges are still to come, and at today's cost they do not fit in the 60
+minutes that CI allows beside the sweep: the transient on the extracted core must become cheaper
+first.
 
 ## Open items
 
