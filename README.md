@@ -956,8 +956,10 @@ taken gmin stepping out of the operating point (`gminsteps=0`) after a run at co
 (stopped after 20 minutes) had spent 80 s on each operating point of its extraction; a run at
 commit 63f826d (stopped in its spec rows, to take in the sweep bench's bracket extension) had
 run the same full bench without that option and without any such error on its extraction.
-The option is taken out again in the commit after 7526549, and no clean-clone run has been made
-of it, so this work ends without a green CI run.
+The option is taken out again in the commit after 7526549, but that was not the cause: `signoff
+sim signoff/pa_core.toml full --corner tt --at temp=-40` at that commit, on a fresh extraction of
+the same layout and without the option, logged the same error at the same time (at another node
+x of the p half). The cause has not been traced, and this work ends without a green CI run.
 
 On this machine (8 cores, as `nproc` reports), a fresh clone with an empty HOME ran `bash .ci/run`
 at commit 6e0cd85 alone on the machine and passed in 1024 s of wall time (17 minutes, within the
@@ -1070,9 +1072,9 @@ The operating point of one extraction of the committed design (the clean-clone r
 43507ab, stopped) failed both gmin stepping methods before source stepping found it, 80 s for each
 operating point where an extraction of the same layout in the run before had converged at once;
 Magic's extractions of one layout are not identical files. Leaving gmin stepping out
-(`gminsteps=0`) took that operating point in 18 s, but in the clean-clone run at commit 7526549
-most start corrections then ended in "Timestep too small", and the option is out again (Tests and
-run time, above). The stress bench, the swapped_divider
+(`gminsteps=0`) took that operating point in 18 s. In the clean-clone run at commit 7526549 most
+start corrections ended in "Timestep too small", and the option is out again, but a run without
+it on a fresh extraction logged the same error (Tests and run time, above). The stress bench, the swapped_divider
 fault on it and the mode edges are still to come, and at today's cost they do not fit in the 60
 minutes that CI allows beside the sweep: the transient on the extracted core must become cheaper
 first.
