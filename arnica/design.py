@@ -478,12 +478,7 @@ def load_design(path, power_only=False):
     _check_power_sizes(path, design)
     if power_only:
         return design
-    for bias, legs in (("driver_bias", DRIVER_LEGS),):
-        _need(path, design, bias, dict)
-        for leg in legs:
-            _need(path, design[bias], leg, dict, f"{bias}.")
-            for field in LEG_FIELDS:
-                _need(path, design[bias][leg], field, int if field in INTEGERS else float, f"{bias}.{leg}.")
+    _need_legs(path, design, "driver_bias", DRIVER_LEGS)
     _need(path, design, "driver_chain", list)
     if len(design["driver_chain"]) != DRIVER_CHAIN_STAGES:
         raise ArnicaError(f"{path}: driver_chain: {len(design['driver_chain'])} stages; the driver chain has "
@@ -511,12 +506,7 @@ def load_either_design(path):
 
 def _check_power_sizes(path, design):
     """The power half's bias, chain and sizes."""
-    for bias, legs in (("bias", LEGS),):
-        _need(path, design, bias, dict)
-        for leg in legs:
-            _need(path, design[bias], leg, dict, f"{bias}.")
-            for field in LEG_FIELDS:
-                _need(path, design[bias][leg], field, int if field in INTEGERS else float, f"{bias}.{leg}.")
+    _need_legs(path, design, "bias", LEGS)
     _need(path, design, "chain", list)
     if not design["chain"] or len(design["chain"]) % 2:
         raise ArnicaError(f"{path}: chain: {len(design['chain'])} stages; the chain needs an even number, "
@@ -536,6 +526,15 @@ def _check_power_sizes(path, design):
                               "every other one on vddl")
 
     _check_sizes(path, design, ("switch", "cascode"), ("chain",), (("bias", LEGS),), ("hold", "shunt"))
+
+
+def _need_legs(path, design, bias, legs):
+    """The rppd legs of one bias network, each with every field."""
+    _need(path, design, bias, dict)
+    for leg in legs:
+        _need(path, design[bias], leg, dict, f"{bias}.")
+        for field in LEG_FIELDS:
+            _need(path, design[bias][leg], field, int if field in INTEGERS else float, f"{bias}.{leg}.")
 
 
 def _need(path, table, key, kind, prefix=""):
