@@ -49,8 +49,13 @@ set num_threads=1
 * The first cycle of switching pulls each gate off its operating point by the charge that the
 * cascode's channel then takes. A two-cycle run from the operating point measures that step, and
 * the measured run starts each gate raised by it. The step needs no fine time grid: a 40 ps
-* ceiling moved drain_eff by 0.02 points against 10 ps.
-tran 2.0559211p 1.0526316n 0 40p
+* ceiling moved drain_eff by 0.02 points against 10 ps. The run stops at 1051.1 ps, 1.5 ps before
+* the third rising edge of in_p at 1052.63158 ps: a stop at 1052.6316 ps left a last step of about
+* 2e-17 s after that edge's breakpoint, where the RC-extracted core's matrix went singular and ngspice
+* ended the run with "Timestep too small" (clean-clone run at 7526549). The grid below still has its
+* 512 points; on one of that run's extractions (tt, sample 5) the early stop gave the same pout and
+* drain_eff to 0.0002 dB and 0.002 points, without the error.
+tran 2.0559211p 1.0511n 0 40p
 linearize v(xdut.xp.cg) v(xdut.xn.cg)
 let cg_p_next = 2*v(xdut.xp.cg)[0] - mean(v(xdut.xp.cg)[256,511])
 let cg_n_next = 2*v(xdut.xn.cg)[0] - mean(v(xdut.xn.cg)[256,511])

@@ -38,8 +38,9 @@ alterparam cg_p_init = $&cg_p_op
 alterparam cg_n_init = $&cg_n_op
 reset
 
-* the same two-cycle correction of the cascode gates' start as in the full bench
-tran 2.0559211p 1.0526316n 0 10p
+* the same two-cycle correction of the cascode gates' start as in the full bench, stopping before
+* the third rising input edge as it does
+tran 2.0559211p 1.0511n 0 10p
 linearize v(xdut.xp.cg) v(xdut.xn.cg)
 let cg_p_next = 2*v(xdut.xp.cg)[0] - mean(v(xdut.xp.cg)[256,511])
 let cg_n_next = 2*v(xdut.xn.cg)[0] - mean(v(xdut.xn.cg)[256,511])

@@ -123,8 +123,9 @@ while k < count
   alterparam cg_start = 0
   reset
 
-  * start correction from the operating point, as in the full bench
-  tran 2.0559211p 1.0526316n 0 40p
+  * start correction from the operating point, as in the full bench, stopping before the third
+  * rising input edge as it does
+  tran 2.0559211p 1.0511n 0 40p
   linearize v(xdut.xp.cg) v(xdut.xn.cg)
   let cg_p_next = 2*v(xdut.xp.cg)[0] - mean(v(xdut.xp.cg)[256,511])
   let cg_n_next = 2*v(xdut.xn.cg)[0] - mean(v(xdut.xn.cg)[256,511])
