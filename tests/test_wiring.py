@@ -301,7 +301,7 @@ COMPARED = {
 }
 # listed misses: the comparisons that fail, with the figure that fails
 MISSES = {("previous", "ff_125"): "cost of the wiring 4.19 points against 3.07 measured (+37 %)",
-          ("6e0cd85", "tt_27"): "cost of the wiring -4.63 points against -2.77 measured (+67 %)",
+          ("6e0cd85", "tt_27"): "cost of the wiring -4.63 points against -2.76 measured (+68 %)",
           ("6e0cd85", "ss_125"): "cost of the wiring -4.12 points against -2.43 measured (+69 %)"}
 
 

@@ -298,24 +298,27 @@ give drain_eff within 1 point and pout within 0.3 dB of the extracted core, and 
 
 | design, point | pout: model, with wiring, schematic, lumped bench, extracted (dBm) | drain_eff: model, with wiring, schematic, lumped bench, extracted (%) | cost, predicted / measured (points) |
 |---|---|---|---|
-| previous, tt, 27 C | 19.70, 19.34, 19.84, 19.51, 19.40 | 53.83, 51.23, 54.36, 53.64, 52.23 | 2.60 / 2.14 |
-| previous, ss, 125 C | 18.75, 18.43, 18.92, 18.61, 18.43 | 48.58, 46.44, 49.07, 49.02, 47.17 | 2.13 / 1.90 |
-| previous, ff, 125 C | 19.31, 18.86, 19.42, 19.08, 19.00 | 48.68, 44.49, 48.30, 46.76, 45.22 | 4.20 / 3.07 (miss) |
-| committed, tt, 27 C | 17.86, 18.08, 18.15, 18.25, 18.13 | 51.70, 56.33, 53.99, 58.34, 56.76 | -4.63 / -2.77 (miss) |
-| committed, ss, 125 C | 16.75, 17.06, 17.09, 17.25, 17.07 | 45.75, 49.87, 47.67, 51.85, 50.10 | -4.12 / -2.43 (miss) |
+| previous, tt, 27 C | 19.70, 19.35, 19.84, 19.51, 19.40 | 53.83, 51.23, 54.36, 53.64, 52.23 | 2.60 / 2.14 |
+| previous, ss, 125 C | 18.75, 18.43, 18.92, 18.61, 18.43 | 48.58, 46.44, 49.07, 48.94, 47.17 | 2.13 / 1.90 |
+| previous, ff, 125 C | 19.31, 18.87, 19.42, 19.08, 19.00 | 48.68, 44.49, 48.29, 46.75, 45.22 | 4.19 / 3.07 (miss) |
+| committed, tt, 27 C | 17.86, 18.08, 18.15, 18.25, 18.13 | 51.70, 56.33, 54.00, 58.34, 56.76 | -4.63 / -2.76 (miss) |
+| committed, ss, 125 C | 16.76, 17.06, 17.09, 17.25, 17.06 | 45.75, 49.87, 47.67, 51.85, 50.10 | -4.12 / -2.43 (miss) |
 | committed, ff, 125 C | 17.58, 17.58, 17.75, 17.77, 17.68 | 48.59, 49.98, 48.82, 51.66, 49.90 | -1.38 / -1.08 |
 
 The previous release's design was extracted in the clean-clone run at commit 018d618, and the
 committed design in the clean-clone run at commit 6e0cd85 (Results, below). tests/test_wiring.py
-runs the same comparison on the values of both runs (tests/fixtures/wired) in every test run.
+runs the same comparison on the values of both runs (tests/fixtures/wired) in every test run. The
+model, schematic and lumped-bench columns are that comparison's, run on the benches of the commit
+whose start correction stops before the third input edge (Results, below); the change moved the
+schematic and lumped-bench figures by up to 0.08 points.
 
 On the committed design, which the search chose with this model, the model with wiring agrees
 with the extracted core within 0.43 points of drain_eff and 0.10 dB of pout at the three points.
-The measured cost is a gain there (2.77, 2.43 and 1.08 points), and the model puts it at 4.63,
+The measured cost is a gain there (2.76, 2.43 and 1.08 points), and the model puts it at 4.63,
 4.12 and 1.38 points. It misses the 30 % at tt and 27 C and at ss and 125 C, because the model on
 the schematic's tables reads 2.3 and 1.9 points under the schematic at those points (Checks,
 above). On the previous release's design the model with wiring agrees within 1.00 point of
-drain_eff and 0.13 dB of pout, and the cost at ff and 125 C (4.20 points against 3.07) misses by
+drain_eff and 0.13 dB of pout, and the cost at ff and 125 C (4.19 points against 3.07) misses by
 37 %. The three misses stand as listed misses of tests/test_wiring.py and in the arnica:sizing row
 of signoff/pending. On the previous release's design the two errors that the model with wiring
 holds partly cancel. On the same lumped network ngspice reads 2.3 to 2.6 points above the model,
