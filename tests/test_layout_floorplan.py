@@ -310,3 +310,19 @@ def test_plates_too_wide_for_a_group(tmp_path, margin, fits):
     else:
         with pytest.raises(ArnicaError, match="too wide for the cascode groups"):
             draw(wider, tmp_path / "wide")
+
+
+def test_one_drawing_writes_the_same_bytes_each_time(tmp_path):
+    # a second apart, so that a time stamp in the file would differ
+    import time
+    from arnica.layout.draw import Canvas
+
+    written = []
+    for index in range(2):
+        canvas = Canvas("same_bytes")
+        canvas.box("Metal1", 0, 0, 1, 1)
+        path = tmp_path / f"drawn_{index}.gds"
+        canvas.write(path)
+        written.append(path.read_bytes())
+        time.sleep(1.1)
+    assert written[0] == written[1]

@@ -124,7 +124,10 @@ class Canvas:
         self.top.shapes(self.layer(layer)).insert(db.Text(string, db.Trans(nm(x), nm(y))))
 
     def write(self, path):
-        self.layout.write(path)
+        # no time stamps, so that one design always writes the same bytes
+        options = db.SaveLayoutOptions()
+        options.gds2_write_timestamps = False
+        self.layout.write(path, options)
 
 
 # side of one array of a chunked via, um; the arrays lie far enough apart that Magic does not merge them
