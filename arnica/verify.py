@@ -12,7 +12,7 @@ from arnica.midsupply import deck_text, log_figures
 from arnica.model import peak, stack_pairs
 from arnica.netlist import cell_text, load_text
 from arnica.ngspice import fresh_folder, kit_folder, run_deck
-from arnica.waves import read_waves
+from arnica.waves import kept_window, read_waves
 
 ROOT = Path(__file__).resolve().parents[1]
 IDEAL_BENCH = ROOT / "benches" / "ideal_switch.sp"
@@ -217,14 +217,14 @@ def read_full(folder):
         if name not in waves:
             raise ArnicaError(f"{path}: no column {name}")
 
-    # the kept cycle, counted back from the end
+    # the kept cycle, which ends on the last whole cycle of the run
     period = 1 / FULL_FREQUENCY_HZ
     times = waves["time"]
-    stop = times[-1]
-    cycles = (stop - times[0]) / period
-    if round(cycles) < FULL_KEPT_CYCLES or abs(cycles - round(cycles)) > 0.02:
-        raise ArnicaError(f"{path}: the waves span {cycles:g} cycles, not {FULL_KEPT_CYCLES} whole ones")
-    kept = times >= stop - FULL_KEPT_CYCLES * period
+    try:
+        start, stop = kept_window(times, FULL_FREQUENCY_HZ, FULL_KEPT_CYCLES)
+    except ArnicaError as error:
+        raise ArnicaError(f"{path}: {error}") from None
+    kept = (times >= start) & (times <= stop)
 
     halves = {}
     for h in "pn":
@@ -276,7 +276,8 @@ def natural_deck(design, corner, temp, vdd, folder, kit, cycles, bench=FULL_BENC
     pattern = r"(?m)^\.tran\s+(\S+)\s+\S+\s+\S+\s+(\S+)\s*$"
     if len(re.findall(pattern, deck)) != 1:
         raise ArnicaError(f"{bench}: no single '.tran step stop start ceiling' line to lengthen")
-    return re.sub(pattern, lambda m: f".tran {m.group(1)} {cycles * period:.10g} {(cycles - 1) * period:.10g} "
+    # it stops 5 ps past the last whole cycle, as the bench does
+    return re.sub(pattern, lambda m: f".tran {m.group(1)} {cycles * period + 5e-12:.10g} {(cycles - 1) * period:.10g} "
                   f"{m.group(2)}", deck)
 
 

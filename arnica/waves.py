@@ -1,3 +1,4 @@
+import math
 from pathlib import Path
 
 import numpy as np
@@ -30,3 +31,25 @@ def read_waves(path):
     if not np.all(np.isfinite(data)):
         raise ArnicaError(f"{path}: the waves hold a value that is not a finite number")
     return {name: data[:, k] for k, name in enumerate(header)}
+
+
+# a run may stop a few ps after its last whole cycle, so as not to stop just after an input edge
+PAST_THE_CYCLE = 0.02
+
+
+def kept_window(times, frequency, cycles):
+    """Start and stop (s) of the last whole cycles of a run: the stop is the last whole cycle of
+    time at or before the waves' end, which may lie up to 0.02 cycle past it, and the waves must
+    start no later than 0.02 cycle after the start."""
+    if len(times) < 2 or not np.all(np.isfinite(times)) or np.any(np.diff(times) < 0):
+        raise ArnicaError("the waves' time is not a rising run of numbers")
+    end = times[-1] * frequency
+    whole = math.floor(end + 1e-6)
+    if end - whole > PAST_THE_CYCLE:
+        raise ArnicaError(f"the waves end {end - whole:.3f} cycle past a whole cycle, more than {PAST_THE_CYCLE}")
+    stop = whole / frequency
+    start = stop - cycles / frequency
+    if (times[0] - start) * frequency > PAST_THE_CYCLE:
+        spanned = (stop - times[0]) * frequency
+        raise ArnicaError(f"the waves span {spanned:.3f} cycles before their last whole cycle, not {cycles}")
+    return start, stop

@@ -33,7 +33,11 @@ xload pwr_p pwr_n drv_p drv_n ct out load_network
 * points of the sixth, on the RC-extracted core at tt 27 C and ff 125 C; the third read 0.14 points
 * low and moved the imbalance by up to 0.035 dB. A 10 ps ceiling on the time step reads drain_eff
 * 0.13 to 0.16 points under a 1 ps ceiling on the schematic, and 20 ps reads 0.25 to 0.28 under it.
-.tran 2.0559211p 2.1052632n 1.5789474n 10p
+* The run goes on 5 ps past the kept cycle's end, which is also the fifth rising edge of in_p: a stop
+* at 2105.2632 ps left a last step of about 4e-17 s after that edge's breakpoint, where the extracted
+* core's matrix could go singular and end the run in "Timestep too small" (two mismatch samples of
+* the clean-clone run at 79196ec). The figures read only the kept cycle and its end point.
+.tran 2.0559211p 2.1102632n 1.5789474n 10p
 
 * KLU factors the RC-extracted core about five times faster than Sparse 1.3 with the same figures
 * (tt, 27 C: pout and drain_eff the same to five digits), and needs a 1e12 ohm shunt at every node,
@@ -95,10 +99,10 @@ let pout_w = out_amp^2/(2*50)
 let pout_dbm = 10*log10(pout_w/1e-3)
 let drain_eff_pct = 100*pout_w/taps_w
 let imbalance_db = abs(20*log10(p_amp/n_amp))
-let peak_p = vecmax(v(pwr_p))
-let peak_n = vecmax(v(pwr_n))
-let x_p = vecmax(v(xdut.xp.x))
-let x_n = vecmax(v(xdut.xn.x))
+let peak_p = vecmax(v(pwr_p)[0,last+1])
+let peak_n = vecmax(v(pwr_n)[0,last+1])
+let x_p = vecmax(v(xdut.xp.x)[0,last+1])
+let x_n = vecmax(v(xdut.xn.x)[0,last+1])
 let peak_factor = (peak_p + peak_n + abs(peak_p - peak_n))/2/supply_v
 let x_peak_v = (x_p + x_n + abs(x_p - x_n))/2
 * A gate that still drifts by 6 mV over the kept cycle moves drain_eff by 0.1 point at ff and

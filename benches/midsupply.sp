@@ -24,8 +24,8 @@ xload pwr_p pwr_n drv_p drv_n ct out load_network
 .param cg_p_init=0 cg_n_init=0
 .ic v(xdut.xp.cg)={cg_p_init} v(xdut.xn.cg)={cg_n_init}
 
-* four cycles to settle, then five kept, as in the full bench
-.tran 2.0559211p 4.7368421n 2.1052632n 10p
+* four cycles to settle, then five kept, and 5 ps past them, as in the full bench
+.tran 2.0559211p 4.7418421n 2.1052632n 10p
 
 .control
 set num_threads=1

@@ -7,7 +7,8 @@ import numpy as np
 import pytest
 
 from arnica.design import gate_voltage, load_design
-from waves import fundamental, read_waves
+from arnica.errors import ArnicaError
+from waves import fundamental, kept_window, read_waves
 
 ROOT = Path(__file__).parents[1]
 FREQUENCY_HZ = 1.9e9
@@ -27,12 +28,9 @@ def run(tmp_path_factory):
     for name in ("pout_dbm", "drain_eff_pct", "imbalance_db", "cg_drift_mv"):
         assert name in figures, f"{logs[0]} prints no {name}"
     columns = read_waves(logs[0].parent / "full_waves.txt")
-    # the bench keeps only its measured cycles; the first point saved may fall one time step
-    # (at most 10 ps, 0.02 cycle) after the window opens, so the window is taken back from the end
-    first, stop = columns["time"][0], columns["time"][-1]
-    cycles = (stop - first) * FREQUENCY_HZ
-    assert abs(cycles - round(cycles)) < 0.02 and round(cycles) >= 1, f"the waves span {cycles:g} cycles"
-    start = stop - round(cycles) / FREQUENCY_HZ
+    # the bench keeps its measured cycle and 5 ps past it; the first point saved may fall one time
+    # step (at most 10 ps, 0.02 cycle) after the window opens
+    start, stop = kept_window(columns["time"], FREQUENCY_HZ, 1)
     return figures, columns, start, stop
 
 
@@ -53,6 +51,44 @@ def test_fundamental_needs_whole_cycles():
     wave = np.cos(2 * math.pi * FREQUENCY_HZ * time)
     assert abs(fundamental(time, wave, FREQUENCY_HZ, 0.0, 10 / FREQUENCY_HZ)) == pytest.approx(1.0, rel=1e-4)
     assert abs(fundamental(time, -2 * wave, FREQUENCY_HZ, 0.0, 10 / FREQUENCY_HZ)) == pytest.approx(2.0, rel=1e-4)
+
+
+
+# the kept window of a run that may stop a few ps past its last whole cycle
+def test_kept_window_ends_on_the_last_whole_cycle():
+    period = 1 / FREQUENCY_HZ
+    for past in (0.0, 5e-12):
+        times = np.linspace(3 * period, 4 * period + past, 300)
+        start, stop = kept_window(times, FREQUENCY_HZ, 1)
+        assert stop == pytest.approx(4 * period, rel=1e-12) and start == pytest.approx(3 * period, rel=1e-12)
+
+
+@pytest.mark.parametrize("past, passes", [(0.019, True), (0.021, False)])
+def test_kept_window_refuses_a_run_too_far_past_its_cycle(past, passes):
+    period = 1 / FREQUENCY_HZ
+    times = np.linspace(3 * period, (4 + past) * period, 300)
+    if passes:
+        assert kept_window(times, FREQUENCY_HZ, 1)[1] == pytest.approx(4 * period, rel=1e-12)
+    else:
+        with pytest.raises(ArnicaError, match="past a whole cycle"):
+            kept_window(times, FREQUENCY_HZ, 1)
+
+
+@pytest.mark.parametrize("late, passes", [(0.019, True), (0.021, False)])
+def test_kept_window_needs_the_waves_from_its_start(late, passes):
+    period = 1 / FREQUENCY_HZ
+    times = np.linspace((3 + late) * period, 4 * period, 300)
+    if passes:
+        assert kept_window(times, FREQUENCY_HZ, 1)[0] == pytest.approx(3 * period, rel=1e-12)
+    else:
+        with pytest.raises(ArnicaError, match="span"):
+            kept_window(times, FREQUENCY_HZ, 1)
+
+
+@pytest.mark.parametrize("times", [[1e-9], [2e-9, 1e-9, 3e-9], [1e-9, float("nan"), 3e-9]])
+def test_kept_window_refuses_garbled_time(times):
+    with pytest.raises(ArnicaError, match="rising"):
+        kept_window(np.array(times), FREQUENCY_HZ, 1)
 
 
 # the bench against a second computation from its own waves

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
-from waves import fundamental, read_waves
+from waves import fundamental, kept_window, read_waves
 
 from arnica import midsupply
 from arnica.errors import ArnicaError
@@ -137,8 +137,7 @@ def test_figures_agree_with_the_waves(sweep):
     rows, out = sweep
     row = rows[("tt", 27, 0.7)]
     waves = read_waves(out / "tt_27C_0.70V" / "midsupply_waves.txt")
-    stop = waves["time"][-1]
-    start = stop - 5 / FREQUENCY_HZ
+    start, stop = kept_window(waves["time"], FREQUENCY_HZ, 5)
     grid = np.linspace(start, stop, 5 * 512, endpoint=False)
 
     def mean(values):

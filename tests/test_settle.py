@@ -58,7 +58,9 @@ def test_natural_deck_keeps_only_its_last_cycle(tmp_path):
     deck = verify.natural_deck(load_design(DESIGN), "ff", 125, 1.2, tmp_path / "run", "/kit", 400)
     tran = [line.split() for line in deck.splitlines() if line.startswith(".tran ")]
     assert len(tran) == 1
-    assert float(tran[0][2]) * 1.9e9 == pytest.approx(400) and float(tran[0][3]) * 1.9e9 == pytest.approx(399)
+    # it stops 5 ps past the 400th cycle, as the bench does, and keeps the 400th
+    assert float(tran[0][2]) == pytest.approx(400 / 1.9e9 + 5e-12, rel=1e-8)
+    assert float(tran[0][3]) * 1.9e9 == pytest.approx(399)
     assert "alterparam" not in deck and "\nreset\n" not in deck
 
 

@@ -12,7 +12,7 @@ import pytest
 from arnica import verify
 from arnica.design import load_design
 from arnica.errors import ArnicaError
-from arnica.waves import fundamental, read_waves
+from arnica.waves import fundamental, kept_window, read_waves
 
 ROOT = Path(__file__).parents[1]
 DESIGN = ROOT / "designs" / "sg13g2_1g9.toml"
@@ -28,9 +28,8 @@ R_PRIMARY_OHM = OMEGA * POINT["l_primary_h"] / POINT["q"]
 
 
 def kept(waves, cycles):
-    """The last whole cycles of a wave file, counted back from its end."""
-    stop = waves["time"][-1]
-    return stop - cycles * PERIOD, stop
+    """The last whole cycles of a wave file, which may run a few ps past them."""
+    return kept_window(waves["time"], 1 / PERIOD, cycles)
 
 
 # ideal switch against hand values
@@ -102,7 +101,7 @@ def test_full_pair_peaks_agree_with_its_waves(full):
     result, _, folder = full
     waves = read_waves(folder / "full_waves.txt")
     start, stop = kept(waves, verify.FULL_KEPT_CYCLES)
-    inside = waves["time"] >= start
+    inside = (waves["time"] >= start) & (waves["time"] <= stop)
     peaks = {h: np.max(np.abs(waves[f"v(xdut.x{h}.cg)"] - waves[f"v(pwr_{h})"])[inside]) for h in "pn"}
     assert result["halves"]["p"]["cas_gd"] == peaks["p"]
     assert result["halves"]["n"]["cas_gd"] == peaks["n"]

@@ -1,3 +1,3 @@
-from arnica.waves import fundamental, read_waves
+from arnica.waves import fundamental, kept_window, read_waves
 
-__all__ = ["fundamental", "read_waves"]
+__all__ = ["fundamental", "kept_window", "read_waves"]

@@ -950,19 +950,26 @@ the wiring's cost (The layout's wiring, above). tests/cases/regenerate.py writes
 files of tests/cases/design and the patches of tests/faults that follow the design file, after a
 new search, and tests/cases/layout/edges.py writes the designs at the edges of the search.
 
-The last clean-clone runs of this work. A fresh clone at commit 7526549 with an empty HOME ran
-`bash .ci/run` on 8 cores; pytest passed, DRC, LVS, extraction and the LEF passed, and the spec
-rows ended in ERROR: 7 of the 9 full-bench runs, 19 of the 30 mismatch samples and all 9 sweep
-runs logged "Timestep too small" at the last step of the two-cycle start correction (t = 1.05263
-ns, at a node x of the p half), and signoff voids a run with any ngspice error. That commit had
-taken gmin stepping out of the operating point (`gminsteps=0`) after a run at commit 43507ab
-(stopped after 20 minutes) had spent 80 s on each operating point of its extraction; a run at
-commit 63f826d (stopped in its spec rows, to take in the sweep bench's bracket extension) had
-run the same full bench without that option and without any such error on its extraction.
-The option is taken out again in the commit after 7526549, but that was not the cause: `signoff
-sim signoff/pa_core.toml full --corner tt --at temp=-40` at that commit, on a fresh extraction of
-the same layout and without the option, logged the same error at the same time (at another node
-x of the p half). The cause has not been traced, and this work ends without a green CI run.
+The runs that led to the last clean-clone run of this work. A fresh clone at commit 7526549 with
+an empty HOME ran `bash .ci/run` on 8 cores; pytest passed, DRC, LVS, extraction and the LEF
+passed, and the spec rows ended in ERROR: 7 of the 9 full-bench runs, 19 of the 30 mismatch
+samples and all 9 sweep runs logged "Timestep too small" at the last step of the two-cycle start
+correction (t = 1.05263 ns), and signoff voids a run with any ngspice error. The project's CI run at
+commit 987554c had no such error in its spec rows but had it in all nine runs of the halved_switch
+fault. The cause is the correction's stop time. The transient stopped at 1052.6316 ps, and the
+third rising edge of in_p starts at two periods, 1052.63158 ps, so after that edge's breakpoint
+ngspice took a last step of about 2e-17 s. At that step the extracted core's matrix went singular
+("singular matrix" at an inner node of a device, three times, before the error), and whether it
+did depended on the extraction: Magic extracts the same layout, byte for byte the same GDS, with
+other node names and two more or fewer resistors from run to run (two extractions of one GDS at
+commit c534d62: 30852 and 30854 resistors, 646 and 648 capacitors), which reorders the
+matrix. The start correction now stops at 1051.1 ps in the full, sweep and mid-supply benches, so
+that its grid keeps its 512 points and no step follows the edge. The sample that had failed in
+the run at 7526549 (tt, sample 5), run again with the early stop on that run's own extraction,
+gave no error and the same figures within 0.0002 dB of pout and 0.002 points of drain_eff; a sweep
+run at tt and 27 C on the same extraction gave the same range and back-off gain to seven digits.
+gmin stepping at the operating point (`gminsteps=0`, taken out again after 7526549) was not the
+cause.
 
 On this machine (8 cores, as `nproc` reports), a fresh clone with an empty HOME ran `bash .ci/run`
 at commit 6e0cd85 alone on the machine and passed in 1024 s of wall time (17 minutes, within the
@@ -1075,9 +1082,9 @@ The operating point of one extraction of the committed design (the clean-clone r
 43507ab, stopped) failed both gmin stepping methods before source stepping found it, 80 s for each
 operating point where an extraction of the same layout in the run before had converged at once;
 Magic's extractions of one layout are not identical files. Leaving gmin stepping out
-(`gminsteps=0`) took that operating point in 18 s. In the clean-clone run at commit 7526549 most
-start corrections ended in "Timestep too small", and the option is out again, but a run without
-it on a fresh extraction logged the same error (Tests and run time, above). The stress bench, the swapped_divider
+(`gminsteps=0`) took that operating point in 18 s, but the option is out again: it did not cause
+the "Timestep too small" of the run at commit 7526549, whose cause was the start correction's
+stop time (Tests and run time, above). The stress bench, the swapped_divider
 fault on it and the mode edges are still to come, and at today's cost they do not fit in the 60
 minutes that CI allows beside the sweep: the transient on the extracted core must become cheaper
 first.
