@@ -41,8 +41,15 @@ xload pwr_p pwr_n drv_p drv_n ct out load_network
 
 * KLU factors the RC-extracted core about five times faster than Sparse 1.3 with the same figures
 * (tt, 27 C: pout and drain_eff the same to five digits), and needs a 1e12 ohm shunt at every node,
-* because some nodes float at the operating point
-.options klu rshunt=1e12
+* because some nodes float at the operating point. Its pivots must be at least a tenth of their
+* column's largest entry (pivrel 0.1 against the default 0.001): the extraction's wiring runs from
+* 1e-3 ohm to 1e15 ohm, and on some of Magic's extractions of one layout the default pivots left
+* the solution so noisy that each accepted time point took about 25 Newton iterations. On such an
+* extraction of the halved_switch fault (clean-clone run at c20b7d4, tt 27 C) pivrel 0.1 took the
+* start correction from 7909 iterations to 865 and the run from about 370 s to 63 s, with drain_eff
+* 0.002 points from the default's; on that run's extraction of the design it gave the same figures
+* to five digits at tt 27 C, ss 125 C and ff -40 C.
+.options klu rshunt=1e12 pivrel=0.1
 
 * only the vectors that the control section reads
 .save v(out) i(vstage) v(ct) v(pwr_p) v(pwr_n) v(xdut.xp.x) v(xdut.xn.x) v(xdut.xp.cg) v(xdut.xn.cg) v(xdut.xp.g) v(xdut.xn.g)

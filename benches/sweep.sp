@@ -45,8 +45,8 @@ xload pwr_p pwr_n drv_p drv_n ct out load_network
 
 * three cycles to settle and one kept, and 5 ps past it, as in the full bench
 .tran 2.0559211p 2.1102632n 1.5789474n 10p
-* KLU and a shunt at every node, as in the full bench
-.options klu rshunt=1e12
+* KLU with its pivot tolerance and a shunt at every node, as in the full bench
+.options klu rshunt=1e12 pivrel=0.1
 .save v(out) v(ct) i(vstage) i(vdrive) i(vlogic) i(vlogicd) i(vgate) v(xdut.xp.cg) v(xdut.xn.cg) v(temp_sense)
 
 .control

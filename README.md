@@ -639,32 +639,34 @@ first switching puts on each cascode gate, and the measured transient starts eac
 that step, settles for three cycles and keeps one (The extracted transient, below). A fault that
 changes the netlist therefore starts from its own state. The figures below are those that the
 benches printed in the `signoff run signoff/pa_core.toml` of a `bash .ci/run` run on a clean clone
-at commit 7526549, on Magic's extraction of the layout that `make` draws from
-designs/sg13g2_1g9.toml, with wire resistance and capacitance. signoff voided 7 of the 9 full-bench
-runs and all 9 sweep runs of that sign-off, because each of those runs also logged an ngspice error
-(Tests and run time, below), so none of them is signed off; they are given here as the benches'
-own figures from those logs. The last two columns are the power half of release 6e0cd85 alone,
-from that release's clean-clone run.
+at commit c20b7d4, on Magic's extraction of the layout that `make` draws from
+designs/sg13g2_1g9.toml, with wire resistance and capacitance; no run of that sign-off logged an
+ngspice error. The last two columns are the power half of release 6e0cd85 alone, from that
+release's clean-clone run.
 
 | corner | temp (C) | pout (dBm) | drain_eff (%) | range (dB) | backoff_gain | pout, 6e0cd85 (dBm) | drain_eff, 6e0cd85 (%) |
 |---|---|---|---|---|---|---|---|
-| tt | -40 | 18.51 | 57.70 | 46.40 | 1.165 | 18.49 | 60.25 |
-| tt | 27 | 18.16 | 54.25 | 47.03 | 1.162 | 18.13 | 56.74 |
-| tt | 125 | 17.48 | 48.03 | 48.07 | 1.148 | 17.43 | 50.33 |
-| ss | -40 | 18.20 | 57.07 | 48.96 | 1.119 | 18.19 | 60.28 |
+| tt | -40 | 18.51 | 57.71 | 46.41 | 1.165 | 18.49 | 60.25 |
+| tt | 27 | 18.17 | 54.33 | 47.04 | 1.162 | 18.13 | 56.74 |
+| tt | 125 | 17.48 | 48.04 | 48.07 | 1.148 | 17.43 | 50.33 |
+| ss | -40 | 18.20 | 57.09 | 48.98 | 1.119 | 18.19 | 60.28 |
 | ss | 27 | 17.82 | 53.68 | 49.81 | 1.140 | 17.80 | 56.67 |
-| ss | 125 | 17.09 | 47.39 | 50.77 | 1.151 | 17.06 | 50.10 |
-| ff | -40 | 18.74 | 57.83 | 44.42 | 1.162 | 18.69 | 59.53 |
-| ff | 27 | 18.40 | 54.35 | 45.05 | 1.160 | 18.34 | 56.13 |
-| ff | 125 | 17.74 | 48.11 | 46.51 | 1.154 | 17.68 | 49.89 |
+| ss | 125 | 17.09 | 47.40 | 50.77 | 1.152 | 17.06 | 50.10 |
+| ff | -40 | 18.73 | 57.80 | 44.42 | 1.162 | 18.69 | 59.53 |
+| ff | 27 | 18.40 | 54.36 | 45.05 | 1.161 | 18.34 | 56.13 |
+| ff | 125 | 17.74 | 48.12 | 46.51 | 1.154 | 17.68 | 49.89 |
 
 pout meets its limit (at least 14 dBm) at every point by 3.09 dB or more. drain_eff meets
-its limit (at least 45 %) at every point by 2.39 points or more, against the 1.5 points
+its limit (at least 45 %) at every point by 2.40 points or more, against the 1.5 points
 that sign-off aims at; the driver stage costs 1.7 to 3.2 points against the power half alone.
 range reads 44.4 dB to 50.8 dB, over its row (18 dB) and its stretch row (20 dB) at every point, by
 the power stage's turning off (Output range and back-off, above), and backoff_gain reads 1.12 to
 1.17 against its 1.5 at every point. The sweep bench took a seventh transient at the three ss
 points, where the extracted core's auto-mode back-off point lay just over the model's bracket.
+The 30 mismatch samples' imbalance lies between 0.092 dB and 0.200 dB; one sample (0.2002 dB) is
+over the 0.2 dB of the imbalance row, which is a stretch row and gates nothing (Imbalance, below).
+The largest cascode-gate drift over a kept cycle in the sign-off's runs is 1.70 mV, against the
+6 mV at which a run voids itself.
 
 The layout went through three forms on the way to the previous release's figures, each measured
 with resistance extracted at ss and 125 C. The first power half's layout gave 35.9 %, with 0.86 ohm
@@ -721,30 +723,34 @@ and ff and 125 C.
 | node x to switch gate | 26 fF | 26 fF |
 
 In the same run, DRC, LVS, extraction with resistance and the LEF check pass, and LVS catches the
-drain_short and open_strap faults. The drain_eff row does not catch the halved_switch fault, and
-its pending row says so. signoff builds the halved design (switch 540 um in 216 fingers of
-2.5 um) on a copy of the project, extracts it with resistance and runs the drain_eff row at the
-nine points without LVS, and the benches find the inner nets by the labels in the top cell. The
-halved core's least drain_eff is 47.57 % at ss and 125 C, 2.57 points over the limit. Its fall
-from the design agrees with the model's at every point within the 3 points of drain efficiency
-that the sizing needs, as `python -m arnica faults designs/sg13g2_1g9.toml --extracted` gave it
-on the two runs' figures (the design's spec/values.csv and the fault's spec/full).
+drain_short and open_strap faults. The drain_eff row catches the halved_switch fault: signoff
+builds the halved design (switch 540 um in 216 fingers of 2.5 um) on a copy of the project,
+extracts it with resistance and runs the drain_eff row at the nine points without LVS, and the
+benches find the inner nets by the labels in the top cell. The halved core's least drain_eff is
+44.20 % at ss and 125 C, 0.80 points under the limit. Its fall from the design agrees with the
+model's at every point within the 3 points of drain efficiency that the sizing needs, as
+`python -m arnica faults designs/sg13g2_1g9.toml --extracted` gave it on the two runs' figures
+(the design's spec/full and the fault's spec/full).
 
 | point | design, extracted (%) | halved, extracted (%) | fall (points) | model's fall (points) |
 |---|---|---|---|---|
-| tt, -40 C | 60.25 | 58.24 | 2.01 | 2.88 |
-| tt, 27 C | 56.76 | 54.96 | 1.80 | 2.85 |
-| tt, 125 C | 50.33 | 48.80 | 1.53 | 2.74 |
-| ss, -40 C | 60.29 | 57.23 | 3.06 | 3.11 |
-| ss, 27 C | 56.67 | 53.84 | 2.83 | 3.16 |
-| ss, 125 C | 50.10 | 47.57 | 2.53 | 3.08 |
-| ff, -40 C | 59.53 | 58.26 | 1.28 | 2.55 |
-| ff, 27 C | 56.13 | 55.00 | 1.13 | 2.61 |
-| ff, 125 C | 49.90 | 48.94 | 0.96 | 2.51 |
+| tt, -40 C | 57.71 | 54.93 | 2.78 | 1.89 |
+| tt, 27 C | 54.33 | 51.74 | 2.59 | 1.97 |
+| tt, 125 C | 48.04 | 45.85 | 2.19 | 2.03 |
+| ss, -40 C | 57.09 | 53.24 | 3.85 | 2.03 |
+| ss, 27 C | 53.68 | 50.07 | 3.61 | 2.19 |
+| ss, 125 C | 47.40 | 44.20 | 3.20 | 2.23 |
+| ff, -40 C | 57.80 | 55.98 | 1.83 | 1.67 |
+| ff, 27 C | 54.36 | 52.73 | 1.63 | 1.82 |
+| ff, 125 C | 48.12 | 46.67 | 1.45 | 1.89 |
 
-The model's fall is that of the model on the schematic's tables without wiring, and the extracted
-fall is 0.05 to 1.55 points smaller at every point. With 4.90 points of margin the halved core
-stays over the limit by 2.57 points, and the design is not moved back to catch it.
+The model's fall is that of the model on the schematic's tables without wiring. With the driver
+stage the extracted fall is larger than the model's at seven of the nine points, by up to 1.82
+points at ss and -40 C, where on the power half of release 6e0cd85 it was smaller at every point;
+the model had put the halved core's least drain_eff at 46.54 %, within about a point of the
+limit, so the catch was not assured before this run. On the power half of release 6e0cd85 the
+halved core read 47.57 % at ss and 125 C on its extraction and was not caught. The design was not
+weakened to catch it.
 
 The swapped_divider fault stays open until the stress bench exists. `python -m arnica faults`
 runs the swapped core on the schematic at the nine points, each run started from its own
@@ -787,6 +793,11 @@ points, so there the layout's remaining asymmetry sets most of the imbalance, an
 scatter about it by less than on the previous release's design. That design's samples lay between
 0.074 dB and 0.180 dB (mean 0.108 dB, spread 0.024 dB), and its halves differed by 0.085 dB to
 0.108 dB without mismatch. The asymmetry of the halves has not been traced to a part of the layout.
+
+With the driver stage (the committed design), the 30 samples of the clean-clone run's sign-off at
+commit c20b7d4 lie between 0.092 dB and 0.200 dB, and one (sample 28, 0.2002 dB) lies over the
+stretch row's 0.2 dB. The driver's mismatch and its chain add to the skew; how much each part
+adds has not been studied on this design.
 
 ### Mid supply
 
@@ -971,6 +982,22 @@ run at tt and 27 C on the same extraction gave the same range and back-off gain 
 gmin stepping at the operating point (`gminsteps=0`, taken out again after 7526549) was not the
 cause.
 
+The measured transient had the same fault at its own end. It stopped at 2105.2632 ps, 4e-17 s
+after the fifth rising edge, and in the clean-clone run at commit 79196ec (with the start correction
+already cured) two of the 30 mismatch samples ended in "Timestep too small" at 2.10526 ns, which
+voided the imbalance row, and the three halved_switch fault runs that met it took 6.5 to 7.5
+minutes each, against 438 s for all nine runs, two at a time, in the run at 7526549. The
+project's CI run at 987554c spent 2150 s on the faults, which this explains. A first cure, a kept
+cycle 1 ps earlier, [3T - 1 ps, 4T - 1 ps], ran clean on the failing sample (tt, sample 18) with the
+same figures to five digits, but moved the 400-cycle natural settling's drift reading from 0.041 mV
+to 0.105 mV: its ends no longer fall on the simulator's breakpoints, so they are interpolated
+between time points up to 10 ps apart. The benches now run 5 ps past the kept cycle instead, and
+read the kept cycle [3T, 4T] on the even grid as before, its ends on breakpoints;
+the waves are read on the same window (`arnica.waves.kept_window`, which takes the last whole
+cycle at or before the waves' end and refuses waves that end more than 0.02 cycle past it). On the
+failing sample this form gave pout 18.17546 dBm, drain_eff 54.22775 %, imbalance 0.14104 dB,
+peak factor 2.73423 and a drift of 0.111 mV, the same to five or six digits as the earlier window.
+
 On this machine (8 cores, as `nproc` reports), a fresh clone with an empty HOME ran `bash .ci/run`
 at commit 6e0cd85 alone on the machine and passed in 1024 s of wall time (17 minutes, within the
 60 that CI allows and under the 25 minutes that the previous release aimed at). pa_core ended in
@@ -1069,14 +1096,32 @@ even the 10 ps ceiling reads 0.13 to 0.16 points under a 1 ps ceiling. A tighter
 (trtol of 1 or 0.3) came closer to the 1 ps ceiling but took two to three times the time points, and
 Gear integration read lower than the trapezoidal rule at every ceiling from 2.5 ps up.
 
+One solver option is taken since: KLU's pivot tolerance, pivrel = 0.1 in place of the default
+0.001, in the full and sweep benches. The extracted wiring holds resistors from 1e-3 ohm to 1e15
+ohm, and on some of Magic's extractions of one layout the default pivots left the solves so noisy
+that each accepted time point took about 25 Newton iterations instead of 3 to 4. The clean-clone
+run at commit c20b7d4 met such an extraction in its halved_switch fault, whose nine runs took 6 to
+7.5 minutes each and its faults 2038 s, so that the whole run took 3564 s of the 60 minutes. On a
+copy of that fault's deck at tt and 27 C, the start correction took 7909 iterations at 321 time
+points with the default, 7909 with itl4 = 40, 7217 with vntol = 1e-5, 6741 with abstol = 1e-10,
+10894 with Gear integration, 7573 with a 1e9 ohm shunt, 7731 with chgtol = 1e-13, and 517 with
+Sparse 1.3, which pivots afresh; with KLU at pivrel 0.1 it took 865, and at 0.5, 517. A whole run
+of that deck took about 370 s with the default and 63 s at pivrel 0.1, with drain_eff 0.002
+points from the default's. On the same run's extraction of the design pivrel 0.1 gave the same
+figures as the default to five digits at tt and 27 C, ss and 125 C and ff and -40 C, and took a
+run at tt and 27 C from 121 s to 52 s (three runs side by side); pivrel 0.5 took 79 s. Two sweep
+runs on that extraction (tt and 27 C, ss and -40 C) gave range and back-off gain within 1e-4 dB
+and 1e-5 of the sign-off's, in 293 s and 360 s run alone against 608 s and 810 s side by side in
+the sign-off.
+
 ### Budget
 
 The sweep bench runs six points at each of the nine points, each point a two-cycle start
 correction and a four-cycle transient, and a seventh or eighth where a back-off point falls
-outside its bracket (at the three ss points in the clean-clone run at commit 7526549, where the
-extracted core's auto-mode back-off point lay just over the model's bracket). In that run each
-sweep took about 14 to 17 minutes of wall time side by side with the others on 8 cores, and a run
-of the full bench about 2 to 3 minutes.
+outside its bracket (at the three ss points in the clean-clone runs at commits 7526549 and
+c20b7d4, where the extracted core's auto-mode back-off point lay just over the model's bracket).
+In the run at c20b7d4, before the pivot tolerance, each sweep took 4 to 13.5 minutes of wall time
+side by side with the others on 8 cores, and a run of the full bench 0.8 to 4.5 minutes.
 
 The operating point of one extraction of the committed design (the clean-clone run at commit
 43507ab, stopped) failed both gmin stepping methods before source stepping found it, 80 s for each
