@@ -639,34 +639,36 @@ first switching puts on each cascode gate, and the measured transient starts eac
 that step, settles for three cycles and keeps one (The extracted transient, below). A fault that
 changes the netlist therefore starts from its own state. The figures below are those that the
 benches printed in the `signoff run signoff/pa_core.toml` of a `bash .ci/run` run on a clean clone
-at commit c20b7d4, on Magic's extraction of the layout that `make` draws from
+at commit 7ef324e, on Magic's extraction of the layout that `make` draws from
 designs/sg13g2_1g9.toml, with wire resistance and capacitance; no run of that sign-off logged an
 ngspice error. The last two columns are the power half of release 6e0cd85 alone, from that
 release's clean-clone run.
 
 | corner | temp (C) | pout (dBm) | drain_eff (%) | range (dB) | backoff_gain | pout, 6e0cd85 (dBm) | drain_eff, 6e0cd85 (%) |
 |---|---|---|---|---|---|---|---|
-| tt | -40 | 18.51 | 57.71 | 46.41 | 1.165 | 18.49 | 60.25 |
-| tt | 27 | 18.17 | 54.33 | 47.04 | 1.162 | 18.13 | 56.74 |
-| tt | 125 | 17.48 | 48.04 | 48.07 | 1.148 | 17.43 | 50.33 |
-| ss | -40 | 18.20 | 57.09 | 48.98 | 1.119 | 18.19 | 60.28 |
+| tt | -40 | 18.51 | 57.70 | 46.41 | 1.165 | 18.49 | 60.25 |
+| tt | 27 | 18.17 | 54.32 | 47.04 | 1.162 | 18.13 | 56.74 |
+| tt | 125 | 17.48 | 48.03 | 48.07 | 1.148 | 17.43 | 50.33 |
+| ss | -40 | 18.20 | 57.08 | 48.97 | 1.119 | 18.19 | 60.28 |
 | ss | 27 | 17.82 | 53.68 | 49.81 | 1.140 | 17.80 | 56.67 |
-| ss | 125 | 17.09 | 47.40 | 50.77 | 1.152 | 17.06 | 50.10 |
-| ff | -40 | 18.73 | 57.80 | 44.42 | 1.162 | 18.69 | 59.53 |
-| ff | 27 | 18.40 | 54.36 | 45.05 | 1.161 | 18.34 | 56.13 |
-| ff | 125 | 17.74 | 48.12 | 46.51 | 1.154 | 17.68 | 49.89 |
+| ss | 125 | 17.09 | 47.39 | 50.77 | 1.152 | 17.06 | 50.10 |
+| ff | -40 | 18.73 | 57.79 | 44.41 | 1.162 | 18.69 | 59.53 |
+| ff | 27 | 18.40 | 54.35 | 45.05 | 1.161 | 18.34 | 56.13 |
+| ff | 125 | 17.74 | 48.10 | 46.52 | 1.154 | 17.68 | 49.89 |
 
 pout meets its limit (at least 14 dBm) at every point by 3.09 dB or more. drain_eff meets
-its limit (at least 45 %) at every point by 2.40 points or more, against the 1.5 points
+its limit (at least 45 %) at every point by 2.39 points or more, against the 1.5 points
 that sign-off aims at; the driver stage costs 1.7 to 3.2 points against the power half alone.
 range reads 44.4 dB to 50.8 dB, over its row (18 dB) and its stretch row (20 dB) at every point, by
 the power stage's turning off (Output range and back-off, above), and backoff_gain reads 1.12 to
 1.17 against its 1.5 at every point. The sweep bench took a seventh transient at the three ss
 points, where the extracted core's auto-mode back-off point lay just over the model's bracket.
-The 30 mismatch samples' imbalance lies between 0.092 dB and 0.200 dB; one sample (0.2002 dB) is
-over the 0.2 dB of the imbalance row, which is a stretch row and gates nothing (Imbalance, below).
-The largest cascode-gate drift over a kept cycle in the sign-off's runs is 1.70 mV, against the
-6 mV at which a run voids itself.
+The 30 mismatch samples' imbalance lies between 0.093 dB and 0.195 dB, within the 0.2 dB of the
+imbalance row, a stretch row (Imbalance, below). The largest cascode-gate drift over a kept cycle
+in the sign-off's runs is 1.33 mV, against the 6 mV at which a run voids itself. The run before
+it, at commit c20b7d4 with KLU's default pivot tolerance (The extracted transient, below), read
+the same figures within 0.02 points of drain_eff, 0.01 dB of pout and range and 0.001 of the
+back-off gain, and one imbalance sample of 0.2002 dB.
 
 The layout went through three forms on the way to the previous release's figures, each measured
 with resistance extracted at ss and 125 C. The first power half's layout gave 35.9 %, with 0.86 ohm
@@ -723,29 +725,29 @@ and ff and 125 C.
 | node x to switch gate | 26 fF | 26 fF |
 
 In the same run, DRC, LVS, extraction with resistance and the LEF check pass, and LVS catches the
-drain_short and open_strap faults. The drain_eff row catches the halved_switch fault: signoff
-builds the halved design (switch 540 um in 216 fingers of 2.5 um) on a copy of the project,
-extracts it with resistance and runs the drain_eff row at the nine points without LVS, and the
-benches find the inner nets by the labels in the top cell. The halved core's least drain_eff is
-44.20 % at ss and 125 C, 0.80 points under the limit. Its fall from the design agrees with the
-model's at every point within the 3 points of drain efficiency that the sizing needs, as
-`python -m arnica faults designs/sg13g2_1g9.toml --extracted` gave it on the two runs' figures
-(the design's spec/full and the fault's spec/full).
+drain_short and open_strap faults. The drain_eff row catches the halved_switch fault: signoff builds
+the halved design (switch 540 um in 216 fingers of 2.5 um) on a copy of the project, extracts it
+with resistance and runs the drain_eff row at the nine points without LVS, and the benches find the
+inner nets by the labels in the top cell. The halved core's least drain_eff is 44.20 % at ss and 125
+C, 0.80 points under the limit (and the same in the run at c20b7d4). Its fall from the design agrees
+with the model's at every point within the 3 points of drain efficiency that the sizing needs, as
+`python -m arnica faults designs/sg13g2_1g9.toml --extracted` gave it on the two runs' figures (the
+design's spec/full and the fault's spec/full).
 
 | point | design, extracted (%) | halved, extracted (%) | fall (points) | model's fall (points) |
 |---|---|---|---|---|
-| tt, -40 C | 57.71 | 54.93 | 2.78 | 1.89 |
-| tt, 27 C | 54.33 | 51.74 | 2.59 | 1.97 |
-| tt, 125 C | 48.04 | 45.85 | 2.19 | 2.03 |
-| ss, -40 C | 57.09 | 53.24 | 3.85 | 2.03 |
-| ss, 27 C | 53.68 | 50.07 | 3.61 | 2.19 |
-| ss, 125 C | 47.40 | 44.20 | 3.20 | 2.23 |
-| ff, -40 C | 57.80 | 55.98 | 1.83 | 1.67 |
-| ff, 27 C | 54.36 | 52.73 | 1.63 | 1.82 |
-| ff, 125 C | 48.12 | 46.67 | 1.45 | 1.89 |
+| tt, -40 C | 57.70 | 54.93 | 2.77 | 1.89 |
+| tt, 27 C | 54.32 | 51.74 | 2.58 | 1.97 |
+| tt, 125 C | 48.03 | 45.85 | 2.18 | 2.03 |
+| ss, -40 C | 57.08 | 53.23 | 3.84 | 2.03 |
+| ss, 27 C | 53.68 | 50.07 | 3.60 | 2.19 |
+| ss, 125 C | 47.39 | 44.20 | 3.19 | 2.23 |
+| ff, -40 C | 57.79 | 55.96 | 1.83 | 1.67 |
+| ff, 27 C | 54.35 | 52.73 | 1.62 | 1.82 |
+| ff, 125 C | 48.10 | 46.68 | 1.42 | 1.89 |
 
 The model's fall is that of the model on the schematic's tables without wiring. With the driver
-stage the extracted fall is larger than the model's at seven of the nine points, by up to 1.82
+stage the extracted fall is larger than the model's at seven of the nine points, by up to 1.81
 points at ss and -40 C, where on the power half of release 6e0cd85 it was smaller at every point;
 the model had put the halved core's least drain_eff at 46.54 %, within about a point of the
 limit, so the catch was not assured before this run. On the power half of release 6e0cd85 the
@@ -795,8 +797,9 @@ scatter about it by less than on the previous release's design. That design's sa
 0.108 dB without mismatch. The asymmetry of the halves has not been traced to a part of the layout.
 
 With the driver stage (the committed design), the 30 samples of the clean-clone run's sign-off at
-commit c20b7d4 lie between 0.092 dB and 0.200 dB, and one (sample 28, 0.2002 dB) lies over the
-stretch row's 0.2 dB. The driver's mismatch and its chain add to the skew; how much each part
+commit 7ef324e lie between 0.093 dB and 0.195 dB (largest at sample 28), within the stretch row's
+0.2 dB; in the run at commit c20b7d4, on another extraction of the same layout, sample 28 read
+0.2002 dB, just over it. The driver's mismatch and its chain add to the skew; how much each part
 adds has not been studied on this design.
 
 ### Mid supply
@@ -938,7 +941,7 @@ so that test holds without telling much about this design.
 
 ## Tests and run time
 
-`make test` runs pytest (855 tests and 33 listed misses, in the clean-clone runs below) and then `signoff run` on both blocks. pytest includes
+`make test` runs pytest (864 tests and 33 listed misses, in the clean-clone runs below) and then `signoff run` on both blocks. pytest includes
 the mid-supply bench at its 15 points, the model against the full bench on the schematic at its
 ten points and against the ideal-switch deck at three networks, the two primaries of the shared
 transformer against their phasor solution, the model with wiring against the
@@ -949,7 +952,8 @@ times (as committed, with drv_hold left low in the reference, and with the drive
 removed), short seeded searches with and without wiring that
 must repeat themselves, a regeneration of the tt_27 switch tables, the first
 compilation of the model's kernels in a fresh clone, the layout generator on the
-designs at the edges of the search (one process a design), the swapped core against the divider's
+designs at the edges of the search (one process a design), a GDS written twice a second apart that
+must be the same bytes, the kept window of the waves just past each of its limits, the swapped core against the divider's
 formula at tt and 27 C, and a test that starts four PCell loaders sharing one TMPDIR at the same
 moment, five times over. The listed misses are the six mid-supply points, the six model points at
 mid supply, the model's drain peak at tt and 27 C with the driver (two designs), the four compared
@@ -961,7 +965,18 @@ the wiring's cost (The layout's wiring, above). tests/cases/regenerate.py writes
 files of tests/cases/design and the patches of tests/faults that follow the design file, after a
 new search, and tests/cases/layout/edges.py writes the designs at the edges of the search.
 
-The runs that led to the last clean-clone run of this work. A fresh clone at commit 7526549 with
+The last clean-clone run of this work: a fresh clone at commit 7ef324e with an empty HOME ran
+`bash .ci/run` on 8 cores, alone on the machine, and passed in 1301 s of wall time (21.7 minutes,
+within the 30 that this work aims at). pytest took 228 s (864 passed, 33 listed misses). pa_core
+ended in SIGNOFF OPEN: the lock, the LEF check, LVS, DRC and extraction with resistance passed
+(5 s, 15 s, 27 s and 60 s), the spec rows took 718 s with pout, drain_eff, range and range_stretch
+met and backoff and the stress rows open on the pending list, and the faults took 311 s with
+halved_switch, drain_short and open_strap caught and swapped_divider open. mode_shifter ended in
+SIGNOFF OPEN with its rows not built. The run before it, at commit c20b7d4, also passed, in 3564 s,
+with 1305 s on the spec rows and 2038 s on the faults; its extraction of the halved core was one on
+which KLU's default pivots made each run six times as slow (The extracted transient, below).
+
+The runs that led to those two. A fresh clone at commit 7526549 with
 an empty HOME ran `bash .ci/run` on 8 cores; pytest passed, DRC, LVS, extraction and the LEF
 passed, and the spec rows ended in ERROR: 7 of the 9 full-bench runs, 19 of the 30 mismatch
 samples and all 9 sweep runs logged "Timestep too small" at the last step of the two-cycle start
@@ -1121,7 +1136,9 @@ correction and a four-cycle transient, and a seventh or eighth where a back-off 
 outside its bracket (at the three ss points in the clean-clone runs at commits 7526549 and
 c20b7d4, where the extracted core's auto-mode back-off point lay just over the model's bracket).
 In the run at c20b7d4, before the pivot tolerance, each sweep took 4 to 13.5 minutes of wall time
-side by side with the others on 8 cores, and a run of the full bench 0.8 to 4.5 minutes.
+side by side with the others on 8 cores, and a run of the full bench 0.8 to 4.5 minutes. In the run
+at 7ef324e, with it, each sweep took 296 s to 365 s and each run of the full bench 47 s to 66 s, and
+the sign-off spent 718 s on the spec rows and 311 s on the faults.
 
 The operating point of one extraction of the committed design (the clean-clone run at commit
 43507ab, stopped) failed both gmin stepping methods before source stepping found it, 80 s for each
@@ -1130,9 +1147,9 @@ Magic's extractions of one layout are not identical files. Leaving gmin stepping
 (`gminsteps=0`) took that operating point in 18 s, but the option is out again: it did not cause
 the "Timestep too small" of the run at commit 7526549, whose cause was the start correction's
 stop time (Tests and run time, above). The stress bench, the swapped_divider
-fault on it and the mode edges are still to come, and at today's cost they do not fit in the 60
-minutes that CI allows beside the sweep: the transient on the extracted core must become cheaper
-first.
+fault on it and the mode edges are still to come. With the pivot tolerance the whole clean-clone
+run took 1301 s, which leaves about 8 minutes under the 30 that this work aims at and 38 under the
+60 that CI allows; the stress bench's cost is not yet known.
 
 ## Open items
 
