@@ -53,7 +53,6 @@ def test_fundamental_needs_whole_cycles():
     assert abs(fundamental(time, -2 * wave, FREQUENCY_HZ, 0.0, 10 / FREQUENCY_HZ)) == pytest.approx(2.0, rel=1e-4)
 
 
-
 # the kept window of a run that may stop a few ps past its last whole cycle
 def test_kept_window_ends_on_the_last_whole_cycle():
     period = 1 / FREQUENCY_HZ

@@ -1,4 +1,5 @@
 import copy
+import time
 from pathlib import Path
 
 import klayout.db as db
@@ -9,6 +10,7 @@ from arnica.errors import ArnicaError
 from arnica.layout import checks, kit
 from arnica.layout.build import SPINE_CLEAR
 from arnica.layout.currents import hold_plan, leg_loads
+from arnica.layout.draw import Canvas
 from arnica.layout.lef import PORTS
 from arnica.layout.rings import PSD_OVER
 from arnica.layout.router import stack_width
@@ -314,9 +316,6 @@ def test_plates_too_wide_for_a_group(tmp_path, margin, fits):
 
 def test_one_drawing_writes_the_same_bytes_each_time(tmp_path):
     # a second apart, so that a time stamp in the file would differ
-    import time
-    from arnica.layout.draw import Canvas
-
     written = []
     for index in range(2):
         canvas = Canvas("same_bytes")
