@@ -308,9 +308,10 @@ give drain_eff within 1 point and pout within 0.3 dB of the extracted core, and 
 The previous release's design was extracted in the clean-clone run at commit 018d618, and the
 committed design in the clean-clone run at commit 6e0cd85 (Results, below). tests/test_wiring.py
 runs the same comparison on the values of both runs (tests/fixtures/wired) in every test run. The
-model, schematic and lumped-bench columns are that comparison's, run on the benches of the commit
-whose start correction stops before the third input edge (Results, below); the change moved the
-schematic and lumped-bench figures by up to 0.08 points.
+model, schematic and lumped-bench columns are that comparison's, run on the benches of commit
+cea7561, whose start correction stops before the third input edge (Tests and run time, below);
+that change moved the schematic and lumped-bench figures by up to 0.08 points. The test's listed
+misses read the same figures on the benches of commit c240510.
 
 On the committed design, which the search chose with this model, the model with wiring agrees
 with the extracted core within 0.43 points of drain_eff and 0.10 dB of pout at the three points.
@@ -952,8 +953,9 @@ times (as committed, with drv_hold left low in the reference, and with the drive
 removed), short seeded searches with and without wiring that
 must repeat themselves, a regeneration of the tt_27 switch tables, the first
 compilation of the model's kernels in a fresh clone, the layout generator on the
-designs at the edges of the search (one process a design), a GDS written twice a second apart that
-must be the same bytes, the kept window of the waves just past each of its limits, the swapped core against the divider's
+designs at the edges of the search (one process a design), a GDS written twice a second apart
+that must be the same bytes, the kept window of the waves just past each of its limits, the
+swapped core against the divider's
 formula at tt and 27 C, and a test that starts four PCell loaders sharing one TMPDIR at the same
 moment, five times over. The listed misses are the six mid-supply points, the six model points at
 mid supply, the model's drain peak at tt and 27 C with the driver (two designs), the four compared
@@ -965,16 +967,19 @@ the wiring's cost (The layout's wiring, above). tests/cases/regenerate.py writes
 files of tests/cases/design and the patches of tests/faults that follow the design file, after a
 new search, and tests/cases/layout/edges.py writes the designs at the edges of the search.
 
-The last clean-clone run of this work: a fresh clone at commit 7ef324e with an empty HOME ran
-`bash .ci/run` on 8 cores, alone on the machine, and passed in 1301 s of wall time (21.7 minutes,
-within the 30 that this work aims at). pytest took 228 s (864 passed, 33 listed misses). pa_core
-ended in SIGNOFF OPEN: the lock, the LEF check, LVS, DRC and extraction with resistance passed
-(5 s, 15 s, 27 s and 60 s), the spec rows took 718 s with pout, drain_eff, range and range_stretch
-met and backoff and the stress rows open on the pending list, and the faults took 311 s with
-halved_switch, drain_short and open_strap caught and swapped_divider open. mode_shifter ended in
-SIGNOFF OPEN with its rows not built. The run before it, at commit c20b7d4, also passed, in 3564 s,
-with 1305 s on the spec rows and 2038 s on the faults; its extraction of the halved core was one on
-which KLU's default pivots made each run six times as slow (The extracted transient, below).
+The clean-clone run whose figures the Results give: a fresh clone at commit 7ef324e with an empty
+HOME ran `bash .ci/run` on 8 cores, alone on the machine, and passed in 1301 s of wall time (21.7
+minutes, within the 30 that this work aims at). pytest took 228 s (864 passed, 33 listed misses).
+pa_core ended in SIGNOFF OPEN: the lock, the LEF check, LVS, DRC and extraction with resistance
+passed (5 s, 15 s, 27 s and 60 s), the spec rows took 718 s with pout, drain_eff, range and
+range_stretch met and backoff and the stress rows open on the pending list, and the faults took 311
+s with halved_switch, drain_short and open_strap caught and swapped_divider open. mode_shifter ended
+in SIGNOFF OPEN with its rows not built. The run before it, at commit c20b7d4, also passed, in 3564
+s, with 1305 s on the spec rows and 2038 s on the faults; its extraction of the halved core was one
+on which KLU's default pivots made each run six times as slow (The extracted transient, below). The
+run after it, at commit c240510, which moves two imports of a test, passed in 1259 s (678 s on the
+spec rows, 340 s on the faults) with the same items passing and open; on its extraction one
+imbalance sample read 0.2002 dB, over the stretch row's 0.2 dB, as at c20b7d4.
 
 The runs that led to those two. A fresh clone at commit 7526549 with
 an empty HOME ran `bash .ci/run` on 8 cores; pytest passed, DRC, LVS, extraction and the LEF
