@@ -981,7 +981,7 @@ run after it, at commit c240510, which moves two imports of a test, passed in 12
 spec rows, 340 s on the faults) with the same items passing and open; on its extraction one
 imbalance sample read 0.2002 dB, over the stretch row's 0.2 dB, as at c20b7d4.
 
-The runs that led to those two. A fresh clone at commit 7526549 with
+The runs that led to them. A fresh clone at commit 7526549 with
 an empty HOME ran `bash .ci/run` on 8 cores; pytest passed, DRC, LVS, extraction and the LEF
 passed, and the spec rows ended in ERROR: 7 of the 9 full-bench runs, 19 of the 30 mismatch
 samples and all 9 sweep runs logged "Timestep too small" at the last step of the two-cycle start
