@@ -88,8 +88,9 @@ Findings of the design review
      - serious
      - No change to the circuit. The corner-crossing study runs the core at the supply ends and
        lists every miss.
-     - Not written yet. The crossing runs outside CI will cover it, with their misses in
-       ``signoff/pending`` or the release notes. Their item is open on the pending list.
+     - Fails. At ss and 125 C with VDDL and vddl_drv at 1.08 V the core misses the drain_eff
+       row, also with VCAS at 2.25 V. The case is listed in ``signoff/pending``, and the other
+       crossing runs are not done.
    * - R8
      - At full power, tt and ss at 125 C, a coupled drive switches the power stage at one-third
        duty, which gives about 13.8 dBm at ss and 125 C.

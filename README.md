@@ -28,6 +28,13 @@ kit's PCells with its own router.
 | vcas | supply, 2.5 V | the cascode-gate networks |
 | vss | ground | substrate and sources |
 
+VDDL and vddl_drv must be up whenever VDD or vdrv is up, which means they come up first and go
+down last, and in_p and in_n must never be high together while VDD is up. An idle input is held
+with both phases low. Otherwise the last power-chain stage holds both power switches on, the stage
+supply drives the common mode of the primaries through them, and their first turn-off drives the
+cascodes past their rating. Every bench of the project starts with all supplies up and both phases
+low.
+
 The inputs lp and pd of the architecture's forced low-power and power-down modes are not built
 yet (signoff/pending).
 
@@ -633,17 +640,17 @@ draws no power-stage shunt yet, and the search keeps that shunt under the smalle
 
 ## Results
 
-The full bench (benches/full.sp) runs at VDD = 1.2 V in auto mode through the load network, with
-the driver primary connected, drv_hold low and vddl_drv on its own source. A
-two-cycle transient from the operating point of the simulated netlist measures the step that the
-first switching puts on each cascode gate, and the measured transient starts each gate raised by
-that step, settles for three cycles and keeps one (The extracted transient, below). A fault that
-changes the netlist therefore starts from its own state. The figures below are those that the
-benches printed in the `signoff run signoff/pa_core.toml` of a `bash .ci/run` run on a clean clone
-at commit 7ef324e, on Magic's extraction of the layout that `make` draws from
+The full bench (benches/full.sp) runs at VDD = 1.2 V in auto mode through the load network, with the
+driver primary connected, drv_hold low, VDDL and vddl_drv (on its own source) at 1.2 V and VCAS at
+2.5 V. A two-cycle transient from the operating point of the simulated netlist measures the step
+that the first switching puts on each cascode gate, and the measured transient starts each gate
+raised by that step, settles for three cycles and keeps one (The extracted transient, below). A
+fault that changes the netlist therefore starts from its own state. The figures below are those that
+the benches printed in the `signoff run signoff/pa_core.toml` of a `bash .ci/run` run on a clean
+clone at commit 7ef324e, on Magic's extraction of the layout that `make` draws from
 designs/sg13g2_1g9.toml, with wire resistance and capacitance; no run of that sign-off logged an
-ngspice error. The last two columns are the power half of release 6e0cd85 alone, from that
-release's clean-clone run.
+ngspice error. The last two columns are the power half of release 6e0cd85 alone, from that release's
+clean-clone run.
 
 | corner | temp (C) | pout (dBm) | drain_eff (%) | range (dB) | backoff_gain | pout, 6e0cd85 (dBm) | drain_eff, 6e0cd85 (%) |
 |---|---|---|---|---|---|---|---|
@@ -670,6 +677,11 @@ in the sign-off's runs is 1.33 mV, against the 6 mV at which a run voids itself.
 it, at commit c20b7d4 with KLU's default pivot tolerance (The extracted transient, below), read
 the same figures within 0.02 points of drain_eff, 0.01 dB of pout and range and 0.001 of the
 back-off gain, and one imbalance sample of 0.2002 dB.
+
+These figures hold at the nominal VDDL, vddl_drv and VCAS. At ss and 125 C, drain_eff misses its
+row with VDDL and vddl_drv at the low end of their tolerance (1.08 V), and also with VCAS at the low
+end of its own (2.25 V). The other crossings of the supply tolerances with the corners have not been
+run (signoff/pending, arnica:crossings).
 
 The layout went through three forms on the way to the previous release's figures, each measured
 with resistance extracted at ss and 125 C. The first power half's layout gave 35.9 %, with 0.86 ohm
