@@ -32,7 +32,7 @@ VDDL and vddl_drv must be up whenever VDD or vdrv is up, which means they come u
 down last, and in_p and in_n must never be high together while VDD is up. An idle input is held
 with both phases low. Otherwise the last power-chain stage holds both power switches on, the stage
 supply drives the common mode of the primaries through them, and their first turn-off drives the
-cascodes past their rating. Every bench of the project starts with all supplies up and both phases
+cascodes past their rating. Every bench of the core starts with all supplies up and both phases
 low.
 
 The inputs lp and pd of the architecture's forced low-power and power-down modes are not built
